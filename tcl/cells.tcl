@@ -1,0 +1,21 @@
+# Row cells signed off on their own
+
+# Sizes from EECS 141 SRAM term project, Report 2, Hand Design of the Decoder
+set emprow_cells {
+    {inv -size 1}
+    {inv -size 3.69}
+    {inv -size 7.55}
+    {inv -size 7.43}
+    {nand -inputs 3 -size 2.04}
+    {nand -inputs 3 -size 2.03}
+    {nand -inputs 2 -size 1}
+}
+
+# Cells at the bounds of the generators, and a skewed NAND
+lappend emprow_cells \
+    {inv -size 20} \
+    {nand -inputs 3 -size 0.5} \
+    {nand -inputs 3 -size 6.66} \
+    {nand -inputs 2 -size 0.5} \
+    {nand -inputs 2 -size 10} \
+    {nand -inputs 3 -size 2.04 -skew 1.15}

@@ -1,0 +1,1 @@
+package ifneeded emprow 0.1 [list source [file join $dir emprow.tcl]]

@@ -1,0 +1,4 @@
+.subckt cells_tb
+Vdd vdd 0 {vdd}
+.ends
+.end

@@ -1,0 +1,67 @@
+# emprow build and sign-off
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+export PDK := ihp-sg13g2
+KIT = $(PDK_ROOT)/ihp-sg13g2/libs.tech
+MAGIC = TCLLIBPATH=$(CURDIR)/tcl magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
+XSCHEM = xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
+
+CELLS = $(shell tclsh tcl/list_cells.tcl)
+SIZING = tcl/cells.tcl tcl/emprow/rules.tcl tcl/emprow/fold.tcl
+SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: setup gds netlist bench views drc lvs pex signoff check test clean
+
+setup: build/.setup
+build/.setup: .ci/setup
+	bash .ci/setup
+	@mkdir -p build && touch $@
+
+# Layouts
+gds:
+	rm -rf build/gds
+	$(MAGIC) tcl/gds.tcl </dev/null
+
+# Schematics, symbols and testbench, typed out from the cell list
+$(SCHEMATICS) build/xschem/cells_tb.sch &: xschem/cells.tcl $(SIZING)
+	tclsh xschem/cells.tcl build/xschem
+
+# LVS netlists
+build/netlist/%.spice: build/xschem/%.sch | build/netlist
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/netlist $<
+
+build/netlist build/bench:
+	mkdir -p $@ $(HOME)/.xschem
+
+netlist: $(NETLISTS)
+
+# Cell testbench deck
+bench: build/bench/cells.sp
+build/bench/cells.sp: build/xschem/cells_tb.sch $(SCHEMATICS) xschem/deck.tcl | build/bench
+	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
+	tclsh xschem/deck.tcl build/bench/cells_tb.spice $@
+
+# Copy the typed-out views over the committed ones
+views: $(SCHEMATICS) build/bench/cells.sp
+	cp build/xschem/*.sch build/xschem/*.sym xschem/
+	cp build/bench/cells.sp benches/cells.sp
+
+# Whole sign-off on what was just built
+signoff: setup gds netlist bench
+	@echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending || true
+	signoff run signoff/emprow.toml
+
+# One group of checks while working
+drc lvs pex: setup gds netlist bench
+	signoff run signoff/emprow.toml --only $@
+
+check: setup netlist
+	python3 -m pytest -v tests
+
+test: check signoff
+
+clean:
+	rm -rf build

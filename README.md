@@ -1,0 +1,75 @@
+# emprow
+
+emprow is a set of Magic Tcl layout generators for SRAM row decoders on IHP SG13G2, built with the 1.2 V `sg13_lv_nmos` and `sg13_lv_pmos` devices, and the 6-to-64 row decoder made from them. The generators draw pitch-matched row cells at a 2.5 um row pitch, and each cell has an xschem schematic whose netlist is the LVS reference.
+
+The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. The list is in `tcl/cells.tcl`. Everything that is still open is listed in `signoff/pending`.
+
+## Quick start
+
+On a fresh machine that has the EDA tools and the PDK, two commands do all the set-up and run everything:
+
+```sh
+make signoff    # build every layout and netlist from source, then the whole sign-off
+make check      # the project's own tests
+```
+
+Both install what they need first (Debian and PyPI packages) and need root for that. `make test` runs the tests and then the sign-off.
+
+## Sign-off
+
+The project is judged by `signoff`, a command installed on the machine, against the specification in `signoff/emprow.limits.toml`. That file is a locked copy and is never edited. `signoff/emprow.toml` adds the cells, the benches and the planted faults.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that list holds a row.
+
+## Drawing a cell
+
+The generators run inside Magic with the kit's technology. Put `tcl/` on the Tcl package path and start Magic with the kit's rc file:
+
+```sh
+TCLLIBPATH=$PWD/tcl magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+```
+
+Then type `package require emprow` and a generator call. Each call draws one cell and returns its name.
+
+| command | cell |
+|---|---|
+| `emprow::inv -size 3.69` | `emprow_inv_3p69` |
+| `emprow::nand -inputs 3 -size 2.04` | `emprow_nand3_2p04` |
+| `emprow::nand -inputs 2 -size 1 -skew 1.15 -taps 0` | `emprow_nand2_1_k1p15_nt` |
+
+Sizes are in minimum inverters (Wn = 0.30 um, Wp = 0.60 um, L = 0.13 um). A NAND of size S has N x 0.30 x S um in each series NMOS and 0.60 x S x K um in each PMOS, where K is the `-skew`. `-taps 1`, the default, adds the substrate and well taps that a cell signed off on its own needs. Cells placed in the decoder are drawn with `-taps 0`.
+
+A bad argument stops the call with an error that names it, and no cell is left behind.
+
+## Cell layout
+
+A cell is one row pitch (2.5 um) high. The `vss` rail runs vertically along the left edge and the `vdd` rail along the right edge, both on Metal1. The NMOS sits on the left and the PMOS on the right, inside an n-well that reaches the right edge. The fingers of each device are stacked vertically in the pitch, and each gate line runs horizontally across both devices, so a wider device makes the cell longer and never taller. Inputs are Metal1 pads between the two devices, and the output `y` is Metal1.
+
+| port | direction | layer |
+|---|---|---|
+| `a`, `b`, `c` | input | Metal1 pad between NMOS and PMOS |
+| `y` | output | Metal1 |
+| `vdd` | supply | Metal1 rail, right edge |
+| `vss` | supply | Metal1 rail, left edge |
+
+The inverter folds into one or two fingers. A NAND is one series NMOS stack, with input `a` next to `vss` and the last input next to the output, and one PMOS finger per input. Each finger is at least 0.30 um wide, so that it holds a contact, and at most 6.0 um. Sizes outside these bounds are refused.
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make gds` | draws every listed cell in Magic into `build/gds/` |
+| `make netlist` | writes the schematics with `xschem/cells.tcl` and their netlists into `build/netlist/` |
+| `make bench` | writes the cell testbench deck `benches/cells.sp` from its xschem schematic |
+| `make drc`, `make lvs`, `make pex` | one group of the sign-off checks, on what was just built |
+| `make signoff` | all of the above, then `signoff run signoff/emprow.toml`, and prints `signoff/pending` |
+| `make check` | the generator tests in Magic and the cell testbench tests in ngspice |
+| `make test` | `make check`, then `make signoff` |
+
+## Tools
+
+emprow needs Magic, xschem, ngspice 45, netgen, KLayout with the kit's DRC and LVS decks, the `signoff` command, Tcl 8.6 with tcltest, and Python with pytest. The PDK is found through `PDK_ROOT`, and every tool is run with `PDK=ihp-sg13g2`.
+
+## Documents
+
+`doc/design_review.rst` lists the findings of both design reviews and the test or run that covers each. The short decks that tried the second review's cases are in `spice/review/`. `doc/runs.md` records how long the whole sign-off takes.

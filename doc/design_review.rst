@@ -1,0 +1,102 @@
+Design review
+=============
+
+This table follows every finding of the design review of the architecture and of its second review. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says "open" and names the part that will cover it, and that part stands in ``signoff/pending``.
+
+Findings of the architecture review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A six-bit address change draws about 2.1 pC from ``vdd_int`` in 0.5 ns. A filter sized from its time constant alone sags 45 to 350 mV and pushes the SS delay past 600 ps. Benches that start from rest miss the resting drop.
+     - Size the capacitor from the worst access charge over a 20 mV sag and the resistor from the time constant. Run a train of accesses before the measured one, print the lowest ``vdd_int``, and compare the simulated sag with Q/C once.
+     - Open: the supply filter study (``todo:study``) and the ``delay`` and ``droop`` benches.
+   * - R2
+     - high
+     - At SS with the address edge 1.8 ns into the droop, the drooping address pin costs another 4 to 6% on top of the rail term, 13 to 20% in all.
+     - Budget droop as a rail term plus an input term, choose the filter time constant and the stage-1 skew together, and separate the terms with a run whose address drivers sit on an ideal supply.
+     - Open: the supply filter study and the ``droop`` bench.
+   * - R3
+     - high
+     - Halving stage 6 adds about 28 ps at SS, so a decoder at the 510 ps target still passes the 600 ps row.
+     - Turn the datasheet delay and slew into ``[[goal]]`` bounds at the signed-off figure plus 3%, give the fault one entry on ``spec:delay`` and one on the goal, and compare the faulted delay with tp0 x h / 2.
+     - Open: the decoder sign-off and the fault ``final driver width halved``.
+   * - R4
+     - high
+     - Each low-group predecoded line has taps on rows j to j + 56, so its wire is 40 to 43 fF and stage 4 slows by 13 to 18 ps at SS.
+     - Carry each group's own wire in the sizing, size stage 4 per group, keep lines that swap on a one-bit change off neighbouring tracks, and pick the worst transitions on the extracted netlist at SS.
+     - Open: the sizing script (``todo:sizing``), the predecoder layout and the ``delay`` bench.
+   * - R5
+     - high
+     - 64 full ``wl32`` loads make one bench run 25 to 155 s and a whole sign-off 20 to 78 minutes.
+     - Keep the full load only on watched lines and a lumped equivalent elsewhere, set a maximum step in every deck, share one deck between the droop alignments, and time one extracted SS delay run and one whole ``signoff run`` on two cores.
+     - The whole ``signoff run`` on two cores is timed for every issue in ``doc/runs.md``. Open: the lumped load and the extracted SS delay run (``todo:wl32``, ``todo:bench-delay``).
+   * - R6
+     - medium
+     - CACE reads a result file written by a ``.control`` block, and the sign-off decks have none.
+     - Netlist each testbench twice, once as the plain deck and once as the CACE template, and hold ``make cace`` at TT within 1% of ``signoff sim --schematic``.
+     - Open: the CACE datasheet (``todo:cace``).
+   * - R7
+     - medium
+     - With taps in every slice pair a deleted guard ring passes a distance rule, and a script that reads N+ from nSD finds nothing in SG13G2.
+     - Require exactly one closed p+ ring on ``vss`` and fail on an empty N+, tie or ring set. Cases: no ring, a ring with a 1 um gap, an empty N+ set.
+     - Open: the own latch-up check (``todo:latchup-check``).
+   * - R8
+     - medium
+     - Removing one cut of a two-cut via leaves the wordline connected, so LVS still matches.
+     - The patch removes the whole via between the driver output and the wordline pin, and a run confirms that LVS reports the open.
+     - Open: the fault ``wordline driver output via removed``.
+   * - R9
+     - low
+     - The reference's 664.45 ps uses h rounded to 3.66, so a test held to the exact h fails a correct script.
+     - Hold 664.45 ps with h to two decimals and 664.97 ps with the exact h, each within 0.01 ps, and the stage input capacitances within 1e-4 relative.
+     - Open: the sizing test.
+   * - R10
+     - low
+     - NMOS decoupling leaks about 1.6 uA for 50 pF, PMOS about 275 nA, against the 200 nA stretch row.
+     - Decouple with PMOS and MIM capacitors and report the filter's leakage apart from the logic's.
+     - Open: the supply filter study.
+
+Second review of the architecture
+---------------------------------
+
+These cases were raised by reading the architecture and the specification. None of the parts that they concern is built yet, so each is carried as a rule on the part's pending row. Cases S1 and S4 were each tried with the shortest deck that shows them, at TT, in ``spice/review/``. Cases S2 and S3 are arithmetic on the architecture's own figures and were worked out without a simulation. To repeat a run, copy the kit's ``.spiceinit`` beside the deck and run ``PDK=ihp-sg13g2 ngspice -b DECK`` there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - medium
+     - ``wl32`` holds source and drain of every access device at ``vdd``, so no channel forms. In a real cell one storage node is at 0 V and one access device per cell inverts. The review put the missing load at up to 18 fF. The run ``spice/review/wl32_channel.sp`` gives 23.5 fF for the 64 gates with every node at ``vdd`` and 26.3 fF with one storage node per cell at 0 V, so the case holds but the load grows by 2.8 fF (12%). The rise at the wordline grows from 42.8 to 47.7 ps behind a 7.43 inverter.
+     - In each cell of ``wl32``, hold the storage side of one access device at ``vss`` and the other at ``vdd``, with both bitlines at ``vdd``, and size stage 6 from the load measured that way.
+     - Open: ``wl32`` and its measurement (``todo:wl32``).
+   * - S2
+     - high
+     - With 2.1 pC per six-bit change the resting drop at 200 MHz and 80 ohm is 34 mV, not 19 mV, and 80 ohm with 50 pF is 4 ns, not the 7 to 9 ns required. At 160 ohm the drop is 67 mV. A train that alternates addresses 0 and 63 draws the most charge, while a counting train passes. The arithmetic holds.
+     - Define the access train as alternating six-bit changes at the rated rate, run until ``vdd_int`` settles, and compute the resting drop from the measured charge with a resistor that meets the time constant.
+     - Open: the supply filter study (``todo:study``) and the ``delay`` and ``droop`` benches.
+   * - S3
+     - high
+     - The 105 pF that meets the 20 mV sag with 2.1 pC is about 7,350 um2 of PMOS capacitance, which leaks about 590 nA at TT against the 200 nA stretch row. The arithmetic holds.
+     - Tabulate leakage and area beside sag in the filter study, and choose the split between MIM and PMOS capacitance and the access charge before layout so that both budgets close.
+     - Open: the supply filter study (``todo:study``).
+   * - S4
+     - medium
+     - The ``glitch`` bench tries at most 30 ps between address groups. On a change from 0 to 9 with the high-group line falling later than the low-group line rises, the run ``spice/review/skew_glitch.sp`` (predecoded lines with 60 ps ramps, row gate of size 2.03, driver of size 7.43) keeps the unselected wordline under 10% of ``vdd`` up to about 62 ps of skew with the early line at the top of the NMOS stack, and up to about 70 ps with it at the foot. At 150 ps the wordline pulses to 89 to 94% of ``vdd``. The limit follows the slew of the predecoded lines. The opposite order gives no pulse.
+     - State the largest skew across all twelve address pins for which the glitch figure holds, in the port table and the datasheet, choose the row gate's stack order with it, and bench that skew.
+     - Open: the ``glitch`` bench and the datasheet (``todo:bench-glitch``, ``todo:datasheet``).

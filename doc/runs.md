@@ -8,6 +8,6 @@ time taskset -c 0,1 signoff run signoff/emprow.toml
 
 | change | commit | cells | benches | faults | wall time | verdict |
 |---|---|---|---|---|---|---|
-| row inverter and NAND cells | 2b64d15 | 13 | `cells` at TT, SS and FF | 1 | 90 s | SIGNOFF OPEN |
+| row inverter and NAND cells | a91f92e | 13 | `cells` at TT, SS and FF | 1 | 55 s | SIGNOFF OPEN |
 
-In that run `drc` took 47 s, `lvs` and `pex` 5 s each, `spec` 77 s and `faults` 12 s. The checks overlap, so these add up to more than the wall time.
+In that run `drc` took 10 s, `lvs` and `pex` 4 s each, `spec` 46 s and `faults` 8 s. The checks overlap, so these add up to more than the wall time.

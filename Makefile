@@ -37,6 +37,7 @@ build/netlist build/bench:
 	mkdir -p $@ $(HOME)/.xschem
 
 netlist: $(NETLISTS)
+	@test -n "$(strip $(CELLS))" || { echo "netlist: tcl/list_cells.tcl printed no cells" >&2; exit 1; }
 
 # Cell testbench deck
 bench: build/bench/cells.sp

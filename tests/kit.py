@@ -7,9 +7,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def kit_tech(tool):
+    """The kit's set-up folder for one tool."""
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / tool
+
+
 def magic_rc():
     """The kit's Magic start-up file."""
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    return kit_tech("magic") / "ihp-sg13g2.magicrc"
 
 
 def listed_cells():

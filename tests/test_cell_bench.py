@@ -4,11 +4,10 @@ import os
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from kit import ROOT, listed_cells
+from kit import ROOT, kit_tech, listed_cells
 
 CASES = ROOT / "tests" / "cases"
 NETLISTS = ROOT / "build" / "netlist"
@@ -28,8 +27,7 @@ def simulation_netlist(path):
 
 def run_bench(folder, replace=None):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    init = (kit / ".spiceinit").read_text()
+    init = (kit_tech("ngspice") / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
 
     cells = {}

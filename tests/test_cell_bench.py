@@ -1,9 +1,11 @@
 """Cell testbench measurements, on schematic netlists at TT."""
 
+import math
 import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -11,8 +13,16 @@ from kit import ROOT, kit_tech, listed_cells
 
 CASES = ROOT / "tests" / "cases"
 NETLISTS = ROOT / "build" / "netlist"
+BENCH = ROOT / "benches" / "cells.sp"
 CELLS = [name.removeprefix("emprow_") for name in listed_cells()]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+WRONG_CELLS = [
+    ("emprow_inv_1_no_pullup.spice", "inv_1"),
+    ("emprow_inv_1_no_pulldown.spice", "inv_1"),
+    ("emprow_nand2_1_gate_swapped.spice", "nand2_1"),
+]
+CHAIN_CELL = "inv_1"
+CHAIN_TOLERANCE = 0.10
 
 
 def simulation_netlist(path):
@@ -25,32 +35,35 @@ def simulation_netlist(path):
     return "\n".join(lines)
 
 
-def run_bench(folder, replace=None):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    init = (kit_tech("ngspice") / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-
+def cell_netlists(replace=None):
     cells = {}
     for cell in CELLS:
         path = NETLISTS / f"emprow_{cell}.spice"
         assert path.exists(), f"{path} is missing, run make netlist first"
         cells[cell] = path
     cells.update(replace or {})
+    return [simulation_netlist(path) for path in cells.values()]
 
-    bench = (ROOT / "benches" / "cells.sp").read_text().splitlines()
-    body = [line for line in bench[1:] if line.strip().lower() != ".end"]
-    deck = ["* emprow cell bench test at TT",
+
+def simulate(folder, title, body, replace=None):
+    """Run one deck at TT with every cell's netlist and return its printed figures."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder.mkdir(parents=True, exist_ok=True)
+    init = (kit_tech("ngspice") / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+
+    deck = [f"* {title}",
             ".lib cornerMOSlv.lib mos_tt",
             ".temp 27",
             ".param vdd=1.2",
-            *[simulation_netlist(path) for path in cells.values()],
+            *cell_netlists(replace),
             *body,
             ".end"]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
 
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True, timeout=300,
+                          capture_output=True, text=True, timeout=900,
                           stdin=subprocess.DEVNULL)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output[-3000:]
@@ -62,27 +75,87 @@ def run_bench(folder, replace=None):
     return figures, output
 
 
+def run_bench(folder, replace=None, bench=BENCH):
+    lines = bench.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return simulate(folder, "emprow cell bench test at TT", body, replace)
+
+
+def chain_body(cell, stages=5, timed=3):
+    """Five fan-out-of-4 stages of one inverter, each side copy loaded by four copies of its own."""
+    lines = ["Vdd vdd 0 {vdd}",
+             "Vchain chain0 0 pulse(0 {vdd} 100p 30p 30p 470p 10n)"]
+    for stage in range(1, stages + 1):
+        lines.append(f"xstage{stage} chain{stage - 1} chain{stage} vdd 0 emprow_{cell}")
+        sides = 3 if stage < stages else 4
+        for side in range(1, sides + 1):
+            stem = f"side{stage}_{side}"
+            lines.append(f"x{stem} chain{stage} {stem} vdd 0 emprow_{cell}")
+            for load in range(1, 5):
+                lines.append(f"x{stem}_load{load} {stem} {stem}_load{load} vdd 0 emprow_{cell}")
+
+    before, after = f"chain{timed - 1}", f"chain{timed}"
+    half = "val='vdd/2'"
+    lines += [".tran 1p 1.5n 0 1p",
+              f".meas tran t_hl trig v({before}) {half} rise=1 targ v({after}) {half} fall=1",
+              f".meas tran t_lh trig v({before}) {half} fall=1 targ v({after}) {half} rise=1",
+              ".meas tran chain_tphl_ps param='t_hl*1e12'",
+              ".meas tran chain_tplh_ps param='t_lh*1e12'",
+              ".meas tran chain_fo4_ps param='max(t_hl,t_lh)*1e12'"]
+    return lines
+
+
+def fo4_mismatch(bench, tag, chain):
+    """Largest relative difference between one cell's bench figures and the chain's,
+    over the falling edge, the rising edge and the worse of the two."""
+    worst = 0.0
+    for name in ("tphl_ps", "tplh_ps", "fo4_ps"):
+        if f"{tag}_{name}" not in bench:
+            raise KeyError(f"the bench printed no {tag}_{name}")
+        if f"chain_{name}" not in chain:
+            raise KeyError(f"the chain printed no chain_{name}")
+        measured, expected = bench[f"{tag}_{name}"], chain[f"chain_{name}"]
+        if not (math.isfinite(measured) and math.isfinite(expected) and measured > 0 and expected > 0):
+            raise ValueError(f"{name}: bench {measured} against chain {expected}")
+        worst = max(worst, abs(measured / expected - 1))
+    return worst
+
+
 @pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    print("running the cell bench on the schematic netlists")
-    return run_bench(tmp_path_factory.mktemp("clean"))
+def runs(tmp_path_factory):
+    """Run every deck of this file at once, one ngspice thread each, a core each at most."""
+    folder = tmp_path_factory.mktemp("bench")
+    jobs = {
+        "clean": lambda: run_bench(folder / "clean"),
+        "chain": lambda: simulate(folder / "chain", "five fan-out-of-4 stages",
+                                  chain_body(CHAIN_CELL)),
+        "single_copy": lambda: run_bench(folder / "single_copy",
+                                         bench=CASES / "cells_single_copy_drive.sp"),
+    }
+    for case, cell in WRONG_CELLS:
+        jobs[case] = lambda case=case, cell=cell: run_bench(folder / case, {cell: CASES / case})
+
+    print(f"running {len(jobs)} decks on the schematic netlists")
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        started = {name: pool.submit(job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in started.items()}
 
 
-def test_every_figure_is_printed(clean):
-    figures, output = clean
+def test_every_figure_is_printed(runs):
+    figures, output = runs["clean"]
     for cell in CELLS:
         for name in ("logic_pct", "tphl_ps", "tplh_ps", "fo4_ps"):
             assert f"{cell}_{name}" in figures, f"{cell}_{name} missing:\n{output[-2000:]}"
 
 
-def test_correct_cells_pass_the_logic_rows(clean):
-    figures, _ = clean
+def test_correct_cells_pass_the_logic_rows(runs):
+    figures, _ = runs["clean"]
     for cell in CELLS:
         assert figures[f"{cell}_logic_pct"] > 99.0, cell
 
 
-def test_fo4_is_the_worse_edge(clean):
-    figures, _ = clean
+def test_fo4_is_the_worse_edge(runs):
+    figures, _ = runs["clean"]
     # The listed cells hold both orders, so a measure stuck on one edge fails
     falling = [cell for cell in CELLS if figures[f"{cell}_tphl_ps"] > figures[f"{cell}_tplh_ps"]]
     rising = [cell for cell in CELLS if figures[f"{cell}_tplh_ps"] > figures[f"{cell}_tphl_ps"]]
@@ -92,27 +165,78 @@ def test_fo4_is_the_worse_edge(clean):
         assert figures[f"{cell}_fo4_ps"] == pytest.approx(worse, rel=1e-4), cell
 
 
-def test_fo4_against_logical_effort(clean):
+def test_fo4_against_logical_effort(runs):
     """Logical effort puts a NAND2's fan-out-of-4 delay at (p + 4g) / (1 + 4) = 7.33 / 5
     of the inverter's, with p = 2 and g = 4/3."""
-    figures, _ = clean
+    figures, _ = runs["clean"]
     ratio = figures["nand2_1_fo4_ps"] / figures["inv_1_fo4_ps"]
     print(f"nand2 over inverter fan-out-of-4 delay: {ratio:.3f}")
     assert ratio == pytest.approx((2 + 4 * 4 / 3) / 5, rel=0.2)
 
 
-@pytest.mark.parametrize("case, cell", [
-    ("emprow_inv_1_no_pullup.spice", "inv_1"),
-    ("emprow_inv_1_no_pulldown.spice", "inv_1"),
-    ("emprow_nand2_1_gate_swapped.spice", "nand2_1"),
-])
-def test_wrong_cell_fails_its_logic_row(tmp_path, case, cell):
-    print(f"running the cell bench with {case}")
-    figures, _ = run_bench(tmp_path, {cell: CASES / case})
+def test_fo4_matches_a_chain_of_five_stages(runs):
+    bench, _ = runs["clean"]
+    chain, _ = runs["chain"]
+    mismatch = fo4_mismatch(bench, CHAIN_CELL, chain)
+    print(f"{CHAIN_CELL}: bench {bench[f'{CHAIN_CELL}_tphl_ps']:.1f} and {bench[f'{CHAIN_CELL}_tplh_ps']:.1f} ps, "
+          f"chain {chain['chain_tphl_ps']:.1f} and {chain['chain_tplh_ps']:.1f} ps, mismatch {mismatch:.1%}")
+    assert mismatch <= CHAIN_TOLERANCE
+
+
+def test_single_copy_drive_misses_the_chain(runs):
+    single, _ = runs["single_copy"]
+    chain, _ = runs["chain"]
+    mismatch = fo4_mismatch(single, CHAIN_CELL, chain)
+    print(f"{CHAIN_CELL} with a single-copy drive: fo4 {single[f'{CHAIN_CELL}_fo4_ps']:.1f} ps "
+          f"against {chain['chain_fo4_ps']:.1f} ps, mismatch {mismatch:.1%}")
+    assert mismatch > CHAIN_TOLERANCE
+
+
+@pytest.mark.parametrize("case, cell", WRONG_CELLS)
+def test_wrong_cell_fails_its_logic_row(runs, case, cell):
+    figures, _ = runs[case]
     assert figures[f"{cell}_logic_pct"] < 90, figures[f"{cell}_logic_pct"]
     others = [name for name in CELLS if name != cell]
     for name in others:
         assert figures[f"{name}_logic_pct"] > 99.0, name
+
+
+CHAIN = {"chain_tphl_ps": 70.0, "chain_tplh_ps": 68.0, "chain_fo4_ps": 70.0}
+
+
+def bench_figures(tphl, tplh):
+    return {"inv_1_tphl_ps": tphl, "inv_1_tplh_ps": tplh, "inv_1_fo4_ps": max(tphl, tplh)}
+
+
+@pytest.mark.parametrize("tphl, tplh, within", [
+    (70.0 * 1.099, 68.0, True),
+    (70.0 * 1.101, 68.0, False),
+    (70.0 * 0.899, 68.0, False),
+    (70.0, 68.0 * 1.101, False),
+    (70.0, 68.0 * 0.901, True),
+])
+def test_mismatch_limit_on_each_edge(tphl, tplh, within):
+    assert (fo4_mismatch(bench_figures(tphl, tplh), "inv_1", CHAIN) <= CHAIN_TOLERANCE) is within
+
+
+@pytest.mark.parametrize("tphl, tplh", [(70.0 * 1.12, 68.0 * 1.03), (70.0 * 1.03, 68.0 * 1.12)])
+def test_mismatch_takes_the_worse_edge_in_either_order(tphl, tplh):
+    assert fo4_mismatch(bench_figures(tphl, tplh), "inv_1", CHAIN) == pytest.approx(0.12)
+
+
+def test_mismatch_refuses_a_missing_figure():
+    bench = bench_figures(70.0, 68.0)
+    del bench["inv_1_tplh_ps"]
+    with pytest.raises(KeyError, match="inv_1_tplh_ps"):
+        fo4_mismatch(bench, "inv_1", CHAIN)
+    with pytest.raises(KeyError, match="chain_fo4_ps"):
+        fo4_mismatch(bench_figures(70.0, 68.0), "inv_1", {"chain_tphl_ps": 70.0, "chain_tplh_ps": 68.0})
+
+
+@pytest.mark.parametrize("value", [float("nan"), 0.0, -70.0, float("inf")])
+def test_mismatch_refuses_a_garbled_figure(value):
+    with pytest.raises(ValueError):
+        fo4_mismatch(bench_figures(value, 68.0), "inv_1", CHAIN)
 
 
 @pytest.mark.parametrize("case, message", [

@@ -22,9 +22,11 @@ set stop_time 4e-9
 set max_step 1e-12
 
 # Space the testbench grid so that facing net labels do not overlap, with room for three input sources
+# and three rows of side copies below each delay chain
 set source_pitch 320
 set cell_pitch 600
-set row_pitch 260
+set side_pitch 200
+set row_pitch [expr {4 * $side_pitch + 60}]
 set logic_column [expr {3 * $source_pitch + 300}]
 set delay_column [expr {$logic_column + 2 * $cell_pitch}]
 
@@ -274,23 +276,46 @@ proc logic_block {description x y} {
     return [list $lines $measures]
 }
 
-# Time a DUT copy driven through a shaping copy and loaded by four more
+# Place a side copy on one net with four more copies on its output
+proc side_copy {description stem x y input} {
+    global cell_pitch
+    set lines [instance $description x$stem $x $y [dict create a $input y ${stem}_y vss 0]]
+    for {set load 1} {$load <= 4} {incr load} {
+        lappend lines {*}[instance $description x${stem}_load$load [expr {$x + $load * $cell_pitch}] $y \
+            [dict create a ${stem}_y y ${stem}_load_y$load vss 0]]
+    }
+    return $lines
+}
+
+# Time a DUT copy whose input edge comes out of a fan-out-of-4 chain, loaded by four more
 proc delay_block {description x y} {
-    global ramp drive_rise drive_fall cell_pitch
+    global ramp drive_rise drive_fall cell_pitch side_pitch
     set tag [tag $description]
     set lines {}
 
     set width [expr {$drive_fall - $drive_rise - $ramp}]
     set pulse "pulse(0 {vdd} [picoseconds $drive_rise] [picoseconds $ramp] [picoseconds $ramp] [picoseconds $width] 10n)"
     lappend lines {*}[voltage_source V${tag}_drive $x $y ${tag}_drive $pulse]
-    set column [expr {$x + $cell_pitch}]
-    lappend lines {*}[instance $description x${tag}_shape $column $y [dict create a ${tag}_drive y ${tag}_dut_a vss 0]]
-    incr column $cell_pitch
-    lappend lines {*}[instance $description x${tag}_dut $column $y [dict create a ${tag}_dut_a y ${tag}_dut_y vss 0]]
+
+    # Shape the edge through two stages that each drive four copies
+    set column $x
+    set stages [list first ${tag}_drive ${tag}_shape_a shape ${tag}_shape_a ${tag}_dut_a dut ${tag}_dut_a ${tag}_dut_y]
+    foreach {stage input output} $stages {
+        incr column $cell_pitch
+        lappend lines {*}[instance $description x${tag}_$stage $column $y [dict create a $input y $output vss 0]]
+    }
     for {set load 1} {$load <= 4} {incr load} {
         incr column $cell_pitch
         lappend lines {*}[instance $description x${tag}_load$load $column $y \
             [dict create a ${tag}_dut_y y ${tag}_load_y$load vss 0]]
+    }
+
+    # Load every side copy as a chain would, because an unloaded one switches early
+    # and its Miller charge slows the DUT's input edge
+    for {set side 1} {$side <= 3} {incr side} {
+        set row [expr {$y + $side * $side_pitch}]
+        lappend lines {*}[side_copy $description ${tag}_first_side$side [expr {$x + $cell_pitch}] $row ${tag}_shape_a]
+        lappend lines {*}[side_copy $description ${tag}_shape_side$side [expr {$x + 6 * $cell_pitch}] $row ${tag}_dut_a]
     }
 
     # Measure from DUT input to DUT output at half supply

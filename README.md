@@ -54,6 +54,22 @@ A cell is one row pitch (2.5 um) high. The `vss` rail runs vertically along the 
 
 The inverter folds into one or two fingers. A NAND is one series NMOS stack, with input `a` next to `vss` and the last input next to the output, and one PMOS finger per input. Each finger is at least 0.30 um wide, so that it holds a contact, and at most 6.0 um. Sizes outside these bounds are refused.
 
+## Cell testbench
+
+`benches/cells.sp` runs every listed cell at each corner of the sign-off, on its extracted netlist. It is typed out as an xschem testbench by `xschem/cells.tcl` and netlisted by `make bench`. Each cell has two parts in it.
+
+The logic part steps one copy through every input vector twice, with one more copy as its load. The row `TAG_logic` is the worst output level of the second pass, toward the expected rail, in percent of `vdd`.
+
+The delay part times one copy, the DUT, which drives four copies. Its input edge comes out of a fan-out-of-4 chain. The bench's 30 ps ramp passes through two copies of the cell, each of which drives the next stage and three side copies, and each side copy drives four copies of its own. A NAND is driven on input `a`, with its other inputs at `vdd`. The figures are taken from the DUT's input to its output at half of `vdd`.
+
+| figure | meaning |
+|---|---|
+| `TAG_tphl_ps` | output falling |
+| `TAG_tplh_ps` | output rising |
+| `TAG_fo4_ps` | the worse of the two, judged by the row `TAG_fo4` |
+
+`doc/sizing.md` explains why the side copies are loaded, with the run that compares drive arrangements.
+
 ## Make targets
 
 | target | does |
@@ -72,4 +88,4 @@ emprow needs Magic, xschem, ngspice 45, netgen, KLayout with the kit's DRC and L
 
 ## Documents
 
-`doc/design_review.rst` lists the findings of both design reviews and the test or run that covers each. The short decks that tried the second review's cases are in `spice/review/`. `doc/runs.md` records how long the whole sign-off takes.
+`doc/design_review.rst` lists the findings of both design reviews and the test or run that covers each. The short decks that tried the second review's cases are in `spice/review/`, with `fo4_drive.sp`, which compares ways of driving a cell under test (typed out by `fo4_drive.tcl`). `doc/sizing.md` holds the rule for the input edge of every delay bench. `doc/runs.md` records how long the whole sign-off takes and the fan-out-of-4 delay of each row cell.

@@ -9,5 +9,28 @@ time taskset -c 0,1 signoff run signoff/emprow.toml
 | change | commit | cells | benches | faults | wall time | verdict |
 |---|---|---|---|---|---|---|
 | row inverter and NAND cells | a91f92e | 13 | `cells` at TT, SS and FF | 1 | 55 s | SIGNOFF OPEN |
+| fan-out-of-4 drive in the cell bench | a97873c | 13 | `cells` at TT, SS and FF | 1 | 342 s | SIGNOFF OPEN |
 
-In that run `drc` took 10 s, `lvs` and `pex` 4 s each, `spec` 46 s and `faults` 8 s. The checks overlap, so these add up to more than the wall time.
+In the run at a91f92e, `drc` took 10 s, `lvs` and `pex` 4 s each, `spec` 46 s and `faults` 8 s. The checks overlap, so these add up to more than the wall time.
+
+In the run at a97873c, `drc` took 12 s, `lvs` and `pex` 5 s each, `spec` 333 s and `faults` 8 s. The cell bench now holds 39 copies of each cell instead of 8, because every cell under test is driven through two fan-out-of-4 stages whose side copies are loaded (`doc/sizing.md`). One run of the bench at TT on the schematic netlists takes about 127 s on one core, against 19 s before. The deck runs for 4 ns, which the NAND3 logic vectors need, although the last delay edge of the SS run ends at 1.13 ns (`t_nand3_0p5_lh`), so a delay deck of its own would run shorter.
+
+## Fan-out-of-4 delay of the row cells
+
+The `fo4` rows are stretch rows, so they gate nothing. This table gives the worse edge of each cell on its extracted netlist, from the runs at 0d10901 (single-copy drive) and at a97873c (fan-out-of-4 drive), read from `spec/values.csv` of each run. The corrected bench misses four bounds at SS, and `signoff` prints those rows as missed.
+
+| cell | stretch bound | TT | SS | FF |
+|---|---|---|---|---|
+| `emprow_inv_1` | 100 ps, missed at SS | 50.9 to 75.4 ps | 83.4 to 123.5 ps | 33.6 to 49.0 ps |
+| `emprow_inv_3p69` | 100 ps | 40.8 to 61.4 ps | 65.1 to 97.2 ps | 27.7 to 41.0 ps |
+| `emprow_inv_7p55` | 100 ps | 37.0 to 55.9 ps | 58.2 to 87.3 ps | 25.4 to 37.9 ps |
+| `emprow_inv_7p43` | 100 ps | 37.0 to 56.0 ps | 58.3 to 87.5 ps | 25.4 to 37.9 ps |
+| `emprow_nand3_2p04` | 193 ps | 84.9 to 108.2 ps | 130.3 to 166.7 ps | 57.8 to 74.2 ps |
+| `emprow_nand3_2p03` | 193 ps | 84.9 to 108.2 ps | 130.2 to 166.7 ps | 57.8 to 74.2 ps |
+| `emprow_nand2_1` | 147 ps, missed at SS | 67.6 to 95.5 ps | 108.9 to 154.6 ps | 46.0 to 62.3 ps |
+| `emprow_inv_20` | 100 ps | 33.4 to 50.9 ps | 52.2 to 79.0 ps | 23.2 to 34.7 ps |
+| `emprow_nand3_0p5` | 193 ps, missed at SS | 110.7 to 145.5 ps | 177.7 to 239.1 ps | 72.7 to 95.8 ps |
+| `emprow_nand3_6p66` | 193 ps | 82.0 to 102.0 ps | 126.3 to 157.4 ps | 56.2 to 70.1 ps |
+| `emprow_nand2_0p5` | 147 ps, missed at SS | 82.2 to 113.8 ps | 137.0 to 191.9 ps | 54.2 to 71.7 ps |
+| `emprow_nand2_10` | 147 ps | 53.8 to 70.5 ps | 83.6 to 109.7 ps | 36.3 to 48.3 ps |
+| `emprow_nand3_2p04_k1p15` | 193 ps | 79.4 to 103.0 ps | 122.6 to 163.4 ps | 53.9 to 70.5 ps |

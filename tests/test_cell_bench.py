@@ -174,22 +174,15 @@ def test_fo4_against_logical_effort(runs):
     assert ratio == pytest.approx((2 + 4 * 4 / 3) / 5, rel=0.2)
 
 
-def test_fo4_matches_a_chain_of_five_stages(runs):
-    bench, _ = runs["clean"]
+@pytest.mark.parametrize("run, within", [("clean", True), ("single_copy", False)])
+def test_fo4_against_a_chain_of_five_stages(runs, run, within):
+    """The bench must agree with the chain, and the old single-copy drive must not."""
+    bench, _ = runs[run]
     chain, _ = runs["chain"]
     mismatch = fo4_mismatch(bench, CHAIN_CELL, chain)
-    print(f"{CHAIN_CELL}: bench {bench[f'{CHAIN_CELL}_tphl_ps']:.1f} and {bench[f'{CHAIN_CELL}_tplh_ps']:.1f} ps, "
+    print(f"{run}: bench {bench[f'{CHAIN_CELL}_tphl_ps']:.1f} and {bench[f'{CHAIN_CELL}_tplh_ps']:.1f} ps, "
           f"chain {chain['chain_tphl_ps']:.1f} and {chain['chain_tplh_ps']:.1f} ps, mismatch {mismatch:.1%}")
-    assert mismatch <= CHAIN_TOLERANCE
-
-
-def test_single_copy_drive_misses_the_chain(runs):
-    single, _ = runs["single_copy"]
-    chain, _ = runs["chain"]
-    mismatch = fo4_mismatch(single, CHAIN_CELL, chain)
-    print(f"{CHAIN_CELL} with a single-copy drive: fo4 {single[f'{CHAIN_CELL}_fo4_ps']:.1f} ps "
-          f"against {chain['chain_fo4_ps']:.1f} ps, mismatch {mismatch:.1%}")
-    assert mismatch > CHAIN_TOLERANCE
+    assert (mismatch <= CHAIN_TOLERANCE) is within
 
 
 @pytest.mark.parametrize("case, cell", WRONG_CELLS)

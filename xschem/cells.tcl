@@ -276,8 +276,8 @@ proc logic_block {description x y} {
     return [list $lines $measures]
 }
 
-# Place a side copy on one net with four more copies on its output
-proc side_copy {description stem x y input} {
+# Place a copy on one net with four more copies on its output
+proc loaded_copy {description stem x y input} {
     global cell_pitch
     set lines [instance $description x$stem $x $y [dict create a $input y ${stem}_y vss 0]]
     for {set load 1} {$load <= 4} {incr load} {
@@ -298,24 +298,19 @@ proc delay_block {description x y} {
     lappend lines {*}[voltage_source V${tag}_drive $x $y ${tag}_drive $pulse]
 
     # Shape the edge through two stages that each drive four copies
-    set column $x
-    set stages [list first ${tag}_drive ${tag}_shape_a shape ${tag}_shape_a ${tag}_dut_a dut ${tag}_dut_a ${tag}_dut_y]
-    foreach {stage input output} $stages {
-        incr column $cell_pitch
-        lappend lines {*}[instance $description x${tag}_$stage $column $y [dict create a $input y $output vss 0]]
-    }
-    for {set load 1} {$load <= 4} {incr load} {
-        incr column $cell_pitch
-        lappend lines {*}[instance $description x${tag}_load$load $column $y \
-            [dict create a ${tag}_dut_y y ${tag}_load_y$load vss 0]]
-    }
+    set column [expr {$x + $cell_pitch}]
+    lappend lines {*}[instance $description x${tag}_first $column $y [dict create a ${tag}_drive y ${tag}_shape_a vss 0]]
+    incr column $cell_pitch
+    lappend lines {*}[instance $description x${tag}_shape $column $y [dict create a ${tag}_shape_a y ${tag}_dut_a vss 0]]
+    incr column $cell_pitch
+    lappend lines {*}[loaded_copy $description ${tag}_dut $column $y ${tag}_dut_a]
 
     # Load every side copy as a chain would, because an unloaded one switches early
     # and its Miller charge slows the DUT's input edge
     for {set side 1} {$side <= 3} {incr side} {
         set row [expr {$y + $side * $side_pitch}]
-        lappend lines {*}[side_copy $description ${tag}_first_side$side [expr {$x + $cell_pitch}] $row ${tag}_shape_a]
-        lappend lines {*}[side_copy $description ${tag}_shape_side$side [expr {$x + 6 * $cell_pitch}] $row ${tag}_dut_a]
+        lappend lines {*}[loaded_copy $description ${tag}_first_side$side [expr {$x + $cell_pitch}] $row ${tag}_shape_a]
+        lappend lines {*}[loaded_copy $description ${tag}_shape_side$side [expr {$x + 6 * $cell_pitch}] $row ${tag}_dut_a]
     }
 
     # Measure from DUT input to DUT output at half supply

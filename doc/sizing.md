@@ -23,4 +23,4 @@ The side copies must be loaded. An unloaded side copy switches early, and the ch
 | third of five stages, each with three loaded side copies | 72.9 ps |
 | third stage of a chain of 1, 4, 16, 64 and 256 copies in parallel | 73.4 ps |
 
-The test `test_fo4_matches_a_chain_of_five_stages` in `tests/test_cell_bench.py` holds the cell bench's figures for `emprow_inv_1` at TT within 10% of a chain of five such stages, on each edge. `test_single_copy_drive_misses_the_chain` runs the old arrangement, kept in `tests/cases/cells_single_copy_drive.sp`, and requires it to miss the chain by more than 10%.
+The test `test_fo4_against_a_chain_of_five_stages` in `tests/test_cell_bench.py` holds the cell bench's figures for `emprow_inv_1` at TT within 10% of a chain of five such stages, on each edge. It also runs the old arrangement, kept in `tests/cases/cells_single_copy_drive.sp`, and requires that one to miss the chain by more than 10%.

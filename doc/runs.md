@@ -15,6 +15,8 @@ In the run at a91f92e, `drc` took 10 s, `lvs` and `pex` 4 s each, `spec` 46 s an
 
 In the run at a97873c, `drc` took 12 s, `lvs` and `pex` 5 s each, `spec` 333 s and `faults` 8 s. The cell bench now holds 39 copies of each cell instead of 8, because every cell under test is driven through two fan-out-of-4 stages whose side copies are loaded (`doc/sizing.md`). One run of the bench at TT on the schematic netlists takes about 127 s on one core, against 19 s before. The deck runs for 4 ns, which the NAND3 logic vectors need, although the last delay edge of the SS run ends at 1.13 ns (`t_nand3_0p5_lh`), so a delay deck of its own would run shorter.
 
+The whole CI job must end within 60 minutes. On a clean clone at fb3030e, held to two cores with `taskset -c 0,1`, `.ci/run` took 658 s: `make check` took 269 s for 32 tests, and the sign-off's `spec` step took 374 s. Its figures equal those of the run at a97873c, which differs only in the names of the DUT's load copies. The six ngspice decks of `tests/test_cell_bench.py` run at once, one per available core.
+
 ## Fan-out-of-4 delay of the row cells
 
 The `fo4` rows are stretch rows, so they gate nothing. This table gives the worse edge of each cell on its extracted netlist, from the runs at 0d10901 (single-copy drive) and at a97873c (fan-out-of-4 drive), read from `spec/values.csv` of each run. The corrected bench misses four bounds at SS, and `signoff` prints those rows as missed.

@@ -49,11 +49,8 @@ proc arrangement {tag shapers} {
             lappend lines {*}[side ${tag}_s${stage}_side$index $net $depth]
         }
     }
-    lappend lines [copy ${tag}_dut $net ${tag}_y]
-    for {set load 1} {$load <= 4} {incr load} {
-        lappend lines [copy ${tag}_load$load ${tag}_y ${tag}_load_y$load]
-    }
-    return [list $lines [delays $tag $net ${tag}_y]]
+    lappend lines {*}[loaded ${tag}_dut $net]
+    return [list $lines [delays $tag $net ${tag}_dut_y]]
 }
 
 lappend lines \

@@ -16,7 +16,7 @@ The side copies must be loaded. An unloaded side copy switches early, and the ch
 
 | drive of the inverter under test | fan-out-of-4 delay, worse edge |
 |---|---|
-| one copy that drives it alone (the cell bench before this change) | 49.0 ps |
+| one copy that drives it alone (the cell bench up to commit 0d10901) | 49.0 ps |
 | one copy with three unloaded side copies | 79.7 ps |
 | one copy with three loaded side copies | 69.8 ps |
 | two copies, each with three loaded side copies (the cell bench now) | 73.1 ps |

@@ -9,11 +9,13 @@ MAGIC = TCLLIBPATH=$(CURDIR)/tcl magic -dnull -noconsole -rcfile $(KIT)/magic/ih
 XSCHEM = xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
 
 CELLS = $(shell tclsh tcl/list_cells.tcl)
+CHAR = build/char
+JOBS ?= $(shell nproc)
 SIZING = tcl/cells.tcl tcl/emprow/rules.tcl tcl/emprow/fold.tcl
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: setup gds netlist bench views drc lvs pex signoff check test clean
+.PHONY: setup gds netlist bench views char char-runs drc lvs pex signoff check test clean
 
 setup: build/.setup
 build/.setup: .ci/setup
@@ -50,8 +52,29 @@ views: $(SCHEMATICS) build/bench/cells.sp
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/bench/cells.sp benches/cells.sp
 
+# Characterisation of SG13G2 into build/char: the Metal2 lines in Magic, the
+# device benches, the stage sizes, a simulation of the sized path, and the
+# comparison of every figure with a second method
+char-runs: netlist
+	rm -rf $(CHAR)
+	for bench in tp0 ring cap; do tclsh sizing/char/$$bench.tcl $(CHAR); done
+	for corner in tt ss ff; do \
+	    EMPROW_CORNER=$$corner EMPROW_CHAR=$(CHAR) $(MAGIC) sizing/char/wire.tcl </dev/null; \
+	    python3 sizing/char/kit_table.py $$corner $(CHAR)/wire-$$corner; \
+	done
+	ls $(CHAR)/*/deck.sp | xargs -n 1 dirname | xargs -P $(JOBS) -n 1 sizing/char/run.sh
+	tclsh sizing/collect.tcl $(CHAR) $(CHAR)/sg13g2.tcl
+	tclsh sizing/rowdec6.tcl $(CHAR)/sg13g2.tcl $(CHAR)/rowdec6_wl32.tcl
+	tclsh sizing/char/path.tcl $(CHAR)/rowdec6_wl32.tcl $(CHAR)/sg13g2.tcl $(CHAR)
+	ls -d $(CHAR)/path-* | xargs -P $(JOBS) -n 1 sizing/char/run.sh
+	python3 sizing/compare.py $(CHAR) >$(CHAR)/comparison.md
+
+# Copy the measured constants and the stage sizes over the committed ones
+char: char-runs
+	cp $(CHAR)/sg13g2.tcl $(CHAR)/comparison.md $(CHAR)/rowdec6_wl32.tcl sizing/
+
 # Whole sign-off on what was just built
-signoff: setup gds netlist bench
+signoff: setup gds netlist bench char-runs
 	@echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 	signoff run signoff/emprow.toml
 

@@ -34,12 +34,12 @@ Findings of the architecture review
      - high
      - Each low-group predecoded line has taps on rows j to j + 56, so its wire is 40 to 43 fF and stage 4 slows by 13 to 18 ps at SS.
      - Carry each group's own wire in the sizing, size stage 4 per group, keep lines that swap on a one-bit change off neighbouring tracks, and pick the worst transitions on the extracted netlist at SS.
-     - Open: the sizing script (``todo:sizing``), the predecoder layout and the ``delay`` bench.
+     - The sizing part: ``emprow::sizing::decoder`` sizes stage 4 for each group's own line, and the cases ``decoder-low-heavier``, ``decoder-high-heavier``, ``decoder-shared-tail`` and ``decoder-lighter-front`` in ``tests/sizing_test.tcl`` hold it, with the heavier line in either group. ``sizing/rowdec6.tcl`` gives the low line 160 um and the high line 80 um of Metal2 at the measured capacitance of a line between two neighbours. Open: the track order in the predecoder layout and the ``delay`` bench.
    * - R5
      - high
      - 64 full ``wl32`` loads make one bench run 25 to 155 s and a whole sign-off 20 to 78 minutes.
      - Keep the full load only on watched lines and a lumped equivalent elsewhere, set a maximum step in every deck, share one deck between the droop alignments, and time one extracted SS delay run and one whole ``signoff run`` on two cores.
-     - The whole ``signoff run`` on two cores is timed for every issue in ``doc/runs.md``. Open: the lumped load and the extracted SS delay run (``todo:wl32``, ``todo:bench-delay``).
+     - The whole ``signoff run`` on two cores is timed for every issue in ``doc/runs.md``. ``wl32_lumped`` in ``spice/wl32.spice`` holds the same charge as ``wl32`` within 2% at every corner, checked by ``sizing/compare.py`` in ``make char``. Open: the extracted SS delay run (``todo:bench-delay``).
    * - R6
      - medium
      - CACE reads a result file written by a ``.control`` block, and the sign-off decks have none.
@@ -59,7 +59,7 @@ Findings of the architecture review
      - low
      - The reference's 664.45 ps uses h rounded to 3.66, so a test held to the exact h fails a correct script.
      - Hold 664.45 ps with h to two decimals and 664.97 ps with the exact h, each within 0.01 ps, and the stage input capacitances within 1e-4 relative.
-     - Open: the sizing test.
+     - The cases ``reference-delay-two-decimals`` and ``reference-delay-exact`` in ``tests/sizing_test.tcl`` hold 664.45 ps and 664.97 ps within 0.01 ps, and ``reference-input-capacitance`` holds the six capacitances within 1e-4 relative. The cases ``near-past``, ``near-past-below``, ``relative-past`` and ``relative-past-below`` hold values just past each tolerance, which must fail. Both planted sizing faults are caught in ``signoff run``.
    * - R10
      - low
      - NMOS decoupling leaks about 1.6 uA for 50 pF, PMOS about 275 nA, against the 200 nA stretch row.
@@ -69,7 +69,7 @@ Findings of the architecture review
 Second review of the architecture
 ---------------------------------
 
-These cases were raised by reading the architecture and the specification. None of the parts that they concern is built yet, so each is carried as a rule on the part's pending row. Cases S1 and S4 were each tried with the shortest deck that shows them, at TT, in ``spice/review/``. Cases S2 and S3 are arithmetic on the architecture's own figures and were worked out without a simulation. To repeat a run, copy the kit's ``.spiceinit`` beside the deck and run ``PDK=ihp-sg13g2 ngspice -b DECK`` there.
+These cases were raised by reading the architecture and the specification. Where the part that a case concerns is not built yet, the case is carried as a rule on the part's pending row. Cases S1 and S4 were each tried with the shortest deck that shows them, at TT, in ``spice/review/``. Cases S2 and S3 are arithmetic on the architecture's own figures and were worked out without a simulation. To repeat a run, copy the kit's ``.spiceinit`` beside the deck and run ``PDK=ihp-sg13g2 ngspice -b DECK`` there.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ These cases were raised by reading the architecture and the specification. None 
      - medium
      - ``wl32`` holds source and drain of every access device at ``vdd``, so no channel forms. In a real cell one storage node is at 0 V and one access device per cell inverts. The review put the missing load at up to 18 fF. The run ``spice/review/wl32_channel.sp`` gives 23.5 fF for the 64 gates with every node at ``vdd`` and 26.3 fF with one storage node per cell at 0 V, so the case holds but the load grows by 2.8 fF (12%). The rise at the wordline grows from 42.8 to 47.7 ps behind a 7.43 inverter.
      - In each cell of ``wl32``, hold the storage side of one access device at ``vss`` and the other at ``vdd``, with both bitlines at ``vdd``, and size stage 6 from the load measured that way.
-     - Open: ``wl32`` and its measurement (``todo:wl32``).
+     - ``spice/wl32.spice`` holds one storage node per cell at ``vss``. The ``cap`` run of ``make char`` measures 32.84 fF at TT for gates and wire, of which 6.59 fF is wire, which leaves 26.25 fF for the gates, as in the review run. The sizing takes stage 6's load from that figure at each corner.
    * - S2
      - high
      - With 2.1 pC per six-bit change the resting drop at 200 MHz and 80 ohm is 34 mV, not 19 mV, and 80 ohm with 50 pF is 4 ns, not the 7 to 9 ns required. At 160 ohm the drop is 67 mV. A train that alternates addresses 0 and 63 draws the most charge, while a counting train passes. The arithmetic holds.

@@ -1,6 +1,7 @@
 """Paths and cell list shared by the tests."""
 
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -22,3 +23,14 @@ def listed_cells():
     done = subprocess.run(["tclsh", str(ROOT / "tcl" / "list_cells.tcl")],
                           capture_output=True, text=True, check=True)
     return done.stdout.split()
+
+
+def run_magic(script, folder):
+    """Run a Tcl script in Magic with the kit's technology and return its output."""
+    assert shutil.which("magic"), "magic is not on PATH"
+    env = dict(os.environ, TCLLIBPATH=str(ROOT / "tcl"))
+    done = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(script)],
+        cwd=folder, env=env, capture_output=True, text=True, timeout=300,
+        stdin=subprocess.DEVNULL)
+    return done.stdout + done.stderr

@@ -1,23 +1,10 @@
 """Generator tests, run inside Magic."""
 
-import os
 import re
-import shutil
-import subprocess
 
-from kit import ROOT, magic_rc
+from kit import ROOT, run_magic
 
 TESTS = 27
-
-
-def run_magic(script, folder):
-    assert shutil.which("magic"), "magic is not on PATH"
-    env = dict(os.environ, TCLLIBPATH=str(ROOT / "tcl"))
-    done = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(script)],
-        cwd=folder, env=env, capture_output=True, text=True, timeout=300,
-        stdin=subprocess.DEVNULL)
-    return done.stdout + done.stderr
 
 
 def test_generator_cases(tmp_path):

@@ -1,0 +1,208 @@
+# Sized decoder path
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+if {$argc != 3} {
+    puts stderr "usage: tclsh sizing/char/path.tcl SIZES CONSTANTS OUTROOT"
+    exit 2
+}
+lassign $argv sizes_path constants_path outroot
+source $sizes_path
+source $constants_path
+set sizes $rowdec6_wl32
+
+set wire_width 0.20
+set literal_sections 4
+set line_sections 8
+
+# Input edge and windows, in ps
+# The falling edge starts 2 ns after the rising one, more than twice the slowest
+# estimate (ss), so the path has settled before it turns round.
+set ramp_ps 30
+set rise_ps 100
+set fall_ps 2100
+set stop_ps 4100
+set max_step_ps 1
+
+set wl32_path [file join $char::root spice wl32.spice]
+
+# Name a subcircuit by its size, 4.868 as 4p868
+proc size_tag {size} {
+    set text [string trimright [string trimright [format %.3f $size] 0] .]
+    return [string map {. p} $text]
+}
+
+proc inverter_name {size} {
+    return inv_[size_tag $size]
+}
+
+proc nand3_name {size} {
+    return nand3_[size_tag $size]
+}
+
+proc width {value} {
+    return [format %.3fu $value]
+}
+
+# Type out an inverter, Wn = 0.30 S and Wp = 0.60 S
+proc inverter_subckt {size} {
+    set n [width [expr {0.30 * $size}]]
+    set p [width [expr {0.60 * $size}]]
+    return [list \
+        ".subckt [inverter_name $size] a y vdd vss" \
+        "XN y a vss vss sg13_lv_nmos w=$n l=0.13u ng=1" \
+        "XP y a vdd vdd sg13_lv_pmos w=$p l=0.13u ng=1" \
+        .ends]
+}
+
+# Type out a NAND3, 0.90 S in each series NMOS and 0.60 S in each PMOS
+proc nand3_subckt {size} {
+    set n [width [expr {0.90 * $size}]]
+    set p [width [expr {0.60 * $size}]]
+    return [list \
+        ".subckt [nand3_name $size] a b c y vdd vss" \
+        "XN1 n1 a vss vss sg13_lv_nmos w=$n l=0.13u ng=1" \
+        "XN2 n2 b n1 vss sg13_lv_nmos w=$n l=0.13u ng=1" \
+        "XN3 y c n2 vss sg13_lv_nmos w=$n l=0.13u ng=1" \
+        "XP1 y a vdd vdd sg13_lv_pmos w=$p l=0.13u ng=1" \
+        "XP2 y b vdd vdd sg13_lv_pmos w=$p l=0.13u ng=1" \
+        "XP3 y c vdd vdd sg13_lv_pmos w=$p l=0.13u ng=1" \
+        .ends]
+}
+
+proc inverter {name input output size} {
+    return "x$name $input $output vdd 0 [inverter_name $size]"
+}
+
+# Place a NAND3 with the path on input c and the others at vdd
+proc nand3 {name input output size} {
+    return "x$name vdd vdd $input $output vdd 0 [nand3_name $size]"
+}
+
+# Split a Metal2 wire into pi sections from net start to nets prefix1 to prefixN,
+# with a side NAND3 and its load at every tap but the last
+proc tapped {prefix start length sections ff_per_um sheet_res gate load} {
+    global wire_width
+    set res [expr {$sheet_res * $length / $wire_width / $sections}]
+    set cap [expr {$ff_per_um * $length / $sections / 2.0}]
+    set lines {}
+    set near $start
+    for {set index 1} {$index <= $sections} {incr index} {
+        set far $prefix$index
+        lappend lines \
+            [format "R%s %s %s %.4g" $far $near $far $res] \
+            [format "C%s_near %s 0 %.4gf" $far $near $cap] \
+            [format "C%s_far %s 0 %.4gf" $far $far $cap]
+        set near $far
+    }
+    for {set tap 1} {$tap < $sections} {incr tap} {
+        set tag ${prefix}_side$tap
+        lappend lines [nand3 $tag $prefix$tap ${tag}_y $gate]
+        lappend lines [inverter ${tag}_load ${tag}_y ${tag}_load_y $load]
+    }
+    return $lines
+}
+
+# Build one group's path, from the shaping copies to the wordline
+proc group_path {group corner} {
+    global sizes sg13g2 literal_sections line_sections
+    global ramp_ps rise_ps fall_ps
+    lassign [dict get $sizes $group size] size1 size2 size3 size4 size5 size6
+    set fanout [expr {round([lindex [dict get $sizes $group effort] 0])}]
+    set ff_per_um [dict get $sg13g2 $corner m2_bus_ff_per_um]
+    set sheet_res [dict get [char::corner $corner metal2] sheet_res]
+    set params [join [lmap {key value} [char::corner $corner metal2] {string cat $key = $value}]]
+    set lengths [dict get $sizes wire_um]
+    set width [expr {$fall_ps - $rise_ps - $ramp_ps}]
+    set lines [list "" "* Group $group, shaping fan-out $fanout"]
+
+    # Shape the edge through two copies of stage 1 at the path's fan-out
+    lappend lines "V$group ${group}_in 0 pulse(0 {vdd} ${rise_ps}p ${ramp_ps}p ${ramp_ps}p ${width}p 10n)"
+    set net ${group}_in
+    foreach stage {1 2} {
+        set output [expr {$stage == 2 ? "${group}_n0" : "${group}_shape_y$stage"}]
+        lappend lines [inverter ${group}_shape$stage $net $output $size1]
+        for {set side 1} {$side < $fanout} {incr side} {
+            set tag ${group}_shape${stage}_side$side
+            lappend lines [inverter $tag $output ${tag}_y $size1]
+            for {set load 1} {$load <= $fanout} {incr load} {
+                lappend lines [inverter ${tag}_load$load ${tag}_y ${tag}_load_y$load $size1]
+            }
+        }
+        set net $output
+    }
+
+    # Buffer and literal driver
+    lappend lines [inverter ${group}_stage1 ${group}_n0 ${group}_n1 $size1]
+    lappend lines [inverter ${group}_stage2 ${group}_n1 ${group}_n2 $size2]
+
+    # Load the literal wire by three side predecoders and the path's one at the far end
+    lappend lines {*}[tapped ${group}_literal ${group}_n2 [dict get $lengths literal] \
+        $literal_sections $ff_per_um $sheet_res $size3 $size4]
+    lappend lines [nand3 ${group}_stage3 ${group}_literal$literal_sections ${group}_n3 $size3]
+
+    # Predecoded line driver and its line, seven side row gates and the path's one at the far end
+    lappend lines [inverter ${group}_stage4 ${group}_n3 ${group}_n4 $size4]
+    lappend lines {*}[tapped ${group}_line ${group}_n4 [dict get $lengths $group] \
+        $line_sections $ff_per_um $sheet_res $size5 $size6]
+    lappend lines [nand3 ${group}_stage5 ${group}_line$line_sections ${group}_n5 $size5]
+
+    # Wordline driver and its load
+    lappend lines [inverter ${group}_stage6 ${group}_n5 ${group}_wl $size6]
+    lappend lines "x${group}_wl32 ${group}_wl vdd 0 wl32 $params"
+    return $lines
+}
+
+# Measure both edges of each group from stage 1's input to the wordline's near end
+proc control {corner} {
+    global sizes
+    set half [expr {[char::corner $corner vdd] / 2.0}]
+    set lines [list "" .control run]
+    foreach group {low high} {
+        foreach edge {rise fall} {
+            lappend lines "meas tran ${group}_$edge trig v(${group}_n0) val=$half $edge=1 targ v(${group}_wl) val=$half $edge=1" \
+                "let path_${group}_${edge}_ps = ${group}_$edge * 1e12"
+        }
+        set rise path_${group}_rise_ps
+        set fall path_${group}_fall_ps
+        lappend lines \
+            "let path_${group}_ps = ($rise + $fall) / 2" \
+            "let path_${group}_worse_ps = ($rise + $fall + abs($rise - $fall)) / 2"
+        foreach name [list path_${group}_ps path_${group}_worse_ps $rise $fall] {
+            lappend lines "echo figure $name \$&$name"
+        }
+        lappend lines "echo figure path_${group}_estimate_ps [dict get $sizes delay_ps $corner $group]"
+    }
+    lappend lines .endc
+    return $lines
+}
+
+# Write one deck per corner
+foreach corner {tt ss ff} {
+    set body [list ".include $wl32_path" ""]
+
+    # Type out one subcircuit per size
+    set typed {}
+    foreach group {low high} {
+        foreach size [dict get $sizes $group size] kind {inv inv nand3 inv nand3 inv} {
+            if {[lsearch -exact $typed $kind/$size] >= 0} {
+                continue
+            }
+            lappend typed $kind/$size
+            if {$kind eq "inv"} {
+                lappend body {*}[inverter_subckt $size]
+            } else {
+                lappend body {*}[nand3_subckt $size]
+            }
+        }
+    }
+    lappend body "" "Vdd vdd 0 {vdd}"
+    foreach group {low high} {
+        lappend body {*}[group_path $group $corner]
+    }
+    lappend body "" ".tran 1p ${stop_ps}p 0 ${max_step_ps}p" {*}[control $corner]
+
+    set folder [file join $outroot path-$corner]
+    char::write_run $folder sizing/char/path.tcl "Sized decoder path" $corner [join $body \n]
+    puts "path: wrote $folder"
+}

@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# Run one characterisation deck in its own folder
+set -euo pipefail
+folder=$1
+cd "$folder"
+rm -f figures.txt
+
+# Run on one thread, with the kit picked by name
+echo "char: running $folder"
+if ! PDK=ihp-sg13g2 OMP_NUM_THREADS=1 timeout 1200 ngspice -b deck.sp >ngspice.log 2>&1 </dev/null; then
+    echo "char: ngspice failed in $folder" >&2
+    tail -20 ngspice.log >&2
+    exit 1
+fi
+
+# Keep the lines that the deck marks as figures
+grep -E '^figure ' ngspice.log | sed 's/^figure //' >figures.txt || true
+if [ ! -s figures.txt ]; then
+    echo "char: $folder printed no figures" >&2
+    tail -20 ngspice.log >&2
+    exit 1
+fi

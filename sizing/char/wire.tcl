@@ -1,0 +1,173 @@
+# Metal2 wire capacitance
+
+# Take the corner and the output root from the environment, because Magic keeps argv for itself
+set corner tt
+if {[info exists env(EMPROW_CORNER)]} {
+    set corner $env(EMPROW_CORNER)
+}
+set root build/char
+if {[info exists env(EMPROW_CHAR)]} {
+    set root $env(EMPROW_CHAR)
+}
+
+# Lengths of the two copies of each structure, and the gap between structures.
+# The gap is kept well beyond the extraction's 8 um side halo, so that no
+# structure couples to or shields another.
+set lengths {20 40}
+set gap 30.0
+
+# Draw one group of parallel Metal2 lines at x = 0, bottom edge at y, and
+# label each line at its left end
+proc wire_group {prefix y count length} {
+    set width [emprow::rule M2.a]
+    set pitch [expr {$width + [emprow::rule M2.b]}]
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        set y0 [expr {$y + $index * $pitch}]
+        set y1 [expr {$y0 + $width}]
+        emprow::rect metal2 0 $y0 $length $y1
+        box values 0um [emprow::um $y0] 0um [emprow::um $y1]
+        set name ${prefix}_$index
+        label $name w metal2
+        lappend names $name
+    }
+    return $names
+}
+
+# Read node capacitances to substrate and coupling capacitances, in aF
+proc read_ext {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set style ""
+    set scale ""
+    set ground {}
+    set couple {}
+    foreach line [split $text \n] {
+        switch -- [lindex $line 0] {
+            style {
+                set style [lindex $line 1]
+            }
+            scale {
+                set scale [lindex $line 2]
+            }
+            node {
+                dict set ground [lindex $line 1] [lindex $line 3]
+            }
+            cap {
+                set pair [lsort [lrange $line 1 2]]
+                set value [lindex $line 3]
+                if {[dict exists $couple $pair]} {
+                    set value [expr {$value + [dict get $couple $pair]}]
+                }
+                dict set couple $pair $value
+            }
+        }
+    }
+    if {$scale eq ""} {
+        error "$path has no scale line"
+    }
+    dict for {name value} $ground {
+        dict set ground $name [expr {$value * $scale}]
+    }
+    dict for {pair value} $couple {
+        dict set couple $pair [expr {$value * $scale}]
+    }
+    return [list style $style ground $ground couple $couple]
+}
+
+proc ground_of {extracted name} {
+    if {![dict exists $extracted ground $name]} {
+        error "extraction has no node $name, the lines may have merged"
+    }
+    return [dict get $extracted ground $name]
+}
+
+proc couple_of {extracted first second} {
+    set pair [lsort [list $first $second]]
+    if {![dict exists $extracted couple $pair]} {
+        error "extraction has no coupling between $first and $second"
+    }
+    return [dict get $extracted couple $pair]
+}
+
+# Replace this script's figures in figures.txt and keep every other line
+proc write_figures {path figures} {
+    set kept {}
+    if {[file exists $path]} {
+        set handle [open $path]
+        foreach line [split [read $handle] \n] {
+            if {[string trim $line] ne "" && ![dict exists $figures [lindex $line 0]]} {
+                lappend kept $line
+            }
+        }
+        close $handle
+    }
+    dict for {name value} $figures {
+        lappend kept [format "%s %.6f" $name $value]
+    }
+    set handle [open $path w]
+    puts $handle [join $kept \n]
+    close $handle
+}
+
+# Magic exits 0 after a script error, so every failure must call exit itself
+if {[catch {
+    package require emprow
+    source [file join [file dirname [file normalize [info script]]] common.tcl]
+    set style [char::corner $corner extract]
+    set folder [file normalize [file join $root wire-$corner]]
+    file mkdir $folder
+    cd $folder
+    puts "wire: $corner corner, extract style $style, output in $folder"
+
+    # Draw a lone line and a three-line bus at each length
+    set cell emprow_wire_m2
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        cellname delete $cell
+    }
+    cellname create $cell
+    load $cell
+    set y 0.0
+    foreach length $lengths {
+        wire_group lone$length $y 1 $length
+        set y [expr {$y + $gap}]
+        wire_group bus$length $y 3 $length
+        set y [expr {$y + $gap}]
+    }
+
+    # Extract with the corner's style
+    extract style $style
+    extract all
+    set extracted [read_ext $cell.ext]
+    if {[dict get $extracted style] ne $style} {
+        error "Magic extracted with style [dict get $extracted style], not $style"
+    }
+
+    # Take differences between the lengths to cancel the line ends
+    lassign $lengths short long
+    set span [expr {double($long - $short)}]
+    set lone [expr {[ground_of $extracted lone${long}_0] - [ground_of $extracted lone${short}_0]}]
+    set left [expr {[couple_of $extracted bus${long}_0 bus${long}_1] - [couple_of $extracted bus${short}_0 bus${short}_1]}]
+    set right [expr {[couple_of $extracted bus${long}_1 bus${long}_2] - [couple_of $extracted bus${short}_1 bus${short}_2]}]
+    set centre [expr {[ground_of $extracted bus${long}_1] - [ground_of $extracted bus${short}_1]}]
+
+    # Convert aF per um to fF per um
+    set figures [dict create \
+        m2_isolated_ff_per_um [expr {$lone / $span / 1000.0}] \
+        m2_bus_ff_per_um [expr {($centre + $left + $right) / $span / 1000.0}] \
+        m2_couple_ff_per_um [expr {($left + $right) / 2.0 / $span / 1000.0}]]
+    dict for {name value} $figures {
+        if {$value <= 0} {
+            error "$name came out as $value"
+        }
+        puts [format "wire: %s %.6f" $name $value]
+    }
+    write_figures [file join $folder figures.txt] $figures
+    puts "wire: wrote [file join $folder figures.txt]"
+} message]} {
+    puts stderr "wire: $message"
+    exit 1
+}
+quit -noprompt

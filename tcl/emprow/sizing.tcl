@@ -1,0 +1,238 @@
+# Logical-effort sizing of the row decoder
+
+package provide emprow::sizing 0.1
+
+namespace eval emprow::sizing {
+    # Logical effort and parasitic delay of each gate, with Wp/Wn = 2
+    variable gates {
+        inv   {g 1.0 p 1.0}
+        nand2 {g 1.3333333333333333 p 2.0}
+        nand3 {g 1.6666666666666667 p 3.0}
+    }
+}
+
+proc emprow::sizing::positive {what value} {
+    if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+        error "sizing: $what must be a positive number, got \"$value\""
+    }
+    return $value
+}
+
+proc emprow::sizing::required {spec key {what constant}} {
+    if {![dict exists $spec $key]} {
+        error "sizing: $what $key is missing"
+    }
+    return [dict get $spec $key]
+}
+
+# Return g and p of a named gate
+proc emprow::sizing::gate {name} {
+    variable gates
+    if {![dict exists $gates $name]} {
+        error "sizing: unknown gate \"$name\", expected one of [dict keys $gates]"
+    }
+    return [dict get $gates $name]
+}
+
+# Fill in each stage's g, p, branching and wire
+proc emprow::sizing::stages {stages} {
+    if {[llength $stages] < 1} {
+        error "sizing: the path needs N >= 1 stages, got [llength $stages]"
+    }
+    set filled {}
+    set index 0
+    foreach stage $stages {
+        incr index
+        set gate [gate [required $stage gate "stage $index key"]]
+        set full [dict merge {branch 1 wire 0} $gate $stage]
+        foreach key {g p branch} {
+            positive "stage $index $key" [dict get $full $key]
+        }
+        set wire [dict get $full wire]
+        if {![string is double -strict $wire] || $wire < 0} {
+            error "sizing: stage $index wire must be zero or a positive capacitance, got \"$wire\""
+        }
+        lappend filled $full
+    }
+    return $filled
+}
+
+# Path effort H = F x B x G
+proc emprow::sizing::path_effort {electrical branching logical} {
+    foreach what {electrical branching logical} {
+        positive "$what effort" [set $what]
+    }
+    return [expr {$electrical * $branching * $logical}]
+}
+
+# Stage effort h = H^(1/N)
+proc emprow::sizing::stage_effort {path_effort count} {
+    positive "path effort H" $path_effort
+    if {![string is integer -strict $count] || $count < 1} {
+        error "sizing: stage count N must be an integer of at least 1, got \"$count\""
+    }
+    return [expr {pow($path_effort, 1.0 / $count)}]
+}
+
+# Delay equation D = tp0 x (sum of p + N x h)
+proc emprow::sizing::delay_equation {tp0 parasitics effort} {
+    positive tp0 $tp0
+    positive "stage effort h" $effort
+    set sum 0.0
+    foreach p $parasitics {
+        set sum [expr {$sum + $p}]
+    }
+    return [expr {$tp0 * ($sum + [llength $parasitics] * $effort)}]
+}
+
+# Work each stage's input capacitance back from the load at stage effort h
+proc emprow::sizing::work_back {stages load effort} {
+    set inputs {}
+    set next $load
+    foreach stage [lreverse $stages] {
+        dict with stage {
+            set next [expr {($branch * $next + $wire) * $g / $effort}]
+        }
+        set inputs [linsert $inputs 0 $next]
+    }
+    return $inputs
+}
+
+# Effort that each stage actually bears with the given input capacitances
+proc emprow::sizing::efforts {stages inputs load} {
+    set efforts {}
+    foreach stage $stages input $inputs next [lrange [concat $inputs [list $load]] 1 end] {
+        dict with stage {
+            lappend efforts [expr {$g * ($branch * $next + $wire) / $input}]
+        }
+    }
+    return $efforts
+}
+
+# Find the equal stage effort that brings the wire-loaded path back to its input
+proc emprow::sizing::solve_effort {stages load input} {
+    set low 1e-3
+    set high 1e4
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[lindex [work_back $stages $load $middle] 0] > $input} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+        if {$high / $low - 1.0 < 1e-13} {
+            break
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# Size one path from a dictionary of constants, load and stages
+proc emprow::sizing::size {spec} {
+    foreach key {tp0 cinv load input} {
+        positive $key [required $spec $key]
+    }
+    set stages [stages [required $spec stages]]
+    set load [dict get $spec load]
+    set input [dict get $spec input]
+    set cinv [dict get $spec cinv]
+
+    # Efforts of the path
+    set branching 1.0
+    set logical 1.0
+    set wired 0
+    foreach stage $stages {
+        set branching [expr {$branching * [dict get $stage branch]}]
+        set logical [expr {$logical * [dict get $stage g]}]
+        if {[dict get $stage wire] > 0} {
+            set wired 1
+        }
+    }
+    set electrical [expr {$load / $input}]
+    set path [path_effort $electrical $branching $logical]
+    set count [llength $stages]
+
+    # Equal stage effort, solved again where wires load the stages
+    if {$wired} {
+        set effort [solve_effort $stages $load $input]
+    } else {
+        set effort [stage_effort $path $count]
+    }
+
+    set inputs [work_back $stages $load $effort]
+    set sizes {}
+    foreach stage $stages input $inputs {
+        lappend sizes [expr {$input / ([dict get $stage g] * $cinv)}]
+    }
+    return [dict merge [dict create F $electrical B $branching G $logical H $path N $count \
+        h $effort cin $inputs size $sizes] [path_delay [dict get $spec tp0] $stages $inputs $load]]
+}
+
+# Delay of a path whose input capacitances are fixed
+proc emprow::sizing::path_delay {tp0 stages inputs load} {
+    set efforts [efforts $stages $inputs $load]
+    set parasitics {}
+    set total 0.0
+    foreach stage $stages borne $efforts {
+        lappend parasitics [dict get $stage p]
+        set total [expr {$total + [dict get $stage p] + $borne}]
+    }
+    return [dict create effort $efforts p $parasitics delay [expr {$tp0 * $total}]]
+}
+
+# Stages of the six-stage decoder path, for the predecoded line of one group
+proc emprow::sizing::decoder_stages {spec line_wire} {
+    set nand [dict create gate nand3]
+    foreach key {g p} {
+        if {[dict exists $spec nand3_$key]} {
+            dict set nand $key [dict get $spec nand3_$key]
+        }
+    }
+    set inverter [dict create gate inv]
+    if {[dict exists $spec inv_p]} {
+        dict set inverter p [dict get $spec inv_p]
+    }
+    set literal_wire [expr {[dict exists $spec literal_wire] ? [dict get $spec literal_wire] : 0}]
+    return [list \
+        $inverter \
+        [dict merge $inverter [dict create branch 4 wire $literal_wire]] \
+        $nand \
+        [dict merge $inverter [dict create branch 8 wire $line_wire]] \
+        $nand \
+        $inverter]
+}
+
+# Size the decoder with stage 4 of each predecoder group driving its own line
+proc emprow::sizing::decoder {spec} {
+    foreach group {low high} {
+        set wire($group) [required $spec ${group}_wire]
+        if {![string is double -strict $wire($group)] || $wire($group) < 0} {
+            error "sizing: ${group}_wire must be zero or a positive capacitance, got \"$wire($group)\""
+        }
+    }
+
+    # Size the group with the heavier line as a whole path
+    if {$wire(low) >= $wire(high)} {
+        set worst low
+        set other high
+    } else {
+        set worst high
+        set other low
+    }
+    set whole [size [dict merge $spec [dict create stages [decoder_stages $spec $wire($worst)]]]]
+
+    # Size the lighter group's stages 1 to 4 into the row gates just fixed
+    set row_gate [lindex [dict get $whole cin] 4]
+    set front [size [dict merge $spec [dict create load $row_gate \
+        stages [lrange [decoder_stages $spec $wire($other)] 0 3]]]]
+
+    set inputs [concat [dict get $front cin] [lrange [dict get $whole cin] 4 5]]
+    set stages [stages [decoder_stages $spec $wire($other)]]
+    set sizes [concat [dict get $front size] [lrange [dict get $whole size] 4 5]]
+    set groups [dict create $worst $whole]
+    dict set groups $other [dict merge [dict create h [dict get $front h] cin $inputs size $sizes] \
+        [path_delay [dict get $spec tp0] $stages $inputs [dict get $spec load]]]
+
+    set delay [expr {max([dict get $groups low delay], [dict get $groups high delay])}]
+    return [dict create groups $groups delay $delay worst $worst]
+}

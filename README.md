@@ -2,7 +2,7 @@
 
 emprow is a set of Magic Tcl layout generators for SRAM row decoders on IHP SG13G2, built with the 1.2 V `sg13_lv_nmos` and `sg13_lv_pmos` devices, and the 6-to-64 row decoder made from them. The generators draw pitch-matched row cells at a 2.5 um row pitch, and each cell has an xschem schematic whose netlist is the LVS reference.
 
-The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. The list is in `tcl/cells.tcl`. Everything that is still open is listed in `signoff/pending`.
+The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. The list is in `tcl/cells.tcl`. The logical-effort sizing script and the characterisation of SG13G2 that feeds it are built as well. Everything that is still open is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -70,6 +70,10 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 
 `doc/sizing.md` explains why the side copies are loaded, with the run that compares drive arrangements.
 
+## Sizing
+
+`tcl/emprow/sizing.tcl` (package `emprow::sizing`) sizes the decoder path by logical effort, with each stage's branching and wire, and sizes stage 4 for each predecoder group's own line. `make char` measures its constants on SG13G2 at TT, SS and FF, each against a second method, and writes them to `sizing/sg13g2.tcl`. `sizing/rowdec6.tcl` then writes the stage sizes for the `wl32` load, with the estimated delay at each corner, to `sizing/rowdec6_wl32.tcl`. `doc/sizing.md` explains the benches and sets the SG13G2 result beside the reference's hand design.
+
 ## Make targets
 
 | target | does |
@@ -77,9 +81,10 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 | `make gds` | draws every listed cell in Magic into `build/gds/` |
 | `make netlist` | writes the schematics with `xschem/cells.tcl` and their netlists into `build/netlist/` |
 | `make bench` | writes the cell testbench deck `benches/cells.sp` from its xschem schematic |
+| `make char` | measures the sizing constants into `build/char/` and copies `sg13g2.tcl`, `comparison.md` and `rowdec6_wl32.tcl` into `sizing/` |
 | `make drc`, `make lvs`, `make pex` | one group of the sign-off checks, on what was just built |
-| `make signoff` | all of the above, then `signoff run signoff/emprow.toml`, and prints `signoff/pending` |
-| `make check` | the generator tests in Magic and the cell testbench tests in ngspice |
+| `make signoff` | all of the above, with the characterisation runs into `build/char/` only, then `signoff run signoff/emprow.toml`, and prints `signoff/pending` |
+| `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, and the cell testbench tests in ngspice |
 | `make test` | `make check`, then `make signoff` |
 
 ## Tools
@@ -88,4 +93,4 @@ emprow needs Magic, xschem, ngspice 45, netgen, KLayout with the kit's DRC and L
 
 ## Documents
 
-`doc/design_review.rst` lists the findings of both design reviews and the test or run that covers each. The short decks that tried the second review's cases are in `spice/review/`, with `fo4_drive.sp`, which compares ways of driving a cell under test (typed out by `fo4_drive.tcl`). `doc/sizing.md` holds the rule for the input edge of every delay bench. `doc/runs.md` records how long the whole sign-off takes and the fan-out-of-4 delay of each row cell.
+`doc/design_review.rst` lists the findings of both design reviews and the test or run that covers each. The short decks that tried the second review's cases are in `spice/review/`, with `fo4_drive.sp`, which compares ways of driving a cell under test (typed out by `fo4_drive.tcl`), and `ng_gate_charge.sp`, which shows the lower gate charge of a folded device in the kit's model. `doc/sizing.md` describes the sizing and its constants, and holds the rule for the input edge of every delay bench. `doc/runs.md` records how long the whole sign-off takes and the fan-out-of-4 delay of each row cell.

@@ -1,16 +1,114 @@
 # Sizing
 
-The decoder is sized by logical effort, from a unit delay tp0 and the input capacitances of the minimum inverter and the NAND3 measured on SG13G2. The delay equation and the hand design follow EECS 141 SRAM term project, Report 2, Hand Design of the Decoder. The sizing script and the characterisation benches of `make char` are not built yet. They stand in `signoff/pending` as `todo:sizing` and `todo:char`.
+The decoder is sized by logical effort. The six stages of the path are worked back from the `wl32` load, with each stage's branching and wire, so that every stage bears the same effort. The unit delay tp0, the parasitic delay of the inverter and the input capacitances come from `make char`, which measures them on SG13G2 at each corner. The method and the delay equation follow EECS 141 SRAM term project, Report 2, Hand Design of the Decoder.
+
+## Sizing script
+
+`tcl/emprow/sizing.tcl` is the Tcl package `emprow::sizing`. It runs in `tclsh` and in Magic:
+
+```tcl
+lappend auto_path tcl
+package require emprow::sizing
+emprow::sizing::size {tp0 20.79 cinv 2.2248 load 60.5772 input 2.2248 stages {...}}
+```
+
+| command | returns |
+|---|---|
+| `size SPEC` | F, B, G, H = F x B x G, h, and each stage's input capacitance, size, effort and the path delay |
+| `decoder SPEC` | the six-stage path sized per predecoder group, with the delay of each group |
+| `path_effort F B G`, `stage_effort H N` | H and h = H^(1/N) |
+| `delay_equation tp0 P h` | D = tp0 x (sum of p + N x h) |
+| `path_delay tp0 STAGES INPUTS LOAD` | the delay of a path whose input capacitances are fixed |
+
+A `SPEC` is a dictionary. Capacitances are in fF and tp0 in ps.
+
+| key | meaning |
+|---|---|
+| `tp0` | unit delay |
+| `cinv` | input capacitance of the minimum inverter |
+| `load` | load of the last stage |
+| `input` | input capacitance of the first stage |
+| `stages` | one dictionary per stage: `gate` (`inv`, `nand2`, `nand3`), and optionally `g`, `p`, `branch` and `wire` (fF) |
+| `literal_wire`, `low_wire`, `high_wire` | for `decoder`: the wire of the literal lines and of each group's predecoded lines |
+| `inv_p`, `nand3_g`, `nand3_p` | for `decoder`: measured values in place of the textbook ones |
+
+Stage sizes are given in minimum inverters, and a NAND's size is relative to the minimum inverter's drive, as for the generators. Without wire, h is H^(1/N). Where a stage carries wire, the script finds the one stage effort, by bisection, at which the path worked back from the load arrives at the first stage's input capacitance. A missing constant, a load that is not a positive number, a path of no stages, an unknown gate and a negative wire each stop the call with an error that names them.
+
+Each low-group predecoded line has taps on rows j to j + 56 and spans the whole column, while each high-group line reaches at most 32 rows from the predecoders at mid-height. `decoder` sizes the group with the heavier line as a whole path, which fixes the row gate and the wordline driver. It then sizes the other group's stages 1 to 4 into the same row gates, with the same first stage.
+
+## Reference worked example
+
+`tests/sizing_test.tcl` (run by `tests/test_sizing.py`) holds the script to the reference's hand design, with F = 27.2286, B = 32, G = 25/9, tp0 = 20.79 ps and p = 1, 1, 3, 1, 3, 1.
+
+| figure | reference | script |
+|---|---|---|
+| H | 2420 | 2420.32 |
+| h | 3.6642 | 3.66420 |
+| D with h taken to two decimals | 664.45 ps | 664.45 ps |
+| D with the exact h | not given | 664.97 ps |
+| input capacitance of stages 1 to 6 | 2.2248, 8.1521, 7.4677, 16.4174, 7.5198, 16.5325 fF | each within 2e-5 relative |
+
+The test holds the delays within 0.01 ps and the capacitances within 1e-4 relative, with a case just past each tolerance. Two planted faults (`tests/faults/sizing_square_root.patch`, which takes h as H^(1/2), and `tests/faults/sizing_cin_divided.patch`, which divides each input capacitance by g) must make it fail, and `signoff run` applies both.
+
+## SG13G2 constants
+
+`make char` writes a deck per bench and corner into `build/char/`, runs each in its own folder on one thread, extracts short Metal2 lines in Magic, sizes the decoder, simulates the sized path, and compares every figure with a second method. It then writes `sizing/sg13g2.tcl`, `sizing/comparison.md` and `sizing/rowdec6_wl32.tcl`. `make signoff` runs the same steps into `build/char/` only, and the sign-off holds the three committed files equal to what it has just built.
+
+| bench | figures | method | second method |
+|---|---|---|---|
+| `sizing/char/tp0.tcl` | `tp0_ps`, `pinv` | delay of the minimum inverter at fan-outs 1, 2, 3, 4, 6 and 8, each inside a chain of that fan-out, fitted to a line: tp0 is the slope and pinv the intercept over the slope | `sizing/char/ring.tcl`, two 11-stage ring oscillators at fan-out 1 and 4 |
+| `sizing/char/cap.tcl` | `cinv_ff`, `cnand3_a_ff`, `cnand3_b_ff`, `cnand3_c_ff`, `cwl32_ff` | input charge of a 75 ps ramp over a full swing, both edges averaged | AC admittance at 1 MHz, integrated over 121 bias points from 0 to `vdd` |
+| `sizing/char/wire.tcl` | `m2_isolated_ff_per_um`, `m2_bus_ff_per_um` | Magic extraction of 20 um and 40 um lines, the difference over 20 um | Magic's Metal2 area, perimeter and sidewall values by hand (`sizing/char/kit_table.py`) |
+
+The figures below are those of the `make char` run committed in `sizing/sg13g2.tcl`. The inverter is `emprow_inv_1` and the NAND3 is `emprow_nand3_2p03`, on their schematic netlists. The bus line is 0.20 um wide, between two quiet neighbours at 0.21 um.
+
+| figure | TT | SS | FF |
+|---|---|---|---|
+| tp0 | 14.74 ps | 23.34 ps | 9.771 ps |
+| pinv | 0.851 | 0.895 | 0.814 |
+| minimum inverter input | 1.789 fF | 1.696 fF | 1.889 fF |
+| NAND3 input a, b, c | 6.105, 6.140, 6.371 fF | 5.760, 5.804, 6.047 fF | 6.478, 6.507, 6.720 fF |
+| `wl32` | 32.84 fF | 32.52 fF | 33.18 fF |
+| Metal2 alone | 0.0732 fF/um | 0.0800 fF/um | 0.0664 fF/um |
+| Metal2 between two neighbours | 0.462 fF/um | 0.511 fF/um | 0.413 fF/um |
+
+Every comparison holds, the ring oscillators within 1.4% of tp0, the admittance within 1.2% of the charge and the hand calculation within 2.3% of the Metal2 extraction (`sizing/comparison.md`). The logical effort of the NAND3 comes out at 1.75 on input c, against 5/3 by hand.
+
+`wl32` carries less charge at SS than at TT, although its wire has the largest capacitance there, because the gate charge per volt of the access devices falls at 1.08 V and 125 C.
+
+## Stage sizes for `wl32`
+
+`sizing/rowdec6.tcl` sizes the decoder at SS from the constants, with a first stage of one minimum inverter and Metal2 lines between two neighbours at minimum pitch (literal lines 20 um, low-group lines 160 um, high-group lines 80 um). It writes `sizing/rowdec6_wl32.tcl`, which `emprow::rowdec` will read, and estimates the delay at each corner with those sizes. Parasitic delays are pinv for an inverter and 3 pinv for a NAND3. The reference column is the hand design of the 0.24 um process, whose second pass carried the literal wire.
+
+| stage | gate | reference | SG13G2, low group | SG13G2, high group |
+|---|---|---|---|---|
+| 1 | inverter | 1 | 1 | 1 |
+| 2 | inverter | 3.69 | 4.87 | 4.37 |
+| 3 | NAND3 | 2.04 | 2.52 | 1.86 |
+| 4 | inverter | 7.55 | 12.24 | 8.12 |
+| 5 | NAND3 | 2.03 | 0.81 | 0.81 |
+| 6 | inverter | 7.43 | 3.94 | 3.94 |
+| stage effort | | 3.66 in the first pass | 4.87 | 4.37 for stages 1 to 4 |
+
+| delay, low group | reference | SG13G2, TT | SG13G2, SS | SG13G2, FF |
+|---|---|---|---|---|
+| estimate | 664.45 ps | 541.9 ps | 890.7 ps | 346.9 ps |
+| simulation, edges averaged | 670.1 ps (report, Simulation) | 522.3 ps | 840.9 ps | 342.1 ps |
+| simulation, slower edge | 779.7 ps (report, Simulation) | 545.3 ps | 872.6 ps | 356.5 ps |
+
+The simulation is the `path` run of `make char` (`sizing/char/path.tcl`), on devices of the sized widths with one finger each, and it holds both groups side by side. Stage 2 drives four NAND3 inputs along the literal wire and stage 4 drives eight row gates along its line, each side gate loaded by the stage that follows it, and stage 6 drives `wl32`. The edge at stage 1 comes from a chain at the path's stage effort. Delay is taken from stage 1's input to the wordline driver's output. The estimate is 4% to 8% slow at every corner and in both groups, and `sizing/compare.py` holds the two within 15%. The NAND3 stages, driven on input c next to the output, are faster than 3 pinv predicts, while the inverters behind them see a slower edge, and the two nearly cancel. The slower edge is the wordline falling, through one PMOS of the row gate.
+
+The estimate at SS is far above the 600 ps limit. With the `wl32` load of only 18 minimum inverters, most of the path effort lies in the branching and in the 74 fF (at TT) of the low-group line. The topology and supply filter study (`todo:study` in `signoff/pending`) chooses the first stage, the track spacing of the predecoded lines and the skew from this starting point.
 
 ## Input edge of delay benches
 
-A gate's delay depends on the edge at its input, and a sharp edge makes every delay look short. Every bench that times a gate, for the sizing or for sign-off, therefore drives the gate under test with the edge of a fan-out-of-4 chain:
+A gate's delay depends on the edge at its input, and a sharp edge makes every delay look short. Every bench that times a gate, for the sizing or for sign-off, therefore drives the gate under test with the edge of a chain:
 
-- The bench's 30 ps ramp passes through two copies of the cell, and each of them drives the next stage and three side copies.
-- Each side copy drives four copies of its own, as it would in a chain.
-- The gate under test drives four copies.
+- The bench's 30 ps ramp passes through two copies of the cell, and each of them drives the next stage and side copies.
+- Each side copy drives copies of its own, as it would in a chain.
+- The gate under test drives its load.
 
-The cell testbench `benches/cells.sp` is built this way by `xschem/cells.tcl`, and the characterisation benches must use the same input shaping when they are written.
+The cell testbench `benches/cells.sp` is built this way by `xschem/cells.tcl`, at a fan-out of 4 throughout. The tp0 bench builds one such chain for each fan-out f, with f loads on every stage. A fixed fan-out-of-4 edge there would add the edge's own effect to the slope and give tp0 = 8.8 ps and pinv = 4.0 at TT, while the ring oscillators give 14.9 ps.
 
 The side copies must be loaded. An unloaded side copy switches early, and the charge through its gate-to-drain capacitance slows the edge that the gate under test sees. A single shaping copy driven straight from the ramp gives too sharp an edge. The run `spice/review/fo4_drive.sp` shows both effects on the minimum inverter at TT, on the schematic:
 
@@ -24,3 +122,12 @@ The side copies must be loaded. An unloaded side copy switches early, and the ch
 | third stage of a chain of 1, 4, 16, 64 and 256 copies in parallel | 73.4 ps |
 
 The test `test_fo4_against_a_chain_of_five_stages` in `tests/test_cell_bench.py` holds the cell bench's figures for `emprow_inv_1` at TT within 10% of a chain of five such stages, on each edge. It also runs the old arrangement, kept in `tests/cases/cells_single_copy_drive.sp`, and requires that one to miss the chain by more than 10%.
+
+## Known misses
+
+The kit's OpenRCX tables (`ihp-sg13g2.nom.magic.rules` and its `min` and `max` companions) give twice Magic's Metal2 coupling at every spacing and corner, and 1.4 times its capacitance for a line alone. `sizing/compare.py` prints both comparisons and lists them as known misses, so the check fails if they ever start to agree. A run of the installed OpenROAD extraction on the same lines applied the coupling column once for each neighbour, so a flow that reads these tables sees twice Magic's coupling. A rough plate estimate from the kit's ITF stack (0.49 um of Metal2 at 0.21 um, relative permittivity 4.1) gives 85 aF/um for one neighbour before fringe, below both. The sizing uses Magic's values, because Magic extracts the layouts for sign-off.
+
+## Hazards
+
+- The kit's own SRAM cell runs its wordline on Metal3, with vertical Metal2 bitlines. `wl32` follows the architecture, with 90 um of Metal2 over the substrate, so the real wordline load is probably higher.
+- In this kit's model a device with `ng` fingers carries less gate charge than the same width in single devices (13% less for `ng=2`, 25% less for `ng=32`). The row inverters of size 3.69 and above fold into two fingers, so their schematic input capacitance reads low. The run `spice/review/ng_gate_charge.sp` gives 0.869 at TT for the gate charge of one 2.2 um device of two fingers against two 1.1 um devices. `wl32_lumped` uses `m` on the kit device for that reason.

@@ -12,14 +12,16 @@ NUMBER = re.compile(r"[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?")
 # Figure, second figure, largest ratio either way less one, and what the second one is
 PAIRS = (
     ("tp0_ps", "tp0_ring_ps", 0.10, "ring oscillators at fan-out 1 and 4"),
+    ("pinv", "pinv_ring", 0.15, "ring oscillators at fan-out 1 and 4"),
     ("cinv_ff", "cinv_ac_ff", 0.05, "AC admittance"),
     ("cnand3_a_ff", "cnand3_a_ac_ff", 0.05, "AC admittance"),
     ("cnand3_b_ff", "cnand3_b_ac_ff", 0.05, "AC admittance"),
     ("cnand3_c_ff", "cnand3_c_ac_ff", 0.05, "AC admittance"),
     ("cwl32_ff", "cwl32_ac_ff", 0.05, "AC admittance"),
     ("cwl32_ff", "cwl32_lumped_ff", 0.02, "charge of the lumped equivalent"),
-    ("m2_isolated_ff_per_um", "m2_isolated_tech_ff_per_um", 0.03, "Magic's Metal2 values by hand"),
-    ("m2_couple_ff_per_um", "m2_couple_tech_ff_per_um", 0.03, "Magic's Metal2 values by hand"),
+    ("m2_isolated_ff_per_um", "m2_isolated_tech_ff_per_um", 0.03, "Magic's Metal2 values in closed form"),
+    ("m2_bus_ff_per_um", "m2_bus_tech_ff_per_um", 0.03, "Magic's Metal2 values in closed form"),
+    ("m2_couple_ff_per_um", "m2_couple_tech_ff_per_um", 0.03, "Magic's Metal2 values in closed form"),
     ("path_low_estimate_ps", "path_low_ps", 0.15, "simulation of the sized path, edges averaged"),
     ("path_high_estimate_ps", "path_high_ps", 0.15, "simulation of the sized path, edges averaged"),
     ("m2_isolated_ff_per_um", "m2_isolated_table_ff_per_um", 0.25, "the kit's OpenRCX table"),

@@ -1,11 +1,12 @@
 """Characterisation checks: the second-method comparison and the constants file."""
 
 import importlib.util
+import os
 import subprocess
 
 import pytest
 
-from kit import ROOT
+from kit import ROOT, kit_tech
 
 SIZING = ROOT / "sizing"
 
@@ -171,3 +172,35 @@ def test_stage_sizes_follow_the_committed_constants(tmp_path):
                            str(tmp_path / "rowdec6_wl32.tcl")], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "rowdec6_wl32.tcl").read_text() == (SIZING / "rowdec6_wl32.tcl").read_text()
+
+
+# Run folder script
+def run_deck(folder, body):
+    folder.mkdir()
+    (folder / ".spiceinit").write_text((kit_tech("ngspice") / ".spiceinit").read_text())
+    (folder / "deck.sp").write_text("* run test\nV1 a 0 1\nR1 a 0 1k\n" + body + ".end\n")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    return subprocess.run([str(SIZING / "char" / "run.sh"), str(folder)],
+                          capture_output=True, text=True, env=env, timeout=120)
+
+
+def test_run_keeps_the_figures(tmp_path):
+    print("running a deck that prints one figure")
+    done = run_deck(tmp_path / "good", ".control\nop\nlet current = -i(v1)\n"
+                    "echo figure current_a $&current\n.endc\n")
+    assert done.returncode == 0, done.stderr
+    name, value = (tmp_path / "good" / "figures.txt").read_text().split()
+    assert name == "current_a" and float(value) == pytest.approx(1e-3)
+
+
+def test_run_without_figures_fails(tmp_path):
+    print("running a deck that prints no figure")
+    done = run_deck(tmp_path / "silent", ".control\nop\n.endc\n")
+    assert done.returncode == 1 and "printed no figures" in done.stderr
+
+
+def test_run_of_a_broken_deck_fails(tmp_path):
+    print("running a deck that ngspice cannot read")
+    done = run_deck(tmp_path / "broken", "X1 a b nokit_device\n.control\nop\n"
+                    "echo figure current_a 1\n.endc\n")
+    assert done.returncode == 1, done.stdout + done.stderr

@@ -63,7 +63,7 @@ def test_command_keeps_the_magic_figures(tmp_path):
     assert "m2_couple_table_ff_per_um 0.459943" in lines
 
 
-# Magic's own Metal2 values, the hand calculation beside the extraction
+# Magic's own Metal2 values in closed form, beside the extraction
 MAGIC_TECH = """\
 variants ()
  defaultsidewall    allm2 metal2 40.981 -0.033
@@ -76,13 +76,15 @@ variants (hrhc),(lrhc)
 """
 
 
-def test_magic_values_by_hand(tmp_path):
+def test_magic_values_in_closed_form(tmp_path):
     print("reading Metal2 of the nominal and maximum variants")
     path = tmp_path / "extract.tech"
     path.write_text(MAGIC_TECH)
     nominal = kit_table.magic_figures(kit_table.read_magic_metal2(path, "tt"), 0.20, 0.21)
     assert nominal["m2_isolated_tech_ff_per_um"] == pytest.approx((18.180 * 0.20 + 2 * 34.798) / 1000)
     assert nominal["m2_couple_tech_ff_per_um"] == pytest.approx(40.981 / (0.21 - 0.033) / 1000)
+    assert nominal["m2_bus_tech_ff_per_um"] == pytest.approx(
+        (18.180 * 0.20 + 2 * 40.981 / (0.21 - 0.033)) / 1000)
     maximum = kit_table.magic_figures(kit_table.read_magic_metal2(path, "ss"), 0.20, 0.21)
     assert maximum["m2_isolated_tech_ff_per_um"] == pytest.approx((19.561 * 0.20 + 2 * 38.041) / 1000)
 

@@ -152,15 +152,19 @@ def read_magic_metal2(path, corner):
 
 
 def magic_figures(values, line_width, space):
-    """Lone line and one coupling by hand from Magic's values, in fF per um."""
+    """Lone line and one coupling in closed form from Magic's values, in fF per um."""
     area, = values["defaultareacap"]
     perimeter, = values["defaultperimeter"]
     sidewall, offset = values["defaultsidewall"]
 
-    # Area under the line, perimeter on both edges, sidewall over the space plus its offset, in aF
+    # Area under the line, perimeter on both edges, sidewall over the space plus its offset, in aF.
+    # Between two neighbours the edges' fringe goes to the neighbours, so the bus line keeps only
+    # its area term to ground.
+    couple = sidewall / (space + offset)
     return {
         "m2_isolated_tech_ff_per_um": (area * line_width + 2 * perimeter) / 1000,
-        "m2_couple_tech_ff_per_um": sidewall / (space + offset) / 1000,
+        "m2_bus_tech_ff_per_um": (area * line_width + 2 * couple) / 1000,
+        "m2_couple_tech_ff_per_um": couple / 1000,
     }
 
 

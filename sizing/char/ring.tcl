@@ -41,9 +41,11 @@ proc control {half} {
     }
     lappend lines \
         "let tp0_ring_ps = (tp_ring_f4_ps - tp_ring_f1_ps) / 3" \
+        "let pinv_ring = tp_ring_f1_ps / tp0_ring_ps - 1" \
         "echo figure tp_ring_f1_ps \$&tp_ring_f1_ps" \
         "echo figure tp_ring_f4_ps \$&tp_ring_f4_ps" \
         "echo figure tp0_ring_ps \$&tp0_ring_ps" \
+        "echo figure pinv_ring \$&pinv_ring" \
         .endc
     return $lines
 }

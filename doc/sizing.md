@@ -56,9 +56,9 @@ The test holds the delays within 0.01 ps and the capacitances within 1e-4 relati
 
 | bench | figures | method | second method |
 |---|---|---|---|
-| `sizing/char/tp0.tcl` | `tp0_ps`, `pinv` | delay of the minimum inverter at fan-outs 1, 2, 3, 4, 6 and 8, each inside a chain of that fan-out, fitted to a line: tp0 is the slope and pinv the intercept over the slope | `sizing/char/ring.tcl`, two 11-stage ring oscillators at fan-out 1 and 4 |
+| `sizing/char/tp0.tcl` | `tp0_ps`, `pinv` | delay of the minimum inverter at fan-outs 1, 2, 3, 4, 6 and 8, each inside a chain of that fan-out, fitted to a line: tp0 is the slope and pinv the intercept over the slope | `sizing/char/ring.tcl`, two 11-stage ring oscillators at fan-out 1 and 4, whose stage delays give both figures the same way |
 | `sizing/char/cap.tcl` | `cinv_ff`, `cnand3_a_ff`, `cnand3_b_ff`, `cnand3_c_ff`, `cwl32_ff` | input charge of a 75 ps ramp over a full swing, both edges averaged | AC admittance at 1 MHz, integrated over 121 bias points from 0 to `vdd` |
-| `sizing/char/wire.tcl` | `m2_isolated_ff_per_um`, `m2_bus_ff_per_um` | Magic extraction of 20 um and 40 um lines, the difference over 20 um | Magic's Metal2 area, perimeter and sidewall values by hand (`sizing/char/kit_table.py`) |
+| `sizing/char/wire.tcl` | `m2_isolated_ff_per_um`, `m2_bus_ff_per_um`, `m2_couple_ff_per_um` | Magic extraction of 20 um and 40 um lines, the difference over 20 um | Magic's Metal2 area, perimeter and sidewall values in closed form (`sizing/char/kit_table.py`) |
 
 The figures below are those of the `make char` run committed in `sizing/sg13g2.tcl`. The inverter is `emprow_inv_1` and the NAND3 is `emprow_nand3_2p03`, on their schematic netlists. The bus line is 0.20 um wide, between two quiet neighbours at 0.21 um.
 
@@ -72,7 +72,7 @@ The figures below are those of the `make char` run committed in `sizing/sg13g2.t
 | Metal2 alone | 0.0732 fF/um | 0.0800 fF/um | 0.0664 fF/um |
 | Metal2 between two neighbours | 0.462 fF/um | 0.511 fF/um | 0.413 fF/um |
 
-Every comparison holds, the ring oscillators within 1.4% of tp0, the admittance within 1.2% of the charge and the hand calculation within 2.3% of the Metal2 extraction (`sizing/comparison.md`). The logical effort of the NAND3 comes out at 1.75 on input c, against 5/3 by hand.
+Every comparison holds (`sizing/comparison.md`). The ring oscillators come within 1.4% of tp0 and 3.9% of pinv, the admittance within 1.2% of the charge, and the closed-form values within 2.3% of the Metal2 extraction. The closed form of the line between two neighbours keeps only the area term to ground, because the neighbours take the fringe of its edges. The logical effort of the NAND3 comes out at 1.75 on input c, against the textbook 5/3.
 
 `wl32` carries less charge at SS than at TT, although its wire has the largest capacitance there, because the gate charge per volt of the access devices falls at 1.08 V and 125 C.
 

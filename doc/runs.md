@@ -10,12 +10,17 @@ time taskset -c 0,1 signoff run signoff/emprow.toml
 |---|---|---|---|---|---|---|
 | row inverter and NAND cells | a91f92e | 13 | `cells` at TT, SS and FF | 1 | 55 s | SIGNOFF OPEN |
 | fan-out-of-4 drive in the cell bench | a97873c | 13 | `cells` at TT, SS and FF | 1 | 342 s | SIGNOFF OPEN |
+| sizing script and characterisation | 0d46456 | 13 | `cells` at TT, SS and FF | 3 | 390 s | SIGNOFF OPEN |
 
 In the run at a91f92e, `drc` took 10 s, `lvs` and `pex` 4 s each, `spec` 46 s and `faults` 8 s. The checks overlap, so these add up to more than the wall time.
 
 In the run at a97873c, `drc` took 12 s, `lvs` and `pex` 5 s each, `spec` 333 s and `faults` 8 s. The cell bench now holds 39 copies of each cell instead of 8, because every cell under test is driven through two fan-out-of-4 stages whose side copies are loaded (`doc/sizing.md`). One run of the bench at TT on the schematic netlists takes about 127 s on one core, against 19 s before. The deck runs for 4 ns, which the NAND3 logic vectors need, although the last delay edge of the SS run ends at 1.13 ns (`t_nand3_0p5_lh`), so a delay deck of its own would run shorter.
 
 The whole CI job must end within 60 minutes. On a clean clone at fb3030e, held to two cores with `taskset -c 0,1`, `.ci/run` took 658 s: `make check` took 269 s for 32 tests, and the sign-off's `spec` step took 374 s. Its figures equal those of the run at a97873c, which differs only in the names of the DUT's load copies. The six ngspice decks of `tests/test_cell_bench.py` run at once, one per available core.
+
+In the run at 0d46456, `drc` took 195 s, `lvs` and `pex` 5 s each, `spec` 379 s and `faults` 10 s. The run shared the machine with a clean-clone CI job held to the other two cores, and `drc` took 12 s in that job's own sign-off, so its time here is not the check's own. The two new faults each run `tests/sizing_test.tcl` in `tclsh` and add a few seconds. `make signoff` now runs the characterisation into `build/char/` before the sign-off, and `make char` took 131 s at 9ba94c5 with `JOBS=2` on two cores.
+
+On a clean clone at 0d46456, held to two cores, `.ci/run` took 824 s: `make check` took 287 s for 102 tests, and the sign-off's `spec` step took 370 s.
 
 ## Fan-out-of-4 delay of the row cells
 

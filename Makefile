@@ -60,7 +60,7 @@ char-runs: netlist
 	for bench in tp0 ring cap; do tclsh sizing/char/$$bench.tcl $(CHAR); done
 	for corner in tt ss ff; do \
 	    EMPROW_CORNER=$$corner EMPROW_CHAR=$(CHAR) $(MAGIC) sizing/char/wire.tcl </dev/null; \
-	    python3 sizing/char/kit_table.py $$corner $(CHAR)/wire-$$corner; \
+	    python3 sizing/char/kit_table.py $$corner $(CHAR)/table-$$corner; \
 	done
 	ls $(CHAR)/*/deck.sp | xargs -n 1 dirname | xargs -P $(JOBS) -n 1 sizing/char/run.sh
 	tclsh sizing/collect.tcl $(CHAR) $(CHAR)/sg13g2.tcl

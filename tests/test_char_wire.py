@@ -51,16 +51,16 @@ def test_command_fails_with_a_message():
     assert "kit_table:" in done.stderr and "cannot read" in done.stderr, done.stderr
 
 
-def test_command_keeps_the_magic_figures(tmp_path):
+def test_command_writes_the_table_figures(tmp_path):
     print("running kit_table.py on openrcx_m2_good.rules")
-    (tmp_path / "figures.txt").write_text("m2_couple_ff_per_um 0.227672\n")
-    done = subprocess.run([sys.executable, str(SCRIPT), "tt", str(tmp_path), "--rules",
+    done = subprocess.run([sys.executable, str(SCRIPT), "tt", str(tmp_path / "table-tt"), "--rules",
                            str(CASES / "openrcx_m2_good.rules")],
                           capture_output=True, text=True, check=True)
-    assert "Magic/table 0.495" in done.stdout, done.stdout
-    lines = (tmp_path / "figures.txt").read_text().splitlines()
-    assert lines[0] == "m2_couple_ff_per_um 0.227672"
+    assert "kit_table: wrote" in done.stdout, done.stdout
+    lines = (tmp_path / "table-tt" / "figures.txt").read_text().splitlines()
     assert "m2_couple_table_ff_per_um 0.459943" in lines
+    assert [line.split()[0] for line in lines] == [*kit_table.NAMES, "m2_isolated_tech_ff_per_um",
+                                                   "m2_bus_tech_ff_per_um", "m2_couple_tech_ff_per_um"]
 
 
 # Magic's own Metal2 values in closed form, beside the extraction

@@ -168,19 +168,10 @@ def magic_figures(values, line_width, space):
     }
 
 
-def update_figures(path, values):
-    kept = []
-    if path.exists():
-        kept = [line for line in path.read_text().splitlines()
-                if line.strip() and line.split()[0] not in values]
-    kept += [f"{name} {value:.6f}" for name, value in values.items()]
-    path.write_text("\n".join(kept) + "\n")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", help="tt, ss or ff")
-    parser.add_argument("folder", type=Path, help="run folder that holds figures.txt")
+    parser.add_argument("folder", type=Path, help="run folder to write figures.txt into")
     parser.add_argument("--rules", type=Path, help="rules file instead of the kit's one for the corner")
     parser.add_argument("--tech", type=Path, help="Magic extraction file instead of the kit's one")
     options = parser.parse_args()
@@ -197,15 +188,12 @@ def main():
         print(f"kit_table: {error}", file=sys.stderr)
         return 1
 
-    # Write the table figures next to Magic's and compare where both exist
+    # Write the figures into their own run folder
     options.folder.mkdir(parents=True, exist_ok=True)
     path = options.folder / "figures.txt"
-    update_figures(path, values)
-    existing = dict(line.split()[:2] for line in path.read_text().splitlines() if line.strip())
+    path.write_text("".join(f"{name} {value:.6f}\n" for name, value in values.items()))
     for name, value in values.items():
-        magic = existing.get(name.replace("_table", "").replace("_tech", ""))
-        ratio = f", Magic/{name.split('_')[-4]} {float(magic) / value:.3f}" if magic else ""
-        print(f"kit_table: {name} {value:.6f}{ratio}")
+        print(f"kit_table: {name} {value:.6f}")
     print(f"kit_table: wrote {path}")
     return 0
 

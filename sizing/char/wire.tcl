@@ -92,26 +92,6 @@ proc couple_of {extracted first second} {
     return [dict get $extracted couple $pair]
 }
 
-# Replace this script's figures in figures.txt and keep every other line
-proc write_figures {path figures} {
-    set kept {}
-    if {[file exists $path]} {
-        set handle [open $path]
-        foreach line [split [read $handle] \n] {
-            if {[string trim $line] ne "" && ![dict exists $figures [lindex $line 0]]} {
-                lappend kept $line
-            }
-        }
-        close $handle
-    }
-    dict for {name value} $figures {
-        lappend kept [format "%s %.6f" $name $value]
-    }
-    set handle [open $path w]
-    puts $handle [join $kept \n]
-    close $handle
-}
-
 # Magic exits 0 after a script error, so every failure must call exit itself
 if {[catch {
     package require emprow
@@ -164,7 +144,11 @@ if {[catch {
         }
         puts [format "wire: %s %.6f" $name $value]
     }
-    write_figures [file join $folder figures.txt] $figures
+    set handle [open [file join $folder figures.txt] w]
+    dict for {name value} $figures {
+        puts $handle [format "%s %.6f" $name $value]
+    }
+    close $handle
     puts "wire: wrote [file join $folder figures.txt]"
 } message]} {
     puts stderr "wire: $message"

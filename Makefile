@@ -10,12 +10,13 @@ XSCHEM = xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
 
 CELLS = $(shell tclsh tcl/list_cells.tcl)
 CHAR = build/char
+STUDY = build/study
 JOBS ?= $(shell nproc)
 SIZING = tcl/cells.tcl tcl/emprow/rules.tcl tcl/emprow/fold.tcl
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: setup gds netlist bench views char char-runs drc lvs pex signoff check test clean
+.PHONY: setup gds netlist bench views char char-runs study study-decks drc lvs pex signoff check test clean
 
 setup: build/.setup
 build/.setup: .ci/setup
@@ -73,8 +74,26 @@ char-runs: netlist
 char: char-runs
 	cp $(CHAR)/sg13g2.tcl $(CHAR)/comparison.md $(CHAR)/rowdec6_wl32.tcl sizing/
 
+# Prototype decks of the study and the supply filter devices, into build/study
+study-decks:
+	rm -rf $(STUDY)/decks $(STUDY)/devices
+	tclsh study/decks.tcl $(STUDY)/decks
+	tclsh study/devices.tcl $(STUDY)/devices
+	ls -d $(STUDY)/devices/devices-* | xargs -P $(JOBS) -n 1 sizing/char/run.sh
+	tclsh study/devices_collect.tcl $(STUDY)/devices $(STUDY)/devices/filter_devices.tcl
+
+# Whole topology and supply filter study, outside CI, then its tables, the
+# filter devices and the prototype decks over the committed ones
+study: study-decks
+	rm -rf $(STUDY)/runs
+	tclsh study/study.tcl $(STUDY)/runs
+	xargs -P $(JOBS) -n 1 study/run.sh <$(STUDY)/runs/folders.txt
+	python3 study/report.py $(STUDY)/runs >$(STUDY)/results.md
+	cp $(STUDY)/results.md $(STUDY)/devices/filter_devices.tcl study/
+	cp $(STUDY)/decks/*.sp benches/study/
+
 # Whole sign-off on what was just built
-signoff: setup gds netlist bench char-runs
+signoff: setup gds netlist bench char-runs study-decks
 	@echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 	signoff run signoff/emprow.toml
 

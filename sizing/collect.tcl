@@ -14,6 +14,8 @@ set constants {
     cwl32_ff                "wl32 load, gates and wire"
     m2_isolated_ff_per_um   "Metal2, 0.20 um line alone over the substrate"
     m2_bus_ff_per_um        "Metal2, 0.20 um line between two quiet neighbours at 0.21 um"
+    m2_couple_ff_per_um     "Metal2, coupling of that line to one neighbour"
+    m2_sidewall_offset_um   "Metal2, Magic's coupling goes as 1 / (space + offset)"
 }
 
 if {[llength $argv] != 2} {

@@ -29,8 +29,14 @@ PAIRS = (
     ("m2_couple_ff_per_um", "m2_couple_table_ff_per_um", 0.25, "the kit's OpenRCX table"),
 )
 
-# Comparisons that miss and are kept as known misses, with the reason
+# Comparisons that miss and are kept as known misses, with the reason. A key
+# with a corner holds at that corner only.
+SKEWED_EFFORT = ("the sizing takes a skewed NAND's logical effort from its input capacitance alone, "
+                 "so at a pull-up skew of 1.6 it leaves out the faster pull-up and the estimate is slow")
 KNOWN_MISSES = {
+    ("path_high_estimate_ps", "path_high_ps", "tt"): SKEWED_EFFORT,
+    ("path_low_estimate_ps", "path_low_ps", "ss"): SKEWED_EFFORT,
+    ("path_high_estimate_ps", "path_high_ps", "ss"): SKEWED_EFFORT,
     ("m2_isolated_ff_per_um", "m2_isolated_table_ff_per_um"):
         "the kit's OpenRCX Metal2 table gives 1.4 times Magic's ground capacitance",
     ("m2_bus_ff_per_um", "m2_bus_table_ff_per_um"):
@@ -96,6 +102,11 @@ def compare(figures, pairs):
     return rows
 
 
+def known_miss(figure, second, corner):
+    """Reason of a known miss at this corner, or None."""
+    return KNOWN_MISSES.get((figure, second, corner)) or KNOWN_MISSES.get((figure, second))
+
+
 def report(root):
     """Markdown table of every comparison, and the list of failures."""
     lines = ["| corner | figure | value | second method | value | apart | bound | result |",
@@ -104,7 +115,7 @@ def report(root):
     for corner in CORNERS:
         figures = corner_figures(root, corner)
         for row in compare(figures, PAIRS):
-            known = KNOWN_MISSES.get((row["figure"], row["second"]))
+            known = known_miss(row["figure"], row["second"], corner)
             if row["holds"] and known:
                 result = "holds, remove it from the known misses"
                 failures.append(f"{corner} {row['figure']}: a known miss now holds")

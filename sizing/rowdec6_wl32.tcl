@@ -3,21 +3,28 @@
 
 set rowdec6_wl32 {}
 dict set rowdec6_wl32 sized_at ss
-dict set rowdec6_wl32 first_stage 1
-dict set rowdec6_wl32 wire_um {literal 20 low 160 high 80}
+dict set rowdec6_wl32 first_stage 8
+dict set rowdec6_wl32 buffer 0
+dict set rowdec6_wl32 row_gate nand3
+dict set rowdec6_wl32 skew 1.6
+dict set rowdec6_wl32 row_skew 1.0
+dict set rowdec6_wl32 track_space_um 0.63
+dict set rowdec6_wl32 wire_um {literal 20 low 160 high 80 en 160}
 
-# Stage sizes 1 to 6 in minimum inverters, stages 3 and 5 are NAND3 gates
-dict set rowdec6_wl32 low size {1.000 4.868 2.515 12.244 0.809 3.939}
-dict set rowdec6_wl32 high size {1.000 4.369 1.859 8.122 0.809 3.939}
+# Stage sizes in minimum inverters, from the address pin to the wordline
+dict set rowdec6_wl32 gates {inv nand3 inv nand3 inv}
+dict set rowdec6_wl32 low size {8.000 3.066 10.951 1.725 5.750}
+dict set rowdec6_wl32 high size {8.000 2.849 9.498 1.725 5.750}
+dict set rowdec6_wl32 en size {8.000 40.864}
 
 # Stage efforts at ss
-dict set rowdec6_wl32 low effort {4.868 4.868 4.868 4.868 4.868 4.868}
-dict set rowdec6_wl32 high effort {4.369 4.369 4.369 4.369 4.868 4.868}
+dict set rowdec6_wl32 low effort {3.572 3.572 3.572 3.334 3.334}
+dict set rowdec6_wl32 high effort {3.334 3.334 3.334 3.334 3.334}
 
 # Estimated delay in ps, tp0 x (sum of p + stage efforts), no droop
-dict set rowdec6_wl32 delay_ps tt low  541.9
-dict set rowdec6_wl32 delay_ps tt high 514.2
-dict set rowdec6_wl32 delay_ps ss low  890.7
-dict set rowdec6_wl32 delay_ps ss high 844.1
-dict set rowdec6_wl32 delay_ps ff low  346.9
-dict set rowdec6_wl32 delay_ps ff high 329.7
+dict set rowdec6_wl32 delay_ps tt low  363.5
+dict set rowdec6_wl32 delay_ps tt high 354.2
+dict set rowdec6_wl32 delay_ps ss low  593.8
+dict set rowdec6_wl32 delay_ps ss high 577.2
+dict set rowdec6_wl32 delay_ps ff low  234.2
+dict set rowdec6_wl32 delay_ps ff high 228.8

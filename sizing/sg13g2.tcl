@@ -13,6 +13,8 @@ dict set sg13g2 tt cnand3_c_ff            6.371      ;# input c of emprow_nand3_
 dict set sg13g2 tt cwl32_ff               32.84      ;# wl32 load, gates and wire
 dict set sg13g2 tt m2_isolated_ff_per_um  0.07323    ;# Metal2, 0.20 um line alone over the substrate
 dict set sg13g2 tt m2_bus_ff_per_um       0.4624     ;# Metal2, 0.20 um line between two quiet neighbours at 0.21 um
+dict set sg13g2 tt m2_couple_ff_per_um    0.2277     ;# Metal2, coupling of that line to one neighbour
+dict set sg13g2 tt m2_sidewall_offset_um  -0.033     ;# Metal2, Magic's coupling goes as 1 / (space + offset)
 
 # SS: mos_ss, 125 C, 1.08 V, Magic style ngspice(hrhc)
 dict set sg13g2 ss tp0_ps                 23.34      ;# unit delay, slope of inverter delay against fan-out
@@ -24,6 +26,8 @@ dict set sg13g2 ss cnand3_c_ff            6.047      ;# input c of emprow_nand3_
 dict set sg13g2 ss cwl32_ff               32.52      ;# wl32 load, gates and wire
 dict set sg13g2 ss m2_isolated_ff_per_um  0.07999    ;# Metal2, 0.20 um line alone over the substrate
 dict set sg13g2 ss m2_bus_ff_per_um       0.5113     ;# Metal2, 0.20 um line between two quiet neighbours at 0.21 um
+dict set sg13g2 ss m2_couple_ff_per_um    0.2517     ;# Metal2, coupling of that line to one neighbour
+dict set sg13g2 ss m2_sidewall_offset_um  -0.032     ;# Metal2, Magic's coupling goes as 1 / (space + offset)
 
 # FF: mos_ff, -40 C, 1.32 V, Magic style ngspice(lrlc)
 dict set sg13g2 ff tp0_ps                 9.771      ;# unit delay, slope of inverter delay against fan-out
@@ -35,3 +39,5 @@ dict set sg13g2 ff cnand3_c_ff            6.72       ;# input c of emprow_nand3_
 dict set sg13g2 ff cwl32_ff               33.18      ;# wl32 load, gates and wire
 dict set sg13g2 ff m2_isolated_ff_per_um  0.06638    ;# Metal2, 0.20 um line alone over the substrate
 dict set sg13g2 ff m2_bus_ff_per_um       0.4133     ;# Metal2, 0.20 um line between two quiet neighbours at 0.21 um
+dict set sg13g2 ff m2_couple_ff_per_um    0.2036     ;# Metal2, coupling of that line to one neighbour
+dict set sg13g2 ff m2_sidewall_offset_um  -0.034     ;# Metal2, Magic's coupling goes as 1 / (space + offset)

@@ -217,7 +217,7 @@ test bad-count {N < 1 is refused by the stage effort} -body {
 
 test bad-gate {an unknown gate is named} -body {
     refused sized {stages {{gate inv} {gate nor3}}}
-} -result {sizing: unknown gate "nor3", expected one of inv nand2 nand3}
+} -result {sizing: unknown gate "nor3", expected one of inv nand2 nand3 nand4}
 
 test bad-stage-without-gate {a stage with no gate is named} -body {
     refused sized {stages {{gate inv} {branch 4}}}
@@ -234,6 +234,64 @@ test bad-branch {a zero branching is refused} -body {
 test bad-decoder-wire {a decoder without the low group's wire is refused} -body {
     refused emprow::sizing::decoder [dict remove $decoder low_wire]
 } -result {sizing: constant low_wire is missing}
+
+# Topologies of the study: no input buffer, another row gate, a group's own predecode gate
+test decoder-without-buffer {buffer 0 leaves five stages, the literal driver first} -body {
+    set stages [emprow::sizing::decoder_stages [dict merge $decoder {buffer 0}] 10]
+    list [llength $stages] [dict get [lindex $stages 0] branch] [dict get [lindex $stages 2] wire]
+} -result {5 4 10}
+
+test decoder-bad-buffer {a buffer flag other than 0 or 1 is refused} -body {
+    emprow::sizing::decoder_stages [dict merge $decoder {buffer 2}] 10
+} -returnCodes error -result {sizing: buffer must be 0 or 1, got "2"}
+
+test decoder-row-gate {a NAND2 row gate and the high group's NAND4 take their own g and p} -body {
+    set spec [dict merge $decoder {row_gate nand2 row_g 1.2 high_predecode {gate nand4 g 2.1 p 4}}]
+    set low [emprow::sizing::decoder_stages $spec 0 low]
+    set high [emprow::sizing::decoder_stages $spec 0 high]
+    list [dict get [lindex $low 4] gate] [dict get [lindex $low 4] g] [dict get [lindex $low 2] gate] \
+        [dict get [lindex $high 2] gate] [dict get [lindex $high 2] g]
+} -result {nand2 1.2 nand3 nand4 2.1}
+
+# The order with the smaller worse delay is kept, whichever group is sized whole
+proc order_kept {spec} {
+    set result [emprow::sizing::decoder $spec]
+    set low [dict get [emprow::sizing::decoder_order $spec low high [dict get $spec low_wire] [dict get $spec high_wire]] delay]
+    set high [dict get [emprow::sizing::decoder_order $spec high low [dict get $spec high_wire] [dict get $spec low_wire]] delay]
+    set kept [expr {$low <= $high ? "low" : "high"}]
+    list [expr {$low != $high}] [string equal [dict get $result whole] $kept] \
+        [near [expr {min($low, $high)}] [dict get $result delay] 1e-9]
+}
+
+test decoder-order-low-heavier {the smaller worse delay is kept with the low line heavier} -body {
+    order_kept [dict merge $decoder {low_wire 40 high_wire 15}]
+} -result {1 1 1}
+
+test decoder-order-high-heavier {the smaller worse delay is kept with the high line heavier} -body {
+    order_kept [dict merge $decoder {low_wire 15 high_wire 40}]
+} -result {1 1 1}
+
+# Metal2 track between two neighbours at a wider space
+set metal2 {m2_isolated_ff_per_um 0.0732 m2_bus_ff_per_um 0.4624 m2_couple_ff_per_um 0.2277 m2_sidewall_offset_um -0.033}
+
+test track-wire-minimum {at the measured space the track is the bus line} -body {
+    set track [emprow::sizing::track_wire $metal2 0.21]
+    list [near 0.4624 [dict get $track bus] 1e-9] [near 0.2277 [dict get $track couple] 1e-9] \
+        [near [expr {0.4624 - 2 * 0.2277}] [dict get $track ground] 1e-9]
+} -result {1 1 1}
+
+test track-wire-wider {coupling goes as 1 / (space + offset)} -body {
+    set track [emprow::sizing::track_wire $metal2 0.63]
+    near_relative [expr {0.2277 * 0.177 / 0.597}] [dict get $track couple] 1e-9
+} -result 1
+
+test track-wire-below-offset {a space below the sidewall offset is refused} -body {
+    emprow::sizing::track_wire $metal2 0.02
+} -returnCodes error -result {sizing: track space 0.02 is below the sidewall offset 0.033}
+
+test track-wire-missing {a missing Metal2 figure is named} -body {
+    emprow::sizing::track_wire [dict remove $metal2 m2_couple_ff_per_um] 0.42
+} -returnCodes error -result {sizing: constant m2_couple_ff_per_um is missing}
 
 # Exit non-zero on any failure
 set failed $::tcltest::numTests(Failed)

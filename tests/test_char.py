@@ -15,25 +15,30 @@ compare = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(compare)
 
 CONSTANTS = ("tp0_ps", "pinv", "cinv_ff", "cnand3_a_ff", "cnand3_b_ff", "cnand3_c_ff",
-             "cwl32_ff", "m2_isolated_ff_per_um", "m2_bus_ff_per_um")
+             "cwl32_ff", "m2_isolated_ff_per_um", "m2_bus_ff_per_um", "m2_couple_ff_per_um",
+             "m2_sidewall_offset_um")
 
 
-def passing_figures():
-    """One corner's figures, every pair 10% apart at most, the known misses a factor of 2."""
+def passing_figures(corner="tt"):
+    """One corner's figures, every pair inside its tolerance, the known misses a factor of 2."""
     figures = {}
     for first, second, tolerance, _ in compare.PAIRS:
         figures[first] = 1.0
-        known = (first, second) in compare.KNOWN_MISSES
+        known = compare.known_miss(first, second, corner)
         figures[second] = 2.0 if known else 1.0 + tolerance / 2
     return figures
 
 
 def write_runs(root, figures, corners=compare.CORNERS):
+    """Write each corner's passing figures, with whatever the test changed or left out from TT's."""
+    changed = {name: value for name, value in figures.items() if passing_figures().get(name) != value}
     for corner in corners:
         folder = root / f"all-{corner}"
         folder.mkdir(parents=True)
+        values = {name: value for name, value in passing_figures(corner).items() if name in figures}
+        values.update(changed)
         (folder / "figures.txt").write_text(
-            "".join(f"{name} {value}\n" for name, value in figures.items()))
+            "".join(f"{name} {value}\n" for name, value in values.items()))
 
 
 # Spread and tolerance
@@ -69,7 +74,8 @@ def test_report_passes_with_every_pair_inside(tmp_path):
 
 
 @pytest.mark.parametrize("first, second, tolerance, method", [
-    pair for pair in compare.PAIRS if (pair[0], pair[1]) not in compare.KNOWN_MISSES])
+    pair for pair in compare.PAIRS
+    if not any(compare.known_miss(pair[0], pair[1], corner) for corner in compare.CORNERS)])
 def test_report_catches_a_factor_of_two_in_each_pair(tmp_path, first, second, tolerance, method):
     figures = passing_figures()
     figures[second] = 2 * figures[first]
@@ -84,6 +90,17 @@ def test_known_miss_that_holds_is_reported(tmp_path):
     write_runs(tmp_path, figures)
     _, failures = compare.report(tmp_path)
     assert len(failures) == 3 and all("a known miss now holds" in failure for failure in failures)
+
+
+def test_known_miss_at_one_corner_only(tmp_path):
+    print("a path pair that misses at SS passes there and fails at FF")
+    figures = passing_figures()
+    figures["path_low_ps"] = 2.0
+    write_runs(tmp_path, figures)
+    lines, failures = compare.report(tmp_path)
+    assert [failure.split()[:2] for failure in failures] == [["tt", "path_low_estimate_ps"],
+                                                            ["ff", "path_low_estimate_ps"]]
+    assert any(line.startswith("| ss | `path_low_estimate_ps`") and "known miss" in line for line in lines)
 
 
 def test_missing_figure_fails(tmp_path):

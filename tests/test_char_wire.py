@@ -60,7 +60,8 @@ def test_command_writes_the_table_figures(tmp_path):
     lines = (tmp_path / "table-tt" / "figures.txt").read_text().splitlines()
     assert "m2_couple_table_ff_per_um 0.459943" in lines
     assert [line.split()[0] for line in lines] == [*kit_table.NAMES, "m2_isolated_tech_ff_per_um",
-                                                   "m2_bus_tech_ff_per_um", "m2_couple_tech_ff_per_um"]
+                                                   "m2_bus_tech_ff_per_um", "m2_couple_tech_ff_per_um",
+                                                   "m2_sidewall_offset_um"]
 
 
 # Magic's own Metal2 values in closed form, beside the extraction
@@ -83,6 +84,7 @@ def test_magic_values_in_closed_form(tmp_path):
     nominal = kit_table.magic_figures(kit_table.read_magic_metal2(path, "tt"), 0.20, 0.21)
     assert nominal["m2_isolated_tech_ff_per_um"] == pytest.approx((18.180 * 0.20 + 2 * 34.798) / 1000)
     assert nominal["m2_couple_tech_ff_per_um"] == pytest.approx(40.981 / (0.21 - 0.033) / 1000)
+    assert nominal["m2_sidewall_offset_um"] == pytest.approx(-0.033)
     assert nominal["m2_bus_tech_ff_per_um"] == pytest.approx(
         (18.180 * 0.20 + 2 * 40.981 / (0.21 - 0.033)) / 1000)
     maximum = kit_table.magic_figures(kit_table.read_magic_metal2(path, "ss"), 0.20, 0.21)

@@ -6,7 +6,7 @@ import subprocess
 from kit import ROOT, run_magic
 
 
-TESTS = 34
+TESTS = 43
 
 
 def test_sizing_cases():

@@ -165,6 +165,7 @@ def magic_figures(values, line_width, space):
         "m2_isolated_tech_ff_per_um": (area * line_width + 2 * perimeter) / 1000,
         "m2_bus_tech_ff_per_um": (area * line_width + 2 * couple) / 1000,
         "m2_couple_tech_ff_per_um": couple / 1000,
+        "m2_sidewall_offset_um": offset,
     }
 
 

@@ -1,6 +1,8 @@
 # Sized decoder path
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+lappend auto_path [file join $char::root tcl]
+package require emprow::sizing
 
 if {$argc != 3} {
     puts stderr "usage: tclsh sizing/char/path.tcl SIZES CONSTANTS OUTROOT"
@@ -10,6 +12,32 @@ lassign $argv sizes_path constants_path outroot
 source $sizes_path
 source $constants_path
 set sizes $rowdec6_wl32
+
+# Check that the stages are a path this deck can build
+set gates [dict get $sizes gates]
+if {$gates ni {{inv nand3 inv nand3 inv} {inv inv nand3 inv nand3 inv}}} {
+    puts stderr "path: cannot build the stages \"$gates\", expected inv nand3 inv nand3 inv with or without an input inverter"
+    exit 1
+}
+foreach group {low high} {
+    if {[llength [dict get $sizes $group size]] != [llength $gates]} {
+        puts stderr "path: $group group has [llength [dict get $sizes $group size]] sizes for [llength $gates] stages"
+        exit 1
+    }
+}
+
+# Read the pull-up skew of the predecode and row gates
+foreach key {skew row_skew} {
+    if {![dict exists $sizes $key]} {
+        puts stderr "path: $sizes_path has no $key, size the decoder again with sizing/rowdec6.tcl"
+        exit 1
+    }
+}
+set skew [dict get $sizes skew]
+set row_skew [dict get $sizes row_skew]
+set skews [lrepeat [llength $gates] 1]
+lset skews end-3 $skew
+lset skews end-1 $row_skew
 
 set wire_width 0.20
 set literal_sections 4
@@ -36,8 +64,12 @@ proc inverter_name {size} {
     return inv_[size_tag $size]
 }
 
-proc nand3_name {size} {
-    return nand3_[size_tag $size]
+proc nand3_name {size skew} {
+    set name nand3_[size_tag $size]
+    if {$skew != 1} {
+        append name _k[size_tag $skew]
+    }
+    return $name
 }
 
 proc width {value} {
@@ -55,12 +87,12 @@ proc inverter_subckt {size} {
         .ends]
 }
 
-# Type out a NAND3, 0.90 S in each series NMOS and 0.60 S in each PMOS
-proc nand3_subckt {size} {
+# Type out a NAND3, 0.90 S in each series NMOS and 0.60 K S in each PMOS
+proc nand3_subckt {size skew} {
     set n [width [expr {0.90 * $size}]]
-    set p [width [expr {0.60 * $size}]]
+    set p [width [expr {0.60 * $skew * $size}]]
     return [list \
-        ".subckt [nand3_name $size] a b c y vdd vss" \
+        ".subckt [nand3_name $size $skew] a b c y vdd vss" \
         "XN1 n1 a vss vss sg13_lv_nmos w=$n l=0.13u ng=1" \
         "XN2 n2 b n1 vss sg13_lv_nmos w=$n l=0.13u ng=1" \
         "XN3 y c n2 vss sg13_lv_nmos w=$n l=0.13u ng=1" \
@@ -75,13 +107,13 @@ proc inverter {name input output size} {
 }
 
 # Place a NAND3 with the path on input c and the others at vdd
-proc nand3 {name input output size} {
-    return "x$name vdd vdd $input $output vdd 0 [nand3_name $size]"
+proc nand3 {name input output size skew} {
+    return "x$name vdd vdd $input $output vdd 0 [nand3_name $size $skew]"
 }
 
 # Split a Metal2 wire into pi sections from net start to nets prefix1 to prefixN,
 # with a side NAND3 and its load at every tap but the last
-proc tapped {prefix start length sections ff_per_um sheet_res gate load} {
+proc tapped {prefix start length sections ff_per_um sheet_res gate skew load} {
     global wire_width
     set res [expr {$sheet_res * $length / $wire_width / $sections}]
     set cap [expr {$ff_per_um * $length / $sections / 2.0}]
@@ -97,7 +129,7 @@ proc tapped {prefix start length sections ff_per_um sheet_res gate load} {
     }
     for {set tap 1} {$tap < $sections} {incr tap} {
         set tag ${prefix}_side$tap
-        lappend lines [nand3 $tag $prefix$tap ${tag}_y $gate]
+        lappend lines [nand3 $tag $prefix$tap ${tag}_y $gate $skew]
         lappend lines [inverter ${tag}_load ${tag}_y ${tag}_load_y $load]
     }
     return $lines
@@ -105,62 +137,77 @@ proc tapped {prefix start length sections ff_per_um sheet_res gate load} {
 
 # Build one group's path, from the shaping copies to the wordline
 proc group_path {group corner} {
-    global sizes sg13g2 literal_sections line_sections
+    global sizes sg13g2 literal_sections line_sections skew row_skew
     global ramp_ps rise_ps fall_ps
-    lassign [dict get $sizes $group size] size1 size2 size3 size4 size5 size6
+    set stage_sizes [dict get $sizes $group size]
+    set count [llength $stage_sizes]
+    set first [lindex $stage_sizes 0]
     set fanout [expr {round([lindex [dict get $sizes $group effort] 0])}]
-    set ff_per_um [dict get $sg13g2 $corner m2_bus_ff_per_um]
+    set track [emprow::sizing::track_wire [dict get $sg13g2 $corner] [dict get $sizes track_space_um]]
+    set ff_per_um [dict get $track bus]
     set sheet_res [dict get [char::corner $corner metal2] sheet_res]
     set params [join [lmap {key value} [char::corner $corner metal2] {string cat $key = $value}]]
     set lengths [dict get $sizes wire_um]
     set width [expr {$fall_ps - $rise_ps - $ramp_ps}]
-    set lines [list "" "* Group $group, shaping fan-out $fanout"]
+    set lines [list "" "* Group $group, $count stages, shaping fan-out $fanout"]
 
     # Shape the edge through two copies of stage 1 at the path's fan-out
     lappend lines "V$group ${group}_in 0 pulse(0 {vdd} ${rise_ps}p ${ramp_ps}p ${ramp_ps}p ${width}p 10n)"
     set net ${group}_in
     foreach stage {1 2} {
         set output [expr {$stage == 2 ? "${group}_n0" : "${group}_shape_y$stage"}]
-        lappend lines [inverter ${group}_shape$stage $net $output $size1]
+        lappend lines [inverter ${group}_shape$stage $net $output $first]
         for {set side 1} {$side < $fanout} {incr side} {
             set tag ${group}_shape${stage}_side$side
-            lappend lines [inverter $tag $output ${tag}_y $size1]
+            lappend lines [inverter $tag $output ${tag}_y $first]
             for {set load 1} {$load <= $fanout} {incr load} {
-                lappend lines [inverter ${tag}_load$load ${tag}_y ${tag}_load_y$load $size1]
+                lappend lines [inverter ${tag}_load$load ${tag}_y ${tag}_load_y$load $first]
             }
         }
         set net $output
     }
 
-    # Buffer and literal driver
-    lappend lines [inverter ${group}_stage1 ${group}_n0 ${group}_n1 $size1]
-    lappend lines [inverter ${group}_stage2 ${group}_n1 ${group}_n2 $size2]
+    # Add the input buffer of a six-stage path
+    if {$count == 6} {
+        lappend lines [inverter ${group}_stage1 ${group}_n0 ${group}_n1 $first]
+    }
 
     # Load the literal wire by three side predecoders and the path's one at the far end
-    lappend lines {*}[tapped ${group}_literal ${group}_n2 [dict get $lengths literal] \
-        $literal_sections $ff_per_um $sheet_res $size3 $size4]
-    lappend lines [nand3 ${group}_stage3 ${group}_literal$literal_sections ${group}_n3 $size3]
+    set stage [expr {$count - 4}]
+    lassign [lrange $stage_sizes $stage-1 end] literal predecode line row wordline
+    lappend lines [inverter ${group}_stage$stage ${group}_n[expr {$stage - 1}] ${group}_n$stage $literal]
+    lappend lines {*}[tapped ${group}_literal ${group}_n$stage [dict get $lengths literal] \
+        $literal_sections $ff_per_um $sheet_res $predecode $skew $line]
+    incr stage
+    lappend lines [nand3 ${group}_stage$stage ${group}_literal$literal_sections ${group}_n$stage $predecode $skew]
 
     # Predecoded line driver and its line, seven side row gates and the path's one at the far end
-    lappend lines [inverter ${group}_stage4 ${group}_n3 ${group}_n4 $size4]
-    lappend lines {*}[tapped ${group}_line ${group}_n4 [dict get $lengths $group] \
-        $line_sections $ff_per_um $sheet_res $size5 $size6]
-    lappend lines [nand3 ${group}_stage5 ${group}_line$line_sections ${group}_n5 $size5]
+    incr stage
+    lappend lines [inverter ${group}_stage$stage ${group}_n[expr {$stage - 1}] ${group}_n$stage $line]
+    lappend lines {*}[tapped ${group}_line ${group}_n$stage [dict get $lengths $group] \
+        $line_sections $ff_per_um $sheet_res $row $row_skew $wordline]
+    incr stage
+    lappend lines [nand3 ${group}_stage$stage ${group}_line$line_sections ${group}_n$stage $row $row_skew]
 
     # Wordline driver and its load
-    lappend lines [inverter ${group}_stage6 ${group}_n5 ${group}_wl $size6]
+    incr stage
+    lappend lines [inverter ${group}_stage$stage ${group}_n[expr {$stage - 1}] ${group}_wl $wordline]
     lappend lines "x${group}_wl32 ${group}_wl vdd 0 wl32 $params"
     return $lines
 }
 
 # Measure both edges of each group from stage 1's input to the wordline's near end
+# Name each edge after the wordline. A path of five stages inverts, so its
+# wordline rises on the falling input.
 proc control {corner} {
-    global sizes
+    global sizes gates
     set half [expr {[char::corner $corner vdd] / 2.0}]
+    set inverts [expr {[llength $gates] % 2}]
     set lines [list "" .control run]
     foreach group {low high} {
-        foreach edge {rise fall} {
-            lappend lines "meas tran ${group}_$edge trig v(${group}_n0) val=$half $edge=1 targ v(${group}_wl) val=$half $edge=1" \
+        foreach edge {rise fall} other {fall rise} {
+            set input [expr {$inverts ? $other : $edge}]
+            lappend lines "meas tran ${group}_$edge trig v(${group}_n0) val=$half $input=1 targ v(${group}_wl) val=$half $edge=1" \
                 "let path_${group}_${edge}_ps = ${group}_$edge * 1e12"
         }
         set rise path_${group}_rise_ps
@@ -181,18 +228,18 @@ proc control {corner} {
 foreach corner {tt ss ff} {
     set body [list ".include $wl32_path" ""]
 
-    # Type out one subcircuit per size
+    # Type out one subcircuit per size and skew
     set typed {}
     foreach group {low high} {
-        foreach size [dict get $sizes $group size] kind {inv inv nand3 inv nand3 inv} {
-            if {[lsearch -exact $typed $kind/$size] >= 0} {
+        foreach size [dict get $sizes $group size] kind $gates stage_skew $skews {
+            if {[lsearch -exact $typed $kind/$size/$stage_skew] >= 0} {
                 continue
             }
-            lappend typed $kind/$size
+            lappend typed $kind/$size/$stage_skew
             if {$kind eq "inv"} {
                 lappend body {*}[inverter_subckt $size]
             } else {
-                lappend body {*}[nand3_subckt $size]
+                lappend body {*}[nand3_subckt $size $stage_skew]
             }
         }
     }

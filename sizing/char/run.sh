@@ -5,11 +5,12 @@ folder=$1
 cd "$folder"
 rm -f figures.txt
 
-# Run on one thread, with the kit picked by name
+# Run on one thread, with the kit picked by name. Notes on stderr go to a file
+# of their own, so that they cannot land inside a figure line.
 echo "char: running $folder"
-if ! PDK=ihp-sg13g2 OMP_NUM_THREADS=1 timeout 1200 ngspice -b deck.sp >ngspice.log 2>&1 </dev/null; then
+if ! PDK=ihp-sg13g2 OMP_NUM_THREADS=1 timeout 1200 ngspice -b deck.sp >ngspice.log 2>ngspice.err </dev/null; then
     echo "char: ngspice failed in $folder" >&2
-    tail -20 ngspice.log >&2
+    tail -20 ngspice.log ngspice.err >&2
     exit 1
 fi
 

@@ -8,6 +8,7 @@ namespace eval emprow::sizing {
         inv   {g 1.0 p 1.0}
         nand2 {g 1.3333333333333333 p 2.0}
         nand3 {g 1.6666666666666667 p 3.0}
+        nand4 {g 2.0 p 4.0}
     }
 }
 
@@ -180,8 +181,10 @@ proc emprow::sizing::path_delay {tp0 stages inputs load} {
     return [dict create effort $efforts p $parasitics delay [expr {$tp0 * $total}]]
 }
 
-# Stages of the six-stage decoder path, for the predecoded line of one group
-proc emprow::sizing::decoder_stages {spec line_wire} {
+# Stages of the decoder path for the predecoded line of one group. The spec may
+# leave out the input buffer (buffer 0), name another row gate (row_gate with
+# row_g and row_p) and give a group its own predecode gate (GROUP_predecode).
+proc emprow::sizing::decoder_stages {spec line_wire {group ""}} {
     set nand [dict create gate nand3]
     foreach key {g p} {
         if {[dict exists $spec nand3_$key]} {
@@ -192,17 +195,42 @@ proc emprow::sizing::decoder_stages {spec line_wire} {
     if {[dict exists $spec inv_p]} {
         dict set inverter p [dict get $spec inv_p]
     }
+
+    # Row gate and predecode gate
+    set row $nand
+    if {[dict exists $spec row_gate]} {
+        set row [dict create gate [dict get $spec row_gate]]
+        foreach key {g p} {
+            if {[dict exists $spec row_$key]} {
+                dict set row $key [dict get $spec row_$key]
+            }
+        }
+    }
+    set predecode $nand
+    if {$group ne "" && [dict exists $spec ${group}_predecode]} {
+        set predecode [dict get $spec ${group}_predecode]
+    }
+
+    set buffer [expr {[dict exists $spec buffer] ? [dict get $spec buffer] : 1}]
+    if {$buffer ni {0 1}} {
+        error "sizing: buffer must be 0 or 1, got \"$buffer\""
+    }
     set literal_wire [expr {[dict exists $spec literal_wire] ? [dict get $spec literal_wire] : 0}]
-    return [list \
-        $inverter \
+    set stages [list \
         [dict merge $inverter [dict create branch 4 wire $literal_wire]] \
-        $nand \
+        $predecode \
         [dict merge $inverter [dict create branch 8 wire $line_wire]] \
-        $nand \
+        $row \
         $inverter]
+    if {$buffer} {
+        set stages [linsert $stages 0 $inverter]
+    }
+    return $stages
 }
 
-# Size the decoder with stage 4 of each predecoder group driving its own line
+# Size the decoder with the predecoded line driver of each group driving its own
+# line. One group is sized as a whole path and the other group's predecoder into
+# the row gates that it fixes, and the order with the smaller worse delay is kept.
 proc emprow::sizing::decoder {spec} {
     foreach group {low high} {
         set wire($group) [required $spec ${group}_wire]
@@ -210,29 +238,53 @@ proc emprow::sizing::decoder {spec} {
             error "sizing: ${group}_wire must be zero or a positive capacitance, got \"$wire($group)\""
         }
     }
-
-    # Size the group with the heavier line as a whole path
-    if {$wire(low) >= $wire(high)} {
-        set worst low
-        set other high
-    } else {
-        set worst high
-        set other low
+    set best {}
+    foreach {whole other} {low high high low} {
+        set tried [decoder_order $spec $whole $other $wire($whole) $wire($other)]
+        if {$best eq "" || [dict get $tried delay] < [dict get $best delay]} {
+            set best $tried
+        }
     }
-    set whole [size [dict merge $spec [dict create stages [decoder_stages $spec $wire($worst)]]]]
+    return $best
+}
 
-    # Size the lighter group's stages 1 to 4 into the row gates just fixed
-    set row_gate [lindex [dict get $whole cin] 4]
+proc emprow::sizing::decoder_order {spec whole_group other whole_wire other_wire} {
+    set whole [size [dict merge $spec [dict create stages [decoder_stages $spec $whole_wire $whole_group]]]]
+
+    # Size the other group's predecoder into the row gates just fixed
+    set count [llength [dict get $whole size]]
+    set row [expr {$count - 2}]
+    set row_gate [lindex [dict get $whole cin] $row]
+    set other_stages [decoder_stages $spec $other_wire $other]
     set front [size [dict merge $spec [dict create load $row_gate \
-        stages [lrange [decoder_stages $spec $wire($other)] 0 3]]]]
+        stages [lrange $other_stages 0 [expr {$row - 1}]]]]]
 
-    set inputs [concat [dict get $front cin] [lrange [dict get $whole cin] 4 5]]
-    set stages [stages [decoder_stages $spec $wire($other)]]
-    set sizes [concat [dict get $front size] [lrange [dict get $whole size] 4 5]]
-    set groups [dict create $worst $whole]
+    set inputs [concat [dict get $front cin] [lrange [dict get $whole cin] $row end]]
+    set stages [stages $other_stages]
+    set sizes [concat [dict get $front size] [lrange [dict get $whole size] $row end]]
+    set groups [dict create $whole_group $whole]
     dict set groups $other [dict merge [dict create h [dict get $front h] cin $inputs size $sizes] \
         [path_delay [dict get $spec tp0] $stages $inputs [dict get $spec load]]]
 
-    set delay [expr {max([dict get $groups low delay], [dict get $groups high delay])}]
-    return [dict create groups $groups delay $delay worst $worst]
+    set slower [expr {[dict get $groups low delay] >= [dict get $groups high delay] ? "low" : "high"}]
+    return [dict create groups $groups delay [dict get $groups $slower delay] worst $slower whole $whole_group]
+}
+
+# Metal2 capacitances per um of a track between two neighbours at the given
+# space, scaled from the bus line measured at the minimum space. Magic's
+# sidewall coupling goes as 1 / (space + offset).
+proc emprow::sizing::track_wire {figures space {measured_space 0.21}} {
+    foreach key {m2_isolated_ff_per_um m2_bus_ff_per_um m2_couple_ff_per_um m2_sidewall_offset_um} {
+        required $figures $key
+    }
+    positive "track space" $space
+    set offset [dict get $figures m2_sidewall_offset_um]
+    if {$space + $offset <= 0} {
+        error "sizing: track space $space is below the sidewall offset [expr {-$offset}]"
+    }
+    set couple0 [dict get $figures m2_couple_ff_per_um]
+    set ground [expr {[dict get $figures m2_bus_ff_per_um] - 2 * $couple0}]
+    set couple [expr {$couple0 * ($measured_space + $offset) / ($space + $offset)}]
+    set fringe [expr {([dict get $figures m2_isolated_ff_per_um] - $ground) / 2}]
+    return [dict create ground $ground couple $couple fringe $fringe bus [expr {$ground + 2 * $couple}]]
 }

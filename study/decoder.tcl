@@ -1,0 +1,289 @@
+# Flat netlist of the 6-to-64 decoder for the study
+
+namespace eval study {
+    variable row_pitch 2.5
+    variable rows 64
+    variable pair_um [expr {2 * 2.5}]
+
+    # Track order of the line field, left to right. No two lines of one group
+    # whose numbers differ in exactly one bit are neighbours.
+    variable line_order {0 3 5 6 1 2 4 7}
+}
+
+# Name a subcircuit by its size, 4.868 as 4p868
+proc study::size_tag {size} {
+    set text [string trimright [string trimright [format %.3f $size] 0] .]
+    return [string map {. p} $text]
+}
+
+proc study::width {value} {
+    return [format %.3fu $value]
+}
+
+proc study::gate_name {gate size skew} {
+    set name ${gate}_[size_tag $size]
+    if {$gate ne "inv" && $skew != 1} {
+        append name _k[size_tag $skew]
+    }
+    return $name
+}
+
+# Type out an inverter (Wn 0.30 S, Wp 0.60 S) or an N-input NAND (0.30 N S per
+# series NMOS, 0.60 K S per PMOS). Inputs run from the one next to vss to the
+# one next to the output.
+proc study::gate_subckt {gate size skew} {
+    set name [gate_name $gate $size $skew]
+    if {$gate eq "inv"} {
+        return [list ".subckt $name a y vdd vss" \
+            "XN y a vss vss sg13_lv_nmos w=[width [expr {0.30 * $size}]] l=0.13u ng=1" \
+            "XP y a vdd vdd sg13_lv_pmos w=[width [expr {0.60 * $size}]] l=0.13u ng=1" \
+            .ends]
+    }
+    if {![regexp {^nand([2-4])$} $gate -> inputs]} {
+        error "study: unknown gate \"$gate\""
+    }
+    set names [lrange {a b c d} 0 [expr {$inputs - 1}]]
+    set n [width [expr {0.30 * $inputs * $size}]]
+    set p [width [expr {0.60 * $skew * $size}]]
+    set lines [list ".subckt $name $names y vdd vss"]
+    set below vss
+    foreach input $names index [lrange {1 2 3 4} 0 [expr {$inputs - 1}]] {
+        set above [expr {$index == $inputs ? "y" : "n$index"}]
+        lappend lines "XN$index $above $input $below vss sg13_lv_nmos w=$n l=0.13u ng=1"
+        set below $above
+    }
+    foreach input $names index [lrange {1 2 3 4} 0 [expr {$inputs - 1}]] {
+        lappend lines "XP$index y $input vdd vdd sg13_lv_pmos w=$p l=0.13u ng=1"
+    }
+    lappend lines .ends
+    return $lines
+}
+
+# Place a gate: x<name> <inputs> <output> vdd_int vss <subckt>
+proc study::place {name gate size skew inputs output} {
+    return "x$name [join $inputs] $output vdd_int vss [gate_name $gate $size $skew]"
+}
+
+# Tracks of the line field with the pairs of rows that each one spans. A low
+# line taps rows j to j + 56, so it spans the column. A high line runs from
+# the predecoders at mid-height to its own eight rows.
+proc study::tracks {row_gate} {
+    variable line_order
+    set tracks {}
+    foreach line $line_order {
+        lappend tracks low$line [list [expr {$line / 2}] [expr {($line + 56) / 2}]]
+    }
+    if {$row_gate eq "nand3"} {
+        lappend tracks en_line [list 0 31]
+    }
+    foreach line $line_order {
+        if {$line < 4} {
+            lappend tracks high$line [list [expr {4 * $line}] 15]
+        } else {
+            lappend tracks high$line [list 16 [expr {4 * $line + 3}]]
+        }
+    }
+    return $tracks
+}
+
+# Wire of the line field: one node per pair of rows on each track, a series
+# resistor between nodes, coupling to the neighbouring track where it runs
+# beside, and fringe to ground where it does not. The driver sits between
+# pairs 15 and 16.
+proc study::field {row_gate} {
+    variable pair_um
+    set tracks [tracks $row_gate]
+    set names [dict keys $tracks]
+    set lines [list "" "* Line field, [llength $names] Metal2 tracks"]
+    set segment [expr {$pair_um / 0.20}]
+    set half [expr {$segment / 2}]
+    foreach name $names {
+        lassign [dict get $tracks $name] first last
+        for {set pair $first} {$pair < $last} {incr pair} {
+            set next [expr {$pair + 1}]
+            lappend lines "R${name}_$pair ${name}_$pair ${name}_$next {m2_rsh*$segment}"
+        }
+
+        # Driver node to the mid-height pairs
+        foreach pair {15 16} {
+            if {$pair >= $first && $pair <= $last} {
+                lappend lines "R${name}_drive$pair $name ${name}_$pair {m2_rsh*$half}"
+            }
+        }
+        for {set pair $first} {$pair <= $last} {incr pair} {
+            lappend lines "C${name}_$pair ${name}_$pair vss {m2_ground*${pair_um}e-15}"
+        }
+    }
+
+    # Coupling and fringe, pair by pair
+    for {set index 0} {$index < [llength $names]} {incr index} {
+        set name [lindex $names $index]
+        lassign [dict get $tracks $name] first last
+        foreach side {-1 1} {
+            set other [lindex $names [expr {$index + $side}]]
+            for {set pair $first} {$pair <= $last} {incr pair} {
+                set beside 0
+                if {$other ne "" && $index + $side >= 0} {
+                    lassign [dict get $tracks $other] other_first other_last
+                    set beside [expr {$pair >= $other_first && $pair <= $other_last}]
+                }
+                if {$beside && $side == 1} {
+                    lappend lines "C${name}_${other}_$pair ${name}_$pair ${other}_$pair {m2_couple*${pair_um}e-15}"
+                } elseif {!$beside} {
+                    lappend lines "C${name}_fringe${side}_$pair ${name}_$pair vss {m2_fringe*${pair_um}e-15}"
+                }
+            }
+        }
+    }
+    return $lines
+}
+
+# A short wire in pi sections with a tap at the end of each section
+proc study::short_wire {name start length taps} {
+    set lines {}
+    set near $start
+    set section [expr {double($length) / $taps}]
+    for {set tap 1} {$tap <= $taps} {incr tap} {
+        set far ${name}_$tap
+        lappend lines \
+            "R$far $near $far {m2_rsh*[expr {$section / 0.20}]}" \
+            "C${far}_near $near vss {m2_bus*${section}e-15/2}" \
+            "C${far}_far $far vss {m2_bus*${section}e-15/2}"
+        set near $far
+    }
+    return $lines
+}
+
+# Netlist of rowdec6_core from a stage size dictionary of sizing/rowdec6.tcl
+proc study::core {sizes} {
+    variable rows
+    set buffer [dict get $sizes buffer]
+    set row_gate [dict get $sizes row_gate]
+    set skew [dict get $sizes skew]
+    set row_skew [expr {[dict exists $sizes row_skew] ? [dict get $sizes row_skew] : $skew}]
+    set literal_um [lindex [dict get $sizes wire_um] 1]
+    set pins {}
+    foreach prefix {a ab} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend pins $prefix$bit
+        }
+    }
+    set wordlines {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend wordlines wl$row
+    }
+
+    # Subcircuits of every size in use, the row gate with its own skew
+    set used {}
+    foreach group {low high} {
+        set gates [dict get $sizes gates]
+        if {$group eq "high" && $row_gate eq "nand2"} {
+            set gates [lreplace $gates [expr {1 + $buffer}] [expr {1 + $buffer}] nand4]
+        }
+        set index 0
+        foreach gate $gates size [dict get $sizes $group size] {
+            set gate_skew [expr {$gate eq "inv" ? 1 : ($index == [llength $gates] - 2 ? $row_skew : $skew)}]
+            dict set used [list $gate $size $gate_skew] 1
+            incr index
+        }
+    }
+    foreach size [dict get $sizes en size] {
+        dict set used [list inv $size 1] 1
+    }
+    set lines {}
+    foreach key [lsort [dict keys $used]] {
+        lappend lines {*}[gate_subckt {*}$key]
+    }
+
+    lappend lines "" ".subckt rowdec6_core [join $pins] en [join $wordlines] vdd_int vss"
+
+    # Predecoders: literal drivers, predecode gates and line drivers
+    foreach group {low high} offset {0 3} {
+        set size [dict get $sizes $group size]
+        set gates [dict get $sizes gates]
+        lappend lines "" "* Predecoder of the $group group"
+        for {set bit 0} {$bit < 3} {incr bit} {
+            set pin [expr {$bit + $offset}]
+            foreach literal [list a$pin ab$pin] complement [list ab$pin a$pin] {
+                if {$buffer} {
+                    lappend lines [place buf_$literal inv [lindex $size 0] $skew $literal ${literal}_buf]
+                    lappend lines [place drive_$literal inv [lindex $size 1] $skew ${literal}_buf lit_$literal]
+                } else {
+                    # The complement pin drives the literal, so that it keeps the pin's sense
+                    lappend lines [place drive_$literal inv [lindex $size 0] $skew $complement lit_$literal]
+                }
+                lappend lines {*}[short_wire lit_$literal lit_$literal $literal_um 4]
+            }
+        }
+        set stage [expr {1 + $buffer}]
+        set predecode [expr {$group eq "high" && $row_gate eq "nand2" ? "nand4" : "nand3"}]
+        set taken {}
+        for {set line 0} {$line < 8} {incr line} {
+            set inputs {}
+            if {$predecode eq "nand4"} {
+                lappend inputs en_buf
+            }
+            for {set bit 0} {$bit < 3} {incr bit} {
+                set pin [expr {$bit + $offset}]
+                set literal [expr {($line >> $bit) & 1 ? "a$pin" : "ab$pin"}]
+                dict incr taken $literal
+                lappend inputs lit_${literal}_[dict get $taken $literal]
+            }
+            lappend lines [place predecode_$group$line $predecode [lindex $size $stage] $skew $inputs ${group}${line}_b]
+            lappend lines [place line_$group$line inv [lindex $size [expr {$stage + 1}]] $skew ${group}${line}_b $group$line]
+        }
+    }
+
+    # Enable buffer, into the en track or the high group's predecode gates
+    lappend lines "" "* Enable buffer"
+    set net en
+    set count [llength [dict get $sizes en size]]
+    set last [expr {$row_gate eq "nand3" ? "en_line" : "en_buf"}]
+    set index 0
+    foreach size [dict get $sizes en size] {
+        incr index
+        set output [expr {$index == $count ? $last : "en_$index"}]
+        lappend lines [place en_stage$index inv $size $skew $net $output]
+        set net $output
+    }
+
+    # Rows: low line on the input next to the output, en next to vss
+    set row_size [lindex [dict get $sizes low size] end-1]
+    set driver_size [lindex [dict get $sizes low size] end]
+    lappend lines "" "* Rows"
+    for {set row 0} {$row < $rows} {incr row} {
+        set pair [expr {$row / 2}]
+        set low low[expr {$row % 8}]_$pair
+        set high high[expr {$row / 8}]_$pair
+        if {$row_gate eq "nand3"} {
+            set inputs [list en_line_$pair $high $low]
+        } else {
+            set inputs [list $high $low]
+        }
+        lappend lines [place row$row $row_gate $row_size $row_skew $inputs row${row}_b]
+        lappend lines [place driver$row inv $driver_size $skew row${row}_b wl$row]
+    }
+
+    lappend lines {*}[field $row_gate]
+    lappend lines .ends
+    return $lines
+}
+
+# Whole decoder: the supply filter between vdd and vdd_int, and the core
+proc study::decoder {sizes} {
+    set pins {}
+    foreach prefix {a ab} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend pins $prefix$bit
+        }
+    }
+    set wordlines {}
+    for {set row 0} {$row < 64} {incr row} {
+        lappend wordlines wl$row
+    }
+    set ports "[join $pins] en [join $wordlines]"
+    return [list "" ".subckt rowdec6 $ports vdd vss" \
+        "xfilter vdd vdd_int vss filter" \
+        "xcore $ports vdd_int vss rowdec6_core" \
+        .ends]
+}

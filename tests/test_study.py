@@ -1,0 +1,366 @@
+"""Study netlist of the decoder, its prototype decks and the study report."""
+
+import importlib.util
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from kit import ROOT
+
+STUDY = ROOT / "study"
+SIZES = ROOT / "sizing" / "rowdec6_wl32.tcl"
+CONSTANTS = ROOT / "sizing" / "sg13g2.tcl"
+BENCHES = ("delay", "glitch", "droop", "droop_rail")
+
+spec = importlib.util.spec_from_file_location("report", STUDY / "report.py")
+report = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(report)
+
+
+def run_tcl(code, folder):
+    """Run a Tcl script file with the study netlist procs loaded."""
+    path = folder / "script.tcl"
+    path.write_text(f"source {STUDY / 'decoder.tcl'}\nsource {SIZES}\n{code}\n")
+    return subprocess.run(["tclsh", str(path)], capture_output=True, text=True)
+
+
+def tcl(code, folder):
+    done = run_tcl(code, folder)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def write_runs(folder, *options):
+    done = subprocess.run(["tclsh", str(STUDY / "write.tcl"), str(SIZES), str(CONSTANTS), str(folder),
+                           *options], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def run_folder(folder):
+    return subprocess.run(["bash", str(STUDY / "run.sh"), str(folder)], capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
+    return tcl("puts [join [study::core $rowdec6_wl32] \\n]", tmp_path_factory.mktemp("core")).splitlines()
+
+
+# Track order and gates
+def test_line_order_keeps_one_bit_swaps_apart(tmp_path):
+    order = [int(value) for value in tcl("puts $study::line_order", tmp_path).split()]
+    print(f"line order {order}")
+    assert sorted(order) == list(range(8))
+    for left, right in zip(order, order[1:]):
+        assert bin(left ^ right).count("1") != 1, f"lines {left} and {right} differ in one bit"
+
+
+def test_nand_widths_follow_the_skew(tmp_path):
+    lines = tcl("puts [join [study::gate_subckt nand3 2 0.6] \\n]", tmp_path).splitlines()
+    assert lines[0] == ".subckt nand3_2_k0p6 a b c y vdd vss"
+    assert all("w=1.800u" in line for line in lines if line.startswith("XN"))
+    assert all("w=0.720u" in line for line in lines if line.startswith("XP"))
+    assert len([line for line in lines if line.startswith("XN")]) == 3
+
+
+def test_nand_stack_runs_from_vss_to_the_output(tmp_path):
+    lines = tcl("puts [join [study::gate_subckt nand3 1 1] \\n]", tmp_path).splitlines()
+    stack = [line.split()[1:4] for line in lines if line.startswith("XN")]
+    assert stack == [["n1", "a", "vss"], ["n2", "b", "n1"], ["y", "c", "n2"]]
+
+
+def test_unknown_gate_is_refused(tmp_path):
+    done = run_tcl("study::gate_subckt nor2 1 1", tmp_path)
+    assert done.returncode != 0 and 'unknown gate "nor2"' in done.stderr
+
+
+# Rows and predecoders
+def test_each_row_takes_its_lines(core):
+    rows = {int(match.group(1)): line.split() for line in core
+            if (match := re.match(r"^xrow(\d+) ", line))}
+    assert sorted(rows) == list(range(64))
+    for row, fields in rows.items():
+        pair = row // 2
+        assert fields[1:4] == [f"en_line_{pair}", f"high{row // 8}_{pair}", f"low{row % 8}_{pair}"], row
+        assert fields[4] == f"row{row}_b"
+
+
+def test_five_stage_literal_is_driven_by_the_complement_pin(core):
+    drivers = {line.split()[0]: line.split() for line in core if line.startswith("xdrive_")}
+    assert len(drivers) == 12
+    assert drivers["xdrive_a0"][1:3] == ["ab0", "lit_a0"]
+    assert drivers["xdrive_ab5"][1:3] == ["a5", "lit_ab5"]
+
+
+def test_predecode_gates_take_matching_literals(core):
+    for line in core:
+        match = re.match(r"^xpredecode_(low|high)(\d) ", line)
+        if not match:
+            continue
+        offset = 0 if match.group(1) == "low" else 3
+        number = int(match.group(2))
+        literals = [re.sub(r"_\d$", "", field)[4:] for field in line.split()[1:4]]
+        expected = [("a" if (number >> bit) & 1 else "ab") + str(bit + offset) for bit in range(3)]
+        assert literals == expected, line
+
+
+def test_every_literal_feeds_four_gates(core):
+    taps = {}
+    for line in core:
+        if line.startswith("xpredecode_"):
+            for field in line.split()[1:4]:
+                taps.setdefault(re.sub(r"_\d$", "", field), []).append(field)
+    assert len(taps) == 12
+    for literal, fields in taps.items():
+        assert sorted(fields) == [f"{literal}_{tap}" for tap in range(1, 5)], literal
+
+
+def test_low_lines_span_the_column_and_high_lines_their_rows(core):
+    def extent(name):
+        pairs = [int(match.group(1)) for line in core
+                 if (match := re.match(rf"^C{name}_(\d+) ", line))]
+        return min(pairs), max(pairs)
+    assert extent("low0") == (0, 28)
+    assert extent("low7") == (3, 31)
+    assert extent("high0") == (0, 15)
+    assert extent("high3") == (12, 15)
+    assert extent("high4") == (16, 19)
+    assert extent("en_line") == (0, 31)
+
+
+# Function of the whole netlist at TT
+FUNCTION_BODY = """\
+* emprow decoder function
+{sources}
+Ven en 0 {{vdd}}
+Vsupply vdd_block 0 {{vdd}}
+Vbitline bitline 0 {{vdd}}
+{loads}
+xdut {pins} en {wordlines} vdd_block 0 rowdec6
+.control
+op
+{prints}
+.endc
+"""
+
+
+@pytest.mark.parametrize("address", [0, 37, 63])
+def test_decoder_selects_exactly_one_row(tmp_path, address):
+    print(f"writing the TT netlist, unfiltered, for address {address}")
+    write_runs(tmp_path, "-corners", "tt", "-benches", "delay", "-filter", "none")
+    folder = tmp_path / "delay-tt"
+    deck = (folder / "deck.sp").read_text()
+    head = deck[:deck.index("* emprow prototype")]
+    pins = [f"{prefix}{bit}" for prefix in ("a", "ab") for bit in range(6)]
+    sources = []
+    for bit in range(6):
+        high = (address >> bit) & 1
+        sources.append(f"Va{bit} a{bit} 0 {{{'vdd' if high else '0'}}}")
+        sources.append(f"Vab{bit} ab{bit} 0 {{{'0' if high else 'vdd'}}}")
+    metal = "sheet_res={m2_rsh} area_cap={m2_area} edge_cap={m2_edge}"
+    loads = [f"xload{row} wl{row} bitline 0 wl32_lumped {metal}" for row in range(64)]
+    prints = [f"echo figure wl{row} $&v(wl{row})" for row in range(64)]
+    body = FUNCTION_BODY.format(sources="\n".join(sources), loads="\n".join(loads), pins=" ".join(pins),
+                                wordlines=" ".join(f"wl{row}" for row in range(64)),
+                                prints="\n".join(prints))
+    (folder / "deck.sp").write_text(head + body + ".end\n")
+    done = subprocess.run(["bash", str(ROOT / "sizing" / "char" / "run.sh"), str(folder)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    levels = {int(name[2:]): float(value) for name, value in
+              (line.split() for line in (folder / "figures.txt").read_text().splitlines())}
+    assert len(levels) == 64
+    for row, level in levels.items():
+        if row == address:
+            assert level > 0.9 * 1.2, f"wl{row} is {level} V"
+        else:
+            assert level < 0.1 * 1.2, f"wl{row} is {level} V"
+
+
+# Committed prototype decks
+def test_prototype_decks_equal_what_decks_tcl_writes(tmp_path):
+    subprocess.run(["tclsh", str(STUDY / "decks.tcl"), str(tmp_path)], check=True, capture_output=True)
+    for bench in BENCHES:
+        assert (tmp_path / f"{bench}.sp").read_text() == (ROOT / "benches" / "study" / f"{bench}.sp").read_text()
+
+
+def test_missing_prototype_deck_fails(tmp_path):
+    done = subprocess.run(["tclsh", str(STUDY / "write.tcl"), str(SIZES), str(CONSTANTS), str(tmp_path),
+                           "-corners", "tt", "-benches", "delay", "-decks", str(tmp_path / "none")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0 and "is missing" in done.stderr
+
+
+EXPECTED = {
+    "delay": report.DELAY,
+    "glitch": report.GLITCH,
+    "droop": report.DROOP + ("increase_200", "increase_1000", "increase_1800", "increase_2000"),
+    "droop_rail": report.DROOP,
+}
+
+
+@pytest.fixture(scope="module")
+def prototype_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("study")
+    print("writing the committed prototype decks at TT with the chosen kit filter")
+    write_runs(folder, "-corners", "tt", "-filter", "kit", "-c", "100p", "-r", "80",
+               "-decks", str(ROOT / "benches" / "study"))
+    workers = max(1, len(os.sched_getaffinity(0)))
+    print(f"running the four decks, {workers} at a time")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = dict(zip(BENCHES, pool.map(run_folder, [folder / f"{bench}-tt" for bench in BENCHES])))
+    return folder, results
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_prototype_deck_prints_its_figures_at_tt(prototype_runs, bench):
+    folder, results = prototype_runs
+    done = results[bench]
+    assert done.returncode == 0, done.stderr
+    figures = report.read_figures(folder / f"{bench}-tt", EXPECTED[bench])
+    print(f"{bench}: {figures}")
+    if bench == "delay":
+        assert 200 < figures["delay_ps"] < 600
+        assert figures["delay_ps"] == max(figures["delay_rise_ps"], figures["delay_fall_ps"])
+    elif bench == "glitch":
+        assert 0 <= figures["glitch_pct"] < 100
+    else:
+        assert -20 < figures["delay_increase_pct"] < 50
+
+
+def test_sag_matches_the_charge_over_the_capacitance(prototype_runs):
+    folder, results = prototype_runs
+    assert results["delay"].returncode == 0, results["delay"].stderr
+    figures = report.read_figures(folder / "delay-tt", report.DELAY)
+    netlist = (folder / "rowdec6.spice").read_text()
+    units = int(re.search(r"sg13_lv_pmos w=10u l=5u ng=1 m=(\d+)", netlist).group(1))
+    sides = [float(side) for side in re.findall(r"cap_cmim w=([\d.]+)u", netlist)]
+    devices = report.read_devices(STUDY / "filter_devices.tcl")["tt"]
+    capacitance = (units * 50 * devices["pmos_cap_vdd_ff_per_um2"]
+                   + sum(side * side for side in sides) * devices["mim_cap_ff_per_um2"]) * 1e-15
+    hand = figures["access_charge_pc"] * 1e-12 / capacitance * 1e3
+    print(f"sag {figures['sag_mv']:.2f} mV, Q/C {hand:.2f} mV with C = {capacitance * 1e12:.1f} pF")
+    assert figures["sag_mv"] == pytest.approx(hand, rel=0.15)
+
+
+# Run script
+def test_run_fails_on_a_failed_measure(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "deck.sp").write_text("* failed measure\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n"
+                                    ".meas tran never when v(a)=5\n.end\n")
+    done = run_folder(folder)
+    assert done.returncode != 0 and "failed measure" in done.stderr
+
+
+def test_run_fails_when_nothing_is_printed(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "deck.sp").write_text("* nothing\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n.print tran v(a)\n.end\n")
+    done = run_folder(folder)
+    assert done.returncode != 0 and "printed no figures" in done.stderr
+
+
+def test_run_keeps_measured_values(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "deck.sp").write_text("* one figure\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n"
+                                    ".meas tran level find v(a) at=5n\n.meas tran half_mv param='level*500'\n.end\n")
+    done = run_folder(folder)
+    assert done.returncode == 0, done.stderr
+    assert report.read_figures(folder, ("level", "half_mv"))["half_mv"] == pytest.approx(500)
+
+
+# Report
+def test_report_refuses_a_missing_figure(tmp_path):
+    (tmp_path / "figures.txt").write_text("delay_ps 400\n")
+    with pytest.raises(report.StudyError, match="figure wl_rise_ps is missing"):
+        report.read_figures(tmp_path, ("delay_ps", "wl_rise_ps"))
+
+
+def test_report_refuses_a_garbled_line(tmp_path):
+    (tmp_path / "figures.txt").write_text("delay_ps 4x0\n")
+    with pytest.raises(report.StudyError, match="cannot read"):
+        report.read_figures(tmp_path, ("delay_ps",))
+
+
+def test_report_refuses_a_missing_run(tmp_path):
+    with pytest.raises(report.StudyError, match="did not finish"):
+        report.read_figures(tmp_path / "absent", ("delay_ps",))
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"tt": 5.0, "ss": 7.5, "ff": 6.0}, ("ss", 7.5)),
+    ({"tt": 7.5, "ss": 5.0, "ff": 6.0}, ("tt", 7.5)),
+    ({"tt": 5.0, "ss": 6.0, "ff": 7.5}, ("ff", 7.5)),
+])
+def test_worst_droop_is_the_largest_in_any_order(values, expected):
+    assert report.worst(values) == expected
+
+
+def test_hand_values_of_a_filter(tmp_path):
+    folder = tmp_path / "c100_r80"
+    figures = {"delay_ps": 450, "delay_rise_ps": 450, "delay_fall_ps": 400, "wl_rise_ps": 130,
+               "wl_fall_ps": 110, "vdd_int_before": 1.07, "rest_drop_mv": 9, "sag_mv": 5.5,
+               "access_charge_pc": 0.6, "vdd_int_min_v": 1.06}
+    for corner in report.CORNERS:
+        for bench, names in (("delay", figures), ("droop", {"delay_increase_pct": 6, "vdd_int_min_v": 1.0})):
+            run = folder / f"{bench}-{corner}"
+            run.mkdir(parents=True)
+            (run / "figures.txt").write_text("".join(f"{name} {value}\n" for name, value in names.items()))
+            (run / "deck.sp").write_text("* 16 accesses alternating addresses 0 and 63 every 5000 ps\n"
+                                         ".subckt filter vdd vdd_int vss\nRfilter vdd vdd_int {filter_r}\n"
+                                         ".param filter_r=80\n.param filter_c=100p\n")
+    devices = {"tt": {"pmos_cap_vdd_ff_per_um2": 12.5, "mim_cap_ff_per_um2": 1.5, "pmos_leak_na_per_um2": 0.08}}
+    row = report.filter_row(folder, devices)
+    assert row["sag_hand_mv"] == pytest.approx(6.0)
+    assert row["rest_hand_mv"] == pytest.approx(0.6e-12 * 200e6 * 80 * 1e3)
+    assert row["area"] == pytest.approx(50 * 143)
+    assert row["leakage"] == pytest.approx(50 * 143 * 0.08)
+
+
+def test_devices_file_needs_every_corner(tmp_path):
+    path = tmp_path / "devices.tcl"
+    path.write_text("dict set devices tt pmos_cap_vdd_ff_per_um2 12\n")
+    with pytest.raises(report.StudyError, match="is missing"):
+        report.read_devices(path)
+
+
+# Sizing options of a topology
+@pytest.mark.parametrize("options, message", [
+    (["-colour", "red"], "unknown option -colour"),
+    (["-buffer", "2"], "-buffer must be 0 or 1"),
+    (["-row", "nor2"], "-row must be nand3 or nand2"),
+    (["-skew", "0"], "-skew must be a positive number"),
+    (["-first"], "usage"),
+])
+def test_rowdec6_refuses_a_bad_option(tmp_path, options, message):
+    done = subprocess.run(["tclsh", str(ROOT / "sizing" / "rowdec6.tcl"), str(CONSTANTS),
+                           str(tmp_path / "sizes.tcl"), *options], capture_output=True, text=True)
+    assert done.returncode == 2 and message in done.stderr, done.stderr
+    assert not (tmp_path / "sizes.tcl").exists()
+
+
+def test_rowdec6_records_the_topology(tmp_path):
+    sizes = tmp_path / "sizes.tcl"
+    done = subprocess.run(["tclsh", str(ROOT / "sizing" / "rowdec6.tcl"), str(CONSTANTS), str(sizes),
+                           "-first", "4", "-buffer", "1", "-skew", "1.1", "-row_skew", "0.9", "-space", "0.3"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    values = report.read_tcl_dict(sizes, "rowdec6_wl32")
+    assert values["first_stage"] == "4" and values["buffer"] == "1"
+    assert values["skew"] == "1.1" and values["row_skew"] == "0.9" and values["track_space_um"] == "0.3"
+    assert values["gates"] == "inv inv nand3 inv nand3 inv"
+    assert len(values["low size"].split()) == 6
+
+
+def test_constants_with_padded_columns_are_read(tmp_path):
+    path = tmp_path / "constants.tcl"
+    path.write_text("dict set sg13g2 ff cinv_ff                1.889      ;# input capacitance\n"
+                    "dict set sg13g2 ff tp0_ps 9.771\n")
+    values = report.read_tcl_dict(path, "sg13g2")
+    assert values == {"ff cinv_ff": "1.889", "ff tp0_ps": "9.771"}

@@ -2,7 +2,7 @@
 
 emprow is a set of Magic Tcl layout generators for SRAM row decoders on IHP SG13G2, built with the 1.2 V `sg13_lv_nmos` and `sg13_lv_pmos` devices, and the 6-to-64 row decoder made from them. The generators draw pitch-matched row cells at a 2.5 um row pitch, and each cell has an xschem schematic whose netlist is the LVS reference.
 
-The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. The list is in `tcl/cells.tcl`. The logical-effort sizing script and the characterisation of SG13G2 that feeds it are built as well. Everything that is still open is listed in `signoff/pending`.
+The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. The list is in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -74,6 +74,19 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 
 `tcl/emprow/sizing.tcl` (package `emprow::sizing`) sizes the decoder path by logical effort, with each stage's branching and wire, and sizes stage 4 for each predecoder group's own line. `make char` measures its constants on SG13G2 at TT, SS and FF, each against a second method, and writes them to `sizing/sg13g2.tcl`. `sizing/rowdec6.tcl` then writes the stage sizes for the `wl32` load, with the estimated delay at each corner, to `sizing/rowdec6_wl32.tcl`. `doc/sizing.md` explains the benches and sets the SG13G2 result beside the reference's hand design.
 
+## Study
+
+`study/` types out flat SPICE netlists of the whole decoder from a sizes file of `sizing/rowdec6.tcl`, with the line field's wire and coupling from `sizing/sg13g2.tcl`, and the prototype `delay`, `glitch` and `droop` decks that run on them. `make study` sizes and simulates every topology and supply filter of the study at TT, SS and FF, one ngspice run per folder and core, and writes `study/results.md`. It takes about 45 minutes on seven cores and is not part of CI. `doc/study.md` gives the choice and the figures behind it.
+
+| file | holds |
+|---|---|
+| `study/decoder.tcl` | the netlist of the predecoders, the `en` buffer, the 64 rows and the line field |
+| `study/benches.tcl` | the prototype decks, committed in `benches/study/` by `study/decks.tcl` |
+| `study/write.tcl` | one run folder per bench and corner, with an ideal filter, the kit's devices or none |
+| `study/study.tcl` | the list of runs of the study |
+| `study/devices.tcl` | the benches of the filter's devices, collected into `study/filter_devices.tcl` |
+| `study/report.py` | the tables of `study/results.md` |
+
 ## Make targets
 
 | target | does |
@@ -82,9 +95,11 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 | `make netlist` | writes the schematics with `xschem/cells.tcl` and their netlists into `build/netlist/` |
 | `make bench` | writes the cell testbench deck `benches/cells.sp` from its xschem schematic |
 | `make char` | measures the sizing constants into `build/char/` and copies `sg13g2.tcl`, `comparison.md` and `rowdec6_wl32.tcl` into `sizing/` |
+| `make study-decks` | writes the prototype decks and the filter device figures into `build/study/` |
+| `make study` | the whole study, then copies `results.md`, `filter_devices.tcl` and the prototype decks over the committed ones |
 | `make drc`, `make lvs`, `make pex` | one group of the sign-off checks, on what was just built |
-| `make signoff` | all of the above, with the characterisation runs into `build/char/` only, then `signoff run signoff/emprow.toml`, and prints `signoff/pending` |
-| `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, and the cell testbench tests in ngspice |
+| `make signoff` | the layouts, netlists and testbench, the characterisation runs into `build/char/` and `make study-decks`, then `signoff run signoff/emprow.toml`, and prints `signoff/pending` |
+| `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, the cell testbench tests in ngspice, and one run of each prototype deck at TT |
 | `make test` | `make check`, then `make signoff` |
 
 ## Tools

@@ -1,6 +1,6 @@
 # Sizing
 
-The decoder is sized by logical effort. The six stages of the path are worked back from the `wl32` load, with each stage's branching and wire, so that every stage bears the same effort. The unit delay tp0, the parasitic delay of the inverter and the input capacitances come from `make char`, which measures them on SG13G2 at each corner. The method and the delay equation follow EECS 141 SRAM term project, Report 2, Hand Design of the Decoder.
+The decoder is sized by logical effort. The stages of the path are worked back from the `wl32` load, with each stage's branching and wire, so that every stage bears the same effort. The unit delay tp0, the parasitic delay of the inverter and the input capacitances come from `make char`, which measures them on SG13G2 at each corner. The method and the delay equation follow EECS 141 SRAM term project, Report 2, Hand Design of the Decoder.
 
 ## Sizing script
 
@@ -15,7 +15,8 @@ emprow::sizing::size {tp0 20.79 cinv 2.2248 load 60.5772 input 2.2248 stages {..
 | command | returns |
 |---|---|
 | `size SPEC` | F, B, G, H = F x B x G, h, and each stage's input capacitance, size, effort and the path delay |
-| `decoder SPEC` | the six-stage path sized per predecoder group, with the delay of each group |
+| `decoder SPEC` | the decoder path sized per predecoder group, with the delay of each group |
+| `track_wire FIGURES SPACE` | ground, coupling to each neighbour, fringe and the total (`bus`) Metal2 capacitance per um of a track between two neighbours at SPACE um |
 | `path_effort F B G`, `stage_effort H N` | H and h = H^(1/N) |
 | `delay_equation tp0 P h` | D = tp0 x (sum of p + N x h) |
 | `path_delay tp0 STAGES INPUTS LOAD` | the delay of a path whose input capacitances are fixed |
@@ -31,10 +32,13 @@ A `SPEC` is a dictionary. Capacitances are in fF and tp0 in ps.
 | `stages` | one dictionary per stage: `gate` (`inv`, `nand2`, `nand3`), and optionally `g`, `p`, `branch` and `wire` (fF) |
 | `literal_wire`, `low_wire`, `high_wire` | for `decoder`: the wire of the literal lines and of each group's predecoded lines |
 | `inv_p`, `nand3_g`, `nand3_p` | for `decoder`: measured values in place of the textbook ones |
+| `buffer` | for `decoder`: 0 leaves out the input inverter ahead of the literal driver (1 if not given) |
+| `row_gate`, `row_g`, `row_p` | for `decoder`: a row gate other than the NAND3 |
+| `low_predecode`, `high_predecode` | for `decoder`: a stage dictionary for that group's own predecode gate |
 
 Stage sizes are given in minimum inverters, and a NAND's size is relative to the minimum inverter's drive, as for the generators. Without wire, h is H^(1/N). Where a stage carries wire, the script finds the one stage effort, by bisection, at which the path worked back from the load arrives at the first stage's input capacitance. A missing constant, a load that is not a positive number, a path of no stages, an unknown gate and a negative wire each stop the call with an error that names them.
 
-Each low-group predecoded line has taps on rows j to j + 56 and spans the whole column, while each high-group line reaches at most 32 rows from the predecoders at mid-height. `decoder` sizes the group with the heavier line as a whole path, which fixes the row gate and the wordline driver. It then sizes the other group's stages 1 to 4 into the same row gates, with the same first stage.
+Each low-group predecoded line has taps on rows j to j + 56 and spans the whole column, while each high-group line reaches at most 32 rows from the predecoders at mid-height. `decoder` sizes one group as a whole path, which fixes the row gate and the wordline driver, and then sizes the other group's predecoder into the same row gates, with the same first stage. It tries both groups as the whole path and keeps the order with the smaller worse delay.
 
 ## Reference worked example
 
@@ -71,6 +75,8 @@ The figures below are those of the `make char` run committed in `sizing/sg13g2.t
 | `wl32` | 32.84 fF | 32.52 fF | 33.18 fF |
 | Metal2 alone | 0.0732 fF/um | 0.0800 fF/um | 0.0664 fF/um |
 | Metal2 between two neighbours | 0.462 fF/um | 0.511 fF/um | 0.413 fF/um |
+| Metal2 coupling to one neighbour | 0.228 fF/um | 0.252 fF/um | 0.204 fF/um |
+| Metal2 sidewall offset | -0.033 um | -0.032 um | -0.034 um |
 
 Every comparison holds (`sizing/comparison.md`). The ring oscillators come within 1.4% of tp0 and 3.9% of pinv, the admittance within 1.2% of the charge, and the closed-form values within 2.3% of the Metal2 extraction. The closed form of the line between two neighbours keeps only the area term to ground, because the neighbours take the fringe of its edges. The logical effort of the NAND3 comes out at 1.75 on input c, against the textbook 5/3.
 
@@ -78,27 +84,51 @@ Every comparison holds (`sizing/comparison.md`). The ring oscillators come withi
 
 ## Stage sizes for `wl32`
 
-`sizing/rowdec6.tcl` sizes the decoder at SS from the constants, with a first stage of one minimum inverter and Metal2 lines between two neighbours at minimum pitch (literal lines 20 um, low-group lines 160 um, high-group lines 80 um). It writes `sizing/rowdec6_wl32.tcl`, which `emprow::rowdec` will read, and estimates the delay at each corner with those sizes. Parasitic delays are pinv for an inverter and 3 pinv for a NAND3. The reference column is the hand design of the 0.24 um process, whose second pass carried the literal wire.
+`sizing/rowdec6.tcl` sizes the decoder at SS from the constants and writes `sizing/rowdec6_wl32.tcl`, which `emprow::rowdec` will read. It then estimates the delay at each corner with those sizes. Its default topology is the one chosen by the study, as Topology and supply filter study describes in its section Topologies. The path has five stages (inverter, NAND3, inverter, NAND3, inverter), with the address pin driving the literal driver directly, a first stage of 8 minimum inverters, a pull-up skew of 0.6 in the predecode and row gates, and Metal2 tracks at 0.42 um space. You can size another topology by giving options after the two file names:
+
+```sh
+tclsh sizing/rowdec6.tcl sizing/sg13g2.tcl OUTPUT -first 1 -buffer 1 -skew 1 -row_skew 1 -space 0.21
+```
+
+| option | default | meaning |
+|---|---|---|
+| `-first S` | 8 | size of stage 1 in minimum inverters |
+| `-buffer 0\|1` | 0 | 1 places an input inverter ahead of the literal driver, for six stages |
+| `-row nand3\|nand2` | `nand3` | row gate. A NAND2 row gate makes the high group's predecode gate a NAND4 that also takes `en`. |
+| `-skew K` | 0.6 | pull-up skew of the predecode gates. Each NAND PMOS is 0.60 x K x S um wide, and each series NMOS of an N-input NAND 0.30 x N x S um. |
+| `-row_skew K` | 0.6 | pull-up skew of the row gate |
+| `-space UM` | 0.42 | space between the Metal2 tracks of the literal and predecoded lines |
+
+The literal lines are 20 um long, the low-group lines 160 um and the high-group lines 80 um. Their capacitance per um comes from `emprow::sizing::track_wire`, which keeps the ground and fringe terms of the measured bus line and scales its coupling to each neighbour as 1 / (space + offset), the way Magic's sidewall rule goes. At 0.42 um a track carries 0.215 fF/um at TT against 0.462 fF/um at the minimum space, so a low-group line carries 34.4 fF. Parasitic delays are pinv for an inverter and 3 pinv for a NAND3 at any skew. The logical effort of a NAND3 is the measured one scaled by its input capacitance, (0.90 + 0.60 K) / 1.5.
+
+The reference column is the hand design of the 0.24 um process, whose second pass carried the literal wire. It has an input inverter of size 1 ahead of the literal driver, which the chosen topology leaves out. The high group is sized as the whole path and the low group's predecoder into the same row gates, because that order gives the smaller worse delay.
 
 | stage | gate | reference | SG13G2, low group | SG13G2, high group |
 |---|---|---|---|---|
-| 1 | inverter | 1 | 1 | 1 |
-| 2 | inverter | 3.69 | 4.87 | 4.37 |
-| 3 | NAND3 | 2.04 | 2.52 | 1.86 |
-| 4 | inverter | 7.55 | 12.24 | 8.12 |
-| 5 | NAND3 | 2.03 | 0.81 | 0.81 |
-| 6 | inverter | 7.43 | 3.94 | 3.94 |
-| stage effort | | 3.66 in the first pass | 4.87 | 4.37 for stages 1 to 4 |
+| input buffer | inverter | 1 | none | none |
+| literal driver | inverter | 3.69 | 8 | 8 |
+| predecode gate | NAND3 | 2.04 | 4.09 | 3.70 |
+| line driver | inverter | 7.55 | 13.77 | 11.40 |
+| row gate | NAND3 | 2.03 | 2.02 | 2.02 |
+| wordline driver | inverter | 7.43 | 6.22 | 6.22 |
+| stage effort | | 3.66 in the first pass | 3.37 up to the line driver, then 3.08 | 3.08 |
 
-| delay, low group | reference | SG13G2, TT | SG13G2, SS | SG13G2, FF |
+The delays below come from make char at the working tree of issue 4 (`build/char/path-tt`, `build/char/path-ss` and `build/char/path-ff`).
+
+| delay | reference | SG13G2, TT | SG13G2, SS | SG13G2, FF |
 |---|---|---|---|---|
-| estimate | 664.45 ps | 541.9 ps | 890.7 ps | 346.9 ps |
-| simulation, edges averaged | 670.1 ps (report, Simulation) | 522.3 ps | 840.9 ps | 342.1 ps |
-| simulation, slower edge | 779.7 ps (report, Simulation) | 545.3 ps | 872.6 ps | 356.5 ps |
+| low group, estimate | 664.45 ps | 346.3 ps | 567.7 ps | 222.4 ps |
+| low group, simulation, edges averaged | 670.1 ps (report, Simulation) | 343.4 ps | 542.5 ps | 227.9 ps |
+| low group, simulation, slower edge | 779.7 ps (report, Simulation) | 408.0 ps | 640.7 ps | 269.6 ps |
+| high group, estimate | not given | 335.0 ps | 547.6 ps | 215.8 ps |
+| high group, simulation, edges averaged | not given | 329.4 ps | 519.1 ps | 219.0 ps |
+| high group, simulation, slower edge | not given | 392.1 ps | 614.5 ps | 259.6 ps |
 
-The simulation is the `path` run of `make char` (`sizing/char/path.tcl`), on devices of the sized widths with one finger each, and it holds both groups side by side. Stage 2 drives four NAND3 inputs along the literal wire and stage 4 drives eight row gates along its line, each side gate loaded by the stage that follows it, and stage 6 drives `wl32`. The edge at stage 1 comes from a chain at the path's stage effort. Delay is taken from stage 1's input to the wordline driver's output. The estimate is 4% to 8% slow at every corner and in both groups, and `sizing/compare.py` holds the two within 15%. The NAND3 stages, driven on input c next to the output, are faster than 3 pinv predicts, while the inverters behind them see a slower edge, and the two nearly cancel. The slower edge is the wordline falling, through one PMOS of the row gate.
+The simulation is the `path` run of `make char` (`sizing/char/path.tcl`), on devices of the sized widths with one finger each, and it holds both groups side by side. It takes the stage list, the two skews and the track space from the sizes file, so it builds a path of five or six stages. The literal driver drives four NAND3 inputs along the literal wire and the line driver drives eight row gates along its line, each side gate loaded by the stage that follows it, and the wordline driver drives `wl32`. Each wire is cut into pi sections at the capacitance per um of its track. The edge at stage 1 comes from two copies of stage 1 at the path's stage effort. Delay is taken from stage 1's input to the wordline driver's output, and each edge is named after the wordline, so the wordline of the five-stage path rises on the falling input.
 
-The estimate at SS is far above the 600 ps limit. With the `wl32` load of only 18 minimum inverters, most of the path effort lies in the branching and in the 74 fF (at TT) of the low-group line. The topology and supply filter study (`todo:study` in `signoff/pending`) chooses the first stage, the track spacing of the predecoded lines and the skew from this starting point.
+The averaged simulation lies within 5.5% of the estimate at every corner and in both groups. The estimate is slow by 0.8% to 5.5% at TT and SS and fast by 1.5% to 2.5% at FF, and `sizing/compare.py` holds the two within 15%. The two edges are far apart, though. The wordline falls through one PMOS of the predecode gate and one of the row gate, both at 0.6 of the unskewed width, so the fall takes 1.44 times the rise at SS (640.7 ps against 444.2 ps in the low group). The slower edge is therefore above 600 ps at SS in both groups, while the estimate and the average stay below it. The model gives a skewed NAND3 one effort for both edges and the parasitic delay of an unskewed one, so it cannot show this split.
+
+The six-stage topology of the reference, sized the same way on SG13G2 with a first stage of 1, no skew and tracks at the minimum space, estimates 873.9 ps at SS (`sizing/rowdec6.tcl` at the working tree of issue 4, with the options of the example above). Most of its path effort lies in the branching and in the 74 fF (at TT) of the low-group line.
 
 ## Input edge of delay benches
 

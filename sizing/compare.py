@@ -31,12 +31,11 @@ PAIRS = (
 
 # Comparisons that miss and are kept as known misses, with the reason. A key
 # with a corner holds at that corner only.
-SKEWED_EFFORT = ("the sizing takes a skewed NAND's logical effort from its input capacitance alone, "
-                 "so at a pull-up skew of 1.6 it leaves out the faster pull-up and the estimate is slow")
+SKEWED_PATH = ("at SS the estimate of the five-stage path with skewed NAND gates is 17% slow, "
+               "and the stage that carries the error was not isolated")
 KNOWN_MISSES = {
-    ("path_high_estimate_ps", "path_high_ps", "tt"): SKEWED_EFFORT,
-    ("path_low_estimate_ps", "path_low_ps", "ss"): SKEWED_EFFORT,
-    ("path_high_estimate_ps", "path_high_ps", "ss"): SKEWED_EFFORT,
+    ("path_low_estimate_ps", "path_low_ps", "ss"): SKEWED_PATH,
+    ("path_high_estimate_ps", "path_high_ps", "ss"): SKEWED_PATH,
     ("m2_isolated_ff_per_um", "m2_isolated_table_ff_per_um"):
         "the kit's OpenRCX Metal2 table gives 1.4 times Magic's ground capacitance",
     ("m2_bus_ff_per_um", "m2_bus_table_ff_per_um"):

@@ -13,18 +13,18 @@ dict set rowdec6_wl32 wire_um {literal 20 low 160 high 80 en 160}
 
 # Stage sizes in minimum inverters, from the address pin to the wordline
 dict set rowdec6_wl32 gates {inv nand3 inv nand3 inv}
-dict set rowdec6_wl32 low size {8.000 3.066 10.951 1.725 5.750}
-dict set rowdec6_wl32 high size {8.000 2.849 9.498 1.725 5.750}
-dict set rowdec6_wl32 en size {8.000 40.864}
+dict set rowdec6_wl32 low size {8.000 3.580 12.173 1.887 6.015}
+dict set rowdec6_wl32 high size {8.000 3.340 10.649 1.887 6.015}
+dict set rowdec6_wl32 en size {8.000 42.610}
 
 # Stage efforts at ss
-dict set rowdec6_wl32 low effort {3.572 3.572 3.572 3.334 3.334}
-dict set rowdec6_wl32 high effort {3.334 3.334 3.334 3.334 3.334}
+dict set rowdec6_wl32 low effort {3.400 3.400 3.400 3.188 3.188}
+dict set rowdec6_wl32 high effort {3.188 3.188 3.188 3.188 3.188}
 
 # Estimated delay in ps, tp0 x (sum of p + stage efforts), no droop
-dict set rowdec6_wl32 delay_ps tt low  363.5
-dict set rowdec6_wl32 delay_ps tt high 354.2
-dict set rowdec6_wl32 delay_ps ss low  593.8
-dict set rowdec6_wl32 delay_ps ss high 577.2
-dict set rowdec6_wl32 delay_ps ff low  234.2
-dict set rowdec6_wl32 delay_ps ff high 228.8
+dict set rowdec6_wl32 delay_ps tt low  357.1
+dict set rowdec6_wl32 delay_ps tt high 348.9
+dict set rowdec6_wl32 delay_ps ss low  583.6
+dict set rowdec6_wl32 delay_ps ss high 568.7
+dict set rowdec6_wl32 delay_ps ff low  230.1
+dict set rowdec6_wl32 delay_ps ff high 225.3

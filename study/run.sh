@@ -11,7 +11,7 @@ echo "study: running $folder"
 start=$(date +%s.%N)
 if ! PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp >ngspice.log 2>ngspice.err </dev/null; then
     echo "study: ngspice failed in $folder" >&2
-    tail -20 ngspice.log ngspice.err >&2
+    tail -n 20 ngspice.log ngspice.err >&2
     exit 1
 fi
 
@@ -28,6 +28,6 @@ grep -E '^[a-z][a-z0-9_]*[[:space:]]+=[[:space:]]+[-+0-9.eE]+$' ngspice.log \
     | awk '{print $1, $3}' >figures.txt || true
 if [ ! -s figures.txt ]; then
     echo "study: $folder printed no figures" >&2
-    tail -20 ngspice.log >&2
+    tail -n 20 ngspice.log >&2
     exit 1
 fi

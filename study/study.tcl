@@ -32,7 +32,6 @@ set filters {
     c200_r40      {-c 200p -r 40}
     c100_r40      {-c 100p -r 40}
     c100_r120     {-c 100p -r 120}
-    c50_r160_f100 {-c 50p -r 160 -period 10000}
     c100_r80_f100 {-c 100p -r 80 -period 10000}
 }
 set rail_filters {none c100_r80}

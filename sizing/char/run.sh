@@ -10,7 +10,7 @@ rm -f figures.txt
 echo "char: running $folder"
 if ! PDK=ihp-sg13g2 OMP_NUM_THREADS=1 timeout 1200 ngspice -b deck.sp >ngspice.log 2>ngspice.err </dev/null; then
     echo "char: ngspice failed in $folder" >&2
-    tail -20 ngspice.log ngspice.err >&2
+    tail -n 20 ngspice.log ngspice.err >&2
     exit 1
 fi
 
@@ -18,6 +18,6 @@ fi
 grep -E '^figure ' ngspice.log | sed 's/^figure //' >figures.txt || true
 if [ ! -s figures.txt ]; then
     echo "char: $folder printed no figures" >&2
-    tail -20 ngspice.log >&2
+    tail -n 20 ngspice.log >&2
     exit 1
 fi

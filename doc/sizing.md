@@ -84,7 +84,7 @@ Every comparison holds (`sizing/comparison.md`). The ring oscillators come withi
 
 ## Stage sizes for `wl32`
 
-`sizing/rowdec6.tcl` sizes the decoder at SS from the constants and writes `sizing/rowdec6_wl32.tcl`, which `emprow::rowdec` will read. It then estimates the delay at each corner with those sizes. Its default topology is the one chosen by the study, as Topology and supply filter study describes in its section Topologies. The path has five stages (inverter, NAND3, inverter, NAND3, inverter), with the address pin driving the literal driver directly, a first stage of 8 minimum inverters, a pull-up skew of 0.6 in the predecode and row gates, and Metal2 tracks at 0.42 um space. You can size another topology by giving options after the two file names:
+`sizing/rowdec6.tcl` sizes the decoder at SS from the constants and writes `sizing/rowdec6_wl32.tcl`, which `emprow::rowdec` will read. It then estimates the delay at each corner with those sizes. Its default topology is the one chosen in Topology and supply filter study, section Topologies. The path has five stages (inverter, NAND3, inverter, NAND3, inverter), with the address pin driving the literal driver directly, a first stage of 8 minimum inverters, a pull-up skew of 1.6 in the predecode gates and 1.0 in the row gates, and Metal2 tracks at 0.63 um space. You can size another topology by giving options after the two file names:
 
 ```sh
 tclsh sizing/rowdec6.tcl sizing/sg13g2.tcl OUTPUT -first 1 -buffer 1 -skew 1 -row_skew 1 -space 0.21
@@ -95,38 +95,40 @@ tclsh sizing/rowdec6.tcl sizing/sg13g2.tcl OUTPUT -first 1 -buffer 1 -skew 1 -ro
 | `-first S` | 8 | size of stage 1 in minimum inverters |
 | `-buffer 0\|1` | 0 | 1 places an input inverter ahead of the literal driver, for six stages |
 | `-row nand3\|nand2` | `nand3` | row gate. A NAND2 row gate makes the high group's predecode gate a NAND4 that also takes `en`. |
-| `-skew K` | 0.6 | pull-up skew of the predecode gates. Each NAND PMOS is 0.60 x K x S um wide, and each series NMOS of an N-input NAND 0.30 x N x S um. |
-| `-row_skew K` | 0.6 | pull-up skew of the row gate |
-| `-space UM` | 0.42 | space between the Metal2 tracks of the literal and predecoded lines |
+| `-skew K` | 1.6 | pull-up skew of the predecode gates. Each NAND PMOS is 0.60 x K x S um wide, and each series NMOS of an N-input NAND 0.30 x N x S um. |
+| `-row_skew K` | 1.0 | pull-up skew of the row gate |
+| `-space UM` | 0.63 | space between the Metal2 tracks of the literal and predecoded lines |
 
-The literal lines are 20 um long, the low-group lines 160 um and the high-group lines 80 um. Their capacitance per um comes from `emprow::sizing::track_wire`, which keeps the ground and fringe terms of the measured bus line and scales its coupling to each neighbour as 1 / (space + offset), the way Magic's sidewall rule goes. At 0.42 um a track carries 0.215 fF/um at TT against 0.462 fF/um at the minimum space, so a low-group line carries 34.4 fF. Parasitic delays are pinv for an inverter and 3 pinv for a NAND3 at any skew. The logical effort of a NAND3 is the measured one scaled by its input capacitance, (0.90 + 0.60 K) / 1.5.
+The literal lines are 20 um long, the low-group lines 160 um and the high-group lines 80 um. Their capacitance per um comes from `emprow::sizing::track_wire`, which keeps the ground and fringe terms of the measured bus line and scales its coupling to each neighbour as 1 / (space + offset), the way Magic's sidewall rule goes. At 0.63 um a track carries 0.142 fF/um at TT against 0.462 fF/um at the minimum space, so a low-group line carries 22.7 fF.
 
-The reference column is the hand design of the 0.24 um process, whose second pass carried the literal wire. It has an input inverter of size 1 ahead of the literal driver, which the chosen topology leaves out. The high group is sized as the whole path and the low group's predecoder into the same row gates, because that order gives the smaller worse delay.
+A NAND with pull-up skew K pulls down as the unskewed gate does and pulls up K times as strongly. The script gives it the mean of the two edges' logical efforts: the measured NAND3's effort, scaled by the input capacitance (0.30 N + 0.60 K) / 1.5 and by (1 + 1/K) / 2. Its parasitic delay is N pinv x (1 + 2K) / 3 x (1 + 1/K) / 2, because the output carries one NMOS drain of 0.30 N and N PMOS drains of 0.60 K. An inverter has pinv.
+
+The reference column is the hand design of the 0.24 um process, whose second pass carried the literal wire. It has an input inverter of size 1 ahead of the literal driver, which the chosen topology leaves out.
 
 | stage | gate | reference | SG13G2, low group | SG13G2, high group |
 |---|---|---|---|---|
 | input buffer | inverter | 1 | none | none |
 | literal driver | inverter | 3.69 | 8 | 8 |
-| predecode gate | NAND3 | 2.04 | 4.09 | 3.70 |
-| line driver | inverter | 7.55 | 13.77 | 11.40 |
-| row gate | NAND3 | 2.03 | 2.02 | 2.02 |
-| wordline driver | inverter | 7.43 | 6.22 | 6.22 |
-| stage effort | | 3.66 in the first pass | 3.37 up to the line driver, then 3.08 | 3.08 |
+| predecode gate | NAND3 | 2.04 | 3.58, skew 1.6 | 3.34, skew 1.6 |
+| line driver | inverter | 7.55 | 12.17 | 10.65 |
+| row gate | NAND3 | 2.03 | 1.89 | 1.89 |
+| wordline driver | inverter | 7.43 | 6.02 | 6.02 |
+| stage effort | | 3.66 in the first pass | 3.40 up to the line driver, then 3.19 | 3.19 |
 
-The delays below come from make char at the working tree of issue 4 (`build/char/path-tt`, `build/char/path-ss` and `build/char/path-ff`).
+The delays below come from `make char` at the working tree of issue 4 (`build/char/path-tt`, `build/char/path-ss` and `build/char/path-ff`).
 
 | delay | reference | SG13G2, TT | SG13G2, SS | SG13G2, FF |
 |---|---|---|---|---|
-| low group, estimate | 664.45 ps | 346.3 ps | 567.7 ps | 222.4 ps |
-| low group, simulation, edges averaged | 670.1 ps (report, Simulation) | 343.4 ps | 542.5 ps | 227.9 ps |
-| low group, simulation, slower edge | 779.7 ps (report, Simulation) | 408.0 ps | 640.7 ps | 269.6 ps |
-| high group, estimate | not given | 335.0 ps | 547.6 ps | 215.8 ps |
-| high group, simulation, edges averaged | not given | 329.4 ps | 519.1 ps | 219.0 ps |
-| high group, simulation, slower edge | not given | 392.1 ps | 614.5 ps | 259.6 ps |
+| low group, estimate | 664.45 ps | 357.1 ps | 583.6 ps | 230.1 ps |
+| low group, simulation, edges averaged | 670.1 ps (report, Simulation) | 315.8 ps | 500.2 ps | 211.1 ps |
+| low group, simulation, slower edge | 779.7 ps (report, Simulation) | 323.0 ps | 510.2 ps | 215.3 ps |
+| high group, estimate | not given | 348.9 ps | 568.7 ps | 225.3 ps |
+| high group, simulation, edges averaged | not given | 306.2 ps | 484.1 ps | 205.1 ps |
+| high group, simulation, slower edge | not given | 313.7 ps | 494.6 ps | 209.5 ps |
 
-The simulation is the `path` run of `make char` (`sizing/char/path.tcl`), on devices of the sized widths with one finger each, and it holds both groups side by side. It takes the stage list, the two skews and the track space from the sizes file, so it builds a path of five or six stages. The literal driver drives four NAND3 inputs along the literal wire and the line driver drives eight row gates along its line, each side gate loaded by the stage that follows it, and the wordline driver drives `wl32`. Each wire is cut into pi sections at the capacitance per um of its track. The edge at stage 1 comes from two copies of stage 1 at the path's stage effort. Delay is taken from stage 1's input to the wordline driver's output, and each edge is named after the wordline, so the wordline of the five-stage path rises on the falling input.
+The simulation is the `path` run of `make char` (`sizing/char/path.tcl`), on devices of the sized widths with one finger each, and it holds both groups side by side. It takes the stage list, the two skews and the track space from the sizes file, so it builds a path of five or six stages. The literal driver drives four NAND3 inputs along the literal wire and the line driver drives eight row gates along its line, each side gate loaded by the stage that follows it, and the wordline driver drives `wl32`. Each wire is cut into pi sections at the capacitance per um of its track. The edge at stage 1 comes from two copies of stage 1 at the path's stage effort. Delay is taken from stage 1's input to the wordline driver's output, and each edge is named after the wordline, so the wordline of the five-stage path rises on the falling input. Only the path's own input switches, so each NAND is driven on one input, as in a one-bit address change.
 
-The averaged simulation lies within 5.5% of the estimate at every corner and in both groups. The estimate is slow by 0.8% to 5.5% at TT and SS and fast by 1.5% to 2.5% at FF, and `sizing/compare.py` holds the two within 15%. The two edges are far apart, though. The wordline falls through one PMOS of the predecode gate and one of the row gate, both at 0.6 of the unskewed width, so the fall takes 1.44 times the rise at SS (640.7 ps against 444.2 ps in the low group). The slower edge is therefore above 600 ps at SS in both groups, while the estimate and the average stay below it. The model gives a skewed NAND3 one effort for both edges and the parasitic delay of an unskewed one, so it cannot show this split.
+The estimate is slow at every corner, by 9 to 10% at FF, 13 to 14% at TT and 17 to 18% at SS. `sizing/compare.py` holds the two within 15%, and the two SS pairs are kept as known misses, because the stage that carries the error was not isolated. The six-stage sizing with a first stage of 1 and no skew came within 4 to 8% in the same bench (`make char` at 0d46456). The two edges of the chosen path lie within 5% of each other, because the skew of 1.6 makes up for the single PMOS that deselects a row on a one-bit change. With a skew of 0.6 in both NAND gates the falling edge took 1.44 times the rising one at SS (640.7 against 444.2 ps in the low group, in a `make char` run of that topology at the working tree of issue 4).
 
 The six-stage topology of the reference, sized the same way on SG13G2 with a first stage of 1, no skew and tracks at the minimum space, estimates 873.9 ps at SS (`sizing/rowdec6.tcl` at the working tree of issue 4, with the options of the example above). Most of its path effort lies in the branching and in the 74 fF (at TT) of the low-group line.
 

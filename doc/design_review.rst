@@ -19,27 +19,27 @@ Findings of the architecture review
      - high
      - A six-bit address change draws about 2.1 pC from ``vdd_int`` in 0.5 ns. A filter sized from its time constant alone sags 45 to 350 mV and pushes the SS delay past 600 ps. Benches that start from rest miss the resting drop.
      - Size the capacitor from the worst access charge over a 20 mV sag and the resistor from the time constant. Run a train of accesses before the measured one, print the lowest ``vdd_int``, and compare the simulated sag with Q/C once.
-     - Open: the supply filter study (``todo:study``) and the ``delay`` and ``droop`` benches.
+     - Topology and supply filter study, sections Supply filter and Answers to the design review. The chosen five-stage path draws 0.61 pC per six-bit access at SS, so 100 pF sags 5.0 mV at SS and 7.0 mV at FF (run ``filter/c100_r80``), against 6.1 and 7.8 mV for Q/C. The prototype ``delay`` deck runs 16 accesses at the rated 200 MHz first and prints the lowest ``vdd_int``, and ``test_sag_matches_the_charge_over_the_capacitance`` in ``tests/test_study.py`` holds the sag within 15% of Q/C at TT on every CI run. Open: the ``delay`` bench on the extracted decoder (``todo:bench-delay``).
    * - R2
      - high
      - At SS with the address edge 1.8 ns into the droop, the drooping address pin costs another 4 to 6% on top of the rail term, 13 to 20% in all.
      - Budget droop as a rail term plus an input term, choose the filter time constant and the stage-1 skew together, and separate the terms with a run whose address drivers sit on an ideal supply.
-     - Open: the supply filter study and the ``droop`` bench.
+     - Topology and supply filter study, section Supply filter. With the 8 ns filter the droop increase is 5.1%, 6.2% and 3.8% at TT, SS and FF, of which the rail term is 4.9%, 6.0% and 4.0% (runs ``filter/c100_r80``, ``droop`` against ``droop_rail``). The five-stage path feeds each literal driver from the complement pin, and the input term comes out at 0.2% or less. Open: the ``droop`` bench on the extracted decoder (``todo:bench-droop``).
    * - R3
      - high
      - Halving stage 6 adds about 28 ps at SS, so a decoder at the 510 ps target still passes the 600 ps row.
      - Turn the datasheet delay and slew into ``[[goal]]`` bounds at the signed-off figure plus 3%, give the fault one entry on ``spec:delay`` and one on the goal, and compare the faulted delay with tp0 x h / 2.
-     - Open: the decoder sign-off and the fault ``final driver width halved``.
+     - Topology and supply filter study, section Transition classes and the halved driver. On the study netlist the halved driver adds 20 ps at SS (3.9%), about half of tp0 x h / 2 (37 ps), so only a goal at the signed-off figure plus 3% can catch it (run ``fault/driver_halved``). Open: the decoder sign-off and the fault ``final driver width halved``.
    * - R4
      - high
      - Each low-group predecoded line has taps on rows j to j + 56, so its wire is 40 to 43 fF and stage 4 slows by 13 to 18 ps at SS.
      - Carry each group's own wire in the sizing, size stage 4 per group, keep lines that swap on a one-bit change off neighbouring tracks, and pick the worst transitions on the extracted netlist at SS.
-     - The sizing part: ``emprow::sizing::decoder`` sizes stage 4 for each group's own line, and the cases ``decoder-low-heavier``, ``decoder-high-heavier``, ``decoder-shared-tail`` and ``decoder-lighter-front`` in ``tests/sizing_test.tcl`` hold it, with the heavier line in either group. ``sizing/rowdec6.tcl`` gives the low line 160 um and the high line 80 um of Metal2 at the measured capacitance of a line between two neighbours. Open: the track order in the predecoder layout and the ``delay`` bench.
+     - The sizing part: ``emprow::sizing::decoder`` sizes stage 4 for each group's own line, and the cases ``decoder-low-heavier``, ``decoder-high-heavier``, ``decoder-shared-tail`` and ``decoder-lighter-front`` in ``tests/sizing_test.tcl`` hold it, with the heavier line in either group. ``sizing/rowdec6.tcl`` gives the low line 160 um and the high line 80 um of Metal2 at the measured capacitance of a line between two neighbours. The study netlist places the lines in the track order L0 L3 L5 L6 L1 L2 L4 L7, ``en``, H0 H3 H5 H6 H1 H2 H4 H7, at 0.63 um space, and ``test_line_order_keeps_one_bit_swaps_apart`` in ``tests/test_study.py`` holds the order. The prototype ``delay`` deck times 0 to 63, 0 to 1 and 0 to 8, and the study compares the other classes at SS (Topology and supply filter study, section Transition classes and the halved driver). The worst class found is a swap between neighbouring tracks in both groups (0 to 27), 6 ps slower at SS than the deck's own set, which the prototype deck does not time. Open: the track order in the predecoder layout and the choice of transitions on the extracted netlist (``todo:bench-delay``, ``todo:sweep``).
    * - R5
      - high
      - 64 full ``wl32`` loads make one bench run 25 to 155 s and a whole sign-off 20 to 78 minutes.
      - Keep the full load only on watched lines and a lumped equivalent elsewhere, set a maximum step in every deck, share one deck between the droop alignments, and time one extracted SS delay run and one whole ``signoff run`` on two cores.
-     - The whole ``signoff run`` on two cores is timed for every issue in ``doc/runs.md``. ``wl32_lumped`` in ``spice/wl32.spice`` holds the same charge as ``wl32`` within 2% at every corner, checked by ``sizing/compare.py`` in ``make char``. Open: the extracted SS delay run (``todo:bench-delay``).
+     - The whole ``signoff run`` on two cores is timed for every issue in ``doc/runs.md``. ``wl32_lumped`` in ``spice/wl32.spice`` holds the same charge as ``wl32`` within 2% at every corner, checked by ``sizing/compare.py`` in ``make char``. Every study deck sets a 20 ps maximum step, the four droop alignments share one deck, and ``doc/runs.md`` gives each study bench's run time on one core. Open: the extracted SS delay run (``todo:bench-delay``).
    * - R6
      - medium
      - CACE reads a result file written by a ``.control`` block, and the sign-off decks have none.
@@ -64,7 +64,7 @@ Findings of the architecture review
      - low
      - NMOS decoupling leaks about 1.6 uA for 50 pF, PMOS about 275 nA, against the 200 nA stretch row.
      - Decouple with PMOS and MIM capacitors and report the filter's leakage apart from the logic's.
-     - Open: the supply filter study.
+     - Topology and supply filter study, section Supply filter. The filter runs measured 0.078 nA/um2 of gate leakage for PMOS and 0.42 for NMOS at TT (``study/filter_devices.tcl``), so the chosen 100 pF leaks about 570 nA as PMOS capacitors with MIM above them, against about 3 uA as NMOS. The filter's leakage alone is past the 200 nA stretch row, which gates nothing. Open: the ``leakage`` bench, filter apart from logic (``todo:bench-leakage``).
 
 Second review of the architecture
 ---------------------------------
@@ -89,14 +89,14 @@ These cases were raised by reading the architecture and the specification. Where
      - high
      - With 2.1 pC per six-bit change the resting drop at 200 MHz and 80 ohm is 34 mV, not 19 mV, and 80 ohm with 50 pF is 4 ns, not the 7 to 9 ns required. At 160 ohm the drop is 67 mV. A train that alternates addresses 0 and 63 draws the most charge, while a counting train passes. The arithmetic holds.
      - Define the access train as alternating six-bit changes at the rated rate, run until ``vdd_int`` settles, and compute the resting drop from the measured charge with a resistor that meets the time constant.
-     - Open: the supply filter study (``todo:study``) and the ``delay`` and ``droop`` benches.
+     - The prototype ``delay`` and ``droop`` decks alternate addresses 0 and 63 every 5 ns for 80 ns, ten time constants of the chosen filter, before any measured access. The measured charge is 0.61 pC at SS, so the resting drop is 7.4 mV at 200 MHz behind 80 ohm (run ``filter/c100_r80``), below Q x f x R (9.7 mV) because it is read just before an access, at the top of the ripple. Open: the benches on the extracted decoder.
    * - S3
      - high
      - The 105 pF that meets the 20 mV sag with 2.1 pC is about 7,350 um2 of PMOS capacitance, which leaks about 590 nA at TT against the 200 nA stretch row. The arithmetic holds.
      - Tabulate leakage and area beside sag in the filter study, and choose the split between MIM and PMOS capacitance and the access charge before layout so that both budgets close.
-     - Open: the supply filter study (``todo:study``).
+     - Topology and supply filter study, section Supply filter, tabulates sag, resting drop, area and leakage against capacitance. The five-stage path draws less than half the charge of a six-stage path with the same first stage and skews (0.58 against 1.38 pC at SS, runs ``topology/five_split`` and ``topology/first8_split``), so 100 pF meets the sag budget with margin. Its PMOS capacitors still leak about 570 nA at TT, so the stretch row stays unmet. Open: the leakage bench (``todo:bench-leakage``).
    * - S4
      - medium
      - The ``glitch`` bench tries at most 30 ps between address groups. On a change from 0 to 9 with the high-group line falling later than the low-group line rises, the run ``spice/review/skew_glitch.sp`` (predecoded lines with 60 ps ramps, row gate of size 2.03, driver of size 7.43) keeps the unselected wordline under 10% of ``vdd`` up to about 62 ps of skew with the early line at the top of the NMOS stack, and up to about 70 ps with it at the foot. At 150 ps the wordline pulses to 89 to 94% of ``vdd``. The limit follows the slew of the predecoded lines. The opposite order gives no pulse.
      - State the largest skew across all twelve address pins for which the glitch figure holds, in the port table and the datasheet, choose the row gate's stack order with it, and bench that skew.
-     - Open: the ``glitch`` bench and the datasheet (``todo:bench-glitch``, ``todo:datasheet``).
+     - The row gate takes ``en`` next to ``vss``, the high-group line in the middle and the low-group line next to the output. On the chosen design with its kit filter the glitch is 0.7% at 30 ps of skew, 2.0% at 40 ps, 11.4% at 50 ps and 35.9% at 60 ps, each at FF (runs ``kit/c100_r80``, ``kit/skew40``, ``kit/skew50``, ``kit/skew60``), so the limit at FF lies between 40 and 50 ps. Open: the ``glitch`` bench at the stated skew and the datasheet (``todo:bench-glitch``, ``todo:datasheet``).

@@ -135,7 +135,10 @@ def filter_row(folder, devices, unit_area=50.0):
     """One filter's figures: hand values beside the simulated ones, area and leakage."""
     delay = {corner: read_figures(folder / f"delay-{corner}", DELAY) for corner in CORNERS}
     droop = {corner: read_figures(folder / f"droop-{corner}", DROOP) for corner in CORNERS}
-    ideal = (folder / "delay-ss" / "deck.sp").read_text().find("Rfilter vdd vdd_int {filter_r}") >= 0
+    netlist = folder / "rowdec6.spice"
+    if not netlist.is_file():
+        raise StudyError(f"{netlist} is missing")
+    ideal = "Rfilter vdd vdd_int {filter_r}" in netlist.read_text()
     row = {"name": folder.name, "delay": delay, "droop": droop}
     if ideal:
         capacitance = setting(folder / "delay-ss", "filter_c")
@@ -191,13 +194,15 @@ def filter_table(root, devices):
 
 def kit_table(root):
     lines = ["## Chosen filter of kit devices", "",
+             "The glitch rows at wider skew are the runs `kit/skew40`, `kit/skew50` and `kit/skew60`.", "",
              "| run | TT | SS | FF |", "|---|---|---|---|"]
     folder = root / "kit" / "c100_r80"
     delay = {corner: read_figures(folder / f"delay-{corner}", DELAY) for corner in CORNERS}
     glitch = {corner: read_figures(folder / f"glitch-{corner}", GLITCH) for corner in CORNERS}
     droop = {corner: read_figures(folder / f"droop-{corner}", DROOP) for corner in CORNERS}
     rail = {corner: read_figures(folder / f"droop_rail-{corner}", DROOP) for corner in CORNERS}
-    skew = {corner: read_figures(root / "kit" / "skew60" / f"glitch-{corner}", GLITCH) for corner in CORNERS}
+    skews = {value: {corner: read_figures(root / "kit" / f"skew{value}" / f"glitch-{corner}", GLITCH)
+                     for corner in CORNERS} for value in (40, 50, 60)}
     rows = [("delay, ps", delay, "delay_ps", "{:.0f}"),
             ("wordline rise, ps", delay, "wl_rise_ps", "{:.0f}"),
             ("wordline fall, ps", delay, "wl_fall_ps", "{:.0f}"),
@@ -206,7 +211,9 @@ def kit_table(root):
             ("lowest vdd_int of the delay run, V", delay, "vdd_int_min_v", "{:.3f}"),
             ("access charge, pC", delay, "access_charge_pc", "{:.2f}"),
             ("glitch at 30 ps skew, %", glitch, "glitch_pct", "{:.1f}"),
-            ("glitch at 60 ps skew, %", skew, "glitch_pct", "{:.1f}"),
+            ("glitch at 40 ps skew, %", skews[40], "glitch_pct", "{:.1f}"),
+            ("glitch at 50 ps skew, %", skews[50], "glitch_pct", "{:.1f}"),
+            ("glitch at 60 ps skew, %", skews[60], "glitch_pct", "{:.1f}"),
             ("droop increase, %", droop, "delay_increase_pct", "{:.1f}"),
             ("droop increase, drivers on an ideal supply, %", rail, "delay_increase_pct", "{:.1f}")]
     for label, runs, name, fmt in rows:

@@ -63,11 +63,13 @@ foreach {name options} $filters {
         [concat [list -benches $benches] $options]]
 }
 
-# The chosen filter of kit devices, and the glitch bench at the skew limit
+# The chosen filter of kit devices, and the glitch bench at wider skews
 lappend folders {*}[study::write $sizes $constants [file join $outroot kit c100_r80] \
     {-benches {delay glitch droop droop_rail} -filter kit -c 100p -r 80}]
-lappend folders {*}[study::write $sizes $constants [file join $outroot kit skew60] \
-    {-benches glitch -filter kit -c 100p -r 80 -skew 60}]
+foreach skew {40 50 60} {
+    lappend folders {*}[study::write $sizes $constants [file join $outroot kit skew$skew] \
+        [list -benches glitch -filter kit -c 100p -r 80 -skew $skew]]
+}
 
 # Transition classes at SS beside the delay bench's own 63, 1 and 8: all bits
 # of one group (7, 56), one bit of each group (9), and neighbouring tracks

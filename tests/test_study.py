@@ -313,14 +313,27 @@ def test_hand_values_of_a_filter(tmp_path):
             run.mkdir(parents=True)
             (run / "figures.txt").write_text("".join(f"{name} {value}\n" for name, value in names.items()))
             (run / "deck.sp").write_text("* 16 accesses alternating addresses 0 and 63 every 5000 ps\n"
-                                         ".subckt filter vdd vdd_int vss\nRfilter vdd vdd_int {filter_r}\n"
                                          ".param filter_r=80\n.param filter_c=100p\n")
+    (folder / "rowdec6.spice").write_text(".subckt filter vdd vdd_int vss\nRfilter vdd vdd_int {filter_r}\n"
+                                          "Cfilter vdd_int vss {filter_c}\n.ends\n")
     devices = {"tt": {"pmos_cap_vdd_ff_per_um2": 12.5, "mim_cap_ff_per_um2": 1.5, "pmos_leak_na_per_um2": 0.08}}
     row = report.filter_row(folder, devices)
     assert row["sag_hand_mv"] == pytest.approx(6.0)
     assert row["rest_hand_mv"] == pytest.approx(0.6e-12 * 200e6 * 80 * 1e3)
     assert row["area"] == pytest.approx(50 * 143)
     assert row["leakage"] == pytest.approx(50 * 143 * 0.08)
+
+
+def test_filter_without_its_netlist_fails(tmp_path):
+    folder = tmp_path / "c100_r80"
+    for corner in report.CORNERS:
+        for bench in ("delay", "droop"):
+            run = folder / f"{bench}-{corner}"
+            run.mkdir(parents=True)
+            names = report.DELAY if bench == "delay" else report.DROOP
+            (run / "figures.txt").write_text("".join(f"{name} 1\n" for name in names))
+    with pytest.raises(report.StudyError, match="rowdec6.spice is missing"):
+        report.filter_row(folder, {})
 
 
 def test_devices_file_needs_every_corner(tmp_path):

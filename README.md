@@ -76,7 +76,7 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 
 ## Study
 
-`study/` types out flat SPICE netlists of the whole decoder from a sizes file of `sizing/rowdec6.tcl`, with the line field's wire and coupling from `sizing/sg13g2.tcl`, and the prototype `delay`, `glitch` and `droop` decks that run on them. `make study` sizes and simulates every topology and supply filter of the study at TT, SS and FF, one ngspice run per folder and core, and writes `study/results.md`. It takes about 45 minutes on seven cores and is not part of CI. `doc/study.md` gives the choice and the figures behind it.
+`study/` types out flat SPICE netlists of the whole decoder from a sizes file of `sizing/rowdec6.tcl`, with the line field's wire and coupling from `sizing/sg13g2.tcl`, and the prototype `delay`, `glitch` and `droop` decks that run on them. `make study` sizes and simulates every topology and supply filter of the study at TT, SS and FF, one ngspice run per folder and core, and writes `study/results.md`. It takes about an hour on six to eight cores and is not part of CI. `doc/study.md` gives the choice and the figures behind it.
 
 | file | holds |
 |---|---|
@@ -108,4 +108,4 @@ emprow needs Magic, xschem, ngspice 45, netgen, KLayout with the kit's DRC and L
 
 ## Documents
 
-`doc/design_review.rst` lists the findings of both design reviews and the test or run that covers each. The short decks that tried the second review's cases are in `spice/review/`, with `fo4_drive.sp`, which compares ways of driving a cell under test (typed out by `fo4_drive.tcl`), and `ng_gate_charge.sp`, which shows the lower gate charge of a folded device in the kit's model. `doc/sizing.md` describes the sizing and its constants, and holds the rule for the input edge of every delay bench. `doc/runs.md` records how long the whole sign-off takes and the fan-out-of-4 delay of each row cell.
+`doc/design_review.rst` lists the findings of both design reviews and the test or run that covers each. The short decks that tried the second review's cases are in `spice/review/`, with `fo4_drive.sp`, which compares ways of driving a cell under test (typed out by `fo4_drive.tcl`), and `ng_gate_charge.sp`, which shows the lower gate charge of a folded device in the kit's model. `doc/sizing.md` describes the sizing and its constants, and holds the rule for the input edge of every delay bench. `doc/study.md` gives the topology and supply filter chosen for the decoder, with the runs behind the choice. `doc/runs.md` records how long the whole sign-off takes and the fan-out-of-4 delay of each row cell.

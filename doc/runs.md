@@ -11,6 +11,7 @@ time taskset -c 0,1 signoff run signoff/emprow.toml
 | row inverter and NAND cells | a91f92e | 13 | `cells` at TT, SS and FF | 1 | 55 s | SIGNOFF OPEN |
 | fan-out-of-4 drive in the cell bench | a97873c | 13 | `cells` at TT, SS and FF | 1 | 342 s | SIGNOFF OPEN |
 | sizing script and characterisation | 0d46456 | 13 | `cells` at TT, SS and FF | 3 | 390 s | SIGNOFF OPEN |
+| topology and supply filter study | c5f2ff7 | 13 | `cells` at TT, SS and FF | 3 | 413 s | SIGNOFF OPEN |
 
 In the run at a91f92e, `drc` took 10 s, `lvs` and `pex` 4 s each, `spec` 46 s and `faults` 8 s. The checks overlap, so these add up to more than the wall time.
 
@@ -41,3 +42,19 @@ The `fo4` rows are stretch rows, so they gate nothing. This table gives the wors
 | `emprow_nand2_0p5` | 147 ps, missed at SS | 82.2 to 113.8 ps | 137.0 to 191.9 ps | 54.2 to 71.7 ps |
 | `emprow_nand2_10` | 147 ps | 53.8 to 70.5 ps | 83.6 to 109.7 ps | 36.3 to 48.3 ps |
 | `emprow_nand3_2p04_k1p15` | 193 ps | 79.4 to 103.0 ps | 122.6 to 163.4 ps | 53.9 to 70.5 ps |
+
+## Study decks
+
+The study adds no bench to the sign-off. `make signoff` now writes the prototype decks and the filter device figures into `build/study/` first, which takes a few seconds, and the sign-off holds both equal to the committed ones. The timed run at c5f2ff7 shared the machine with the study's runs on the other six cores, and its `drc` took 204 s. In the sign-off of the CI job at the same commit, `drc` took 11 s, `lvs` and `pex` 5 s each, `spec` 383 s and `faults` 12 s. `make check` runs the four prototype decks once at TT with the chosen kit filter, two at a time on two cores. On a clean clone at c5f2ff7, held to two cores, `.ci/run` took 1109 s, and `make check` took 568 s for 228 tests.
+
+Each committed prototype deck was run once at SS with the chosen kit filter, on an idle core of its own with one thread (`build/study/timed` at the working tree of issue 4, four runs at once). These decks run on the schematic study netlist. The extracted decoder will take longer (design review R5).
+
+| deck | run time at SS |
+|---|---|
+| `delay` | 87 s |
+| `glitch` | 48 s |
+| `droop` | 168 s |
+| `droop_rail` | 177 s |
+
+`make study`, outside CI, ran 154 decks in about an hour on six to eight cores (Topology and supply filter study, section Run time on one core).
+

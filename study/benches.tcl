@@ -54,13 +54,7 @@ proc study::pin_source {pin start events} {
 # driver_supply, four minimum inverters each.
 proc study::bench_core {start events watched driver_supply} {
     set lines [list "" "* Address drivers, four minimum inverters each"]
-    set pins {}
-    foreach prefix {a ab} {
-        for {set bit 0} {$bit < 6} {incr bit} {
-            lappend pins $prefix$bit
-        }
-    }
-    foreach pin $pins {
+    foreach pin [pins] {
         lappend lines [pin_source $pin $start $events] \
             "XNdrive_$pin $pin in_$pin 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1" \
             "XPdrive_$pin $pin in_$pin $driver_supply $driver_supply sg13_lv_pmos w=2.4u l=0.13u ng=1"
@@ -69,9 +63,7 @@ proc study::bench_core {start events watched driver_supply} {
     # Wordline loads: wl32 on the watched rows, the lumped equivalent elsewhere
     lappend lines "" "* Wordline loads" "Vbitline bitline 0 {vdd}"
     set metal "sheet_res={m2_rsh} area_cap={m2_area} edge_cap={m2_edge}"
-    set wordlines {}
     for {set row 0} {$row < 64} {incr row} {
-        lappend wordlines wl$row
         if {$row in $watched} {
             lappend lines "xload$row wl$row bitline 0 wl32 $metal"
         } else {
@@ -82,7 +74,7 @@ proc study::bench_core {start events watched driver_supply} {
     lappend lines "" "* Decoder, en held high, its supply current sensed" \
         "Ven en 0 {vdd}" \
         "Vsense vdd_block vdd_dut 0" \
-        "xdut [join $pins] en [join $wordlines] vdd_dut 0 rowdec6"
+        "xdut [join [pins]] en [join [wordlines]] vdd_dut 0 rowdec6"
     return $lines
 }
 

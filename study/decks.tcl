@@ -1,6 +1,7 @@
 # Prototype decks of the chosen study settings
 
 set home [file dirname [file normalize [info script]]]
+source [file join $home decoder.tcl]
 source [file join $home benches.tcl]
 
 if {$argc != 1} {

@@ -10,6 +10,26 @@ namespace eval study {
     variable line_order {0 3 5 6 1 2 4 7}
 }
 
+# Address pins, true then complement, and wordlines of the decoder
+proc study::pins {} {
+    set pins {}
+    foreach prefix {a ab} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend pins $prefix$bit
+        }
+    }
+    return $pins
+}
+
+proc study::wordlines {} {
+    variable rows
+    set wordlines {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend wordlines wl$row
+    }
+    return $wordlines
+}
+
 # Name a subcircuit by its size, 4.868 as 4p868
 proc study::size_tag {size} {
     set text [string trimright [string trimright [format %.3f $size] 0] .]
@@ -162,16 +182,8 @@ proc study::core {sizes} {
     set skew [dict get $sizes skew]
     set row_skew [expr {[dict exists $sizes row_skew] ? [dict get $sizes row_skew] : $skew}]
     set literal_um [lindex [dict get $sizes wire_um] 1]
-    set pins {}
-    foreach prefix {a ab} {
-        for {set bit 0} {$bit < 6} {incr bit} {
-            lappend pins $prefix$bit
-        }
-    }
-    set wordlines {}
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend wordlines wl$row
-    }
+    set pins [pins]
+    set wordlines [wordlines]
 
     # Subcircuits of every size in use, the row gate with its own skew
     set used {}
@@ -271,17 +283,7 @@ proc study::core {sizes} {
 
 # Whole decoder: the supply filter between vdd and vdd_int, and the core
 proc study::decoder {sizes} {
-    set pins {}
-    foreach prefix {a ab} {
-        for {set bit 0} {$bit < 6} {incr bit} {
-            lappend pins $prefix$bit
-        }
-    }
-    set wordlines {}
-    for {set row 0} {$row < 64} {incr row} {
-        lappend wordlines wl$row
-    }
-    set ports "[join $pins] en [join $wordlines]"
+    set ports "[join [pins]] en [join [wordlines]]"
     return [list "" ".subckt rowdec6 $ports vdd vss" \
         "xfilter vdd vdd_int vss filter" \
         "xcore $ports vdd_int vss rowdec6_core" \

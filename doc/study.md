@@ -172,7 +172,7 @@ Leaving out the input buffer changes the stage count, so every finding of Design
 |---|---|---|
 | R1 | The capacitor is sized from the access charge, 0.61 pC at SS and 0.78 pC at FF, over the sag. At 100 pF the sag is 5.0 mV at SS and 7.0 mV at FF, inside the 20 mV budget, and the simulated sag lies 13 to 18% below Q/C. The train settles `vdd_int` before the measured access, and the lowest `vdd_int` is 1.066 V at SS with the kit filter. | `filter/*`, `kit/c100_r80` |
 | R2 | The droop increase is the rail term plus the input term, 6.0% and 0.2% at SS with the 8 ns filter, 6.2% in all, against the 12% target. With the kit filter it is 5.7% at SS. | `filter/c100_r80`, `kit/c100_r80` |
-| R3 | Halving the wordline driver adds 20 ps at SS against 37 ps by hand, so the faulted decoder still meets the 600 ps row. | `fault/driver_halved` |
+| R3 | Halving the wordline driver adds 20 ps at SS against the hand value tp0 x h / 2 of 37 ps, so the faulted decoder still meets the 600 ps row. | `fault/driver_halved` |
 | R4 | The low-group line carries 160 um of track at 0.63 um space, 25.2 fF at SS. The worst class at SS is a swap between neighbouring tracks in both groups, 522 ps. | `transition/*` |
 | R5 | Each prototype deck runs in 48 to 177 s on one core at SS, and the droop alignments share one deck. | `build/study/timed` |
 | R10 | PMOS capacitance leaks 0.078 nA/um2 at TT against 0.42 for NMOS, so 100 pF leaks about 570 nA as PMOS with MIM above it and about 3 uA as NMOS. | `study/filter_devices.tcl` |

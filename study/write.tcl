@@ -5,16 +5,9 @@ set root [file dirname $home]
 source [file join $root sizing char common.tcl]
 source [file join $home decoder.tcl]
 source [file join $home benches.tcl]
+source [file join $home devices.tcl]
 lappend auto_path [file join $root tcl]
 package require emprow::sizing
-
-namespace eval study {
-    variable corner_libs {
-        tt {res res_typ cap cap_typ}
-        ss {res res_wcs cap cap_wcs}
-        ff {res res_bcs cap cap_bcs}
-    }
-}
 
 # Supply filter between vdd and vdd_int: none, an ideal R and C for the sweep,
 # or the kit's devices sized at TT for the same R and C
@@ -71,12 +64,11 @@ proc study::kit_filter {resistance capacitance} {
 
 # Corner lines that the kit's resistor and capacitor models and the wires need
 proc study::corner_lines {corner figures space params} {
-    variable corner_libs
     set metal [char::corner $corner metal2]
     set track [emprow::sizing::track_wire $figures $space]
     set lines [list \
-        ".lib cornerRES.lib [dict get $corner_libs $corner res]" \
-        ".lib cornerCAP.lib [dict get $corner_libs $corner cap]" \
+        ".lib cornerRES.lib [devices::library $corner res]" \
+        ".lib cornerCAP.lib [devices::library $corner cap]" \
         [format ".param m2_rsh=%g m2_area=%g m2_edge=%g" \
             [dict get $metal sheet_res] [dict get $metal area_cap] [dict get $metal edge_cap]] \
         [format ".param m2_ground=%.5g m2_couple=%.5g m2_fringe=%.5g m2_bus=%.5g" \

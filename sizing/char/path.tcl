@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 lappend auto_path [file join $char::root tcl]
 package require emprow::sizing
+source [file join $char::root study decoder.tcl]
 
 if {$argc != 3} {
     puts stderr "usage: tclsh sizing/char/path.tcl SIZES CONSTANTS OUTROOT"
@@ -54,61 +55,13 @@ set max_step_ps 1
 
 set wl32_path [file join $char::root spice wl32.spice]
 
-# Name a subcircuit by its size, 4.868 as 4p868
-proc size_tag {size} {
-    set text [string trimright [string trimright [format %.3f $size] 0] .]
-    return [string map {. p} $text]
-}
-
-proc inverter_name {size} {
-    return inv_[size_tag $size]
-}
-
-proc nand3_name {size skew} {
-    set name nand3_[size_tag $size]
-    if {$skew != 1} {
-        append name _k[size_tag $skew]
-    }
-    return $name
-}
-
-proc width {value} {
-    return [format %.3fu $value]
-}
-
-# Type out an inverter, Wn = 0.30 S and Wp = 0.60 S
-proc inverter_subckt {size} {
-    set n [width [expr {0.30 * $size}]]
-    set p [width [expr {0.60 * $size}]]
-    return [list \
-        ".subckt [inverter_name $size] a y vdd vss" \
-        "XN y a vss vss sg13_lv_nmos w=$n l=0.13u ng=1" \
-        "XP y a vdd vdd sg13_lv_pmos w=$p l=0.13u ng=1" \
-        .ends]
-}
-
-# Type out a NAND3, 0.90 S in each series NMOS and 0.60 K S in each PMOS
-proc nand3_subckt {size skew} {
-    set n [width [expr {0.90 * $size}]]
-    set p [width [expr {0.60 * $skew * $size}]]
-    return [list \
-        ".subckt [nand3_name $size $skew] a b c y vdd vss" \
-        "XN1 n1 a vss vss sg13_lv_nmos w=$n l=0.13u ng=1" \
-        "XN2 n2 b n1 vss sg13_lv_nmos w=$n l=0.13u ng=1" \
-        "XN3 y c n2 vss sg13_lv_nmos w=$n l=0.13u ng=1" \
-        "XP1 y a vdd vdd sg13_lv_pmos w=$p l=0.13u ng=1" \
-        "XP2 y b vdd vdd sg13_lv_pmos w=$p l=0.13u ng=1" \
-        "XP3 y c vdd vdd sg13_lv_pmos w=$p l=0.13u ng=1" \
-        .ends]
-}
-
 proc inverter {name input output size} {
-    return "x$name $input $output vdd 0 [inverter_name $size]"
+    return "x$name $input $output vdd 0 [study::gate_name inv $size 1]"
 }
 
 # Place a NAND3 with the path on input c and the others at vdd
 proc nand3 {name input output size skew} {
-    return "x$name vdd vdd $input $output vdd 0 [nand3_name $size $skew]"
+    return "x$name vdd vdd $input $output vdd 0 [study::gate_name nand3 $size $skew]"
 }
 
 # Split a Metal2 wire into pi sections from net start to nets prefix1 to prefixN,
@@ -236,11 +189,7 @@ foreach corner {tt ss ff} {
                 continue
             }
             lappend typed $kind/$size/$stage_skew
-            if {$kind eq "inv"} {
-                lappend body {*}[inverter_subckt $size]
-            } else {
-                lappend body {*}[nand3_subckt $size $stage_skew]
-            }
+            lappend body {*}[study::gate_subckt $kind $size $stage_skew]
         }
     }
     lappend body "" "Vdd vdd 0 {vdd}"

@@ -10,6 +10,7 @@ XSCHEM = xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
 
 CELLS = $(shell tclsh tcl/list_cells.tcl)
 CHAR = build/char
+TRACK_SPACE = $(shell sed -n 's/^dict set rowdec6_wl32 track_space_um //p' sizing/rowdec6_wl32.tcl)
 STUDY = build/study
 JOBS ?= $(shell nproc)
 SIZING = tcl/cells.tcl tcl/emprow/rules.tcl tcl/emprow/fold.tcl
@@ -53,16 +54,17 @@ views: $(SCHEMATICS) build/bench/cells.sp
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/bench/cells.sp benches/cells.sp
 
-# Characterisation of SG13G2 into build/char: the Metal2 lines in Magic, the
-# device benches, the stage sizes, a simulation of the sized path, and the
-# comparison of every figure with a second method
+# Characterisation of SG13G2 into build/char: the Metal2 lines in Magic and
+# in a field solve, the device benches, the stage sizes, a simulation of the
+# sized path, and the comparison of every figure with a second method
 char-runs: netlist
 	rm -rf $(CHAR)
 	for bench in tp0 ring cap; do tclsh sizing/char/$$bench.tcl $(CHAR); done
 	for corner in tt ss ff; do \
-	    EMPROW_CORNER=$$corner EMPROW_CHAR=$(CHAR) $(MAGIC) sizing/char/wire.tcl </dev/null; \
-	    python3 sizing/char/kit_table.py $$corner $(CHAR)/table-$$corner; \
+	    EMPROW_CORNER=$$corner EMPROW_CHAR=$(CHAR) EMPROW_TRACK_SPACE=$(TRACK_SPACE) $(MAGIC) sizing/char/wire.tcl </dev/null; \
+	    python3 sizing/char/kit_table.py $$corner $(CHAR)/table-$$corner --track-space $(TRACK_SPACE); \
 	done
+	python3 sizing/char/field.py $(CHAR)/field-tt --track-space $(TRACK_SPACE)
 	ls $(CHAR)/*/deck.sp | xargs -n 1 dirname | xargs -P $(JOBS) -n 1 sizing/char/run.sh
 	tclsh sizing/collect.tcl $(CHAR) $(CHAR)/sg13g2.tcl
 	tclsh sizing/rowdec6.tcl $(CHAR)/sg13g2.tcl $(CHAR)/rowdec6_wl32.tcl

@@ -16,6 +16,9 @@ set constants {
     m2_bus_ff_per_um        "Metal2, 0.20 um line between two quiet neighbours at 0.21 um"
     m2_couple_ff_per_um     "Metal2, coupling of that line to one neighbour"
     m2_sidewall_offset_um   "Metal2, Magic's coupling goes as 1 / (space + offset)"
+    m2_track_space_um       "Metal2, space of the line field's tracks"
+    m2_track_bus_ff_per_um  "Metal2, 0.20 um line between two quiet neighbours at the track space"
+    m2_track_couple_ff_per_um "Metal2, coupling of that line to one neighbour"
 }
 
 if {[llength $argv] != 2} {
@@ -67,7 +70,7 @@ foreach corner {tt ss ff} {
     puts $handle "# [string toupper $corner]: [char::corner $corner model], [char::corner $corner temp] C,\
         [char::corner $corner vdd] V, Magic style [char::corner $corner extract]"
     foreach {name about} $constants {
-        puts $handle [format "dict set sg13g2 %s %-22s %-10s ;# %s" $corner $name [dict get $table $corner $name] $about]
+        puts $handle [format "dict set sg13g2 %s %-25s %-10s ;# %s" $corner $name [dict get $table $corner $name] $about]
     }
 }
 close $handle

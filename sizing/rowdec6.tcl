@@ -66,20 +66,6 @@ set lengths [dict create \
 set sized_at ss
 set measured_size 2.03
 
-# Logical effort of an N-input NAND with pull-up skew K, relative to the measured
-# NAND3. Its input capacitance goes as 0.30 N + 0.60 K against 0.90 + 0.60, and
-# the effort is the mean of the pull-down's and the pull-up's, whose strength
-# goes as K.
-proc nand_effort {inputs skew} {
-    return [expr {(0.30 * $inputs + 0.60 * $skew) / 1.5 * (1 + 1.0 / $skew) / 2}]
-}
-
-# Parasitic delay of the same NAND: the output carries one NMOS drain of 0.30 N
-# and N PMOS drains of 0.60 K each, again as the mean of both edges
-proc nand_parasitic {inputs skew pinv} {
-    return [expr {$inputs * $pinv * (1 + 2.0 * $skew) / 3 * (1 + 1.0 / $skew) / 2}]
-}
-
 # Build the sizing input of one corner
 proc corner_spec {corner} {
     global sg13g2 lengths first_stage measured_size buffer row_gate skew row_skew space
@@ -98,19 +84,19 @@ proc corner_spec {corner} {
         input [expr {$first_stage * $cinv}] \
         buffer $buffer \
         inv_p $pinv \
-        nand3_p [nand_parasitic 3 $skew $pinv] \
-        nand3_g [expr {$g3 * [nand_effort 3 $skew]}] \
+        nand3_p [emprow::sizing::nand_parasitic 3 $skew $pinv] \
+        nand3_g [expr {$g3 * [emprow::sizing::nand_effort 3 $skew]}] \
         row_gate nand3 \
-        row_g [expr {$g3 * [nand_effort 3 $row_skew]}] \
-        row_p [nand_parasitic 3 $row_skew $pinv]]
+        row_g [expr {$g3 * [emprow::sizing::nand_effort 3 $row_skew]}] \
+        row_p [emprow::sizing::nand_parasitic 3 $row_skew $pinv]]
 
     # A NAND2 row gate leaves en to the high group's predecode gate, a NAND4
     if {$row_gate eq "nand2"} {
         dict set spec row_gate nand2
-        dict set spec row_g [expr {$g3 * [nand_effort 2 $row_skew]}]
-        dict set spec row_p [nand_parasitic 2 $row_skew $pinv]
+        dict set spec row_g [expr {$g3 * [emprow::sizing::nand_effort 2 $row_skew]}]
+        dict set spec row_p [emprow::sizing::nand_parasitic 2 $row_skew $pinv]
         dict set spec high_predecode [dict create gate nand4 \
-            g [expr {$g3 * [nand_effort 4 $skew]}] p [nand_parasitic 4 $skew $pinv]]
+            g [expr {$g3 * [emprow::sizing::nand_effort 4 $skew]}] p [emprow::sizing::nand_parasitic 4 $skew $pinv]]
     }
 
     set track [emprow::sizing::track_wire $figures $space]

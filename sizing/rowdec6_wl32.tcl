@@ -13,18 +13,18 @@ dict set rowdec6_wl32 wire_um {literal 20 low 160 high 80 en 160}
 
 # Stage sizes in minimum inverters, from the address pin to the wordline
 dict set rowdec6_wl32 gates {inv nand3 inv nand3 inv}
-dict set rowdec6_wl32 low size {8.000 3.580 12.173 1.887 6.015}
-dict set rowdec6_wl32 high size {8.000 3.340 10.649 1.887 6.015}
-dict set rowdec6_wl32 en size {8.000 42.610}
+dict set rowdec6_wl32 low size {8.000 3.590 12.284 1.873 5.993}
+dict set rowdec6_wl32 high size {8.000 3.339 10.682 1.873 5.993}
+dict set rowdec6_wl32 en size {8.000 42.546}
 
 # Stage efforts at ss
-dict set rowdec6_wl32 low effort {3.400 3.400 3.400 3.188 3.188}
-dict set rowdec6_wl32 high effort {3.188 3.188 3.188 3.188 3.188}
+dict set rowdec6_wl32 low effort {3.422 3.422 3.422 3.200 3.200}
+dict set rowdec6_wl32 high effort {3.200 3.200 3.200 3.200 3.200}
 
 # Estimated delay in ps, tp0 x (sum of p + stage efforts), no droop
-dict set rowdec6_wl32 delay_ps tt low  357.1
-dict set rowdec6_wl32 delay_ps tt high 348.9
-dict set rowdec6_wl32 delay_ps ss low  583.6
-dict set rowdec6_wl32 delay_ps ss high 568.7
-dict set rowdec6_wl32 delay_ps ff low  230.1
-dict set rowdec6_wl32 delay_ps ff high 225.3
+dict set rowdec6_wl32 delay_ps tt low  358.3
+dict set rowdec6_wl32 delay_ps tt high 349.6
+dict set rowdec6_wl32 delay_ps ss low  585.6
+dict set rowdec6_wl32 delay_ps ss high 570.0
+dict set rowdec6_wl32 delay_ps ff low  230.8
+dict set rowdec6_wl32 delay_ps ff high 225.7

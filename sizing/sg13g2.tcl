@@ -4,40 +4,49 @@
 set sg13g2 {}
 
 # TT: mos_tt, 27 C, 1.2 V, Magic style ngspice()
-dict set sg13g2 tt tp0_ps                 14.74      ;# unit delay, slope of inverter delay against fan-out
-dict set sg13g2 tt pinv                   0.8508     ;# inverter parasitic delay, in tp0
-dict set sg13g2 tt cinv_ff                1.789      ;# input capacitance of emprow_inv_1
-dict set sg13g2 tt cnand3_a_ff            6.105      ;# input a of emprow_nand3_2p03, next to vss
-dict set sg13g2 tt cnand3_b_ff            6.14       ;# input b of emprow_nand3_2p03
-dict set sg13g2 tt cnand3_c_ff            6.371      ;# input c of emprow_nand3_2p03, next to the output
-dict set sg13g2 tt cwl32_ff               32.84      ;# wl32 load, gates and wire
-dict set sg13g2 tt m2_isolated_ff_per_um  0.07323    ;# Metal2, 0.20 um line alone over the substrate
-dict set sg13g2 tt m2_bus_ff_per_um       0.4624     ;# Metal2, 0.20 um line between two quiet neighbours at 0.21 um
-dict set sg13g2 tt m2_couple_ff_per_um    0.2277     ;# Metal2, coupling of that line to one neighbour
-dict set sg13g2 tt m2_sidewall_offset_um  -0.033     ;# Metal2, Magic's coupling goes as 1 / (space + offset)
+dict set sg13g2 tt tp0_ps                    14.74      ;# unit delay, slope of inverter delay against fan-out
+dict set sg13g2 tt pinv                      0.8508     ;# inverter parasitic delay, in tp0
+dict set sg13g2 tt cinv_ff                   1.789      ;# input capacitance of emprow_inv_1
+dict set sg13g2 tt cnand3_a_ff               6.105      ;# input a of emprow_nand3_2p03, next to vss
+dict set sg13g2 tt cnand3_b_ff               6.14       ;# input b of emprow_nand3_2p03
+dict set sg13g2 tt cnand3_c_ff               6.371      ;# input c of emprow_nand3_2p03, next to the output
+dict set sg13g2 tt cwl32_ff                  32.84      ;# wl32 load, gates and wire
+dict set sg13g2 tt m2_isolated_ff_per_um     0.07323    ;# Metal2, 0.20 um line alone over the substrate
+dict set sg13g2 tt m2_bus_ff_per_um          0.4624     ;# Metal2, 0.20 um line between two quiet neighbours at 0.21 um
+dict set sg13g2 tt m2_couple_ff_per_um       0.2277     ;# Metal2, coupling of that line to one neighbour
+dict set sg13g2 tt m2_sidewall_offset_um     -0.033     ;# Metal2, Magic's coupling goes as 1 / (space + offset)
+dict set sg13g2 tt m2_track_space_um         0.63       ;# Metal2, space of the line field's tracks
+dict set sg13g2 tt m2_track_bus_ff_per_um    0.1502     ;# Metal2, 0.20 um line between two quiet neighbours at the track space
+dict set sg13g2 tt m2_track_couple_ff_per_um 0.0683     ;# Metal2, coupling of that line to one neighbour
 
 # SS: mos_ss, 125 C, 1.08 V, Magic style ngspice(hrhc)
-dict set sg13g2 ss tp0_ps                 23.34      ;# unit delay, slope of inverter delay against fan-out
-dict set sg13g2 ss pinv                   0.8952     ;# inverter parasitic delay, in tp0
-dict set sg13g2 ss cinv_ff                1.696      ;# input capacitance of emprow_inv_1
-dict set sg13g2 ss cnand3_a_ff            5.76       ;# input a of emprow_nand3_2p03, next to vss
-dict set sg13g2 ss cnand3_b_ff            5.804      ;# input b of emprow_nand3_2p03
-dict set sg13g2 ss cnand3_c_ff            6.047      ;# input c of emprow_nand3_2p03, next to the output
-dict set sg13g2 ss cwl32_ff               32.52      ;# wl32 load, gates and wire
-dict set sg13g2 ss m2_isolated_ff_per_um  0.07999    ;# Metal2, 0.20 um line alone over the substrate
-dict set sg13g2 ss m2_bus_ff_per_um       0.5113     ;# Metal2, 0.20 um line between two quiet neighbours at 0.21 um
-dict set sg13g2 ss m2_couple_ff_per_um    0.2517     ;# Metal2, coupling of that line to one neighbour
-dict set sg13g2 ss m2_sidewall_offset_um  -0.032     ;# Metal2, Magic's coupling goes as 1 / (space + offset)
+dict set sg13g2 ss tp0_ps                    23.34      ;# unit delay, slope of inverter delay against fan-out
+dict set sg13g2 ss pinv                      0.8952     ;# inverter parasitic delay, in tp0
+dict set sg13g2 ss cinv_ff                   1.696      ;# input capacitance of emprow_inv_1
+dict set sg13g2 ss cnand3_a_ff               5.76       ;# input a of emprow_nand3_2p03, next to vss
+dict set sg13g2 ss cnand3_b_ff               5.804      ;# input b of emprow_nand3_2p03
+dict set sg13g2 ss cnand3_c_ff               6.047      ;# input c of emprow_nand3_2p03, next to the output
+dict set sg13g2 ss cwl32_ff                  32.52      ;# wl32 load, gates and wire
+dict set sg13g2 ss m2_isolated_ff_per_um     0.07999    ;# Metal2, 0.20 um line alone over the substrate
+dict set sg13g2 ss m2_bus_ff_per_um          0.5113     ;# Metal2, 0.20 um line between two quiet neighbours at 0.21 um
+dict set sg13g2 ss m2_couple_ff_per_um       0.2517     ;# Metal2, coupling of that line to one neighbour
+dict set sg13g2 ss m2_sidewall_offset_um     -0.032     ;# Metal2, Magic's coupling goes as 1 / (space + offset)
+dict set sg13g2 ss m2_track_space_um         0.63       ;# Metal2, space of the line field's tracks
+dict set sg13g2 ss m2_track_bus_ff_per_um    0.1666     ;# Metal2, 0.20 um line between two quiet neighbours at the track space
+dict set sg13g2 ss m2_track_couple_ff_per_um 0.07551    ;# Metal2, coupling of that line to one neighbour
 
 # FF: mos_ff, -40 C, 1.32 V, Magic style ngspice(lrlc)
-dict set sg13g2 ff tp0_ps                 9.771      ;# unit delay, slope of inverter delay against fan-out
-dict set sg13g2 ff pinv                   0.8138     ;# inverter parasitic delay, in tp0
-dict set sg13g2 ff cinv_ff                1.889      ;# input capacitance of emprow_inv_1
-dict set sg13g2 ff cnand3_a_ff            6.478      ;# input a of emprow_nand3_2p03, next to vss
-dict set sg13g2 ff cnand3_b_ff            6.507      ;# input b of emprow_nand3_2p03
-dict set sg13g2 ff cnand3_c_ff            6.72       ;# input c of emprow_nand3_2p03, next to the output
-dict set sg13g2 ff cwl32_ff               33.18      ;# wl32 load, gates and wire
-dict set sg13g2 ff m2_isolated_ff_per_um  0.06638    ;# Metal2, 0.20 um line alone over the substrate
-dict set sg13g2 ff m2_bus_ff_per_um       0.4133     ;# Metal2, 0.20 um line between two quiet neighbours at 0.21 um
-dict set sg13g2 ff m2_couple_ff_per_um    0.2036     ;# Metal2, coupling of that line to one neighbour
-dict set sg13g2 ff m2_sidewall_offset_um  -0.034     ;# Metal2, Magic's coupling goes as 1 / (space + offset)
+dict set sg13g2 ff tp0_ps                    9.771      ;# unit delay, slope of inverter delay against fan-out
+dict set sg13g2 ff pinv                      0.8138     ;# inverter parasitic delay, in tp0
+dict set sg13g2 ff cinv_ff                   1.889      ;# input capacitance of emprow_inv_1
+dict set sg13g2 ff cnand3_a_ff               6.478      ;# input a of emprow_nand3_2p03, next to vss
+dict set sg13g2 ff cnand3_b_ff               6.507      ;# input b of emprow_nand3_2p03
+dict set sg13g2 ff cnand3_c_ff               6.72       ;# input c of emprow_nand3_2p03, next to the output
+dict set sg13g2 ff cwl32_ff                  33.18      ;# wl32 load, gates and wire
+dict set sg13g2 ff m2_isolated_ff_per_um     0.06638    ;# Metal2, 0.20 um line alone over the substrate
+dict set sg13g2 ff m2_bus_ff_per_um          0.4133     ;# Metal2, 0.20 um line between two quiet neighbours at 0.21 um
+dict set sg13g2 ff m2_couple_ff_per_um       0.2036     ;# Metal2, coupling of that line to one neighbour
+dict set sg13g2 ff m2_sidewall_offset_um     -0.034     ;# Metal2, Magic's coupling goes as 1 / (space + offset)
+dict set sg13g2 ff m2_track_space_um         0.63       ;# Metal2, space of the line field's tracks
+dict set sg13g2 ff m2_track_bus_ff_per_um    0.1338     ;# Metal2, 0.20 um line between two quiet neighbours at the track space
+dict set sg13g2 ff m2_track_couple_ff_per_um 0.06107    ;# Metal2, coupling of that line to one neighbour

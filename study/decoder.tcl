@@ -48,6 +48,28 @@ proc study::gate_name {gate size skew} {
     return $name
 }
 
+# Shape an edge through two stages of inverters of one size, each with
+# fanout - 1 side copies that drive fanout copies each, so that the edge
+# leaving the second stage has the slope of a path at that fan-out. inverter is
+# the command that places one inverter (name input output size), and outputs
+# names the two stages' output nets.
+proc study::shaping_stages {inverter tag input outputs size fanout} {
+    set lines {}
+    set net $input
+    foreach stage {1 2} output $outputs {
+        lappend lines [{*}$inverter ${tag}_shape$stage $net $output $size]
+        for {set side 1} {$side < $fanout} {incr side} {
+            set name ${tag}_shape${stage}_side$side
+            lappend lines [{*}$inverter $name $output ${name}_y $size]
+            for {set load 1} {$load <= $fanout} {incr load} {
+                lappend lines [{*}$inverter ${name}_load$load ${name}_y ${name}_load_y$load $size]
+            }
+        }
+        set net $output
+    }
+    return $lines
+}
+
 # Type out an inverter (Wn 0.30 S, Wp 0.60 S) or an N-input NAND (0.30 N S per
 # series NMOS, 0.60 K S per PMOS). Inputs run from the one next to vss to the
 # one next to the output.

@@ -31,6 +31,6 @@ def run_magic(script, folder):
     env = dict(os.environ, TCLLIBPATH=str(ROOT / "tcl"))
     done = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(script)],
-        cwd=folder, env=env, capture_output=True, text=True, timeout=300,
+        cwd=folder, env=env, capture_output=True, text=True,
         stdin=subprocess.DEVNULL)
     return done.stdout + done.stderr

@@ -272,18 +272,38 @@ test decoder-order-high-heavier {the smaller worse delay is kept with the high l
 } -result {1 1 1}
 
 # Metal2 track between two neighbours at a wider space
-set metal2 {m2_isolated_ff_per_um 0.0732 m2_bus_ff_per_um 0.4624 m2_couple_ff_per_um 0.2277 m2_sidewall_offset_um -0.033}
+set metal2 {m2_isolated_ff_per_um 0.0732 m2_bus_ff_per_um 0.4624 m2_couple_ff_per_um 0.2277 m2_sidewall_offset_um -0.033
+    m2_track_space_um 0.63 m2_track_bus_ff_per_um 0.1502 m2_track_couple_ff_per_um 0.0683}
 
-test track-wire-minimum {at the measured space the track is the bus line} -body {
+test track-wire-minimum {at the minimum space the track is the bus line} -body {
     set track [emprow::sizing::track_wire $metal2 0.21]
     list [near 0.4624 [dict get $track bus] 1e-9] [near 0.2277 [dict get $track couple] 1e-9] \
-        [near [expr {0.4624 - 2 * 0.2277}] [dict get $track ground] 1e-9]
+        [near 0.0070 [dict get $track ground] 1e-9] [near 0.0331 [dict get $track fringe] 1e-9]
+} -result {1 1 1 1}
+
+test track-wire-track-space {at the track space the track is the extracted line} -body {
+    set track [emprow::sizing::track_wire $metal2 0.63]
+    list [near 0.1502 [dict get $track bus] 1e-9] [near 0.0683 [dict get $track couple] 1e-9] \
+        [near 0.0136 [dict get $track ground] 1e-9]
 } -result {1 1 1}
 
-test track-wire-wider {coupling goes as 1 / (space + offset)} -body {
-    set track [emprow::sizing::track_wire $metal2 0.63]
-    near_relative [expr {0.2277 * 0.177 / 0.597}] [dict get $track couple] 1e-9
-} -result 1
+test track-wire-between {between the two the ground term is interpolated and the nearer coupling scaled} -body {
+    set track [emprow::sizing::track_wire $metal2 0.525]
+    list [near 0.01195 [dict get $track ground] 1e-9] \
+        [near_relative [expr {0.0683 * 0.597 / 0.492}] [dict get $track couple] 1e-9]
+} -result {1 1}
+
+test track-wire-nearer-minimum {a space nearer the minimum scales its coupling} -body {
+    set track [emprow::sizing::track_wire $metal2 0.315]
+    list [near 0.00865 [dict get $track ground] 1e-9] \
+        [near_relative [expr {0.2277 * 0.177 / 0.282}] [dict get $track couple] 1e-9]
+} -result {1 1}
+
+test track-wire-wider {beyond the track space the ground term stays and the coupling goes as 1 / (space + offset)} -body {
+    set track [emprow::sizing::track_wire $metal2 0.84]
+    list [near 0.0136 [dict get $track ground] 1e-9] \
+        [near_relative [expr {0.0683 * 0.597 / 0.807}] [dict get $track couple] 1e-9]
+} -result {1 1}
 
 test track-wire-below-offset {a space below the sidewall offset is refused} -body {
     emprow::sizing::track_wire $metal2 0.02
@@ -292,6 +312,97 @@ test track-wire-below-offset {a space below the sidewall offset is refused} -bod
 test track-wire-missing {a missing Metal2 figure is named} -body {
     emprow::sizing::track_wire [dict remove $metal2 m2_couple_ff_per_um] 0.42
 } -returnCodes error -result {sizing: constant m2_couple_ff_per_um is missing}
+
+test track-wire-missing-track {a missing track figure is named} -body {
+    emprow::sizing::track_wire [dict remove $metal2 m2_track_bus_ff_per_um] 0.42
+} -returnCodes error -result {sizing: constant m2_track_bus_ff_per_um is missing}
+
+test track-wire-committed {the committed sizing takes the extraction at its own track space} -body {
+    set folder [file join [file dirname [file normalize [info script]]] .. sizing]
+    source [file join $folder sg13g2.tcl]
+    source [file join $folder rowdec6_wl32.tcl]
+    set results {}
+    foreach corner {tt ss ff} {
+        set figures [dict get $sg13g2 $corner]
+        set track [emprow::sizing::track_wire $figures [dict get $rowdec6_wl32 track_space_um]]
+        lappend results [near [dict get $figures m2_track_space_um] [dict get $rowdec6_wl32 track_space_um] 1e-9] \
+            [near [dict get $figures m2_track_bus_ff_per_um] [dict get $track bus] 1e-9]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+# Skewed NAND effort and parasitic delay, hand values
+test nand-effort-skewed {a NAND3 at skew 1.6 has effort 1.0075} -body {
+    near 1.0075 [emprow::sizing::nand_effort 3 1.6] 1e-9
+} -result 1
+
+test nand-parasitic-skewed {a NAND3 at skew 1.6 and pinv 1.0 has p = 3.4125} -body {
+    near 3.4125 [emprow::sizing::nand_parasitic 3 1.6 1.0] 1e-9
+} -result 1
+
+test nand-effort-unskewed {the unskewed NAND3 is the measured gate} -body {
+    near 1.0 [emprow::sizing::nand_effort 3 1] 1e-9
+} -result 1
+
+test nand-parasitic-unskewed {the unskewed NAND3 has p = 3 pinv} -body {
+    near 2.55 [emprow::sizing::nand_parasitic 3 1 0.85] 1e-9
+} -result 1
+
+test nand-effort-past-above {1.0075 + 1.01e-9 misses the effort} -body {
+    near 1.00750000101 [emprow::sizing::nand_effort 3 1.6] 1e-9
+} -result 0
+
+test nand-effort-past-below {1.0075 - 1.01e-9 misses the effort} -body {
+    near 1.00749999899 [emprow::sizing::nand_effort 3 1.6] 1e-9
+} -result 0
+
+test nand-parasitic-past-above {3.4125 + 1.01e-9 misses the parasitic delay} -body {
+    near 3.41250000101 [emprow::sizing::nand_parasitic 3 1.6 1.0] 1e-9
+} -result 0
+
+test nand-parasitic-past-below {3.4125 - 1.01e-9 misses the parasitic delay} -body {
+    near 3.41249999899 [emprow::sizing::nand_parasitic 3 1.6 1.0] 1e-9
+} -result 0
+
+test nand-input-bounds {one and four inputs are taken} -body {
+    list [near 0.6 [emprow::sizing::nand_effort 1 1] 1e-9] [near 1.2 [emprow::sizing::nand_effort 4 1] 1e-9]
+} -result {1 1}
+
+test nand-bad-inputs-text {an input count that is no number is refused} -body {
+    emprow::sizing::nand_effort three 1.6
+} -returnCodes error -result {sizing: NAND inputs must be an integer from 1 to 4, got "three"}
+
+test nand-bad-inputs-zero {zero inputs are refused} -body {
+    emprow::sizing::nand_effort 0 1.6
+} -returnCodes error -result {sizing: NAND inputs must be an integer from 1 to 4, got "0"}
+
+test nand-bad-inputs-five {five inputs are refused} -body {
+    emprow::sizing::nand_effort 5 1.6
+} -returnCodes error -result {sizing: NAND inputs must be an integer from 1 to 4, got "5"}
+
+test nand-bad-inputs-fraction {a fractional input count is refused} -body {
+    emprow::sizing::nand_parasitic 2.5 1.6 1.0
+} -returnCodes error -result {sizing: NAND inputs must be an integer from 1 to 4, got "2.5"}
+
+test nand-bad-skew-zero {a zero skew is refused} -body {
+    emprow::sizing::nand_effort 3 0
+} -returnCodes error -result {sizing: NAND skew must be a positive number, got "0"}
+
+test nand-bad-skew-text {a skew that is no number is refused} -body {
+    emprow::sizing::nand_effort 3 1.6x
+} -returnCodes error -result {sizing: NAND skew must be a positive number, got "1.6x"}
+
+test nand-bad-skew-negative {a negative skew is refused by the parasitic delay} -body {
+    emprow::sizing::nand_parasitic 3 -1.6 1.0
+} -returnCodes error -result {sizing: NAND skew must be a positive number, got "-1.6"}
+
+test nand-bad-pinv-zero {a zero pinv is refused} -body {
+    emprow::sizing::nand_parasitic 3 1.6 0
+} -returnCodes error -result {sizing: inverter parasitic delay pinv must be a positive number, got "0"}
+
+test nand-bad-pinv-text {a pinv that is no number is refused} -body {
+    emprow::sizing::nand_parasitic 3 1.6 one
+} -returnCodes error -result {sizing: inverter parasitic delay pinv must be a positive number, got "one"}
 
 # Exit non-zero on any failure
 set failed $::tcltest::numTests(Failed)

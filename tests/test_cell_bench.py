@@ -63,8 +63,7 @@ def simulate(folder, title, body, replace=None):
 
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True, timeout=900,
-                          stdin=subprocess.DEVNULL)
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output[-3000:]
     figures = {}

@@ -16,9 +16,9 @@ kit_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(kit_table)
 
 
-def table_figures(name):
+def table_figures(name, track_space=0.63):
     width, rows = kit_table.read_table(CASES / name)
-    return kit_table.figures(width, rows, *kit_table.metal2_rules())
+    return kit_table.figures(width, rows, *kit_table.metal2_rules(), track_space)
 
 
 def test_good_excerpt_gives_the_metal2_figures():
@@ -27,6 +27,14 @@ def test_good_excerpt_gives_the_metal2_figures():
     assert values["m2_couple_table_ff_per_um"] == pytest.approx(0.459943)
     assert values["m2_bus_table_ff_per_um"] == pytest.approx(2 * (0.459943 + 0.00389311))
     assert values["m2_isolated_table_ff_per_um"] == pytest.approx(2 * 0.052034)
+    assert values["m2_track_couple_table_ff_per_um"] == pytest.approx(0.137983)
+    assert values["m2_track_bus_table_ff_per_um"] == pytest.approx(2 * (0.137983 + 0.00722659))
+
+
+def test_track_space_without_a_row_is_refused():
+    print("reading openrcx_m2_good.rules at a track space it has no row for")
+    with pytest.raises(kit_table.TableError, match="no row at the 0.84 um space"):
+        table_figures("openrcx_m2_good.rules", 0.84)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -35,6 +43,9 @@ def test_good_excerpt_gives_the_metal2_figures():
     ("openrcx_m2_no_table.rules", "no table \"Metal 2 OVER 0\""),
     ("openrcx_m2_wide.rules", "not 0.2 um"),
     ("openrcx_m2_absent.rules", "no such rules file"),
+    ("openrcx_m2_no_lone.rules", "no row without coupling"),
+    ("openrcx_m2_two_lone.rules", "2 rows without coupling, expected one"),
+    ("openrcx_m2_lone_early.rules", "not the last and widest row"),
 ])
 def test_bad_file_is_refused(name, message):
     print(f"reading {name}, expecting: {message}")
@@ -44,7 +55,7 @@ def test_bad_file_is_refused(name, message):
 
 def test_command_fails_with_a_message():
     print("running kit_table.py on openrcx_m2_garbled.rules")
-    done = subprocess.run([sys.executable, str(SCRIPT), "tt", "unused", "--rules",
+    done = subprocess.run([sys.executable, str(SCRIPT), "tt", "unused", "--track-space", "0.63", "--rules",
                            str(CASES / "openrcx_m2_garbled.rules")],
                           capture_output=True, text=True)
     assert done.returncode == 1
@@ -53,8 +64,8 @@ def test_command_fails_with_a_message():
 
 def test_command_writes_the_table_figures(tmp_path):
     print("running kit_table.py on openrcx_m2_good.rules")
-    done = subprocess.run([sys.executable, str(SCRIPT), "tt", str(tmp_path / "table-tt"), "--rules",
-                           str(CASES / "openrcx_m2_good.rules")],
+    done = subprocess.run([sys.executable, str(SCRIPT), "tt", str(tmp_path / "table-tt"), "--track-space",
+                           "0.63", "--rules", str(CASES / "openrcx_m2_good.rules")],
                           capture_output=True, text=True, check=True)
     assert "kit_table: wrote" in done.stdout, done.stdout
     lines = (tmp_path / "table-tt" / "figures.txt").read_text().splitlines()

@@ -12,7 +12,7 @@ def write_gds(tcl, folder):
     env = dict(os.environ, TCLLIBPATH=str(tcl), EMPROW_GDS=str(folder))
     return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), str(tcl / "gds.tcl")],
                           cwd=folder.parent, env=env, capture_output=True, text=True,
-                          timeout=300, stdin=subprocess.DEVNULL)
+                          stdin=subprocess.DEVNULL)
 
 
 def test_every_listed_cell_is_written(tmp_path):

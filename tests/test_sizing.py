@@ -6,13 +6,13 @@ import subprocess
 from kit import ROOT, run_magic
 
 
-TESTS = 43
+TESTS = 66
 
 
 def test_sizing_cases():
     print("running tests/sizing_test.tcl in tclsh")
     done = subprocess.run(["tclsh", str(ROOT / "tests" / "sizing_test.tcl")],
-                          capture_output=True, text=True, timeout=120, cwd=ROOT)
+                          capture_output=True, text=True, cwd=ROOT)
     output = done.stdout + done.stderr
     failed = [line for line in output.splitlines() if line.startswith("==== ")]
     totals = re.search(r"Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)", output)

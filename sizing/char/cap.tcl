@@ -95,7 +95,7 @@ proc deck_body {corner} {
     lappend lines "let point = 0" ""
 
     lappend lines "* Integrate the input charge over each edge"
-    lappend lines "tran 0.5p [expr {2 * $window}]p"
+    lappend lines "tran 0.5p [expr {2 * $window}]p 0 0.5p"
     set sources [concat $inputs {cwl32_lumped vwl_lumped}]
     foreach {name source} $sources {
         lappend lines "meas tran q_${name}_rise integ i($source) from=0 to=${window}p"

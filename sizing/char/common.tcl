@@ -107,6 +107,9 @@ proc char::read_figures {folder {expected {}}} {
         if {[llength $line] != 2 || ![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} [lindex $line 1]]} {
             error "$path: cannot read \"$line\""
         }
+        if {[dict exists $figures [lindex $line 0]]} {
+            error "$path: [lindex $line 0] is printed twice"
+        }
         dict set figures [lindex $line 0] [lindex $line 1]
     }
     foreach name $expected {

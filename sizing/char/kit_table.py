@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 
 TABLES = {"tt": "nom", "ss": "max", "ff": "min"}
 
-NAMES = ("m2_isolated_table_ff_per_um", "m2_bus_table_ff_per_um", "m2_couple_table_ff_per_um")
+NAMES = ("m2_isolated_table_ff_per_um", "m2_bus_table_ff_per_um", "m2_couple_table_ff_per_um",
+         "m2_track_bus_table_ff_per_um", "m2_track_couple_table_ff_per_um")
 
 # Magic extraction variant of each corner, as in sizing/char/common.tcl
 VARIANTS = {"tt": "()", "ss": "(hrhc)", "ff": "(lrlc)"}
@@ -84,8 +85,28 @@ def read_table(path, metal=2, over=0):
     return width, rows
 
 
-def figures(width, rows, line_width, space):
-    """Lone line, bus centre and one coupling, in fF per um."""
+def table_row(rows, space):
+    """Coupling and fringe of the row at one space."""
+    near = [row for row in rows if abs(row[0] - space) < 1e-6]
+    if not near:
+        raise TableError(f"table has no row at the {space} um space")
+    return near[0][1], near[0][2]
+
+
+def lone_row(rows):
+    """The one row with no coupling, which must be the last and widest one."""
+    lone = [number for number, row in enumerate(rows) if row[1] == 0]
+    if not lone:
+        raise TableError("table has no row without coupling for a lone line")
+    if len(lone) > 1:
+        raise TableError(f"table has {len(lone)} rows without coupling, expected one")
+    if lone[0] != len(rows) - 1 or rows[-1][0] <= max(row[0] for row in rows[:-1]):
+        raise TableError("the row without coupling is not the last and widest row of the table")
+    return rows[lone[0]]
+
+
+def figures(width, rows, line_width, space, track_space=None):
+    """Lone line, bus centre and one coupling, in fF per um, at the minimum and the track space."""
     if abs(width - line_width) > 1e-6:
         raise TableError(f"table is for a {width} um line, not {line_width} um")
 
@@ -93,20 +114,20 @@ def figures(width, rows, line_width, space):
     # coupling column once for each neighbour, so a line's ground capacitance
     # is twice the fringe. The row with no coupling is the one used for a line
     # with no neighbour in reach.
-    near = [row for row in rows if abs(row[0] - space) < 1e-6]
-    if not near:
-        raise TableError(f"table has no row at the {space} um space")
-    lone = [row for row in rows if row[1] == 0]
-    if not lone:
-        raise TableError("table has no row without coupling for a lone line")
-    _, coupling, fringe, _ = near[0]
+    _, _, lone_fringe, _ = lone_row(rows)
+    coupling, fringe = table_row(rows, space)
 
     # Convert pF per um to fF per um
-    return {
-        "m2_isolated_table_ff_per_um": 2 * lone[-1][2] * 1000,
+    values = {
+        "m2_isolated_table_ff_per_um": 2 * lone_fringe * 1000,
         "m2_bus_table_ff_per_um": 2 * (fringe + coupling) * 1000,
         "m2_couple_table_ff_per_um": coupling * 1000,
     }
+    if track_space is not None:
+        coupling, fringe = table_row(rows, track_space)
+        values["m2_track_bus_table_ff_per_um"] = 2 * (fringe + coupling) * 1000
+        values["m2_track_couple_table_ff_per_um"] = coupling * 1000
+    return values
 
 
 def magic_tech():
@@ -173,6 +194,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", help="tt, ss or ff")
     parser.add_argument("folder", type=Path, help="run folder to write figures.txt into")
+    parser.add_argument("--track-space", type=float, required=True, help="space of the line field's tracks in um")
     parser.add_argument("--rules", type=Path, help="rules file instead of the kit's one for the corner")
     parser.add_argument("--tech", type=Path, help="Magic extraction file instead of the kit's one")
     options = parser.parse_args()
@@ -181,7 +203,7 @@ def main():
         rules = options.rules or kit_rules(options.corner)
         print(f"kit_table: reading Metal 2 OVER 0 from {rules}")
         width, rows = read_table(rules)
-        values = figures(width, rows, *metal2_rules())
+        values = figures(width, rows, *metal2_rules(), options.track_space)
         tech = options.tech or magic_tech()
         print(f"kit_table: reading Metal2 of variant {VARIANTS.get(options.corner)} from {tech}")
         values.update(magic_figures(read_magic_metal2(tech, options.corner), *metal2_rules()))

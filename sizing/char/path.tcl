@@ -106,19 +106,9 @@ proc group_path {group corner} {
 
     # Shape the edge through two copies of stage 1 at the path's fan-out
     lappend lines "V$group ${group}_in 0 pulse(0 {vdd} ${rise_ps}p ${ramp_ps}p ${ramp_ps}p ${width}p 10n)"
-    set net ${group}_in
-    foreach stage {1 2} {
-        set output [expr {$stage == 2 ? "${group}_n0" : "${group}_shape_y$stage"}]
-        lappend lines [inverter ${group}_shape$stage $net $output $first]
-        for {set side 1} {$side < $fanout} {incr side} {
-            set tag ${group}_shape${stage}_side$side
-            lappend lines [inverter $tag $output ${tag}_y $first]
-            for {set load 1} {$load <= $fanout} {incr load} {
-                lappend lines [inverter ${tag}_load$load ${tag}_y ${tag}_load_y$load $first]
-            }
-        }
-        set net $output
-    }
+    lappend lines {*}[study::shaping_stages ::inverter $group ${group}_in \
+        [list ${group}_shape_y1 ${group}_n0] $first $fanout]
+    set net ${group}_n0
 
     # Add the input buffer of a six-stage path
     if {$count == 6} {

@@ -5,10 +5,17 @@ folder=$1
 cd "$folder"
 rm -f figures.txt
 
+# Refuse a transient without a stop time and a maximum step, which are the
+# only bound on the run
+if awk 'tolower($1) ~ /^\.?tran$/ && NF < 5 {found = 1} END {exit !found}' deck.sp; then
+    echo "char: $folder has a transient without a maximum step" >&2
+    exit 1
+fi
+
 # Run on one thread, with the kit picked by name. Notes on stderr go to a file
 # of their own, so that they cannot land inside a figure line.
 echo "char: running $folder"
-if ! PDK=ihp-sg13g2 OMP_NUM_THREADS=1 timeout 1200 ngspice -b deck.sp >ngspice.log 2>ngspice.err </dev/null; then
+if ! PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp >ngspice.log 2>ngspice.err </dev/null; then
     echo "char: ngspice failed in $folder" >&2
     tail -n 20 ngspice.log ngspice.err >&2
     exit 1

@@ -9,6 +9,10 @@ set root build/char
 if {[info exists env(EMPROW_CHAR)]} {
     set root $env(EMPROW_CHAR)
 }
+set track_space ""
+if {[info exists env(EMPROW_TRACK_SPACE)]} {
+    set track_space $env(EMPROW_TRACK_SPACE)
+}
 
 # Lengths of the two copies of each structure, and the gap between structures.
 # The gap is kept well beyond the extraction's 8 um side halo, so that no
@@ -18,9 +22,12 @@ set gap 30.0
 
 # Draw one group of parallel Metal2 lines at x = 0, bottom edge at y, and
 # label each line at its left end
-proc wire_group {prefix y count length} {
+proc wire_group {prefix y count length {space ""}} {
     set width [emprow::rule M2.a]
-    set pitch [expr {$width + [emprow::rule M2.b]}]
+    if {$space eq ""} {
+        set space [emprow::rule M2.b]
+    }
+    set pitch [expr {$width + $space}]
     set names {}
     for {set index 0} {$index < $count} {incr index} {
         set y0 [expr {$y + $index * $pitch}]
@@ -101,8 +108,12 @@ if {[catch {
     file mkdir $folder
     cd $folder
     puts "wire: $corner corner, extract style $style, output in $folder"
+    if {![string is double -strict $track_space] || $track_space < [emprow::rule M2.b]} {
+        error "EMPROW_TRACK_SPACE must give the track space in um, at least [emprow::rule M2.b], got \"$track_space\""
+    }
 
-    # Draw a lone line and a three-line bus at each length
+    # Draw a lone line, a three-line bus at the minimum space and one at the
+    # track space, at each length
     set cell emprow_wire_m2
     if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
         cellname delete $cell
@@ -114,6 +125,8 @@ if {[catch {
         wire_group lone$length $y 1 $length
         set y [expr {$y + $gap}]
         wire_group bus$length $y 3 $length
+        set y [expr {$y + $gap}]
+        wire_group track$length $y 3 $length $track_space
         set y [expr {$y + $gap}]
     }
 
@@ -132,12 +145,18 @@ if {[catch {
     set left [expr {[couple_of $extracted bus${long}_0 bus${long}_1] - [couple_of $extracted bus${short}_0 bus${short}_1]}]
     set right [expr {[couple_of $extracted bus${long}_1 bus${long}_2] - [couple_of $extracted bus${short}_1 bus${short}_2]}]
     set centre [expr {[ground_of $extracted bus${long}_1] - [ground_of $extracted bus${short}_1]}]
+    set track_left [expr {[couple_of $extracted track${long}_0 track${long}_1] - [couple_of $extracted track${short}_0 track${short}_1]}]
+    set track_right [expr {[couple_of $extracted track${long}_1 track${long}_2] - [couple_of $extracted track${short}_1 track${short}_2]}]
+    set track_centre [expr {[ground_of $extracted track${long}_1] - [ground_of $extracted track${short}_1]}]
 
     # Convert aF per um to fF per um
     set figures [dict create \
         m2_isolated_ff_per_um [expr {$lone / $span / 1000.0}] \
         m2_bus_ff_per_um [expr {($centre + $left + $right) / $span / 1000.0}] \
-        m2_couple_ff_per_um [expr {($left + $right) / 2.0 / $span / 1000.0}]]
+        m2_couple_ff_per_um [expr {($left + $right) / 2.0 / $span / 1000.0}] \
+        m2_track_space_um $track_space \
+        m2_track_bus_ff_per_um [expr {($track_centre + $track_left + $track_right) / $span / 1000.0}] \
+        m2_track_couple_ff_per_um [expr {($track_left + $track_right) / 2.0 / $span / 1000.0}]]
     dict for {name value} $figures {
         if {$value <= 0} {
             error "$name came out as $value"

@@ -270,11 +270,41 @@ proc emprow::sizing::decoder_order {spec whole_group other whole_wire other_wire
     return [dict create groups $groups delay [dict get $groups $slower delay] worst $slower whole $whole_group]
 }
 
+proc emprow::sizing::nand_inputs {inputs} {
+    if {![string is integer -strict $inputs] || $inputs < 1 || $inputs > 4} {
+        error "sizing: NAND inputs must be an integer from 1 to 4, got \"$inputs\""
+    }
+    return $inputs
+}
+
+# Logical effort of an N-input NAND with pull-up skew K, relative to the measured
+# NAND3. Its input capacitance goes as 0.30 N + 0.60 K against 0.90 + 0.60, and
+# the effort is the mean of the pull-down's and the pull-up's, whose strength
+# goes as K.
+proc emprow::sizing::nand_effort {inputs skew} {
+    nand_inputs $inputs
+    positive "NAND skew" $skew
+    return [expr {(0.30 * $inputs + 0.60 * $skew) / 1.5 * (1 + 1.0 / $skew) / 2}]
+}
+
+# Parasitic delay of the same NAND: the output carries one NMOS drain of 0.30 N
+# and N PMOS drains of 0.60 K each, again as the mean of both edges
+proc emprow::sizing::nand_parasitic {inputs skew pinv} {
+    nand_inputs $inputs
+    positive "NAND skew" $skew
+    positive "inverter parasitic delay pinv" $pinv
+    return [expr {$inputs * $pinv * (1 + 2.0 * $skew) / 3 * (1 + 1.0 / $skew) / 2}]
+}
+
 # Metal2 capacitances per um of a track between two neighbours at the given
-# space, scaled from the bus line measured at the minimum space. Magic's
-# sidewall coupling goes as 1 / (space + offset).
+# space. Magic's extraction of the bus line at the minimum space and at the
+# track space is taken as it is. Between the two, the ground term is
+# interpolated, because the neighbours shield less of the fringe as they move
+# away, and the coupling is scaled from the nearer measured space as
+# 1 / (space + offset), the way Magic's sidewall rule goes.
 proc emprow::sizing::track_wire {figures space {measured_space 0.21}} {
-    foreach key {m2_isolated_ff_per_um m2_bus_ff_per_um m2_couple_ff_per_um m2_sidewall_offset_um} {
+    foreach key {m2_isolated_ff_per_um m2_bus_ff_per_um m2_couple_ff_per_um m2_sidewall_offset_um
+                 m2_track_space_um m2_track_bus_ff_per_um m2_track_couple_ff_per_um} {
         required $figures $key
     }
     positive "track space" $space
@@ -282,9 +312,32 @@ proc emprow::sizing::track_wire {figures space {measured_space 0.21}} {
     if {$space + $offset <= 0} {
         error "sizing: track space $space is below the sidewall offset [expr {-$offset}]"
     }
-    set couple0 [dict get $figures m2_couple_ff_per_um]
-    set ground [expr {[dict get $figures m2_bus_ff_per_um] - 2 * $couple0}]
-    set couple [expr {$couple0 * ($measured_space + $offset) / ($space + $offset)}]
-    set fringe [expr {([dict get $figures m2_isolated_ff_per_um] - $ground) / 2}]
+    set isolated [dict get $figures m2_isolated_ff_per_um]
+
+    # Measured points: space, ground term and coupling to one neighbour
+    set points {}
+    foreach {at bus couple} [list $measured_space [dict get $figures m2_bus_ff_per_um] \
+            [dict get $figures m2_couple_ff_per_um] \
+            [dict get $figures m2_track_space_um] [dict get $figures m2_track_bus_ff_per_um] \
+            [dict get $figures m2_track_couple_ff_per_um]] {
+        positive "measured space" $at
+        lappend points [list $at [expr {$bus - 2 * $couple}] $couple]
+    }
+    set points [lsort -real -index 0 $points]
+    lassign $points near far
+    lassign $near near_space near_ground near_couple
+    lassign $far far_space far_ground far_couple
+
+    # Take the nearer point's coupling, and the ground term between the two
+    if {abs($space - $near_space) <= abs($space - $far_space)} {
+        lassign $near at ground couple
+    } else {
+        lassign $far at ground couple
+    }
+    set couple [expr {$couple * ($at + $offset) / ($space + $offset)}]
+    if {$far_space - $near_space > 1e-9 && $space > $near_space && $space < $far_space} {
+        set ground [expr {$near_ground + ($far_ground - $near_ground) * ($space - $near_space) / ($far_space - $near_space)}]
+    }
+    set fringe [expr {($isolated - $ground) / 2}]
     return [dict create ground $ground couple $couple fringe $fringe bus [expr {$ground + 2 * $couple}]]
 }

@@ -16,7 +16,7 @@ emprow::sizing::size {tp0 20.79 cinv 2.2248 load 60.5772 input 2.2248 stages {..
 |---|---|
 | `size SPEC` | F, B, G, H = F x B x G, h, and each stage's input capacitance, size, effort and the path delay |
 | `decoder SPEC` | the decoder path sized per predecoder group, with the delay of each group |
-| `track_wire FIGURES SPACE` | ground, coupling to each neighbour, fringe and the total (`bus`) Metal2 capacitance per um of a track between two neighbours at SPACE um |
+| `track_wire FIGURES SPACE` | ground, coupling to each neighbour, fringe and the total (`bus`) Metal2 capacitance per um of a track between two neighbours at SPACE um: Magic's extraction where SPACE is 0.21 um or the extracted track space, and between them the ground term interpolated and the coupling scaled from the nearer extracted space |
 | `path_effort F B G`, `stage_effort H N` | H and h = H^(1/N) |
 | `delay_equation tp0 P h` | D = tp0 x (sum of p + N x h) |
 | `path_delay tp0 STAGES INPUTS LOAD` | the delay of a path whose input capacitances are fixed |
@@ -62,9 +62,9 @@ The test holds the delays within 0.01 ps and the capacitances within 1e-4 relati
 |---|---|---|---|
 | `sizing/char/tp0.tcl` | `tp0_ps`, `pinv` | delay of the minimum inverter at fan-outs 1, 2, 3, 4, 6 and 8, each inside a chain of that fan-out, fitted to a line: tp0 is the slope and pinv the intercept over the slope | `sizing/char/ring.tcl`, two 11-stage ring oscillators at fan-out 1 and 4, whose stage delays give both figures the same way |
 | `sizing/char/cap.tcl` | `cinv_ff`, `cnand3_a_ff`, `cnand3_b_ff`, `cnand3_c_ff`, `cwl32_ff` | input charge of a 75 ps ramp over a full swing, both edges averaged | AC admittance at 1 MHz, integrated over 121 bias points from 0 to `vdd` |
-| `sizing/char/wire.tcl` | `m2_isolated_ff_per_um`, `m2_bus_ff_per_um`, `m2_couple_ff_per_um` | Magic extraction of 20 um and 40 um lines, the difference over 20 um | Magic's Metal2 area, perimeter and sidewall values in closed form (`sizing/char/kit_table.py`) |
+| `sizing/char/wire.tcl` | `m2_isolated_ff_per_um`, `m2_bus_ff_per_um`, `m2_couple_ff_per_um`, and `m2_track_bus_ff_per_um` and `m2_track_couple_ff_per_um` at the track space of `sizing/rowdec6_wl32.tcl` | Magic extraction of 20 um and 40 um lines, the difference over 20 um | Magic's Metal2 area, perimeter and sidewall values in closed form, and the kit's OpenRCX tables (`sizing/char/kit_table.py`); a two-dimensional field solve of the cross-section at TT (`sizing/char/field.py`) |
 
-The figures below are those of the `make char` run committed in `sizing/sg13g2.tcl`. The inverter is `emprow_inv_1` and the NAND3 is `emprow_nand3_2p03`, on their schematic netlists. The bus line is 0.20 um wide, between two quiet neighbours at 0.21 um.
+The figures below are those of the `make char` run committed in `sizing/sg13g2.tcl`. The inverter is `emprow_inv_1` and the NAND3 is `emprow_nand3_2p03`, on their schematic netlists. The bus line is 0.20 um wide, between two quiet neighbours at 0.21 um or at the track space of 0.63 um.
 
 | figure | TT | SS | FF |
 |---|---|---|---|
@@ -77,8 +77,10 @@ The figures below are those of the `make char` run committed in `sizing/sg13g2.t
 | Metal2 between two neighbours | 0.462 fF/um | 0.511 fF/um | 0.413 fF/um |
 | Metal2 coupling to one neighbour | 0.228 fF/um | 0.252 fF/um | 0.204 fF/um |
 | Metal2 sidewall offset | -0.033 um | -0.032 um | -0.034 um |
+| Metal2 between two neighbours at 0.63 um | 0.150 fF/um | 0.167 fF/um | 0.134 fF/um |
+| Metal2 coupling to one neighbour at 0.63 um | 0.0683 fF/um | 0.0755 fF/um | 0.0611 fF/um |
 
-Every comparison holds (`sizing/comparison.md`). The ring oscillators come within 1.4% of tp0 and 3.9% of pinv, the admittance within 1.2% of the charge, and the closed-form values within 2.3% of the Metal2 extraction. The closed form of the line between two neighbours keeps only the area term to ground, because the neighbours take the fringe of its edges. The logical effort of the NAND3 comes out at 1.75 on input c, against the textbook 5/3.
+`sizing/comparison.md` holds each figure to its second method, and lists the comparisons that miss as known misses (section Known misses below). The ring oscillators come within 1.4% of tp0 and 3.9% of pinv, the admittance within 1.2% of the charge, and the closed-form values within 2.3% of the Metal2 extraction. The closed form of the line between two neighbours keeps only the area term to ground, because the neighbours take the fringe of its edges. The logical effort of the NAND3 comes out at 1.75 on input c, against the textbook 5/3.
 
 `wl32` carries less charge at SS than at TT, although its wire has the largest capacitance there, because the gate charge per volt of the access devices falls at 1.08 V and 125 C.
 
@@ -99,7 +101,9 @@ tclsh sizing/rowdec6.tcl sizing/sg13g2.tcl OUTPUT -first 1 -buffer 1 -skew 1 -ro
 | `-row_skew K` | 1.0 | pull-up skew of the row gate |
 | `-space UM` | 0.63 | space between the Metal2 tracks of the literal and predecoded lines |
 
-The literal lines are 20 um long, the low-group lines 160 um and the high-group lines 80 um. Their capacitance per um comes from `emprow::sizing::track_wire`, which keeps the ground and fringe terms of the measured bus line and scales its coupling to each neighbour as 1 / (space + offset), the way Magic's sidewall rule goes. At 0.63 um a track carries 0.142 fF/um at TT against 0.462 fF/um at the minimum space, so a low-group line carries 22.7 fF.
+The literal lines are 20 um long, the low-group lines 160 um and the high-group lines 80 um. Their capacitance per um comes from `emprow::sizing::track_wire`, which takes Magic's extraction of the bus line at 0.21 um and at the track space of the sizes file, and between the two interpolates the ground term and scales the coupling to each neighbour from the nearer extracted space as 1 / (space + offset), the way Magic's sidewall rule goes. At 0.63 um a track carries 0.150 fF/um at TT against 0.462 fF/um at the minimum space, so a low-group line carries 24.0 fF at TT and 26.7 fF at SS.
+
+Until issue 16, `track_wire` kept the ground term extracted at 0.21 um and scaled only the coupling, which gave 0.142 fF/um at TT and 0.158 fF/um at SS at 0.63 um, so a low-group line carried 22.7 fF at TT and 25.2 fF at SS. Magic's neighbours at 0.21 um shield most of a line's fringe from the substrate, and at 0.63 um they shield less, so that ground term was about half of the one extracted at 0.63 um. With the extracted figure the low-group line carries 6% more. The sizes moved by under 1% (the line driver of the low group from 12.17 to 12.28), and the SS estimate from 583.6 to 585.6 ps. The study's delay at SS with the kit filter (run `kit/c100_r80`, `delay-ss`) went from 518 ps in the `make study` run at the working tree of issue 4 to 519.4 ps in the `make study` run at the working tree of issue 16, and with the ideal filter of 100 pF (run `filter/c100_r80`) from 516 to 518.1 ps (Topology and supply filter study, section Chosen filter of kit devices).
 
 A NAND with pull-up skew K pulls down as the unskewed gate does and pulls up K times as strongly. The script gives it the mean of the two edges' logical efforts: the measured NAND3's effort, scaled by the input capacitance (0.30 N + 0.60 K) / 1.5 and by (1 + 1/K) / 2. Its parasitic delay is N pinv x (1 + 2K) / 3 x (1 + 1/K) / 2, because the output carries one NMOS drain of 0.30 N and N PMOS drains of 0.60 K. An inverter has pinv.
 
@@ -109,26 +113,26 @@ The reference column is the hand design of the 0.24 um process, whose second pas
 |---|---|---|---|---|
 | input buffer | inverter | 1 | none | none |
 | literal driver | inverter | 3.69 | 8 | 8 |
-| predecode gate | NAND3 | 2.04 | 3.58, skew 1.6 | 3.34, skew 1.6 |
-| line driver | inverter | 7.55 | 12.17 | 10.65 |
-| row gate | NAND3 | 2.03 | 1.89 | 1.89 |
-| wordline driver | inverter | 7.43 | 6.02 | 6.02 |
-| stage effort | | 3.66 in the first pass | 3.40 up to the line driver, then 3.19 | 3.19 |
+| predecode gate | NAND3 | 2.04 | 3.59, skew 1.6 | 3.34, skew 1.6 |
+| line driver | inverter | 7.55 | 12.28 | 10.68 |
+| row gate | NAND3 | 2.03 | 1.87 | 1.87 |
+| wordline driver | inverter | 7.43 | 5.99 | 5.99 |
+| stage effort | | 3.66 in the first pass | 3.42 up to the line driver, then 3.20 | 3.20 |
 
-The delays below come from `make char` at the working tree of issue 4 (`build/char/path-tt`, `build/char/path-ss` and `build/char/path-ff`).
+The delays below come from `make char` at the working tree of issue 16 (`build/char/path-tt`, `build/char/path-ss` and `build/char/path-ff`).
 
 | delay | reference | SG13G2, TT | SG13G2, SS | SG13G2, FF |
 |---|---|---|---|---|
-| low group, estimate | 664.45 ps | 357.1 ps | 583.6 ps | 230.1 ps |
-| low group, simulation, edges averaged | 670.1 ps (report, Simulation) | 315.8 ps | 500.2 ps | 211.1 ps |
-| low group, simulation, slower edge | 779.7 ps (report, Simulation) | 323.0 ps | 510.2 ps | 215.3 ps |
-| high group, estimate | not given | 348.9 ps | 568.7 ps | 225.3 ps |
-| high group, simulation, edges averaged | not given | 306.2 ps | 484.1 ps | 205.1 ps |
-| high group, simulation, slower edge | not given | 313.7 ps | 494.6 ps | 209.5 ps |
+| low group, estimate | 664.45 ps | 358.3 ps | 585.6 ps | 230.8 ps |
+| low group, simulation, edges averaged | 670.1 ps (report, Simulation) | 316.9 ps | 502.2 ps | 211.8 ps |
+| low group, simulation, slower edge | 779.7 ps (report, Simulation) | 324.1 ps | 512.1 ps | 216.0 ps |
+| high group, estimate | not given | 349.6 ps | 570.0 ps | 225.7 ps |
+| high group, simulation, edges averaged | not given | 306.9 ps | 485.4 ps | 205.5 ps |
+| high group, simulation, slower edge | not given | 314.4 ps | 495.8 ps | 209.9 ps |
 
 The simulation is the `path` run of `make char` (`sizing/char/path.tcl`), on devices of the sized widths with one finger each, and it holds both groups side by side. It takes the stage list, the two skews and the track space from the sizes file, so it builds a path of five or six stages. The literal driver drives four NAND3 inputs along the literal wire and the line driver drives eight row gates along its line, each side gate loaded by the stage that follows it, and the wordline driver drives `wl32`. Each wire is cut into pi sections at the capacitance per um of its track. The edge at stage 1 comes from two copies of stage 1 at the path's stage effort. Delay is taken from stage 1's input to the wordline driver's output, and each edge is named after the wordline, so the wordline of the five-stage path rises on the falling input. Only the path's own input switches, so each NAND is driven on one input, as in a one-bit address change.
 
-The estimate is slow at every corner, by 9 to 10% at FF, 13 to 14% at TT and 17 to 18% at SS. `sizing/compare.py` holds the two within 15%, and the two SS pairs are kept as known misses, because the stage that carries the error was not isolated. The six-stage sizing with a first stage of 1 and no skew came within 4 to 8% in the same bench (`make char` at 0d46456). The two edges of the chosen path lie within 5% of each other, because the skew of 1.6 makes up for the single PMOS that deselects a row on a one-bit change. With a skew of 0.6 in both NAND gates the falling edge took 1.44 times the rising one at SS (640.7 against 444.2 ps in the low group, in a `make char` run of that topology at the working tree of issue 4).
+The estimate is slow at every corner, by 9 to 10% at FF, 13 to 14% at TT and 17 to 18% at SS. `sizing/compare.py` holds the two within 15%, and the two SS pairs are kept as known misses at ratios of 0.857 and 0.851 within 0.03, because the stage that carries the error was not isolated. The six-stage sizing with a first stage of 1 and no skew came within 4 to 8% in the same bench (`make char` at 0d46456). The two edges of the chosen path lie within 5% of each other, because the skew of 1.6 makes up for the single PMOS that deselects a row on a one-bit change. With a skew of 0.6 in both NAND gates the falling edge took 1.44 times the rising one at SS (640.7 against 444.2 ps in the low group, in a `make char` run of that topology at the working tree of issue 4).
 
 The six-stage topology of the reference, sized the same way on SG13G2 with a first stage of 1, no skew and tracks at the minimum space, estimates 873.9 ps at SS (`sizing/rowdec6.tcl` at the working tree of issue 4, with the options of the example above). Most of its path effort lies in the branching and in the 74 fF (at TT) of the low-group line.
 
@@ -157,7 +161,32 @@ The test `test_fo4_against_a_chain_of_five_stages` in `tests/test_cell_bench.py`
 
 ## Known misses
 
-The kit's OpenRCX tables (`ihp-sg13g2.nom.magic.rules` and its `min` and `max` companions) give twice Magic's Metal2 coupling at every spacing and corner, and 1.4 times its capacitance for a line alone. `sizing/compare.py` prints both comparisons and lists them as known misses, so the check fails if they ever start to agree. A run of the installed OpenROAD extraction on the same lines applied the coupling column once for each neighbour, so a flow that reads these tables sees twice Magic's coupling. A rough plate estimate from the kit's ITF stack (0.49 um of Metal2 at 0.21 um, relative permittivity 4.1) gives 85 aF/um for one neighbour before fringe, below both. The sizing uses Magic's values, because Magic extracts the layouts for sign-off.
+`sizing/compare.py` lists each comparison that misses its bound with the ratio of the second figure to the first at which it was listed, and a band around that ratio. A known miss fails when its ratio leaves the band, whether it moves further off or starts to hold, and a figure that is zero or negative fails every comparison it is in. `sizing/comparison.md` prints each known miss with its ratio, band and reason, and `signoff/pending` holds a `miss:` row for each.
+
+| comparison | ratio (second / first) | band | reason |
+|---|---|---|---|
+| sized path at SS, estimate against simulation, low and high group | 0.857, 0.851 | 0.03 | the estimate of the skewed five-stage path is slow at SS, and the stage that carries the error was not isolated |
+| Magic against the kit's OpenRCX table, line alone | 1.42 | 0.07 | the table gives 1.4 times Magic's capacitance of a lone line |
+| Magic against the OpenRCX table, bus and coupling at 0.21 um; bus and coupling at 0.63 um | 2.0, 2.0; 1.93, 2.02 | 0.1 | the table gives twice Magic's coupling |
+| Magic against the field solve, ground term at 0.21 and 0.63 um | 2.49, 1.88 | 0.25, 0.19 | the field solve leaves more of a line's fringe to the substrate than Magic's neighbours do |
+| Magic against the field solve, coupling at 0.21 and 0.63 um | 0.543, 0.770 | 0.03 | Magic's sidewall rule gives more coupling, the more so as the space closes |
+| OpenRCX table against the field solve, line alone; coupling at 0.21 and 0.63 um | 0.685; 0.269, 0.381 | 0.03; 0.02 | the field solve lies nearer Magic |
+| OpenRCX table against the field solve, ground term at 0.21 and 0.63 um | 2.25, 1.77 | 0.22, 0.18 | the field solve leaves more fringe to the substrate than either extraction |
+
+The kit's OpenRCX tables (`ihp-sg13g2.nom.magic.rules` and its `min` and `max` companions) give twice Magic's Metal2 coupling at every spacing and corner, and 1.4 times its capacitance for a line alone. Earlier text here cited a run of OpenROAD's extraction on the same lines that applied the coupling column once for each neighbour. That run was never committed or named, so the claim is withdrawn: the factor of 2 is the tables' coupling column read once per neighbour, as `sizing/char/kit_table.py` reads it.
+
+`sizing/char/field.py` is the physical second method. It solves Laplace's equation by finite differences (numpy, conjugate gradients) on a cross-section of three parallel 0.20 um Metal2 lines, with the layer stack of the kit's process description (`sg13g2_typ.itf`): Metal2 from 2.40 to 2.89 um over the substrate, in the dielectrics that the file gives around it, with the substrate taken as a conductor at the bottom of the trench layer. It gives the capacitance of a line alone, and the ground and coupling terms of the middle line at 0.21 um and at the track space. `tests/test_field.py` holds it within 2% of the parallel-plate value on a wide plate, in one oxide and over two in series. A solve at half the grid step, run once while the script was written at the working tree of issue 16 and not committed, moved the figures by 0.2%. The field figures are for TT only, because the process description holds one stack.
+
+| Metal2, TT, fF/um | Magic | field solve | OpenRCX table |
+|---|---|---|---|
+| line alone | 0.0732 | 0.0713 | 0.1041 |
+| ground term at 0.21 um | 0.0070 | 0.0175 | 0.0078 |
+| coupling to one neighbour at 0.21 um | 0.2277 | 0.1236 | 0.4599 |
+| ground term at 0.63 um | 0.0136 | 0.0257 | 0.0145 |
+| coupling to one neighbour at 0.63 um | 0.0683 | 0.0526 | 0.1380 |
+| bus line at 0.63 um | 0.1502 | 0.1308 | 0.2904 |
+
+The figures are those of the `make char` run at the working tree of issue 16. The field solve lies far closer to Magic than to the OpenRCX table: within 3% for a line alone, and its coupling is 0.54 times Magic's at 0.21 um and 0.77 times at 0.63 um, against 0.27 and 0.38 times the table's. It leaves about twice Magic's ground term, because in Magic the neighbours take most of a line's fringe. Moving the substrate to the top of the trench layer, as Magic's area value implies, changes the field's ground terms by 4 to 5% and its coupling by under 1%, so the gap is not in that choice. At the track space, where the sizing draws its line load, the field solve gives a bus line of 0.131 fF/um against Magic's 0.150, so Magic's line load, which the sizing and the study use, is about 15% above the field's and the sizing is on the slow side. Had the sizing taken the OpenRCX table, its line load would be about twice as high. The sizing keeps Magic's values, because Magic extracts the layouts for sign-off.
 
 ## Hazards
 

@@ -161,7 +161,7 @@ proc devices::deck_body {corner} {
     lappend lines "let point = 0" ""
 
     lappend lines "* Integrate the rail charge over the full swing and over the last step"
-    lappend lines "tran 0.5p [expr {2 * $window}]p"
+    lappend lines "tran 0.5p [expr {2 * $window}]p 0 0.5p"
     foreach device {pmos nmos mim} {
         set source V$device
         set area [area $device]
@@ -237,7 +237,7 @@ proc devices::deck_body {corner} {
     lappend lines ""
 
     lappend lines "* Measure the droop of the floating copies, charged to vdd at the start"
-    lappend lines "tran 0.1n ${float_stop}n"
+    lappend lines "tran 0.1n ${float_stop}n 0 0.1n"
     foreach device {pmos nmos} {
         lappend lines "meas tran ${device}_float_start find v(${device}_float) at=${float_start}n"
         lappend lines "meas tran ${device}_float_stop find v(${device}_float) at=${float_stop}n"

@@ -30,6 +30,8 @@ def read_figures(folder, expected):
         fields = line.split()
         if len(fields) != 2 or not NUMBER.match(fields[1]):
             raise StudyError(f"{path}:{number}: cannot read \"{line}\"")
+        if fields[0] in figures:
+            raise StudyError(f"{path}:{number}: {fields[0]} is printed twice")
         figures[fields[0]] = float(fields[1])
     for name in expected:
         if name not in figures:
@@ -75,6 +77,62 @@ def period_ps(folder):
         if match:
             return float(match.group(1))
     raise StudyError(f"{folder / 'deck.sp'}: no access period")
+
+
+# Bounds of the simulated supply figures over their hand values. The sag lies
+# below Q/C, because the resistor returns some charge during the access and the
+# logic's own nodes add to the filter's capacitance. The resting drop is read
+# just before an access, at the top of the ripple, so it lies below the mean
+# drop Q x f x R.
+SAG_BOUNDS = (0.70, 1.00)
+REST_BOUNDS = (0.65, 1.00)
+
+
+def kit_filter_values(netlist, devices, corner):
+    """Capacitance and resistance of the kit filter in a study netlist, at one corner."""
+    text = Path(netlist).read_text()
+    units = re.search(r"sg13_lv_pmos w=10u l=5u ng=1 m=(\d+)", text)
+    resistor = re.search(r"rppd w=([\d.]+)u l=([\d.]+)u", text)
+    sides = [float(side) for side in re.findall(r"cap_cmim w=([\d.]+)u", text)]
+    if not units or not resistor or not sides:
+        raise StudyError(f"{netlist}: no kit filter of PMOS, MIM and rppd devices")
+    figures = devices[corner]
+    capacitance = (int(units.group(1)) * 50 * figures["pmos_cap_vdd_ff_per_um2"]
+                   + sum(side * side for side in sides) * figures["mim_cap_ff_per_um2"]) * 1e-15
+
+    # rppd of 1 x 10 um: 35 ohm um at each end, the rest by its ten squares
+    width, length = (float(value) for value in resistor.groups())
+    sheet = (figures["rppd_ohm"] - 2 * 35.0) / 10
+    return capacitance, 2 * 35.0 / width + sheet * length / width
+
+
+def supply_against_hand(figures, capacitance, resistance, period_ps):
+    """Sag over Q/C and resting drop over Q x f x R, each held to its bounds."""
+    for name in ("sag_mv", "rest_drop_mv", "access_charge_pc"):
+        if name not in figures:
+            raise StudyError(f"figure {name} is missing")
+    if not (capacitance > 0 and resistance > 0 and period_ps > 0):
+        raise StudyError("capacitance, resistance and period must be positive")
+    charge = figures["access_charge_pc"] * 1e-12
+    sag = charge / capacitance * 1e3
+    rest = charge / (period_ps * 1e-12) * resistance * 1e3
+    ratios = {"sag": figures["sag_mv"] / sag, "rest": figures["rest_drop_mv"] / rest}
+    for name, bounds in (("sag", SAG_BOUNDS), ("rest", REST_BOUNDS)):
+        if not bounds[0] <= ratios[name] <= bounds[1]:
+            raise StudyError(f"{name} is {ratios[name]:.3f} of its hand value, outside "
+                             f"{bounds[0]} to {bounds[1]}")
+    return {"sag_hand_mv": sag, "rest_hand_mv": rest, **ratios}
+
+
+def rail_note(folders):
+    """Mark for droop_rail runs whose decks lack the resistor in series with the drivers' supply."""
+    bare = [folder for folder in folders
+            if "Rdrivers drivers_source vdd_drivers" not in (folder / "deck.sp").read_text()]
+    return " (no series R)" if bare else ""
+
+
+RAIL_NOTE = ("Rail term cells marked \"no series R\" come from `droop_rail` decks without the 10 mohm "
+             "in series with the address drivers' ideal supply.")
 
 
 def worst(values):
@@ -171,11 +229,16 @@ def filter_table(root, devices):
     folders = sorted(path for path in (root / "filter").iterdir() if path.is_dir())
     if not folders:
         raise StudyError(f"{root / 'filter'} holds no filter")
+    marked = False
     for folder in folders:
         row = filter_row(folder, devices)
         delay, droop = row["delay"], row["droop"]
         corner, largest = worst({corner: droop[corner]["delay_increase_pct"] for corner in CORNERS})
-        rail = (corner_cells(row["rail"], "delay_increase_pct") if "rail" in row else "not run")
+        rail = "not run"
+        if "rail" in row:
+            note = rail_note([folder / f"droop_rail-{corner}" for corner in CORNERS])
+            marked = marked or bool(note)
+            rail = corner_cells(row["rail"], "delay_increase_pct") + note
         if "capacitance" in row:
             head = (f"| {row['name']} | {row['capacitance'] * 1e12:.0f} | {row['resistance']:.0f} "
                     f"| {row['capacitance'] * row['resistance'] * 1e9:.1f} | {1e6 / row['period']:.0f} "
@@ -183,12 +246,15 @@ def filter_table(root, devices):
                     f"| {delay['ss']['rest_drop_mv']:.1f} ({row['rest_hand_mv']:.1f}) ")
             tail = f"| {row['area']:.0f} | {row['leakage']:.0f} |"
         else:
-            head = (f"| {row['name']} | none | 0 | 0 | 200 | {delay['ss']['sag_mv']:.1f} "
+            head = (f"| {row['name']} | none | 0 | 0 | {1e6 / period_ps(folder / 'delay-ss'):.0f} "
+                    f"| {delay['ss']['sag_mv']:.1f} "
                     f"| {delay['ss']['rest_drop_mv']:.1f} ")
             tail = "| 0 | 0 |"
         lines.append(head + f"| {corner_cells(delay, 'delay_ps', '{:.0f}')} "
                      f"| {corner_cells(droop, 'delay_increase_pct')} | {largest:.1f} at {corner.upper()} "
                      f"| {rail} " + tail)
+    if marked:
+        lines += ["", RAIL_NOTE]
     return lines
 
 
@@ -216,9 +282,37 @@ def kit_table(root):
             ("glitch at 60 ps skew, %", skews[60], "glitch_pct", "{:.1f}"),
             ("droop increase, %", droop, "delay_increase_pct", "{:.1f}"),
             ("droop increase, drivers on an ideal supply, %", rail, "delay_increase_pct", "{:.1f}")]
+    note = rail_note([folder / f"droop_rail-{corner}" for corner in CORNERS])
     for label, runs, name, fmt in rows:
         cells = " | ".join(fmt.format(runs[corner][name]) for corner in CORNERS)
+        if runs is rail:
+            cells += note
         lines.append(f"| {label} | {cells} |")
+    if note:
+        lines += ["", RAIL_NOTE]
+    return lines
+
+
+# Largest droop increase, in either sense, that the droop decks may show with no aggressor
+QUIET_BOUND_PCT = 0.1
+
+
+def quiet_table(root):
+    """Droop decks with the aggressor at zero: the increase must vanish at every alignment."""
+    lines = ["## Droop decks without the aggressor", "",
+             f"The kit filter's `droop` and `droop_rail` decks with the aggressor at zero (runs "
+             f"`check/no_aggressor`). Each increase must stay within {QUIET_BOUND_PCT}%.", "",
+             "| deck | TT % | SS % | FF % |", "|---|---|---|---|"]
+    folder = root / "check" / "no_aggressor"
+    for bench in ("droop", "droop_rail"):
+        runs = {corner: read_figures(folder / f"{bench}-{corner}", DROOP) for corner in CORNERS}
+        for corner, figures in runs.items():
+            increase = figures["delay_increase_pct"]
+            if abs(increase) > QUIET_BOUND_PCT:
+                raise StudyError(f"{bench} at {corner} without the aggressor gives {increase:.3f}%, "
+                                 f"beyond {QUIET_BOUND_PCT}%")
+        cells = " | ".join(f"{runs[corner]['delay_increase_pct']:.3f}" for corner in CORNERS)
+        lines.append(f"| `{bench}` | {cells} |")
     return lines
 
 
@@ -240,19 +334,143 @@ def transition_table(root):
     return lines
 
 
-def fault_table(root, constants):
-    """Delay with the wordline driver halved beside the chosen design and the hand value tp0 x h / 2."""
+# Comparisons of the halved driver, as the ratio of one added delay to another
+AGREEMENT = 0.15
+SHORT_DECK = ("full_rise_ps", "full_fall_ps", "full_delay_ps", "half_rise_ps", "half_fall_ps", "half_delay_ps",
+              "added_rise_ps", "added_fall_ps", "added_ps", "held_cost_rise_ps", "held_cost_fall_ps",
+              "given_back_rise_ps", "given_back_fall_ps")
+
+# The whole path's rise and fall lie within a few ps of each other at full
+# width, and the fall gains more from the halving, so the path's worse edge
+# moves from the rise to the fall. The study's added delay is then the halved
+# fall less the full rise, short of the fall's own added delay, which is the
+# worse edge of the short deck. Each edge on its own agrees within 8%.
+WORSE_EDGE = ("the whole path's worse edge moves from the rise to the fall when the driver is halved, "
+              "so the study adds less than the fall's own added delay, which the short deck gives")
+
+# The hand value charges the halved driver's doubled effort at the full tp0.
+# tp0 is the slope of a chain, in which a stage's load slows its own output and
+# also the next stage's input edge. The wordline driver is the last stage, and
+# with its input edge held (the short deck's held chain) its doubled load costs
+# only 0.77 tp0 x h at every corner. The row gate's lighter load and the
+# driver's sharper input edge give back 1.02 to 1.09 times tp0 x h / 2, as the
+# hand value expects, so the net is about a quarter of tp0 x h, half the hand
+# value. The line resistance of wl32 adds under 1 ps at either width.
+HAND = ("the last stage's doubled load costs about 0.77 tp0 x h, because no stage after it "
+        "sees its slower edge, while the stage before it gives back the whole tp0 x h / 2")
+
+# Known misses: the ratio each was listed with, the band around it and the
+# reason. Outside its band a known miss fails, and so does one that holds.
+DRIVER_MISSES = {
+    ("short", "ss"): (1.23, 0.05, WORSE_EDGE),
+    ("short", "ff"): (1.18, 0.05, WORSE_EDGE),
+    ("hand", "tt"): (1.76, 0.1, HAND),
+    ("hand", "ss"): (1.94, 0.12, HAND),
+    ("hand", "ff"): (2.2, 0.12, HAND),
+}
+
+
+def check_driver_misses(misses):
+    """Every listed known miss names a comparison, has a positive band and was listed at a ratio that misses."""
+    for key, (ratio, band, _) in misses.items():
+        if len(key) != 2 or key[0] not in ("short", "hand") or key[1] not in CORNERS:
+            raise StudyError(f"known miss {key} names no comparison of the halved driver")
+        if not 0 < band < ratio:
+            raise StudyError(f"known miss {key} has a band of {band} around {ratio}")
+        if abs(ratio - 1) <= AGREEMENT:
+            raise StudyError(f"known miss {key} is listed at a ratio of {ratio}, "
+                             f"which holds the {100 * AGREEMENT:.0f}% bound")
+
+
+def driver_ratio(name, value, reference, miss=None):
+    """Ratio of an added delay to its reference, raising StudyError where the comparison fails."""
+    if not (value > 0 and reference > 0):
+        raise StudyError(f"{name}: added delays of {value:.2f} and {reference:.2f} ps, both must be positive")
+    ratio = value / reference
+    apart = abs(ratio - 1)
+    if miss is None:
+        if apart > AGREEMENT:
+            raise StudyError(f"{name}: {value:.2f} against {reference:.2f} ps, {100 * apart:.1f}% apart, "
+                             f"bound {100 * AGREEMENT:.0f}%")
+        return ratio
+    listed, band, _ = miss
+    if apart <= AGREEMENT:
+        raise StudyError(f"{name}: the known miss now holds, {100 * apart:.1f}% apart, remove it from the list")
+    if abs(ratio - listed) > band:
+        raise StudyError(f"{name}: ratio {ratio:.3f} is outside the known miss's band, {listed} within {band}")
+    return ratio
+
+
+def fault_table(root, constants, misses=None):
+    """Added delay of the halved wordline driver in the study and in the short deck, beside the hand
+    value tp0 x h / 2, with every comparison bounded."""
+    misses = DRIVER_MISSES if misses is None else misses
+    check_driver_misses(misses)
     sizes = read_tcl_dict(root / "sizes" / "five" / "rowdec6_wl32.tcl", "rowdec6_wl32")
-    effort = float(sizes["low effort"].split()[-1])
+    efforts = sizes.get("low effort", "").split()
+    if not efforts or not NUMBER.match(efforts[-1]) or float(efforts[-1]) <= 0:
+        raise StudyError(f"the chosen sizes give the low effort as \"{sizes.get('low effort', '')}\"")
+    effort = float(efforts[-1])
     lines = ["## Wordline driver halved", "",
-             f"The hand value is tp0 x h / 2 with the last stage's effort h = {effort:.3f} at SS.", "",
-             "| corner | delay ps | halved ps | added ps | tp0 x h / 2 ps |", "|---|---|---|---|---|"]
+             f"The hand value is tp0 x h / 2 with the last stage's effort h = {effort:.3f} at SS. The short deck "
+             "(runs `fault/driver_short`) holds the low group's line driver, line and row gate and the wordline "
+             "driver on `wl32`, timed from the row gate's input. Each ratio is held to within "
+             f"{100 * AGREEMENT:.0f}% or to the band of its known miss.", "",
+             "| corner | delay ps | halved ps | added ps | rise / fall added ps | short deck added ps "
+             "| short deck rise / fall ps | short / study | tp0 x h / 2 ps | hand / study | hand / short deck |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    split = ["", "The short deck's held chain gives the halved driver the input edge of the full width. The cost of "
+             "its doubled load and what the row gate and the sharper edge give back are the means of both edges.",
+             "", "| corner | cost of the doubled load ps | cost / (tp0 x h) | given back ps "
+             "| given back / (tp0 x h / 2) |", "|---|---|---|---|---|"]
+    failures = []
+
+    def bounded(*arguments):
+        try:
+            return driver_ratio(*arguments)
+        except StudyError as error:
+            failures.append(str(error))
+            return float("nan")
+
     for corner in CORNERS:
-        chosen = read_figures(root / "filter" / "c100_r80" / f"delay-{corner}", DELAY)["delay_ps"]
-        halved = read_figures(root / "fault" / "driver_halved" / f"delay-{corner}", DELAY)["delay_ps"]
-        hand = float(constants[f"{corner} tp0_ps"]) * effort / 2
-        lines.append(f"| {corner.upper()} | {chosen:.0f} | {halved:.0f} | {halved - chosen:.0f} | {hand:.0f} |")
-    return lines
+        chosen = read_figures(root / "filter" / "c100_r80" / f"delay-{corner}", DELAY)
+        halved = read_figures(root / "fault" / "driver_halved" / f"delay-{corner}", DELAY)
+        short = read_figures(root / "fault" / "driver_short" / f"driver-{corner}", SHORT_DECK)
+        unit = constants.get(f"{corner} tp0_ps")
+        if unit is None:
+            raise StudyError(f"the constants have no {corner} tp0_ps")
+        if not NUMBER.match(unit) or float(unit) <= 0:
+            raise StudyError(f"the constants give {corner} tp0_ps as \"{unit}\"")
+        hand = float(unit) * effort / 2
+        study = halved["delay_ps"] - chosen["delay_ps"]
+        edges = {edge: halved[f"delay_{edge}_ps"] - chosen[f"delay_{edge}_ps"] for edge in ("rise", "fall")}
+        tag = corner.upper()
+
+        # Bound the short deck against the study, on the worse edge and on each edge
+        agreement = bounded(f"{tag} short deck against the study", short["added_ps"], study,
+                            misses.get(("short", corner)))
+        for edge in ("rise", "fall"):
+            bounded(f"{tag} short deck against the study, {edge}", short[f"added_{edge}_ps"], edges[edge])
+
+        # Bound the hand value against the study
+        hand_ratio = bounded(f"{tag} hand value against the study", hand, study, misses.get(("hand", corner)))
+        hand_short = hand / short["added_ps"] if short["added_ps"] > 0 else float("nan")
+        lines.append(f"| {tag} | {chosen['delay_ps']:.0f} | {halved['delay_ps']:.0f} | {study:.1f} "
+                     f"| {edges['rise']:.1f} / {edges['fall']:.1f} | {short['added_ps']:.1f} "
+                     f"| {short['added_rise_ps']:.1f} / {short['added_fall_ps']:.1f} | {agreement:.2f} "
+                     f"| {hand:.1f} | {hand_ratio:.2f} | {hand_short:.2f} |")
+
+        cost = (short["held_cost_rise_ps"] + short["held_cost_fall_ps"]) / 2
+        given = (short["given_back_rise_ps"] + short["given_back_fall_ps"]) / 2
+        split.append(f"| {tag} | {cost:.1f} | {cost / (2 * hand):.2f} | {given:.1f} | {given / hand:.2f} |")
+
+    if failures:
+        raise StudyError("; ".join(failures))
+    lines += ["", "Known misses, each held to its band:", ""]
+    for (figure, corner), (ratio, band, reason) in misses.items():
+        name = "short deck" if figure == "short" else "hand value"
+        lines.append(f"- {name} against the study at {corner.upper()}, ratio {ratio} within {band}: {reason}")
+    return lines + split
 
 
 def time_table(root):
@@ -264,7 +482,10 @@ def time_table(root):
     if not times:
         raise StudyError(f"{root} holds no timed run")
     for bench in sorted(times):
-        cells = " | ".join(f"{max(times[bench].get(corner, [0])):.0f}" for corner in CORNERS)
+        missing = [corner for corner in CORNERS if corner not in times[bench]]
+        if missing:
+            raise StudyError(f"{root}: bench {bench} has no timed run at {', '.join(missing)}")
+        cells = " | ".join(f"{max(times[bench][corner]):.0f}" for corner in CORNERS)
         count = sum(len(values) for values in times[bench].values())
         lines.append(f"| {bench} | {cells} | {count} |")
     lines += ["", "Each cell is the longest run of that bench and corner."]
@@ -294,6 +515,7 @@ def report(root, constants_path, devices_path):
     lines += topology_table(root, constants) + [""]
     lines += filter_table(root, devices) + [""]
     lines += kit_table(root) + [""]
+    lines += quiet_table(root) + [""]
     lines += transition_table(root) + [""]
     lines += fault_table(root, constants) + [""]
     lines += time_table(root)

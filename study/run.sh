@@ -5,6 +5,13 @@ folder=$1
 cd "$folder"
 rm -f figures.txt
 
+# Refuse a transient without a stop time and a maximum step, which are the
+# only bound on the run
+if awk 'tolower($1) ~ /^\.?tran$/ && NF < 5 {found = 1} END {exit !found}' deck.sp; then
+    echo "study: $folder has a transient without a maximum step" >&2
+    exit 1
+fi
+
 # Run on one thread, with the kit picked by name. Notes on stderr go to a file
 # of their own, so that they cannot land inside a figure line.
 echo "study: running $folder"

@@ -71,6 +71,10 @@ foreach skew {40 50 60} {
         [list -benches glitch -filter kit -c 100p -r 80 -skew $skew]]
 }
 
+# Droop decks with the aggressor at zero, whose increase must vanish
+lappend folders {*}[study::write $sizes $constants [file join $outroot check no_aggressor] \
+    {-benches {droop droop_rail} -filter kit -c 100p -r 80 -aggressor 0}]
+
 # Transition classes at SS beside the delay bench's own 63, 1 and 8: all bits
 # of one group (7, 56), one bit of each group (9), and neighbouring tracks
 # swapping in both groups (27)
@@ -93,6 +97,10 @@ puts $handle [list set rowdec6_wl32 $rowdec6_wl32]
 close $handle
 lappend folders {*}[study::write $halved $constants [file join $outroot fault driver_halved] \
     {-benches delay -c 100p -r 80}]
+
+# Short deck of the row gate and the wordline driver, full and halved
+source [file join $home driver.tcl]
+lappend folders {*}[study::driver_runs $sizes $constants [file join $outroot fault driver_short]]
 
 set handle [open [file join $outroot folders.txt] w]
 puts $handle [join $folders \n]

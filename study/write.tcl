@@ -85,7 +85,9 @@ proc study::write {sizes_path constants_path outroot options} {
     set settings [dict merge {
         -corners {tt ss ff} -benches {delay glitch droop droop_rail} -filter ideal
         -r 160 -c 50p -period 5000 -count 16 -skew 30 -spacing 8 -targets {63 1 8} -decks {}
+        -aggressor 120
     } $options]
+    set study::aggressor_ma [dict get $settings -aggressor]
     source $sizes_path
     source $constants_path
     set sizes $rowdec6_wl32
@@ -113,8 +115,12 @@ proc study::write {sizes_path constants_path outroot options} {
             droop_rail {set deck [droop_deck $count $period [dict get $settings -spacing] 1]}
             default {error "study: unknown bench \"$bench\""}
         }
-        # Take a committed prototype deck where one is named
+        # Take a committed prototype deck where one is named. It carries the
+        # default aggressor, so another one is refused.
         if {[dict get $settings -decks] ne ""} {
+            if {[dict get $settings -aggressor] != 120} {
+                error "a committed deck cannot take -aggressor [dict get $settings -aggressor]"
+            }
             set path [file join [dict get $settings -decks] $bench.sp]
             if {![file exists $path]} {
                 error "deck $path is missing"

@@ -206,20 +206,22 @@ EXPECTED = {
 @pytest.fixture(scope="module")
 def prototype_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("study")
-    print("writing the committed prototype decks at TT with the chosen kit filter")
-    write_runs(folder, "-corners", "tt", "-filter", "kit", "-c", "100p", "-r", "80",
-               "-decks", str(ROOT / "benches" / "study"))
+    print("writing the committed prototype decks at TT, and the delay deck at SS and FF, with the chosen kit filter")
+    kit = ("-filter", "kit", "-c", "100p", "-r", "80", "-decks", str(ROOT / "benches" / "study"))
+    write_runs(folder, "-corners", "tt", *kit)
+    write_runs(folder, "-corners", "ss ff", "-benches", "delay", *kit)
+    runs = [f"{bench}-tt" for bench in BENCHES] + ["delay-ss", "delay-ff"]
     workers = max(1, len(os.sched_getaffinity(0)))
-    print(f"running the four decks, {workers} at a time")
+    print(f"running {len(runs)} decks, {workers} at a time")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = dict(zip(BENCHES, pool.map(run_folder, [folder / f"{bench}-tt" for bench in BENCHES])))
+        results = dict(zip(runs, pool.map(run_folder, [folder / run for run in runs])))
     return folder, results
 
 
 @pytest.mark.parametrize("bench", BENCHES)
 def test_prototype_deck_prints_its_figures_at_tt(prototype_runs, bench):
     folder, results = prototype_runs
-    done = results[bench]
+    done = results[f"{bench}-tt"]
     assert done.returncode == 0, done.stderr
     figures = report.read_figures(folder / f"{bench}-tt", EXPECTED[bench])
     print(f"{bench}: {figures}")
@@ -232,35 +234,102 @@ def test_prototype_deck_prints_its_figures_at_tt(prototype_runs, bench):
         assert -20 < figures["delay_increase_pct"] < 50
 
 
-def test_sag_matches_the_charge_over_the_capacitance(prototype_runs):
+@pytest.mark.parametrize("corner", report.CORNERS)
+def test_supply_figures_match_their_hand_values(prototype_runs, corner):
     folder, results = prototype_runs
-    assert results["delay"].returncode == 0, results["delay"].stderr
-    figures = report.read_figures(folder / "delay-tt", report.DELAY)
-    netlist = (folder / "rowdec6.spice").read_text()
-    units = int(re.search(r"sg13_lv_pmos w=10u l=5u ng=1 m=(\d+)", netlist).group(1))
-    sides = [float(side) for side in re.findall(r"cap_cmim w=([\d.]+)u", netlist)]
-    devices = report.read_devices(STUDY / "filter_devices.tcl")["tt"]
-    capacitance = (units * 50 * devices["pmos_cap_vdd_ff_per_um2"]
-                   + sum(side * side for side in sides) * devices["mim_cap_ff_per_um2"]) * 1e-15
-    hand = figures["access_charge_pc"] * 1e-12 / capacitance * 1e3
-    print(f"sag {figures['sag_mv']:.2f} mV, Q/C {hand:.2f} mV with C = {capacitance * 1e12:.1f} pF")
-    assert figures["sag_mv"] == pytest.approx(hand, rel=0.15)
+    done = results[f"delay-{corner}"]
+    assert done.returncode == 0, done.stderr
+    figures = report.read_figures(folder / f"delay-{corner}", report.DELAY)
+    devices = report.read_devices(STUDY / "filter_devices.tcl")
+    capacitance, resistance = report.kit_filter_values(folder / "rowdec6.spice", devices, corner)
+    period = report.period_ps(folder / f"delay-{corner}")
+    print(f"{corner}: C = {capacitance * 1e12:.1f} pF, R = {resistance:.1f} ohm, period {period:.0f} ps, "
+          f"sag {figures['sag_mv']:.2f} mV, resting drop {figures['rest_drop_mv']:.2f} mV")
+    checked = report.supply_against_hand(figures, capacitance, resistance, period)
+    print(f"{corner}: Q/C {checked['sag_hand_mv']:.2f} mV ({checked['sag']:.3f}), "
+          f"Q x f x R {checked['rest_hand_mv']:.2f} mV ({checked['rest']:.3f})")
+
+
+# Supply figures against their hand values
+SUPPLY = {"sag_mv": 5.0, "rest_drop_mv": 8.0, "access_charge_pc": 0.6}
+
+
+def supply_case(sag_ratio=0.85, rest_ratio=0.8):
+    """Figures whose sag and resting drop are the given shares of Q/C = 6 mV and Q x f x R = 9.6 mV."""
+    return dict(SUPPLY, sag_mv=6.0 * sag_ratio, rest_drop_mv=9.6 * rest_ratio)
+
+
+def test_supply_hand_values():
+    checked = report.supply_against_hand(supply_case(), 100e-12, 80, 5000)
+    assert checked["sag_hand_mv"] == pytest.approx(6.0)
+    assert checked["rest_hand_mv"] == pytest.approx(9.6)
+    assert checked["sag"] == pytest.approx(0.85) and checked["rest"] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("sag, rest, holds", [
+    (report.SAG_BOUNDS[0] + 1e-4, 0.8, True), (report.SAG_BOUNDS[0] - 1e-4, 0.8, False),
+    (report.SAG_BOUNDS[1] - 1e-4, 0.8, True), (report.SAG_BOUNDS[1] + 1e-4, 0.8, False),
+    (0.85, report.REST_BOUNDS[0] + 1e-4, True), (0.85, report.REST_BOUNDS[0] - 1e-4, False),
+    (0.85, report.REST_BOUNDS[1] - 1e-4, True), (0.85, report.REST_BOUNDS[1] + 1e-4, False),
+    (0.85 / 2, 0.8, False), (0.85 * 2, 0.8, False), (0.85, 0.8 / 2, False), (0.85, 0.8 * 2, False),
+])
+def test_supply_bounds_just_past_each_side(sag, rest, holds):
+    print(f"sag at {sag} of Q/C, resting drop at {rest} of Q x f x R")
+    if holds:
+        report.supply_against_hand(supply_case(sag, rest), 100e-12, 80, 5000)
+    else:
+        with pytest.raises(report.StudyError, match="of its hand value"):
+            report.supply_against_hand(supply_case(sag, rest), 100e-12, 80, 5000)
+
+
+def test_supply_check_refuses_a_missing_figure():
+    with pytest.raises(report.StudyError, match="figure access_charge_pc is missing"):
+        report.supply_against_hand({"sag_mv": 5.0, "rest_drop_mv": 8.0}, 100e-12, 80, 5000)
+
+
+def test_kit_filter_values_follow_the_corner(tmp_path):
+    netlist = tmp_path / "rowdec6.spice"
+    netlist.write_text("Xresistor vdd vdd_int vss rppd w=10u l=2.000u b=0\n"
+                       "Xpmos_cap vdd_int vss vdd_int vdd_int sg13_lv_pmos w=10u l=5u ng=1 m=100\n"
+                       "Xmim1 vdd_int vss cap_cmim w=50.00u l=50.00u\n")
+    devices = {"ss": {"pmos_cap_vdd_ff_per_um2": 12.0, "mim_cap_ff_per_um2": 1.5, "rppd_ohm": 3070.0}}
+    capacitance, resistance = report.kit_filter_values(netlist, devices, "ss")
+    assert capacitance == pytest.approx((100 * 50 * 12.0 + 2500 * 1.5) * 1e-15)
+    assert resistance == pytest.approx(7 + 300 * 0.2)
+
+
+def test_kit_filter_values_need_the_devices(tmp_path):
+    netlist = tmp_path / "rowdec6.spice"
+    netlist.write_text(".subckt filter vdd vdd_int vss\nRfilter vdd vdd_int {filter_r}\n.ends\n")
+    with pytest.raises(report.StudyError, match="no kit filter"):
+        report.kit_filter_values(netlist, {}, "tt")
 
 
 # Run script
 def test_run_fails_on_a_failed_measure(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
-    (folder / "deck.sp").write_text("* failed measure\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n"
+    (folder / "deck.sp").write_text("* failed measure\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n 0 1n\n"
                                     ".meas tran never when v(a)=5\n.end\n")
     done = run_folder(folder)
     assert done.returncode != 0 and "failed measure" in done.stderr
 
 
+@pytest.mark.parametrize("line", [".tran 1n 10n", "tran 1n 10n 0", ".TRAN 1n 10n"])
+def test_run_refuses_a_transient_without_a_maximum_step(tmp_path, line):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(f"* unbounded\nV1 a 0 1\nR1 a 0 1k\n{line}\n"
+                                    ".meas tran level find v(a) at=5n\n.end\n")
+    done = run_folder(folder)
+    assert done.returncode != 0 and "without a maximum step" in done.stderr
+    assert not (folder / "ngspice.log").exists()
+
+
 def test_run_fails_when_nothing_is_printed(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
-    (folder / "deck.sp").write_text("* nothing\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n.print tran v(a)\n.end\n")
+    (folder / "deck.sp").write_text("* nothing\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n 0 1n\n.print tran v(a)\n.end\n")
     done = run_folder(folder)
     assert done.returncode != 0 and "printed no figures" in done.stderr
 
@@ -268,7 +337,7 @@ def test_run_fails_when_nothing_is_printed(tmp_path):
 def test_run_keeps_measured_values(tmp_path):
     folder = tmp_path / "run"
     folder.mkdir()
-    (folder / "deck.sp").write_text("* one figure\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n\n"
+    (folder / "deck.sp").write_text("* one figure\nV1 a 0 1\nR1 a 0 1k\n.tran 1n 10n 0 1n\n"
                                     ".meas tran level find v(a) at=5n\n.meas tran half_mv param='level*500'\n.end\n")
     done = run_folder(folder)
     assert done.returncode == 0, done.stderr
@@ -286,6 +355,47 @@ def test_report_refuses_a_garbled_line(tmp_path):
     (tmp_path / "figures.txt").write_text("delay_ps 4x0\n")
     with pytest.raises(report.StudyError, match="cannot read"):
         report.read_figures(tmp_path, ("delay_ps",))
+
+
+def test_report_refuses_a_figure_printed_twice(tmp_path):
+    (tmp_path / "figures.txt").write_text("delay_ps 400\ndelay_ps 410\n")
+    with pytest.raises(report.StudyError, match=":2: delay_ps is printed twice"):
+        report.read_figures(tmp_path, ("delay_ps",))
+
+
+def test_time_table_refuses_a_missing_corner(tmp_path):
+    for corner in ("tt", "ss"):
+        run = tmp_path / "filter" / "none" / f"delay-{corner}"
+        run.mkdir(parents=True)
+        (run / "seconds.txt").write_text("80.0\n")
+    with pytest.raises(report.StudyError, match="bench delay has no timed run at ff"):
+        report.time_table(tmp_path)
+
+
+def test_time_table_keeps_the_longest_run(tmp_path):
+    for name, seconds in (("a", 50), ("b", 90), ("c", 70)):
+        for corner in report.CORNERS:
+            run = tmp_path / name / f"delay-{corner}"
+            run.mkdir(parents=True)
+            (run / "seconds.txt").write_text(f"{seconds}\n")
+    assert "| delay | 90 | 90 | 90 | 9 |" in report.time_table(tmp_path)
+
+
+def test_unfiltered_row_takes_the_period_of_its_run(tmp_path):
+    folder = tmp_path / "filter" / "none"
+    figures = {"delay_ps": 450, "delay_rise_ps": 450, "delay_fall_ps": 400, "wl_rise_ps": 130,
+               "wl_fall_ps": 110, "vdd_int_before": 1.2, "rest_drop_mv": 0, "sag_mv": 0,
+               "access_charge_pc": 0.6, "vdd_int_min_v": 1.19}
+    for corner in report.CORNERS:
+        for bench, names in (("delay", figures), ("droop", {"delay_increase_pct": 30, "vdd_int_min_v": 1.0})):
+            run = folder / f"{bench}-{corner}"
+            run.mkdir(parents=True)
+            (run / "figures.txt").write_text("".join(f"{name} {value}\n" for name, value in names.items()))
+            (run / "deck.sp").write_text("* 16 accesses alternating addresses 0 and 63 every 10000 ps\n")
+    (folder / "rowdec6.spice").write_text(".subckt filter vdd vdd_int vss\nRfilter vdd vdd_int 1m\n.ends\n")
+    devices = {"tt": {"pmos_cap_vdd_ff_per_um2": 12.5, "mim_cap_ff_per_um2": 1.5, "pmos_leak_na_per_um2": 0.08}}
+    row = [line for line in report.filter_table(tmp_path, devices) if line.startswith("| none ")]
+    assert len(row) == 1 and row[0].startswith("| none | none | 0 | 0 | 100 |"), row
 
 
 def test_report_refuses_a_missing_run(tmp_path):
@@ -322,6 +432,64 @@ def test_hand_values_of_a_filter(tmp_path):
     assert row["rest_hand_mv"] == pytest.approx(0.6e-12 * 200e6 * 80 * 1e3)
     assert row["area"] == pytest.approx(50 * 143)
     assert row["leakage"] == pytest.approx(50 * 143 * 0.08)
+
+
+@pytest.mark.parametrize("bare", [(), ("ss",), ("tt", "ff")])
+def test_rail_runs_without_the_series_resistor_are_marked(tmp_path, bare):
+    folders = []
+    for corner in report.CORNERS:
+        folder = tmp_path / f"droop_rail-{corner}"
+        folder.mkdir()
+        resistor = "" if corner in bare else "Rdrivers drivers_source vdd_drivers 10m\n"
+        (folder / "deck.sp").write_text(f"* droop_rail\nVdrivers drivers_source 0 {{vdd}}\n{resistor}")
+        folders.append(folder)
+    assert report.rail_note(folders) == (" (no series R)" if bare else "")
+
+
+def quiet_runs(root, increases):
+    folder = root / "check" / "no_aggressor"
+    for bench in ("droop", "droop_rail"):
+        for corner in report.CORNERS:
+            run = folder / f"{bench}-{corner}"
+            run.mkdir(parents=True)
+            value = increases.get((bench, corner), 0.01)
+            (run / "figures.txt").write_text(f"delay_increase_pct {value}\nvdd_int_min_v 1.1\n")
+
+
+@pytest.mark.parametrize("value, holds", [(0.0999, True), (-0.0999, True), (0.1001, False), (-0.1001, False)])
+def test_droop_without_aggressor_must_vanish(tmp_path, value, holds):
+    quiet_runs(tmp_path, {("droop_rail", "ss"): value})
+    if holds:
+        lines = report.quiet_table(tmp_path)
+        row = next(line for line in lines if line.startswith("| `droop_rail` |"))
+        print(row)
+        assert row.count("|") == 5, "one cell for each corner"
+        assert row.split("|")[3].strip() == f"{value:.3f}", "the SS cell holds the SS run's figure"
+    else:
+        with pytest.raises(report.StudyError, match="droop_rail at ss without the aggressor"):
+            report.quiet_table(tmp_path)
+
+
+def test_droop_without_aggressor_needs_every_run(tmp_path):
+    quiet_runs(tmp_path, {})
+    (tmp_path / "check" / "no_aggressor" / "droop-ff" / "figures.txt").unlink()
+    with pytest.raises(report.StudyError, match="did not finish"):
+        report.quiet_table(tmp_path)
+
+
+def test_committed_deck_refuses_another_aggressor(tmp_path):
+    done = subprocess.run(["tclsh", str(STUDY / "write.tcl"), str(SIZES), str(CONSTANTS), str(tmp_path),
+                           "-corners", "tt", "-benches", "droop", "-aggressor", "0",
+                           "-decks", str(ROOT / "benches" / "study")], capture_output=True, text=True)
+    assert done.returncode != 0 and "cannot take -aggressor 0" in done.stderr
+
+
+def test_aggressor_at_zero_reaches_the_deck(tmp_path):
+    write_runs(tmp_path, "-corners", "tt", "-benches", "droop", "-aggressor", "0")
+    deck = (tmp_path / "droop-tt" / "deck.sp").read_text()
+    source = next(line for line in deck.splitlines() if line.startswith("Iaggressor"))
+    print(source[:120])
+    assert "120m" not in source and "0m" in source
 
 
 def test_filter_without_its_netlist_fails(tmp_path):

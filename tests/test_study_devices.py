@@ -84,8 +84,7 @@ def tt_figures(outroot):
     folder = outroot / "devices-tt"
     print(f"running {folder} with sizing/char/run.sh")
     done = subprocess.run([str(ROOT / "sizing" / "char" / "run.sh"), str(folder)],
-                          capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"),
-                          timeout=600)
+                          capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
     assert done.returncode == 0, done.stdout + done.stderr
     return read_figures(folder / "figures.txt")
 

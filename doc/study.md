@@ -14,17 +14,17 @@ The decoder uses a five-stage path. Each address pin drives a literal driver dir
 | rated access rate | 200 MHz |
 | address skew between the groups | below 50 ps |
 
-`sizing/rowdec6.tcl` takes this topology as its default and writes the stage sizes into `sizing/rowdec6_wl32.tcl`. The stage sizes are 8, 3.58, 12.17, 1.89 and 6.02 minimum inverters in the low group, and 8, 3.34, 10.65, 1.89 and 6.02 in the high group.
+`sizing/rowdec6.tcl` takes this topology as its default and writes the stage sizes into `sizing/rowdec6_wl32.tcl`. The stage sizes are 8, 3.59, 12.28, 1.87 and 5.99 minimum inverters in the low group, and 8, 3.34, 10.68, 1.87 and 5.99 in the high group.
 
-With the filter of kit devices the chosen design gives 518 ps at SS on the `delay` bench's transitions (run `kit/c100_r80`), and a change between lines on neighbouring tracks gives 522 ps (run `transition/to27`). That is 13% inside the 600 ps limit but 2% above the 510 ps design target. The droop increase is at most 5.7% with the kit filter, inside the 12% target at every corner, and the glitch is at most 0.7% of `vdd` at 30 ps of skew. The attempts on the delay target are listed under Topologies.
+With the filter of kit devices the chosen design gives 519 ps at SS on the `delay` bench's transitions (run `kit/c100_r80`), and a change between lines on neighbouring tracks gives 524 ps with the ideal filter (run `transition/to27`). That is 13% inside the 600 ps limit but 2% above the 510 ps design target. The droop increase is at most 5.7% with the kit filter, inside the 12% target at every corner, and the glitch is at most 0.7% of `vdd` at 30 ps of skew. The attempts on the delay target are listed under Topologies.
 
-Every figure below names its run, a folder under `build/study/runs/` that `make study` wrote at the working tree of issue 4. `study/results.md` holds every table, generated from those runs by `study/report.py`. All runs are on schematic netlists with the wiring estimate, so none of them includes the layout's own parasitics.
+Every figure below names its run, a folder under `build/study/runs/` that `make study` wrote at the working tree of issue 16, after the Metal2 line at the track space took Magic's extracted figure (Sizing, section Known misses). `study/results.md` holds every table, generated from those runs by `study/report.py`. All runs are on schematic netlists with the wiring estimate, so none of them includes the layout's own parasitics.
 
 ## Netlists and benches
 
 `study/decoder.tcl` types out the whole decoder as one flat netlist from a sizes file of `sizing/rowdec6.tcl`. It holds the twelve literal drivers, both predecoders, the `en` buffer, all 64 rows and the line field, with every gate typed out as kit devices of the sized widths. The supply filter sits between the `vdd` pin and `vdd_int`, and the logic runs from `vdd_int`.
 
-Each predecoded line and `en` have a Metal2 track of their own. No two lines of one group that differ in one bit sit side by side. Each track has a node at every pair of rows, a series resistor between nodes, a coupling capacitor to its neighbour where the neighbour runs beside it, and the fringe of a lone edge where it does not. The line drivers sit at mid-height, so a low-group line runs both ways from its driver to rows j and j + 56, and a high-group line runs one way to its eight rows. The capacitances per um come from `sizing/sg13g2.tcl` through `emprow::sizing::track_wire`, at the track space of the sizes file, so a low-group line carries 25.2 fF at SS. The literal lines are 20 um long with four taps.
+Each predecoded line and `en` have a Metal2 track of their own. No two lines of one group that differ in one bit sit side by side. Each track has a node at every pair of rows, a series resistor between nodes, a coupling capacitor to its neighbour where the neighbour runs beside it, and the fringe of a lone edge where it does not. The line drivers sit at mid-height, so a low-group line runs both ways from its driver to rows j and j + 56, and a high-group line runs one way to its eight rows. The capacitances per um come from `sizing/sg13g2.tcl` through `emprow::sizing::track_wire`, at the track space of the sizes file, so a low-group line carries 26.7 fF at SS. The literal lines are 20 um long with four taps.
 
 `study/write.tcl` writes one run folder per bench and corner, with the deck, its corner lines and a copy of the kit's `.spiceinit` with one thread. `study/run.sh` runs one folder and keeps the `name = value` lines of the measures. A failed measure, an ngspice error or a run that prints nothing fails the run. The prototype decks of the chosen settings are committed in `benches/study/`, and `make check` runs each of them once at TT with the chosen filter.
 
@@ -39,9 +39,9 @@ Every address pin is driven by an inverter of four minimum sizes (Wn 1.2 um, Wp 
 
 The access charge is the charge that the `vdd` pin delivers over one period around the 0 to 63 access. The sag is the drop of `vdd_int` during that access below its level just before it. The resting drop is the distance of `vdd_int` from `vdd` just before that access, after the train has run for 80 ns (ten time constants of the chosen filter).
 
-In the `droop` deck a 1 ohm resistor feeds the block and the address drivers from an ideal source, and the aggressor draws 120 mA through it for 2 ns, with 100 ps edges. The address edge comes 0.2, 1.0, 1.8 and 2.0 ns after the droop starts, on accesses eight periods apart. Each drooped access is compared with the same access two periods earlier, after the rail has recovered for six periods, and `delay_increase_pct` is the largest increase. `droop_rail` moves the address drivers to an ideal supply, so its figure is the rail term alone, and the difference between the two decks is the input term. With the aggressor set to zero, an early version of the `droop_rail` deck gave increases within 0.05%.
+In the `droop` deck a 1 ohm resistor feeds the block and the address drivers from an ideal source, and the aggressor draws 120 mA through it for 2 ns, with 100 ps edges. The address edge comes 0.2, 1.0, 1.8 and 2.0 ns after the droop starts, on accesses eight periods apart. Each drooped access is compared with the same access two periods earlier, after the rail has recovered for six periods, and `delay_increase_pct` is the largest increase. `droop_rail` moves the address drivers to an ideal supply, so its figure is the rail term alone, and the difference between the two decks is the input term. With the aggressor set to zero, the kit filter's `droop` and `droop_rail` decks give increases of at most 0.08% at every corner (runs `check/no_aggressor`), and the study's report fails if one passes 0.1%.
 
-Two ngspice 45 stops had to be worked round. Two runs whose stop time sat on the 20 ps step grid ended with "timestep too small" at the stop time, so every deck now stops 7 ps past the grid. The ideal supply of the address drivers in `droop_rail` stopped the TT run the same way at 221 ns, in the middle of the run, so it now has 10 mohm in series. The runs of `make study` below have the stop margin but not the resistor, and their `droop_rail` runs all finished. A rerun of the stopped TT deck with the resistor passed the point where it had stopped.
+Two ngspice 45 stops had to be worked round. Two runs whose stop time sat on the 20 ps step grid ended with "timestep too small" at the stop time, so every deck now stops 7 ps past the grid. The ideal supply of the address drivers in `droop_rail` stopped the TT run the same way at 221 ns, in the middle of the run, so it now has 10 mohm in series. The runs of `make study` below have both the stop margin and the resistor, and all of them finished.
 
 ## Topologies
 
@@ -52,17 +52,17 @@ Each topology was sized by `sizing/rowdec6.tcl` with the options shown and simul
 | reference | `-first 1 -buffer 1 -skew 1 -row_skew 1 -space 0.21` | 0.55 | 874 | 507 / 805 / 333 | 755 / 805 | 126 / 190 / 88 | 0.9 / 0.3 / 3.7 | 10.2 / 13.3 / 8.0 |
 | first8 | `-first 8 -buffer 1 -skew 1 -row_skew 1 -space 0.21` | 1.52 | 617 | 374 / 586 / 250 | 545 / 586 | 92 / 138 / 67 | 3.6 / 0.8 / 17.5 | 11.8 / 14.9 / 9.6 |
 | first8_skew | `-first 8 -buffer 1 -skew 0.6 -row_skew 0.6 -space 0.21` | 1.40 | 628 | 460 / 718 / 305 | 514 / 718 | 93 / 140 / 67 | 96.3 / 89.9 / 97.3 | 12.2 / 15.5 / 9.8 |
-| first8_split | `-first 8 -buffer 1 -skew 1.3 -row_skew 0.6 -space 0.63` | 1.38 | 585 | 382 / 596 / 256 | 503 / 596 | 87 / 130 / 64 | 2.9 / 0.6 / 23.6 | 12.0 / 15.3 / 9.7 |
-| five_skew | `-first 8 -buffer 0 -skew 0.6 -row_skew 0.6 -space 0.42` | 0.51 | 607 | 453 / 702 / 299 | 471 / 702 | 103 / 160 / 74 | 87.8 / 59.9 / 91.5 | 5.2 / 6.3 / 3.6 |
-| five_split | `-first 8 -buffer 0 -skew 1.3 -row_skew 0.6 -space 0.63` | 0.58 | 583 | 377 / 586 / 251 | 486 / 586 | 99 / 152 / 70 | 0.6 / 0.3 / 4.0 | 5.2 / 6.2 / 3.5 |
-| five_nand2 | `-first 8 -buffer 0 -row nand2 -skew 1.3 -row_skew 0.6 -space 0.63` | 0.55 | 566 | 371 / 577 / 247 | 487 / 577 | 96 / 146 / 68 | 3.3 / 0.5 / 14.6 | 5.5 / 6.4 / 3.7 |
-| five (chosen) | `-first 8 -buffer 0 -skew 1.6 -row_skew 1.0 -space 0.63` | 0.61 | 584 | 328 / 516 / 222 | 516 / 511 | 97 / 144 / 69 | 0.3 / 0.1 / 0.7 | 5.1 / 6.2 / 3.8 |
+| first8_split | `-first 8 -buffer 1 -skew 1.3 -row_skew 0.6 -space 0.63` | 1.38 | 586 | 383 / 597 / 257 | 504 / 597 | 87 / 130 / 64 | 2.8 / 0.5 / 23.0 | 12.0 / 15.3 / 9.7 |
+| five_skew | `-first 8 -buffer 0 -skew 0.6 -row_skew 0.6 -space 0.42` | 0.51 | 608 | 453 / 703 / 300 | 472 / 703 | 104 / 161 / 75 | 87.9 / 59.6 / 91.4 | 5.2 / 6.3 / 3.6 |
+| five_split | `-first 8 -buffer 0 -skew 1.3 -row_skew 0.6 -space 0.63` | 0.58 | 585 | 378 / 587 / 251 | 488 / 587 | 99 / 153 / 70 | 0.6 / 0.3 / 3.7 | 5.2 / 6.2 / 3.7 |
+| five_nand2 | `-first 8 -buffer 0 -row nand2 -skew 1.3 -row_skew 0.6 -space 0.63` | 0.56 | 568 | 371 / 578 / 248 | 488 / 578 | 95 / 146 / 68 | 3.0 / 0.5 / 13.9 | 5.5 / 6.4 / 3.7 |
+| five (chosen) | `-first 8 -buffer 0 -skew 1.6 -row_skew 1.0 -space 0.63` | 0.61 | 586 | 328 / 518 / 222 | 518 / 512 | 97 / 144 / 69 | 0.3 / 0.1 / 0.7 | 5.1 / 6.2 / 3.7 |
 
 The reference sizing misses the limit by a third. A first stage of 8 minimum inverters, within the 16 fF pin budget, brings the SS delay to 586 ps, but the input buffer of 8 and literal drivers of 24 nearly triple the access charge. Without skew the fast literal lines also let the 30 ps of pin skew through, and the glitch reaches 17.5% at FF. The six-stage paths lose 12 to 15% under droop at SS, against about 6% for the five-stage ones with the same filter. Those runs did not separate the rail and input terms.
 
-The skew works on the two edges in opposite ways. The rising selected wordline is pulled down through the NMOS stacks of both NAND gates, and the falling deselected wordline is pulled up through their PMOS devices. On a one-bit address change the old predecode gate and the old row gate each have a single PMOS turned on, so that edge is slowest on a one-bit change, and the `delay` bench times 0 to 1 and 0 to 8 for that reason. A pull-up skew below 1 (`first8_skew`, `five_skew`) speeds the rise but lets the old line fall late while the new one rises early, so that a third row is decoded for a moment and the glitch reaches 60 to 97% of `vdd`. A split skew of 1.3 and 0.6 keeps the glitch low but leaves the fall at 586 ps. A skew of 1.6 in the predecode gates and 1.0 in the row gate brings the two edges within 5 ps of each other.
+The skew works on the two edges in opposite ways. The rising selected wordline is pulled down through the NMOS stacks of both NAND gates, and the falling deselected wordline is pulled up through their PMOS devices. On a one-bit address change the old predecode gate and the old row gate each have a single PMOS turned on, so that edge is slowest on a one-bit change, and the `delay` bench times 0 to 1 and 0 to 8 for that reason. A pull-up skew below 1 (`first8_skew`, `five_skew`) speeds the rise but lets the old line fall late while the new one rises early, so that a third row is decoded for a moment and the glitch reaches 60 to 97% of `vdd`. A split skew of 1.3 and 0.6 keeps the glitch low but leaves the fall at 587 ps. A skew of 1.6 in the predecode gates and 1.0 in the row gate brings the two edges within 6 ps of each other.
 
-Leaving out the input buffer costs nothing in delay against the six-stage path with the same first stage, skews and track space (596 ps for `first8_split`, 586 ps for `five_split`), and it cuts the access charge from 1.38 to 0.58 pC, because the pins' first stage is the literal driver of 8 and no longer a literal driver of about 22 behind the buffer. That more than halves the filter capacitance that a given sag needs. A NAND2 row gate with `en` moved into the high group's predecode gate, a NAND4 (`five_nand2`), gains 9 ps at SS against `five_split` but glitches 14.6% at FF.
+Leaving out the input buffer costs nothing in delay against the six-stage path with the same first stage, skews and track space (597 ps for `first8_split`, 587 ps for `five_split`), and it cuts the access charge from 1.38 to 0.58 pC, because the pins' first stage is the literal driver of 8 and no longer a literal driver of about 22 behind the buffer. That more than halves the filter capacitance that a given sag needs. A NAND2 row gate with `en` moved into the high group's predecode gate, a NAND4 (`five_nand2`), gains 9 ps at SS against `five_split` but glitches 13.9% at FF.
 
 ### Attempts on the 510 ps target
 
@@ -71,11 +71,11 @@ The design target is 510 ps at SS with the filter's own sag. It is not reached o
 | attempt | what was changed | delay at SS |
 |---|---|---|
 | 1 | first stage of 8 in the six-stage path, no skew (`topology/first8`) | 586 ps, glitch 17.5% at FF |
-| 2 | five stages, skew 1.3 and 0.6, tracks at 0.63 um (`topology/five_split`) | 586 ps, set by the falling wordline |
-| 3 | five stages, skew 1.6 and 1.0 (`topology/five`, `filter/c200_r40`) | 516 ps with 100 pF, 510.3 ps with 200 pF and 40 ohm |
+| 2 | five stages, skew 1.3 and 0.6, tracks at 0.63 um (`topology/five_split`) | 587 ps, set by the falling wordline |
+| 3 | five stages, skew 1.6 and 1.0 (`topology/five`, `filter/c200_r40`) | 518 ps with 100 pF, 511.9 ps with 200 pF and 40 ohm |
 | 4 | the topology of attempt 3 with the tracks at 0.84 um, sized before the sizing credited skewed gates with their stronger pull-up, unfiltered, after a train of two accesses (exploratory run outside `make study`) | 504 ps, against 509 ps at 0.63 um in the same run |
 
-The best figure is 510.3 ps on the bench's own transitions, and the neighbouring-track change of 0 to 27 adds about 6 ps to each of them (see Transition classes). The `delay` row of the specification keeps 13% of margin at SS. Attempt 4 suggests that wider tracks and the larger filter together would reach the target on the schematic, at 3.6 um more width of the line field and another 7,300 um2 of capacitor. The row stays open in `signoff/pending` with the best figure, because the target applies to the extracted decoder and the layout's own parasitics will add to every figure here.
+The best figure is 511.9 ps on the bench's own transitions, and the neighbouring-track change of 0 to 27 adds about 6 ps to each of them (see Transition classes). The `delay` row of the specification keeps 13% of margin at SS. Attempt 4 suggests that wider tracks and the larger filter together would reach the target on the schematic, at 3.6 um more width of the line field and another 7,300 um2 of capacitor. The row stays open in `signoff/pending` with the best figure, because the target applies to the extracted decoder and the layout's own parasitics will add to every figure here.
 
 ## Supply filter
 
@@ -83,22 +83,24 @@ Each filter was simulated on the chosen topology (runs `filter/NAME`). The hand 
 
 | filter | C pF | R ohm | tau ns | access MHz | sag SS mV (Q/C) | rest drop SS mV (QfR) | delay TT / SS / FF ps | droop % TT / SS / FF | worst droop | rail term % TT / SS / FF | area um2 | PMOS leakage TT nA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| c100_r120 | 100 | 120 | 12.0 | 200 | 5.0 (6.1) | 12.2 (14.5) | 329 / 522 / 224 | 3.5 / 4.3 / 2.5 | 4.3 at SS | not run | 7300 | 566 |
-| c100_r40 | 100 | 40 | 4.0 | 200 | 4.9 (6.1) | 2.7 (4.9) | 327 / 511 / 220 | 9.2 / 10.9 / 6.8 | 10.9 at SS | not run | 7300 | 566 |
-| c100_r80 | 100 | 80 | 8.0 | 200 | 5.0 (6.1) | 7.4 (9.7) | 328 / 516 / 222 | 5.1 / 6.2 / 3.8 | 6.2 at SS | 4.9 / 6.0 / 4.0 | 7300 | 566 |
-| c100_r80_f100 | 100 | 80 | 8.0 | 100 | 5.4 (6.2) | 2.6 (4.9) | 327 / 513 / 220 | 5.3 / 6.2 / 4.1 | 6.2 at SS | not run | 7300 | 566 |
-| c200_r40 | 200 | 40 | 8.0 | 200 | 2.5 (3.1) | 3.7 (4.9) | 327 / 510 / 220 | 5.1 / 6.1 / 3.8 | 6.1 at SS | not run | 14550 | 1129 |
-| c25_r320 | 25 | 320 | 8.0 | 200 | 18.4 (23.7) | 29.3 (38.0) | 349 / 556 / 237 | 5.1 / 6.2 / 3.6 | 6.2 at SS | not run | 1850 | 144 |
-| c50_r160 | 50 | 160 | 8.0 | 200 | 9.7 (12.1) | 14.8 (19.3) | 334 / 529 / 226 | 5.1 / 6.2 / 3.7 | 6.2 at SS | not run | 3650 | 283 |
-| none | none | 0 | 0 | 200 | 0.0 | 0.0 | 326 / 508 / 219 | 26.8 / 34.3 / 20.5 | 34.3 at SS | 26.6 / 34.2 / 20.3 | 0 | 0 |
+| c100_r120 | 100 | 120 | 12.0 | 200 | 5.0 (6.1) | 12.2 (14.6) | 330 / 523 / 224 | 3.5 / 4.2 / 2.5 | 4.2 at SS | not run | 7300 | 566 |
+| c100_r40 | 100 | 40 | 4.0 | 200 | 5.0 (6.1) | 2.7 (4.9) | 327 / 513 / 221 | 9.2 / 11.0 / 6.8 | 11.0 at SS | not run | 7300 | 566 |
+| c100_r80 | 100 | 80 | 8.0 | 200 | 5.0 (6.1) | 7.4 (9.8) | 328 / 518 / 222 | 5.1 / 6.2 / 3.7 | 6.2 at SS | 4.9 / 6.0 / 4.0 | 7300 | 566 |
+| c100_r80_f100 | 100 | 80 | 8.0 | 100 | 5.4 (6.2) | 2.7 (5.0) | 327 / 514 / 221 | 5.3 / 6.2 / 4.1 | 6.2 at SS | not run | 7300 | 566 |
+| c200_r40 | 200 | 40 | 8.0 | 200 | 2.5 (3.1) | 3.7 (4.9) | 327 / 512 / 220 | 5.1 / 6.1 / 3.7 | 6.1 at SS | not run | 14550 | 1129 |
+| c25_r320 | 25 | 320 | 8.0 | 200 | 18.5 (23.8) | 29.4 (38.2) | 350 / 558 / 237 | 5.1 / 6.2 / 3.6 | 6.2 at SS | not run | 1850 | 144 |
+| c50_r160 | 50 | 160 | 8.0 | 200 | 9.8 (12.1) | 14.8 (19.4) | 335 / 531 / 227 | 5.1 / 6.2 / 3.6 | 6.2 at SS | not run | 3650 | 283 |
+| none | none | 0 | 0 | 200 | 0.0 | 0.0 | 326 / 509 / 219 | 26.8 / 34.2 / 20.5 | 34.2 at SS | 26.6 / 34.1 / 20.3 | 0 | 0 |
 
-The capacitance is set by the sag and the resting drop together, and the time constant by the droop. The sag stays under the 20 mV budget from 50 pF upward (13.7 mV at FF), and at 25 pF it is 26.2 mV at FF. A small capacitor behind the large resistor that keeps 8 ns pays in resting drop, 29 mV at SS with 25 pF, which costs 40 ps against the chosen filter. Above 100 pF the delay gains 6 ps while the area and the leakage double. At 8 ns the droop increase is 5.1%, 6.2% and 3.8% at TT, SS and FF. Halving the time constant raises it to 10.9% at SS, which leaves little of the 12% target, and 12 ns lowers it to 4.3% at the cost of 12 mV of resting drop. Without a filter it is 26.8%, 34.3% and 20.5%, as the planning study found.
+The capacitance is set by the sag and the resting drop together, and the time constant by the droop. The sag stays under the 20 mV budget from 50 pF upward (13.8 mV at FF), and at 25 pF it is 26.3 mV at FF. A small capacitor behind the large resistor that keeps 8 ns pays in resting drop, 29 mV at SS with 25 pF, which costs 40 ps against the chosen filter. Above 100 pF the delay gains 6 ps while the area and the leakage double. At 8 ns the droop increase is 5.1%, 6.2% and 3.7% at TT, SS and FF. Halving the time constant raises it to 11.0% at SS, which leaves little of the 12% target, and 12 ns lowers it to 4.2% at the cost of 12 mV of resting drop. Without a filter it is 26.8%, 34.2% and 20.5%, as the planning study found.
 
-The simulated sag lies 13 to 18% below Q/C. The charge of one access is drawn in well under a nanosecond, so the resistor returns only a little of it during the access, and the capacitance of the logic's own nodes on `vdd_int` adds to the filter's. The simulated resting drop lies about 25% below Q x f x R, because it is read just before an access, at the top of the ripple, while Q x f x R is the mean drop.
+With the 8 ns filter of 100 pF the simulated sag lies 13%, 18% and 10% below Q/C at TT, SS and FF (run `filter/c100_r80`). The charge of one access is drawn in well under a nanosecond, so the resistor returns only a little of it during the access, and the capacitance of the logic's own nodes on `vdd_int` adds to the filter's. The simulated resting drop lies about 25% below Q x f x R at SS, because it is read just before an access, at the top of the ripple, while Q x f x R is the mean drop.
 
-The rail term is nearly the whole droop increase. With the address drivers on an ideal supply (`droop_rail`) the increase is 4.9%, 6.0% and 4.0% against 5.1%, 6.2% and 3.8% with them on the drooping node (run `filter/c100_r80`), so the input term is 0.2% or less. In the five-stage path the complement pin of a bit drives the literal driver of the other sense, and the runs do not show which of the two pins' edges sets the small input term.
+`tests/test_study.py` holds both on the committed `delay` deck with the kit filter at TT, SS and FF on every CI run: the sag within 0.70 to 1.00 of Q/C and the resting drop within 0.65 to 1.00 of Q x f x R, with R and C worked out from the kit devices in the deck's netlist and the corner's figures in `study/filter_devices.tcl`, and f from the deck's period, so that half or twice either figure fails. In the `make check` run at the working tree of issue 16 the sag came out at 0.868, 0.820 and 0.892 of Q/C and the resting drop at 0.764, 0.783 and 0.746 of Q x f x R at TT, SS and FF, so no corner is a known miss.
 
-The resistor is an `rppd`, because its resistance moves by +12% at SS and -10% at FF (`study/filter_devices.tcl`), against +48% and -31% for `rsil`, whose temperature coefficient is 3100 ppm/K. With the PMOS and MIM spread of the same file, the time constant works out at about 7.3 ns at FF and 8.7 ns at SS. At 100 MHz the resting drop falls from 7.4 to 2.6 mV at SS (run `filter/c100_r80_f100`), which gains 4 ps, so the rating of 200 MHz costs little.
+The rail term is nearly the whole droop increase. With the address drivers on an ideal supply (`droop_rail`) the increase is 4.9%, 6.0% and 4.0% against 5.1%, 6.2% and 3.7% with them on the drooping node (run `filter/c100_r80`), so the input term lies between -0.3% and 0.2%. In the five-stage path the complement pin of a bit drives the literal driver of the other sense, and the runs do not show which of the two pins' edges sets the small input term.
+
+The resistor is an `rppd`, because its resistance moves by +12% at SS and -10% at FF (`study/filter_devices.tcl`), against +48% and -31% for `rsil`, whose temperature coefficient is 3100 ppm/K. With the PMOS and MIM spread of the same file, the time constant works out at about 7.3 ns at FF and 8.7 ns at SS. At 100 MHz the resting drop falls from 7.4 to 2.7 mV at SS (run `filter/c100_r80_f100`), which gains 4 ps, so the rating of 200 MHz costs little.
 
 The chosen filter takes 7,300 um2 and leaks about 570 nA at TT in its PMOS capacitors, which alone is past the 200 nA stretch row of the specification. The stretch row gates nothing. A filter of MIM alone would meet it, at 66,000 um2 for the same 100 pF. A 50 pF filter halves the area and the leakage at a cost of 13 ps at SS, and a 25 pF filter, which leaks 144 nA, misses the sag budget. The datasheet will state the filter's area and leakage apart from the logic's (`todo:datasheet`).
 
@@ -108,18 +110,18 @@ The chosen design with the filter of kit devices (`rppd`, PMOS and MIM capacitor
 
 | run | TT | SS | FF |
 |---|---|---|---|
-| delay, ps | 328 | 518 | 222 |
+| delay, ps | 328 | 519 | 222 |
 | wordline rise, ps | 97 | 144 | 69 |
 | wordline fall, ps | 85 | 130 | 62 |
 | sag of vdd_int in one access, mV | 6.0 | 5.1 | 6.9 |
 | resting drop at 200 MHz, mV | 8.5 | 8.5 | 8.5 |
 | lowest vdd_int of the delay run, V | 1.185 | 1.066 | 1.304 |
-| access charge, pC | 0.69 | 0.61 | 0.79 |
+| access charge, pC | 0.70 | 0.61 | 0.79 |
 | glitch at 30 ps skew, % | 0.3 | 0.1 | 0.7 |
-| glitch at 40 ps skew, % | 0.5 | 0.2 | 2.0 |
-| glitch at 50 ps skew, % | 0.8 | 0.2 | 11.4 |
-| glitch at 60 ps skew, % | 1.8 | 0.3 | 35.9 |
-| droop increase, % | 5.1 | 5.7 | 4.0 |
+| glitch at 40 ps skew, % | 0.5 | 0.2 | 1.9 |
+| glitch at 50 ps skew, % | 0.8 | 0.2 | 10.8 |
+| glitch at 60 ps skew, % | 1.7 | 0.3 | 35.0 |
+| droop increase, % | 5.0 | 5.7 | 4.0 |
 | droop increase, drivers on an ideal supply, % | 4.8 | 5.5 | 4.2 |
 
 The glitch at FF passes 10% between 40 and 50 ps of skew between the address groups, so the datasheet must state a skew below 50 ps, and the `glitch` bench will run at that skew (`todo:bench-glitch`). The second review's limit of about 62 ps was measured on a slower path at TT. The resting drop is 8.5 mV at every corner, because the `rppd` resistance and the access charge move in opposite directions.
@@ -130,23 +132,27 @@ The `delay` bench times 0 to 63, 0 to 1 and 0 to 8. The other classes of the des
 
 | transition | changes | rise, ps | fall, ps |
 |---|---|---|---|
-| 0 to 63, 0 to 1 and 0 to 8 (the `delay` bench) | every bit, and one bit of each group alone | 516 | 511 |
-| 0 to 7 | all bits of the low group | 500 | 410 |
-| 0 to 56 | all bits of the high group | 504 | 427 |
-| 0 to 9 | one bit of each group | 505 | 441 |
-| 0 to 27 | lines on neighbouring tracks swap in both groups | 522 | 379 |
+| 0 to 63, 0 to 1 and 0 to 8 (the `delay` bench) | every bit, and one bit of each group alone | 518 | 512 |
+| 0 to 7 | all bits of the low group | 502 | 411 |
+| 0 to 56 | all bits of the high group | 506 | 428 |
+| 0 to 9 | one bit of each group | 507 | 442 |
+| 0 to 27 | lines on neighbouring tracks swap in both groups | 524 | 380 |
 
 The change from 0 to 27 is the worst found, 6 ps above the `delay` bench's set, because the old and the new line of each group sit on neighbouring tracks and switch in opposite directions. The prototype `delay` deck does not time it. The transitions of the sign-off bench will be chosen on the extracted netlist (`todo:sweep`, `todo:bench-delay`), and this class must be among them.
 
-Halving the wordline driver, as the planted fault of design review R3 will do, gives these delays (run `fault/driver_halved` against `filter/c100_r80`). The hand value is tp0 x h / 2 with the last stage's effort h = 3.19 from `sizing/rowdec6_wl32.tcl`.
+Halving the wordline driver, as the planted fault of design review R3 will do, gives these delays (run `fault/driver_halved` against `filter/c100_r80`). The hand value is tp0 x h / 2 with the last stage's effort h = 3.20 from `sizing/rowdec6_wl32.tcl`. The second simulation is the short deck of `study/driver.tcl` (runs `fault/driver_short`): the low group's line driver on its loaded line, the row gate and the wordline driver on `wl32`, at full and at half width from one shaped edge, timed from the row gate's input.
 
-| corner | delay, ps | halved, ps | added, ps | tp0 x h / 2, ps |
-|---|---|---|---|---|
-| TT | 328 | 341 | 13 | 23 |
-| SS | 516 | 536 | 20 | 37 |
-| FF | 222 | 229 | 7 | 16 |
+| corner | delay, ps | halved, ps | added, ps | short deck added, ps | short deck / study | tp0 x h / 2, ps | hand / study |
+|---|---|---|---|---|---|---|---|
+| TT | 328 | 342 | 13.4 | 12.4 | 0.92 | 23.6 | 1.76 |
+| SS | 518 | 537 | 19.0 | 23.7 | 1.25 | 37.3 | 1.97 |
+| FF | 222 | 229 | 7.0 | 8.4 | 1.20 | 15.6 | 2.23 |
 
-The simulation adds about half of the hand value. The faulted decoder still meets the 600 ps row by a wide margin. The 20 ps that it adds at SS is 3.9%, just past the 3% guard band of a datasheet goal, so only the goal can catch it, with 0.9% to spare. The fault's entry on `spec:delay` will stay in `signoff/pending`, as design review R3 foresees.
+The two simulations agree within 15% at TT. At SS and FF the short deck adds 25% and 20% more, because the whole path's worse edge moves from the rising wordline to the falling one when the driver is halved. At SS the full path rises in 518 ps and falls in 512 ps, and halving the driver adds 16.0 ps to the rise and 25.2 ps to the fall, so the worse edge goes from 518 to 537 ps, 19.0 ps more. The short deck gives the worse edge's own added delay, 23.7 ps, within 6% of the study's 25.2 ps on the fall. `study/report.py` fails the study when a ratio lies more than 15% from 1 and is not a listed known miss, or lies outside the band of its known miss. The two at SS and FF are listed at 1.23 and 1.18, each within 0.05.
+
+The simulations add about half of the hand value, which is listed as a known miss at every corner (1.76 within 0.1 at TT, 1.94 within 0.12 at SS, 2.2 within 0.12 at FF). The short deck's held chain, which gives the halved driver the input edge of the full one, splits the added delay in two (`study/results.md`, section Wordline driver halved). The doubled load costs the last stage about 0.77 tp0 x h, not tp0 x h, because no stage after it sees its slower edge, while the row gate, whose load halves, gives back about tp0 x h / 2 (1.02 to 1.09 times it). The hand value counts the whole tp0 x h as the cost, so it comes out at nearly twice the difference of the two.
+
+The faulted decoder still meets the 600 ps row by a wide margin. The 19 ps that it adds at SS is 3.7%, past the 3% guard band of a datasheet goal, so only the goal can catch it, with 0.7% to spare. The fault's entry on `spec:delay` will stay in `signoff/pending`, as design review R3 foresees.
 
 ## Design review of the five-stage path
 
@@ -155,8 +161,8 @@ Leaving out the input buffer changes the stage count, so every finding of Design
 | id | what the change does to it | covered by |
 |---|---|---|
 | R1 | The pins' first stage is the literal driver of 8, where the six-stage path with the same first stage drives literal drivers of about 22 behind the buffer. The access charge falls from 1.38 to 0.58 pC at SS with the same skews. | the charge and sag of every topology and filter |
-| R2 | A drooping pin now drives the literal driver directly, with no buffer to restore its level. The input term comes out at 0.2% or less. | `filter/c100_r80` and `kit/c100_r80`, `droop` against `droop_rail` |
-| R3 | The wordline driver is stage 5. Halving it adds 20 ps at SS, about half of tp0 x h / 2. | `fault/driver_halved` |
+| R2 | A drooping pin now drives the literal driver directly, with no buffer to restore its level. The input term comes out between -0.3% and 0.2%. | `filter/c100_r80` and `kit/c100_r80`, `droop` against `droop_rail` |
+| R3 | The wordline driver is stage 5. Halving it adds 19 ps at SS, about half of tp0 x h / 2, and 24 ps on the worse edge of the short deck. | `fault/driver_halved`, `fault/driver_short` |
 | R4 | Each group's line keeps its own wire, and the tracks now sit at 0.63 um space. A swap between neighbouring tracks is the worst class found. | `transition/to27` |
 | R5 | Unchanged. | the run times below and in `doc/runs.md` |
 | R6 to R9 | Not touched. The sizing test still holds the reference report's six-stage example. | their own rows in `doc/design_review.rst` |
@@ -170,16 +176,16 @@ Leaving out the input buffer changes the stage count, so every finding of Design
 
 | finding | answer | run |
 |---|---|---|
-| R1 | The capacitor is sized from the access charge, 0.61 pC at SS and 0.78 pC at FF, over the sag. At 100 pF the sag is 5.0 mV at SS and 7.0 mV at FF, inside the 20 mV budget, and the simulated sag lies 13 to 18% below Q/C. The train settles `vdd_int` before the measured access, and the lowest `vdd_int` is 1.066 V at SS with the kit filter. | `filter/*`, `kit/c100_r80` |
+| R1 | The capacitor is sized from the access charge, 0.61 pC at SS and 0.78 pC at FF, over the sag. At 100 pF the sag is 5.0 mV at SS and 7.1 mV at FF, inside the 20 mV budget, and the simulated sag lies 10 to 18% below Q/C over the three corners. `tests/test_study.py` holds the sag and the resting drop to their hand values at TT, SS and FF on every CI run. The train settles `vdd_int` before the measured access, and the lowest `vdd_int` is 1.066 V at SS with the kit filter. | `filter/*`, `kit/c100_r80` |
 | R2 | The droop increase is the rail term plus the input term, 6.0% and 0.2% at SS with the 8 ns filter, 6.2% in all, against the 12% target. With the kit filter it is 5.7% at SS. | `filter/c100_r80`, `kit/c100_r80` |
-| R3 | Halving the wordline driver adds 20 ps at SS against the hand value tp0 x h / 2 of 37 ps, so the faulted decoder still meets the 600 ps row. | `fault/driver_halved` |
-| R4 | The low-group line carries 160 um of track at 0.63 um space, 25.2 fF at SS. The worst class at SS is a swap between neighbouring tracks in both groups, 522 ps. | `transition/*` |
-| R5 | Each prototype deck runs in 48 to 177 s on one core at SS, and the droop alignments share one deck. | `build/study/timed` |
+| R3 | Halving the wordline driver adds 19 ps at SS against the hand value tp0 x h / 2 of 37 ps and 24 ps in the short deck, so the faulted decoder still meets the 600 ps row. | `fault/driver_halved`, `fault/driver_short` |
+| R4 | The low-group line carries 160 um of track at 0.63 um space, 26.7 fF at SS. The worst class at SS is a swap between neighbouring tracks in both groups, 524 ps. | `transition/*` |
+| R5 | Each prototype deck runs in 48 to 177 s on one core at SS, and the droop alignments share one deck. | `build/study/timed` at the working tree of issue 4 |
 | R10 | PMOS capacitance leaks 0.078 nA/um2 at TT against 0.42 for NMOS, so 100 pF leaks about 570 nA as PMOS with MIM above it and about 3 uA as NMOS. | `study/filter_devices.tcl` |
 
 ## Run time on one core
 
-Each committed prototype deck was run once at SS with the kit filter, each on an idle core of its own with one thread (`build/study/timed`, four runs at once).
+Each committed prototype deck was run once at SS with the kit filter, each on an idle core of its own with one thread (`build/study/timed` at the working tree of issue 4, four runs at once). The committed decks have not changed since, but the study netlist that they include now carries the Metal2 figures of the track space, and they were not timed again.
 
 | deck | run time at SS |
 |---|---|
@@ -188,13 +194,13 @@ Each committed prototype deck was run once at SS with the kit filter, each on an
 | `droop` | 168 s |
 | `droop_rail` | 177 s |
 
-Inside `make study`, with eight runs at a time on eight cores and the CI job on two of them, the longest runs took 195 s (`delay`), 73 s (`glitch`), 335 s (`droop`) and 196 s (`droop_rail`). The whole study of 154 runs takes about an hour on six to eight cores.
+In the `make study` run at the working tree of issue 16, with five runs at a time on five cores (`JOBS=5`, held by `taskset`) while the characterisation runs and `make check` used the other three, the longest runs took 144 s (`delay`), 50 s (`glitch`), 297 s (`droop`), 173 s (`droop_rail`) and 16 s (the short deck of the halved driver). Its 163 runs took 57 minutes.
 
 ## Limits of the study
 
 - Every figure is on the schematic with the wiring estimate. The layout adds diffusion and local wiring to every node, so the extracted delay will be larger.
-- The Metal2 coupling follows Magic's extraction. The kit's OpenRCX tables give twice as much (`sizing/comparison.md`), so a layout extracted with them would carry more line capacitance than this study assumes.
+- The Metal2 line load follows Magic's extraction at the track space. The kit's OpenRCX tables give twice Magic's coupling, and a field solve of the cross-section gives 0.77 times it (`sizing/comparison.md`; Sizing, section Known misses). The study's line load is therefore about 15% above the field solve's and far below what the OpenRCX tables would give.
 - The `delay` bench times three transitions chosen by reasoning, not by `make sweep` over all 4,032, and it misses the worst class found here (0 to 27).
-- The sizing estimate of the chosen path is 17 to 18% slow at SS against the `path` simulation of `make char`, past the 15% bound, and the stage that carries the error was not isolated (`sizing/comparison.md`, two known misses).
+- The sizing estimate of the chosen path is 17% slow at SS against the `path` simulation of `make char`, past the 15% bound, and the stage that carries the error was not isolated (`sizing/comparison.md`, two known misses).
 - The glitch bench covers skew between the address groups, not skew within a group.
 - Attempt 4 was run with sizes from the sizing script as it stood before it credited skewed gates with their stronger pull-up, and outside `make study`.

@@ -10,11 +10,11 @@ Each topology is sized by `sizing/rowdec6.tcl` with the options shown and simula
 |---|---|---|---|---|---|---|---|---|---|
 | first8 | `-first 8 -buffer 1 -row nand3 -skew 1 -row_skew 1 -space 0.21` | 15.1 | 1.52 | 617 | 374 / 586 / 250 | 545 / 586 | 92 / 138 / 67 | 3.6 / 0.8 / 17.5 | 11.8 / 14.9 / 9.6 |
 | first8_skew | `-first 8 -buffer 1 -row nand3 -skew 0.6 -row_skew 0.6 -space 0.21` | 15.1 | 1.40 | 628 | 460 / 718 / 305 | 514 / 718 | 93 / 140 / 67 | 96.3 / 89.9 / 97.3 | 12.2 / 15.5 / 9.8 |
-| first8_split | `-first 8 -buffer 1 -row nand3 -skew 1.3 -row_skew 0.6 -space 0.63` | 15.1 | 1.38 | 585 | 382 / 596 / 256 | 503 / 596 | 87 / 130 / 64 | 2.9 / 0.6 / 23.6 | 12.0 / 15.3 / 9.7 |
-| five | `-first 8 -buffer 0 -row nand3 -skew 1.6 -row_skew 1.0 -space 0.63` | 15.1 | 0.61 | 584 | 328 / 516 / 222 | 516 / 511 | 97 / 144 / 69 | 0.3 / 0.1 / 0.7 | 5.1 / 6.2 / 3.8 |
-| five_nand2 | `-first 8 -buffer 0 -row nand2 -skew 1.3 -row_skew 0.6 -space 0.63` | 15.1 | 0.55 | 566 | 371 / 577 / 247 | 487 / 577 | 96 / 146 / 68 | 3.3 / 0.5 / 14.6 | 5.5 / 6.4 / 3.7 |
-| five_skew | `-first 8 -buffer 0 -row nand3 -skew 0.6 -row_skew 0.6 -space 0.42` | 15.1 | 0.51 | 607 | 453 / 702 / 299 | 471 / 702 | 103 / 160 / 74 | 87.8 / 59.9 / 91.5 | 5.2 / 6.3 / 3.6 |
-| five_split | `-first 8 -buffer 0 -row nand3 -skew 1.3 -row_skew 0.6 -space 0.63` | 15.1 | 0.58 | 583 | 377 / 586 / 251 | 486 / 586 | 99 / 152 / 70 | 0.6 / 0.3 / 4.0 | 5.2 / 6.2 / 3.5 |
+| first8_split | `-first 8 -buffer 1 -row nand3 -skew 1.3 -row_skew 0.6 -space 0.63` | 15.1 | 1.38 | 586 | 383 / 597 / 257 | 504 / 597 | 87 / 130 / 64 | 2.8 / 0.5 / 23.0 | 12.0 / 15.3 / 9.7 |
+| five | `-first 8 -buffer 0 -row nand3 -skew 1.6 -row_skew 1.0 -space 0.63` | 15.1 | 0.61 | 586 | 328 / 518 / 222 | 518 / 512 | 97 / 144 / 69 | 0.3 / 0.1 / 0.7 | 5.1 / 6.2 / 3.7 |
+| five_nand2 | `-first 8 -buffer 0 -row nand2 -skew 1.3 -row_skew 0.6 -space 0.63` | 15.1 | 0.56 | 568 | 371 / 578 / 248 | 488 / 578 | 95 / 146 / 68 | 3.0 / 0.5 / 13.9 | 5.5 / 6.4 / 3.7 |
+| five_skew | `-first 8 -buffer 0 -row nand3 -skew 0.6 -row_skew 0.6 -space 0.42` | 15.1 | 0.51 | 608 | 453 / 703 / 300 | 472 / 703 | 104 / 161 / 75 | 87.9 / 59.6 / 91.4 | 5.2 / 6.3 / 3.6 |
+| five_split | `-first 8 -buffer 0 -row nand3 -skew 1.3 -row_skew 0.6 -space 0.63` | 15.1 | 0.58 | 585 | 378 / 587 / 251 | 488 / 587 | 99 / 153 / 70 | 0.6 / 0.3 / 3.7 | 5.2 / 6.2 / 3.7 |
 | reference | `-first 1 -buffer 1 -row nand3 -skew 1 -row_skew 1 -space 0.21` | 1.9 | 0.55 | 874 | 507 / 805 / 333 | 755 / 805 | 126 / 190 / 88 | 0.9 / 0.3 / 3.7 | 10.2 / 13.3 / 8.0 |
 
 ## Supply filter
@@ -23,14 +23,14 @@ Each filter is simulated on the chosen topology. Hand values: sag Q/C and restin
 
 | filter | C pF | R ohm | tau ns | access MHz | sag SS mV (Q/C) | rest drop SS mV (QfR) | delay TT / SS / FF ps | droop % TT / SS / FF | worst droop | rail term % TT / SS / FF | area um2 | PMOS leakage TT nA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| c100_r120 | 100 | 120 | 12.0 | 200 | 5.0 (6.1) | 12.2 (14.5) | 329 / 522 / 224 | 3.5 / 4.3 / 2.5 | 4.3 at SS | not run | 7300 | 566 |
-| c100_r40 | 100 | 40 | 4.0 | 200 | 4.9 (6.1) | 2.7 (4.9) | 327 / 511 / 220 | 9.2 / 10.9 / 6.8 | 10.9 at SS | not run | 7300 | 566 |
-| c100_r80 | 100 | 80 | 8.0 | 200 | 5.0 (6.1) | 7.4 (9.7) | 328 / 516 / 222 | 5.1 / 6.2 / 3.8 | 6.2 at SS | 4.9 / 6.0 / 4.0 | 7300 | 566 |
-| c100_r80_f100 | 100 | 80 | 8.0 | 100 | 5.4 (6.2) | 2.6 (4.9) | 327 / 513 / 220 | 5.3 / 6.2 / 4.1 | 6.2 at SS | not run | 7300 | 566 |
-| c200_r40 | 200 | 40 | 8.0 | 200 | 2.5 (3.1) | 3.7 (4.9) | 327 / 510 / 220 | 5.1 / 6.1 / 3.8 | 6.1 at SS | not run | 14550 | 1129 |
-| c25_r320 | 25 | 320 | 8.0 | 200 | 18.4 (23.7) | 29.3 (38.0) | 349 / 556 / 237 | 5.1 / 6.2 / 3.6 | 6.2 at SS | not run | 1850 | 144 |
-| c50_r160 | 50 | 160 | 8.0 | 200 | 9.7 (12.1) | 14.8 (19.3) | 334 / 529 / 226 | 5.1 / 6.2 / 3.7 | 6.2 at SS | not run | 3650 | 283 |
-| none | none | 0 | 0 | 200 | 0.0 | 0.0 | 326 / 508 / 219 | 26.8 / 34.3 / 20.5 | 34.3 at SS | 26.6 / 34.2 / 20.3 | 0 | 0 |
+| c100_r120 | 100 | 120 | 12.0 | 200 | 5.0 (6.1) | 12.2 (14.6) | 330 / 523 / 224 | 3.5 / 4.2 / 2.5 | 4.2 at SS | not run | 7300 | 566 |
+| c100_r40 | 100 | 40 | 4.0 | 200 | 5.0 (6.1) | 2.7 (4.9) | 327 / 513 / 221 | 9.2 / 11.0 / 6.8 | 11.0 at SS | not run | 7300 | 566 |
+| c100_r80 | 100 | 80 | 8.0 | 200 | 5.0 (6.1) | 7.4 (9.8) | 328 / 518 / 222 | 5.1 / 6.2 / 3.7 | 6.2 at SS | 4.9 / 6.0 / 4.0 | 7300 | 566 |
+| c100_r80_f100 | 100 | 80 | 8.0 | 100 | 5.4 (6.2) | 2.7 (5.0) | 327 / 514 / 221 | 5.3 / 6.2 / 4.1 | 6.2 at SS | not run | 7300 | 566 |
+| c200_r40 | 200 | 40 | 8.0 | 200 | 2.5 (3.1) | 3.7 (4.9) | 327 / 512 / 220 | 5.1 / 6.1 / 3.7 | 6.1 at SS | not run | 14550 | 1129 |
+| c25_r320 | 25 | 320 | 8.0 | 200 | 18.5 (23.8) | 29.4 (38.2) | 350 / 558 / 237 | 5.1 / 6.2 / 3.6 | 6.2 at SS | not run | 1850 | 144 |
+| c50_r160 | 50 | 160 | 8.0 | 200 | 9.8 (12.1) | 14.8 (19.4) | 335 / 531 / 227 | 5.1 / 6.2 / 3.6 | 6.2 at SS | not run | 3650 | 283 |
+| none | none | 0 | 0 | 200 | 0.0 | 0.0 | 326 / 509 / 219 | 26.8 / 34.2 / 20.5 | 34.2 at SS | 26.6 / 34.1 / 20.3 | 0 | 0 |
 
 ## Chosen filter of kit devices
 
@@ -38,19 +38,28 @@ The glitch rows at wider skew are the runs `kit/skew40`, `kit/skew50` and `kit/s
 
 | run | TT | SS | FF |
 |---|---|---|---|
-| delay, ps | 328 | 518 | 222 |
+| delay, ps | 328 | 519 | 222 |
 | wordline rise, ps | 97 | 144 | 69 |
 | wordline fall, ps | 85 | 130 | 62 |
 | sag of vdd_int in one access, mV | 6.0 | 5.1 | 6.9 |
 | resting drop at 200 MHz, mV | 8.5 | 8.5 | 8.5 |
 | lowest vdd_int of the delay run, V | 1.185 | 1.066 | 1.304 |
-| access charge, pC | 0.69 | 0.61 | 0.79 |
+| access charge, pC | 0.70 | 0.61 | 0.79 |
 | glitch at 30 ps skew, % | 0.3 | 0.1 | 0.7 |
-| glitch at 40 ps skew, % | 0.5 | 0.2 | 2.0 |
-| glitch at 50 ps skew, % | 0.8 | 0.2 | 11.4 |
-| glitch at 60 ps skew, % | 1.8 | 0.3 | 35.9 |
-| droop increase, % | 5.1 | 5.7 | 4.0 |
+| glitch at 40 ps skew, % | 0.5 | 0.2 | 1.9 |
+| glitch at 50 ps skew, % | 0.8 | 0.2 | 10.8 |
+| glitch at 60 ps skew, % | 1.7 | 0.3 | 35.0 |
+| droop increase, % | 5.0 | 5.7 | 4.0 |
 | droop increase, drivers on an ideal supply, % | 4.8 | 5.5 | 4.2 |
+
+## Droop decks without the aggressor
+
+The kit filter's `droop` and `droop_rail` decks with the aggressor at zero (runs `check/no_aggressor`). Each increase must stay within 0.1%.
+
+| deck | TT % | SS % | FF % |
+|---|---|---|---|
+| `droop` | 0.001 | 0.038 | 0.079 |
+| `droop_rail` | 0.001 | 0.038 | 0.015 |
 
 ## Transition classes at SS
 
@@ -58,29 +67,46 @@ The delay bench measures 0 to 63 (every bit), 0 to 1 (one bit of the low group) 
 
 | transitions | delay ps | rise ps | fall ps |
 |---|---|---|---|
-| 63, 1 and 8 | 516 | 516 | 511 |
-| 27 | 522 | 522 | 379 |
-| 56 | 504 | 504 | 427 |
-| 7 | 500 | 500 | 410 |
-| 9 | 505 | 505 | 441 |
+| 63, 1 and 8 | 518 | 518 | 512 |
+| 27 | 524 | 524 | 380 |
+| 56 | 506 | 506 | 428 |
+| 7 | 502 | 502 | 411 |
+| 9 | 507 | 507 | 442 |
 
 ## Wordline driver halved
 
-The hand value is tp0 x h / 2 with the last stage's effort h = 3.188 at SS.
+The hand value is tp0 x h / 2 with the last stage's effort h = 3.200 at SS. The short deck (runs `fault/driver_short`) holds the low group's line driver, line and row gate and the wordline driver on `wl32`, timed from the row gate's input. Each ratio is held to within 15% or to the band of its known miss.
 
-| corner | delay ps | halved ps | added ps | tp0 x h / 2 ps |
+| corner | delay ps | halved ps | added ps | rise / fall added ps | short deck added ps | short deck rise / fall ps | short / study | tp0 x h / 2 ps | hand / study | hand / short deck |
+|---|---|---|---|---|---|---|---|---|---|---|
+| TT | 328 | 342 | 13.4 | 10.3 / 13.4 | 12.4 | 10.1 / 12.4 | 0.92 | 23.6 | 1.76 | 1.91 |
+| SS | 518 | 537 | 19.0 | 16.0 / 25.2 | 23.7 | 15.6 / 23.7 | 1.25 | 37.3 | 1.97 | 1.58 |
+| FF | 222 | 229 | 7.0 | 5.6 / 8.8 | 8.4 | 5.4 / 8.4 | 1.20 | 15.6 | 2.23 | 1.86 |
+
+Known misses, each held to its band:
+
+- short deck against the study at SS, ratio 1.23 within 0.05: the whole path's worse edge moves from the rise to the fall when the driver is halved, so the study adds less than the fall's own added delay, which the short deck gives
+- short deck against the study at FF, ratio 1.18 within 0.05: the whole path's worse edge moves from the rise to the fall when the driver is halved, so the study adds less than the fall's own added delay, which the short deck gives
+- hand value against the study at TT, ratio 1.76 within 0.1: the last stage's doubled load costs about 0.77 tp0 x h, because no stage after it sees its slower edge, while the stage before it gives back the whole tp0 x h / 2
+- hand value against the study at SS, ratio 1.94 within 0.12: the last stage's doubled load costs about 0.77 tp0 x h, because no stage after it sees its slower edge, while the stage before it gives back the whole tp0 x h / 2
+- hand value against the study at FF, ratio 2.2 within 0.12: the last stage's doubled load costs about 0.77 tp0 x h, because no stage after it sees its slower edge, while the stage before it gives back the whole tp0 x h / 2
+
+The short deck's held chain gives the halved driver the input edge of the full width. The cost of its doubled load and what the row gate and the sharper edge give back are the means of both edges.
+
+| corner | cost of the doubled load ps | cost / (tp0 x h) | given back ps | given back / (tp0 x h / 2) |
 |---|---|---|---|---|
-| TT | 328 | 341 | 13 | 23 |
-| SS | 516 | 536 | 20 | 37 |
-| FF | 222 | 229 | 7 | 16 |
+| TT | 36.3 | 0.77 | 25.1 | 1.06 |
+| SS | 57.9 | 0.78 | 38.3 | 1.02 |
+| FF | 24.0 | 0.77 | 17.1 | 1.09 |
 
 ## Run time on one core
 
 | bench | TT s | SS s | FF s | runs |
 |---|---|---|---|---|
-| delay | 193 | 194 | 195 | 58 |
-| droop | 328 | 335 | 319 | 51 |
-| droop_rail | 169 | 196 | 176 | 9 |
-| glitch | 70 | 73 | 68 | 36 |
+| delay | 139 | 142 | 144 | 58 |
+| driver | 16 | 16 | 16 | 3 |
+| droop | 285 | 297 | 287 | 54 |
+| droop_rail | 171 | 173 | 171 | 12 |
+| glitch | 45 | 47 | 50 | 36 |
 
 Each cell is the longest run of that bench and corner.

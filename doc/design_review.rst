@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every finding of the design review of the architecture and of its second review. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says "open" and names the part that will cover it, and that part stands in ``signoff/pending``.
+This table follows every finding of the design review of the architecture, of its second review and of the review of the five-stage path. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says "open" and names the part that will cover it, and that part stands in ``signoff/pending``.
 
 Findings of the architecture review
 -----------------------------------
@@ -19,17 +19,17 @@ Findings of the architecture review
      - high
      - A six-bit address change draws about 2.1 pC from ``vdd_int`` in 0.5 ns. A filter sized from its time constant alone sags 45 to 350 mV and pushes the SS delay past 600 ps. Benches that start from rest miss the resting drop.
      - Size the capacitor from the worst access charge over a 20 mV sag and the resistor from the time constant. Run a train of accesses before the measured one, print the lowest ``vdd_int``, and compare the simulated sag with Q/C once.
-     - Topology and supply filter study, sections Supply filter and Answers to the design review. The chosen five-stage path draws 0.61 pC per six-bit access at SS, so 100 pF sags 5.0 mV at SS and 7.0 mV at FF (run ``filter/c100_r80``), against 6.1 and 7.8 mV for Q/C. The prototype ``delay`` deck runs 16 accesses at the rated 200 MHz first and prints the lowest ``vdd_int``, and ``test_sag_matches_the_charge_over_the_capacitance`` in ``tests/test_study.py`` holds the sag within 15% of Q/C at TT on every CI run. Open: the ``delay`` bench on the extracted decoder (``todo:bench-delay``).
+     - Topology and supply filter study, sections Supply filter and Answers to the design review. The chosen five-stage path draws 0.61 pC per six-bit access at SS, so 100 pF sags 5.0 mV at SS and 7.1 mV at FF (run ``filter/c100_r80`` of ``make study`` at the working tree of issue 16), against 6.1 and 7.8 mV for Q/C. The prototype ``delay`` deck runs 16 accesses at the rated 200 MHz first and prints the lowest ``vdd_int``. On every CI run, ``test_supply_figures_match_their_hand_values`` in ``tests/test_study.py`` runs that deck with the kit filter at TT, SS and FF and holds the sag within 0.70 to 1.00 of Q/C and the resting drop within 0.65 to 1.00 of Q x f x R, so that half or twice either figure fails. In the ``make check`` run at the working tree of issue 16 the ratios were 0.868, 0.820 and 0.892 for the sag and 0.764, 0.783 and 0.746 for the resting drop, so no corner is a known miss. Open: the ``delay`` bench on the extracted decoder (``todo:bench-delay``).
    * - R2
      - high
      - At SS with the address edge 1.8 ns into the droop, the drooping address pin costs another 4 to 6% on top of the rail term, 13 to 20% in all.
      - Budget droop as a rail term plus an input term, choose the filter time constant and the stage-1 skew together, and separate the terms with a run whose address drivers sit on an ideal supply.
-     - Topology and supply filter study, section Supply filter. With the 8 ns filter the droop increase is 5.1%, 6.2% and 3.8% at TT, SS and FF, of which the rail term is 4.9%, 6.0% and 4.0% (runs ``filter/c100_r80``, ``droop`` against ``droop_rail``). The five-stage path feeds each literal driver from the complement pin, and the input term comes out at 0.2% or less. Open: the ``droop`` bench on the extracted decoder (``todo:bench-droop``).
+     - Topology and supply filter study, section Supply filter. With the 8 ns filter the droop increase is 5.1%, 6.2% and 3.7% at TT, SS and FF, of which the rail term is 4.9%, 6.0% and 4.0% (runs ``filter/c100_r80``, ``droop`` against ``droop_rail``, ``make study`` at the working tree of issue 16). The five-stage path feeds each literal driver from the complement pin, and the input term comes out between -0.3% and 0.2%. With the aggressor at zero both decks give at most 0.08% (runs ``check/no_aggressor``). Open: the ``droop`` bench on the extracted decoder (``todo:bench-droop``).
    * - R3
      - high
      - Halving stage 6 adds about 28 ps at SS, so a decoder at the 510 ps target still passes the 600 ps row.
      - Turn the datasheet delay and slew into ``[[goal]]`` bounds at the signed-off figure plus 3%, give the fault one entry on ``spec:delay`` and one on the goal, and compare the faulted delay with tp0 x h / 2.
-     - Topology and supply filter study, section Transition classes and the halved driver. On the study netlist the halved driver adds 20 ps at SS (3.9%), about half of tp0 x h / 2 (37 ps), so only a goal at the signed-off figure plus 3% can catch it (run ``fault/driver_halved``). Open: the decoder sign-off and the fault ``final driver width halved``.
+     - Topology and supply filter study, section Transition classes and the halved driver. On the study netlist the halved driver adds 19 ps at SS (3.7%), about half of tp0 x h / 2 (37 ps), so only a goal at the signed-off figure plus 3% can catch it (run ``fault/driver_halved``). A short deck of the line driver, row gate and wordline driver on ``wl32`` (``study/driver.tcl``, runs ``fault/driver_short``) is the second simulation: ``study/report.py`` holds it within 15% of the study, or within the band of a listed known miss, where the worse edge of the whole path moves from the rise to the fall at SS and FF. The hand value is a listed known miss at every corner, with its reason in the same section. Open: the decoder sign-off and the fault ``final driver width halved``.
    * - R4
      - high
      - Each low-group predecoded line has taps on rows j to j + 56, so its wire is 40 to 43 fF and stage 4 slows by 13 to 18 ps at SS.
@@ -100,3 +100,43 @@ These cases were raised by reading the architecture and the specification. Where
      - The ``glitch`` bench tries at most 30 ps between address groups. On a change from 0 to 9 with the high-group line falling later than the low-group line rises, the run ``spice/review/skew_glitch.sp`` (predecoded lines with 60 ps ramps, row gate of size 2.03, driver of size 7.43) keeps the unselected wordline under 10% of ``vdd`` up to about 62 ps of skew with the early line at the top of the NMOS stack, and up to about 70 ps with it at the foot. At 150 ps the wordline pulses to 89 to 94% of ``vdd``. The limit follows the slew of the predecoded lines. The opposite order gives no pulse.
      - State the largest skew across all twelve address pins for which the glitch figure holds, in the port table and the datasheet, choose the row gate's stack order with it, and bench that skew.
      - The row gate takes ``en`` next to ``vss``, the high-group line in the middle and the low-group line next to the output. On the chosen design with its kit filter the glitch is 0.7% at 30 ps of skew, 2.0% at 40 ps, 11.4% at 50 ps and 35.9% at 60 ps, each at FF (runs ``kit/c100_r80``, ``kit/skew40``, ``kit/skew50``, ``kit/skew60``), so the limit at FF lies between 40 and 50 ps. Open: the ``glitch`` bench at the stated skew and the datasheet (``todo:bench-glitch``, ``todo:datasheet``).
+
+Review of the five-stage path
+-----------------------------
+
+The topology study replaced the six-stage path by a five-stage one and chose the supply filter. These findings came from reading the revised plan against the specification and the study's figures, and the plan now carries each fix. A figure that names no run is arithmetic on the review's own figures or comes from the review's own tries on the study netlist, which the project does not keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - medium
+     - The plan offered a thick-oxide ``sg13_hv_pmos`` filter capacitor to meet the 200 nA leakage stretch row. The block is built of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` only, and no study run used the thick-oxide device.
+     - Build every transistor of the block from the lv devices, the filter's capacitors included. If the stretch row is to be met, meet it with the split between PMOS under MIM and MIM alone. By the review's arithmetic, 50 pF made of 2,100 um2 of PMOS with MIM and 14,000 um2 of MIM alone leaks about 200 nA together with the logic's 34 nA.
+     - ``checks/device_types.py``, run by ``tests/test_device_types.py`` on every CI run. It accepts ``sg13_lv_nmos``, ``sg13_lv_pmos``, ``cap_cmim``, ``rppd``, ``rsil`` and ``rhigh``, and fails any other device with its file, line and instance. The test checks the schematic netlist of every listed cell, the study netlist of the chosen design with no filter, the ideal filter and the kit filter of 100 pF and 80 ohm, and the netlist of every listed layout extracted in Magic with its parasitic capacitance. Its cases ``tests/cases/devices_*.spice`` hold a thick-oxide PMOS, a misspelled device, a garbled netlist and a netlist with no device, and each must fail, as must a missing file. Plain R and C elements are counted apart and not judged, so the ideal filter of the study passes. Open: the decoder's extracted netlist (``todo:rowdec``).
+   * - T2
+     - medium
+     - One extracted bench run cannot stay within its 30 s budget, because the 80 ns settling train takes up most of each deck. On the schematic the study's decks already take 87 s (``delay``), 48 s (``glitch``) and 168 s (``droop``) at SS on one core (Topology and supply filter study, section Run time on one core).
+     - Start each deck with ``vdd_int`` at its resting level by an ``.ic`` and run three train periods. A test holds that start within 1 mV and 1% of delay of a run that settles in full. Give each droop alignment a deck of its own, and set the budget to 120 s, timed once on the extracted decoder.
+     - Open: the ``delay`` and ``droop`` benches on the extracted decoder with the ``.ic`` start, and the test of that start (``todo:bench-delay``, ``todo:bench-droop``). The prototype decks still run the whole 80 ns train, and their four droop alignments share one deck.
+   * - T3
+     - high
+     - The skew contract covered only skew between the two groups. Each literal follows the other pin of its bit, so on a change from 9 to 0 at FF with the complement pin late, both literals of bits 0 and 3 are high and rows 1 and 8 are decoded for a moment. A pin that runs ahead of the others in its group does the same.
+     - State one 40 ps bound over all twelve address pins in the port table and the datasheet. Add glitch cases for skew between the groups, skew of one pin inside a group and skew within a pair in both senses, each chosen at FF.
+     - The review's tries on the study netlist with the kit filter gave at most 1.2% of ``vdd`` at FF for 40 ps of pair skew (9 to 0 with the complement pin late, 0 to 9 with the true pin late), and at most 0.1% for one bit 40 ps late inside a group (0 to 3 and back), because the predecoder filters a pulse that short. Skew between the groups stays the worst case, 2.0% at 40 ps at FF (run ``kit/skew40``). Open: the ``glitch`` bench with group, in-group and pair skew at FF, and the 40 ps bound in the datasheet (``todo:bench-glitch``, ``todo:datasheet``).
+   * - T4
+     - medium
+     - A filter column beside the logic lies either between the pins and the literal drivers, where it adds about 3 fF to each pin, or between the line drivers and the wordline pins, where it adds 45 to 105 um of wire to every wordline and 11 to 26% to the stage-5 load. Each pin already carries 14.3 fF at TT and 15.1 fF at FF in the literal driver of 8 (Topology and supply filter study, first table), so 3 fF more breaks the 16 fF budget.
+     - Place the filter at the two ends of the row column, and measure the pin capacitance on the extracted layout.
+     - Open: the filter at the two ends of the row column and the pin capacitance measured on the extracted layout (``todo:filter``, ``todo:rowdec``).
+   * - T5
+     - low
+     - A datasheet goal at the signed-off figure plus 3% freezes a small figure. The glitch of 2.0% at FF (run ``kit/skew40``) would get a goal of 2.06%, which less than a picosecond of group timing can move.
+     - Keep plus 3% on the delay and on the rise and fall times, and give the glitch and the droop increase plus one percentage point.
+     - Open: the datasheet goals (``todo:goals``).

@@ -86,6 +86,11 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 | `study/study.tcl` | the list of runs of the study |
 | `study/devices.tcl` | the benches of the filter's devices, collected into `study/filter_devices.tcl` |
 | `study/report.py` | the tables of `study/results.md` |
+| `study/driver.tcl` | the short deck of the row gate and the wordline driver on `wl32`, at full and half driver width |
+
+## Own checks
+
+`checks/device_types.py NETLIST ...` reads SPICE netlists and fails, naming each line, on any device that is not `sg13_lv_nmos`, `sg13_lv_pmos`, the MIM capacitor `cap_cmim` or a kit resistor (`rppd`, `rsil`, `rhigh`), and on a file that is missing or cannot be read. Wires, sources and parasitic R and C are counted and not judged, so an ideal filter element in a study netlist passes it. `tests/test_device_types.py` runs it on the schematic netlists, on study netlists and on a fresh extraction of every layout that the sign-off lists.
 
 ## Make targets
 
@@ -94,18 +99,18 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 | `make gds` | draws every listed cell in Magic into `build/gds/` |
 | `make netlist` | writes the schematics with `xschem/cells.tcl` and their netlists into `build/netlist/` |
 | `make bench` | writes the cell testbench deck `benches/cells.sp` from its xschem schematic |
-| `make char` | measures the sizing constants into `build/char/` and copies `sg13g2.tcl`, `comparison.md` and `rowdec6_wl32.tcl` into `sizing/` |
+| `make char` | measures the sizing constants into `build/char/`, with a field solve of the Metal2 cross-section (`sizing/char/field.py`) as the second method of the Metal2 lines, and copies `sg13g2.tcl`, `comparison.md` and `rowdec6_wl32.tcl` into `sizing/` |
 | `make study-decks` | writes the prototype decks and the filter device figures into `build/study/` |
 | `make study` | the whole study, then copies `results.md`, `filter_devices.tcl` and the prototype decks over the committed ones |
 | `make drc`, `make lvs`, `make pex` | one group of the sign-off checks, on what was just built |
 | `make signoff` | the layouts, netlists and testbench, the characterisation runs into `build/char/` and `make study-decks`, then `signoff run signoff/emprow.toml`, and prints `signoff/pending` |
-| `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, the cell testbench tests in ngspice, and one run of each prototype deck at TT |
+| `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, the cell testbench tests in ngspice, one run of each prototype deck at TT, the supply figures and the short deck of the halved wordline driver at TT, SS and FF, and the device check `checks/device_types.py` on the schematic, study and extracted netlists |
 | `make test` | `make check`, then `make signoff` |
 
 ## Tools
 
-emprow needs Magic, xschem, ngspice 45, netgen, KLayout with the kit's DRC and LVS decks, the `signoff` command, Tcl 8.6 with tcltest, and Python with pytest. The PDK is found through `PDK_ROOT`, and every tool is run with `PDK=ihp-sg13g2`.
+emprow needs Magic, xschem, ngspice 45, netgen, KLayout with the kit's DRC and LVS decks, the `signoff` command, Tcl 8.6 with tcltest, and Python with pytest and numpy. The PDK is found through `PDK_ROOT`, and every tool is run with `PDK=ihp-sg13g2`.
 
 ## Documents
 
-`doc/design_review.rst` lists the findings of both design reviews and the test or run that covers each. The short decks that tried the second review's cases are in `spice/review/`, with `fo4_drive.sp`, which compares ways of driving a cell under test (typed out by `fo4_drive.tcl`), and `ng_gate_charge.sp`, which shows the lower gate charge of a folded device in the kit's model. `doc/sizing.md` describes the sizing and its constants, and holds the rule for the input edge of every delay bench. `doc/study.md` gives the topology and supply filter chosen for the decoder, with the runs behind the choice. `doc/runs.md` records how long the whole sign-off takes and the fan-out-of-4 delay of each row cell.
+`doc/design_review.rst` lists the findings of the three design reviews and the test or run that covers each. The short decks that tried the second review's cases are in `spice/review/`, with `fo4_drive.sp`, which compares ways of driving a cell under test (typed out by `fo4_drive.tcl`), and `ng_gate_charge.sp`, which shows the lower gate charge of a folded device in the kit's model. `doc/sizing.md` describes the sizing and its constants, and holds the rule for the input edge of every delay bench. `doc/study.md` gives the topology and supply filter chosen for the decoder, with the runs behind the choice. `doc/runs.md` records how long the whole sign-off takes and the fan-out-of-4 delay of each row cell.

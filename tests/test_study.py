@@ -372,8 +372,9 @@ def test_time_table_refuses_a_missing_corner(tmp_path):
         report.time_table(tmp_path)
 
 
-def test_time_table_keeps_the_longest_run(tmp_path):
-    for name, seconds in (("a", 50), ("b", 90), ("c", 70)):
+@pytest.mark.parametrize("times", [(90, 50, 70), (50, 90, 70), (50, 70, 90)])
+def test_time_table_keeps_the_longest_run(tmp_path, times):
+    for name, seconds in zip("abc", times):
         for corner in report.CORNERS:
             run = tmp_path / name / f"delay-{corner}"
             run.mkdir(parents=True)

@@ -58,3 +58,9 @@ Each committed prototype deck was run once at SS with the chosen kit filter, on 
 
 `make study`, outside CI, ran 154 decks in about an hour on six to eight cores (Topology and supply filter study, section Run time on one core).
 
+
+## Characterisation at the track space
+
+`make char-runs` now also extracts the Metal2 bus at the track space in Magic at each corner and runs the field solve of the Metal2 cross-section. In the working tree of issue 16 it took about 3 minutes with `JOBS=2` on two cores, of which the field solve took 17 s, and `make study` with `JOBS=5` ran its 163 decks in 57 minutes on five cores.
+
+On a clean clone at 5ee313f, held to two cores, `.ci/run` took 1117 s. `make check` took 634 s for 549 tests, of which 5 are known misses marked to fail, and in the sign-off `drc` took 10 s, `lvs` and `pex` 4 s each, `spec` 309 s and `faults` 11 s. Its fan-out-of-4 figures at SS agree with the table of section Fan-out-of-4 delay of the row cells to the digits shown.

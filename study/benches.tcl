@@ -241,11 +241,13 @@ proc study::glitch_measures {selected watched stop_ps} {
 # each fall in a droop at one alignment. The same access two periods earlier,
 # after the rail has recovered, is the reference. With ideal_drivers the
 # address drivers sit on their own ideal supply, so only the rail droops.
-proc study::droop_deck {count period_ps spacing ideal_drivers} {
+proc study::droop_deck {count period_ps spacing ideal_drivers {aggressor_ma ""}} {
     variable alignments_ps
-    variable aggressor_ma
     variable aggressor_edge_ps
     variable aggressor_flat_ps
+    if {$aggressor_ma eq ""} {
+        set aggressor_ma $study::aggressor_ma
+    }
     set total [expr {$count + [llength $alignments_ps] * $spacing + 1}]
     set events [train $total $period_ps]
     set title [expr {$ideal_drivers ? "droop bench, address drivers on an ideal supply" : "droop bench"}]

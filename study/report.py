@@ -106,6 +106,12 @@ def kit_filter_values(netlist, devices, corner):
     return capacitance, 2 * 35.0 / width + sheet * length / width
 
 
+def hand_values(charge_pc, capacitance, resistance, period_ps):
+    """Sag Q/C and resting drop Q x f x R in mV."""
+    charge = charge_pc * 1e-12
+    return charge / capacitance * 1e3, charge / (period_ps * 1e-12) * resistance * 1e3
+
+
 def supply_against_hand(figures, capacitance, resistance, period_ps):
     """Sag over Q/C and resting drop over Q x f x R, each held to its bounds."""
     for name in ("sag_mv", "rest_drop_mv", "access_charge_pc"):
@@ -113,9 +119,7 @@ def supply_against_hand(figures, capacitance, resistance, period_ps):
             raise StudyError(f"figure {name} is missing")
     if not (capacitance > 0 and resistance > 0 and period_ps > 0):
         raise StudyError("capacitance, resistance and period must be positive")
-    charge = figures["access_charge_pc"] * 1e-12
-    sag = charge / capacitance * 1e3
-    rest = charge / (period_ps * 1e-12) * resistance * 1e3
+    sag, rest = hand_values(figures["access_charge_pc"], capacitance, resistance, period_ps)
     ratios = {"sag": figures["sag_mv"] / sag, "rest": figures["rest_drop_mv"] / rest}
     for name, bounds in (("sag", SAG_BOUNDS), ("rest", REST_BOUNDS)):
         if not bounds[0] <= ratios[name] <= bounds[1]:
@@ -208,9 +212,8 @@ def filter_row(folder, devices, unit_area=50.0):
         area = unit_area * int(-(-area // unit_area))
         row.update(capacitance=capacitance, resistance=resistance, period=period, area=area,
                    leakage=area * tt["pmos_leak_na_per_um2"])
-        charge = delay["ss"]["access_charge_pc"] * 1e-12
-        row["sag_hand_mv"] = charge / capacitance * 1e3
-        row["rest_hand_mv"] = charge / (period * 1e-12) * resistance * 1e3
+        row["sag_hand_mv"], row["rest_hand_mv"] = hand_values(delay["ss"]["access_charge_pc"], capacitance,
+                                                              resistance, period)
     rail = folder / "droop_rail-ss"
     if rail.is_dir():
         row["rail"] = {corner: read_figures(folder / f"droop_rail-{corner}", DROOP) for corner in CORNERS}

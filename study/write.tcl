@@ -82,12 +82,11 @@ proc study::corner_lines {corner figures space params} {
 # Write the netlist and one run folder for each bench and corner
 proc study::write {sizes_path constants_path outroot options} {
     variable root
-    set settings [dict merge {
+    set settings [dict merge [list -aggressor $study::aggressor_ma] {
         -corners {tt ss ff} -benches {delay glitch droop droop_rail} -filter ideal
         -r 160 -c 50p -period 5000 -count 16 -skew 30 -spacing 8 -targets {63 1 8} -decks {}
-        -aggressor 120
     } $options]
-    set study::aggressor_ma [dict get $settings -aggressor]
+    set aggressor [dict get $settings -aggressor]
     source $sizes_path
     source $constants_path
     set sizes $rowdec6_wl32
@@ -111,14 +110,14 @@ proc study::write {sizes_path constants_path outroot options} {
         switch -- $bench {
             delay {set deck [delay_deck $count $period [dict get $settings -targets]]}
             glitch {set deck [glitch_deck $period [dict get $settings -skew]]}
-            droop {set deck [droop_deck $count $period [dict get $settings -spacing] 0]}
-            droop_rail {set deck [droop_deck $count $period [dict get $settings -spacing] 1]}
+            droop {set deck [droop_deck $count $period [dict get $settings -spacing] 0 $aggressor]}
+            droop_rail {set deck [droop_deck $count $period [dict get $settings -spacing] 1 $aggressor]}
             default {error "study: unknown bench \"$bench\""}
         }
         # Take a committed prototype deck where one is named. It carries the
         # default aggressor, so another one is refused.
         if {[dict get $settings -decks] ne ""} {
-            if {[dict get $settings -aggressor] != 120} {
+            if {[dict get $settings -aggressor] != $study::aggressor_ma} {
                 error "a committed deck cannot take -aggressor [dict get $settings -aggressor]"
             }
             set path [file join [dict get $settings -decks] $bench.sp]

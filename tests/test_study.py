@@ -493,6 +493,20 @@ def test_aggressor_at_zero_reaches_the_deck(tmp_path):
     assert "120m" not in source and "0m" in source
 
 
+def test_aggressor_of_one_write_does_not_reach_the_next(tmp_path):
+    script = tmp_path / "script.tcl"
+    script.write_text(f"source {STUDY / 'write.tcl'}\n"
+                      f"study::write {SIZES} {CONSTANTS} {tmp_path / 'quiet'} {{-corners tt -benches droop -aggressor 0}}\n"
+                      f"study::write {SIZES} {CONSTANTS} {tmp_path / 'loud'} {{-corners tt -benches droop}}\n")
+    done = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    for name, current in (("quiet", "0m"), ("loud", "120m")):
+        deck = (tmp_path / name / "droop-tt" / "deck.sp").read_text()
+        source = next(line for line in deck.splitlines() if line.startswith("Iaggressor"))
+        print(f"{name}: {source[:100]}")
+        assert f" {current} " in source
+
+
 def test_filter_without_its_netlist_fails(tmp_path):
     folder = tmp_path / "c100_r80"
     for corner in report.CORNERS:

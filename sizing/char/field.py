@@ -17,7 +17,8 @@ for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import numpy as np  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit_table import TableError, metal2_rules, write_figures  # noqa: E402
 
 # Permittivity of free space in fF per um
 EPS0 = 8.8541878128e-3
@@ -171,21 +172,6 @@ def read_itf(path, conductor=CONDUCTOR):
     if bottom + thickness > height:
         raise FieldError(f"{path}:{number}: {conductor} reaches above the top of the stack")
     return Stack(layers, bottom, thickness)
-
-
-def metal2_rules():
-    """Metal2 width and minimum space in um, from the generators' rule table."""
-    path = ROOT / "tcl" / "emprow" / "rules.tcl"
-    if not path.is_file():
-        raise FieldError(f"{path}: no such rule table")
-    text = path.read_text()
-    values = []
-    for name in ("M2.a", "M2.b"):
-        found = re.search(rf"^\s*{re.escape(name)}\s+([0-9.]+)\s*$", text, re.M)
-        if not found:
-            raise FieldError(f"{path} has no {name}")
-        values.append(float(found.group(1)))
-    return tuple(values)
 
 
 def read_space(text):
@@ -408,15 +394,11 @@ def main():
         print(f"field: {CONDUCTOR} {width} um wide, {stack.thickness} um thick, bottom {stack.bottom:.3f} um "
               f"over the substrate, stack top {stack.top:.3f} um")
         values = figures(stack, width, space, track_space)
-    except FieldError as error:
+    except (FieldError, TableError) as error:
         print(f"field: {error}", file=sys.stderr)
         return 1
 
-    # Write the figures into their own run folder
-    options.folder.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(f"{name} {value:.6f}\n" for name, value in values.items()))
-    for name, value in values.items():
-        print(f"field: {name} {value:.6f}")
+    write_figures(options.folder, values, "field")
     print(f"field: wrote {path} in {time.perf_counter() - began:.1f} s")
     return 0
 

@@ -31,7 +31,10 @@ def kit_rules(corner):
 
 def metal2_rules():
     """Minimum Metal2 width and space in um, from the generators' rule table."""
-    text = (ROOT / "tcl" / "emprow" / "rules.tcl").read_text()
+    path = ROOT / "tcl" / "emprow" / "rules.tcl"
+    if not path.is_file():
+        raise TableError(f"{path}: no such rule table")
+    text = path.read_text()
     values = {}
     for name in ("M2.a", "M2.b"):
         found = re.search(rf"^\s*{re.escape(name)}\s+([0-9.]+)\s*$", text, re.M)
@@ -190,6 +193,16 @@ def magic_figures(values, line_width, space):
     }
 
 
+def write_figures(folder, values, tag):
+    """Write the figures into their own run folder, print them, and return the file."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "figures.txt"
+    path.write_text("".join(f"{name} {value:.6f}\n" for name, value in values.items()))
+    for name, value in values.items():
+        print(f"{tag}: {name} {value:.6f}")
+    return path
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", help="tt, ss or ff")
@@ -211,12 +224,7 @@ def main():
         print(f"kit_table: {error}", file=sys.stderr)
         return 1
 
-    # Write the figures into their own run folder
-    options.folder.mkdir(parents=True, exist_ok=True)
-    path = options.folder / "figures.txt"
-    path.write_text("".join(f"{name} {value:.6f}\n" for name, value in values.items()))
-    for name, value in values.items():
-        print(f"kit_table: {name} {value:.6f}")
+    path = write_figures(options.folder, values, "kit_table")
     print(f"kit_table: wrote {path}")
     return 0
 

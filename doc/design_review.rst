@@ -124,7 +124,7 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - medium
      - One extracted bench run cannot stay within its 30 s budget, because the 80 ns settling train takes up most of each deck. On the schematic the study's decks already take 87 s (``delay``), 48 s (``glitch``) and 168 s (``droop``) at SS on one core (Topology and supply filter study, section Run time on one core).
      - Start each deck with ``vdd_int`` at its resting level by an ``.ic`` and run three train periods. A test holds that start within 1 mV and 1% of delay of a run that settles in full. Give each droop alignment a deck of its own, and set the budget to 120 s, timed once on the extracted decoder.
-     - Open: the ``delay`` and ``droop`` benches on the extracted decoder with the ``.ic`` start, and the test of that start (``todo:bench-delay``, ``todo:bench-droop``). The prototype decks still run the whole 80 ns train, and their four droop alignments share one deck.
+     - Open: the ``delay`` and ``droop`` benches on the extracted decoder with the ``.ic`` start, and the test of that start (``todo:bench-delay``, ``todo:bench-droop``, ``todo:bench-start``). The prototype decks still run the whole 80 ns train, and their four droop alignments share one deck.
    * - T3
      - high
      - The skew contract covered only skew between the two groups. Each literal follows the other pin of its bit, so on a change from 9 to 0 at FF with the complement pin late, both literals of bits 0 and 3 are high and rows 1 and 8 are decoded for a moment. A pin that runs ahead of the others in its group does the same.
@@ -134,7 +134,7 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - medium
      - A filter column beside the logic lies either between the pins and the literal drivers, where it adds about 3 fF to each pin, or between the line drivers and the wordline pins, where it adds 45 to 105 um of wire to every wordline and 11 to 26% to the stage-5 load. Each pin already carries 14.3 fF at TT and 15.1 fF at FF in the literal driver of 8 (Topology and supply filter study, first table), so 3 fF more breaks the 16 fF budget.
      - Place the filter at the two ends of the row column, and measure the pin capacitance on the extracted layout.
-     - Open: the filter at the two ends of the row column and the pin capacitance measured on the extracted layout (``todo:filter``, ``todo:rowdec``).
+     - Open: the filter at the two ends of the row column and the pin capacitance measured on the extracted layout (``todo:filter``, ``todo:rowdec``, ``todo:bench-pins``).
    * - T5
      - low
      - A datasheet goal at the signed-off figure plus 3% freezes a small figure. The glitch of 2.0% at FF (run ``kit/skew40``) would get a goal of 2.06%, which less than a picosecond of group timing can move.

@@ -19,3 +19,8 @@ lappend emprow_cells \
     {nand -inputs 2 -size 0.5} \
     {nand -inputs 2 -size 10} \
     {nand -inputs 3 -size 2.04 -skew 1.15}
+
+# Blocks signed off with parasitics, drawn after the cells
+set emprow_blocks {
+    {rows -first 0 -count 8}
+}

@@ -12,7 +12,7 @@ if {[catch {
     package require emprow
     source [file join [file dirname [info script]] cells.tcl]
     file mkdir $folder
-    foreach entry $emprow_cells {
+    foreach entry [concat $emprow_cells $emprow_blocks] {
         set name [emprow::[lindex $entry 0] {*}[lrange $entry 1 end]]
         set path [file join $folder $name.gds]
         gds write $path

@@ -156,5 +156,116 @@ test draw-failure {a drawing error leaves no partial cell} -setup {
     rename saved_contact_row emprow::contact_row
 } -result {{contact row failed} left {}}
 
+# Row slice, slice-pair taps and the row column
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+test slice-name {a slice is named from its row and sizes} -body {
+    emprow::slice -row 3 -gate 1.873 -driver 5.993
+} -result emprow_slice_3_1p873_5p993
+
+test slice-outline {a slice is one pitch high} -body {
+    load [emprow::slice -row 0 -gate 1.873 -driver 5.993]
+    lindex [property FIXED_BBOX] 3
+} -result 2.5
+
+test slice-bad-row {a row past the decoder is refused} -body {
+    refused slice -row 64 -gate 1.873 -driver 5.993
+} -result {{emprow::slice: -row must be a row from 0 to 63, not "64"} left {}}
+
+test slice-missing-row {a slice without -row names -row} -body {
+    refused slice -gate 1.873 -driver 5.993
+} -result {{emprow::slice: option -row needs a value} left {}}
+
+test slice-missing-gate {a slice without -gate names -gate} -body {
+    refused slice -row 0 -driver 5.993
+} -result {{emprow::slice: option -gate needs a value} left {}}
+
+test slice-zero-driver {a zero driver is refused} -body {
+    refused slice -row 0 -gate 1.873 -driver 0
+} -result {{emprow::slice: -driver must be above zero, not 0} left {}}
+
+test slice-narrow-space {a track space under the Metal2 space is refused} -body {
+    refused slice -row 0 -gate 1.873 -driver 5.993 -space 0.2
+} -result {{emprow::slice: -space 0.2 is under the Metal2 space of 0.21 um} left {}}
+
+test slice-driver-past-fold {a driver past the fold leaves neither gate nor slice} -body {
+    lindex [refused slice -row 0 -gate 1.5 -driver 20.01] 1 2
+} -result {}
+
+test tracks-order {the line field keeps lines one bit apart off neighbouring tracks} -body {
+    emprow::check_tracks test $emprow::tracks
+} -result {l0 l3 l5 l6 l1 l2 l4 l7 en h0 h3 h5 h6 h1 h2 h4 h7}
+
+test tracks-neighbours {a field with h4 beside h5 is refused} -body {
+    catch {emprow::check_tracks test {l0 l3 l5 l6 l1 l2 l4 l7 en h0 h3 h4 h5 h6 h1 h2 h7}} message
+    set message
+} -result {test: tracks h4 and h5 are neighbours but differ in one bit}
+
+test tracks-missing {a field without en is refused} -body {
+    catch {emprow::check_tracks test {l0 l3 l5 l6 l1 l2 l4 l7 h0 h3 h5 h6 h1 h2 h4 h7}} message
+    string range $message 0 46
+} -result {test: the track field must hold l0 to l7, h0 to}
+
+test tap-name {a pair's tap is named from the pitch and slice sizes} -body {
+    emprow::tap -pitch 2.5 -gate 1.873 -driver 5.993
+} -result emprow_tap_2p5_1p873_5p993
+
+test tap-bad-pitch {a tap off the row pitch is refused} -body {
+    refused tap -pitch 3 -gate 1.873 -driver 5.993
+} -result {{emprow::tap: -pitch must be the row pitch 2.5, not 3} left {}}
+
+test tap-reach {every diffusion of the wl32 pair lies within the tap rule} -body {
+    set frame [emprow::slice_frame test [emprow::slice_values test {-gate 1.873 -driver 5.993}]]
+    format %.2f [emprow::tie_reach $frame]
+} -result 2.25
+
+test tap-past-rule {a row gate whose NMOS reaches past the tap rule is refused} -body {
+    lindex [refused tap -pitch 2.5 -gate 5 -driver 6] 0
+} -result {emprow::tap: a diffusion lies 4.83 um from its tie, past the tap rule of 4.0 um}
+
+test rows-name {rows 0 to 7 draw emprow_rows8} -body {
+    emprow::rows -first 0 -count 8
+} -result emprow_rows8
+
+test rows-outline {the column is eight pitches high} -body {
+    load [emprow::rows -first 0 -count 8]
+    lindex [property FIXED_BBOX] 3
+} -result 20
+
+test rows-odd-first {a column that starts inside a pair is refused} -body {
+    refused rows -first 1 -count 8
+} -result {{emprow::rows: -first must be even, because rows come in mirrored pairs, not 1} left {}}
+
+test rows-odd-count {an odd row count is refused} -body {
+    refused rows -first 0 -count 3
+} -result {{emprow::rows: -count must be an even number of rows from 2, not 3} left {}}
+
+test rows-past-last {rows past row 63 are refused} -body {
+    refused rows -first 60 -count 8
+} -result {{emprow::rows: rows 60 to 67 pass the last row, 63} left {}}
+
+test rows-missing-sizes {a missing sizes file is named} -body {
+    refused rows -first 0 -count 8 -sizes /nonexistent/rowdec6_wl32.tcl
+} -result {{emprow::rows: no sizes file /nonexistent/rowdec6_wl32.tcl} left {}}
+
+test rows-garbled-sizes {a sizes file cut off mid-line is refused} -body {
+    string match "emprow::rows: * cannot be read: *" [lindex [refused rows -first 0 -count 8 -sizes [file join $cases sizes_garbled.tcl]] 0]
+} -result 1
+
+test rows-nand2-sizes {a sizes file with another row gate is refused} -body {
+    string match "*does not size a five-stage path with a NAND3 row gate" [lindex [refused rows -first 0 -count 8 -sizes [file join $cases sizes_nand2_row.tcl]] 0]
+} -result 1
+
+test rows-draw-failure {a drawing error in the column leaves none of its cells} -setup {
+    foreach cell [lsearch -all -inline -glob [cellname list allcells] emprow_*] { catch {cellname delete $cell} }
+    rename emprow::draw_rows saved_draw_rows
+    proc emprow::draw_rows {args} { error "column failed" }
+} -body {
+    refused rows -first 0 -count 8
+} -cleanup {
+    rename emprow::draw_rows {}
+    rename saved_draw_rows emprow::draw_rows
+} -result {{column failed} left {}}
+
 cleanupTests
 quit -noprompt

@@ -25,6 +25,13 @@ def listed_cells():
     return done.stdout.split()
 
 
+def listed_blocks():
+    """Names of the blocks in tcl/cells.tcl."""
+    done = subprocess.run(["tclsh", str(ROOT / "tcl" / "list_cells.tcl"), "blocks"],
+                          capture_output=True, text=True, check=True)
+    return done.stdout.split()
+
+
 def run_magic(script, folder):
     """Run a Tcl script in Magic with the kit's technology and return its output."""
     assert shutil.which("magic"), "magic is not on PATH"

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from kit import ROOT, kit_tech, listed_cells, magic_rc
+from kit import ROOT, kit_tech, listed_blocks, listed_cells, magic_rc
 
 CHECK = ROOT / "checks" / "device_types.py"
 CASES = ROOT / "tests" / "cases"
@@ -97,9 +97,9 @@ def test_accepted_devices_are_kit_subcircuits():
     assert "sg13_hv_pmos" in ports and "sg13_hv_pmos" not in device_types.KIT_DEVICES
 
 
-# Schematic netlists of the listed cells
+# Schematic netlists of the listed cells and blocks
 def test_schematic_netlists_hold_lv_transistors_only():
-    names = listed_cells()
+    names = listed_cells() + listed_blocks()
     assert names, "tcl/list_cells.tcl printed no cells"
     paths = [ROOT / "build" / "netlist" / f"{name}.spice" for name in names]
     missing = [path.name for path in paths if not path.is_file()]
@@ -157,7 +157,7 @@ def extracted(tmp_path_factory):
 
 
 def test_extracted_netlists_hold_lv_transistors_only(extracted):
-    names = listed_cells()
+    names = listed_cells() + listed_blocks()
     paths = sorted(extracted.glob("*.spice"))
     assert sorted(path.stem for path in paths) == sorted(names)
     done = run_check(*paths)

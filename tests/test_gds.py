@@ -4,7 +4,7 @@ import os
 import shutil
 import subprocess
 
-from kit import ROOT, listed_cells, magic_rc
+from kit import ROOT, listed_blocks, listed_cells, magic_rc
 
 
 def write_gds(tcl, folder):
@@ -16,18 +16,19 @@ def write_gds(tcl, folder):
 
 
 def test_every_listed_cell_is_written(tmp_path):
-    print("writing the listed cells")
+    print("writing the listed cells and blocks")
     done = write_gds(ROOT / "tcl", tmp_path / "gds")
     assert done.returncode == 0, done.stderr
-    names = listed_cells()
-    assert len(names) >= 7
+    names = listed_cells() + listed_blocks()
+    assert len(names) >= 8
+    assert "emprow_rows8" in names
     assert sorted(path.stem for path in (tmp_path / "gds").glob("*.gds")) == sorted(names)
 
 
 def test_bad_entry_fails_the_build(tmp_path):
     tcl = tmp_path / "tcl"
     shutil.copytree(ROOT / "tcl", tcl)
-    (tcl / "cells.tcl").write_text("set emprow_cells {\n    {inv -size 1}\n    {inv -size 0}\n}\n")
+    (tcl / "cells.tcl").write_text("set emprow_cells {\n    {inv -size 1}\n    {inv -size 0}\n}\nset emprow_blocks {}\n")
     done = write_gds(tcl, tmp_path / "gds")
     assert done.returncode != 0
     assert "-size must be above zero" in done.stderr
@@ -40,3 +41,21 @@ def test_missing_list_fails_the_build(tmp_path):
     done = write_gds(tcl, tmp_path / "gds")
     assert done.returncode != 0
     assert "cells.tcl" in done.stderr
+
+
+def test_bad_block_fails_the_build(tmp_path):
+    tcl = tmp_path / "tcl"
+    shutil.copytree(ROOT / "tcl", tcl)
+    shutil.copytree(ROOT / "sizing", tmp_path / "sizing")
+    (tcl / "cells.tcl").write_text("set emprow_cells {\n    {inv -size 1}\n}\nset emprow_blocks {\n    {rows -first 1 -count 8}\n}\n")
+    done = write_gds(tcl, tmp_path / "gds")
+    assert done.returncode != 0
+    assert "-first must be even" in done.stderr
+
+
+def test_missing_sizes_fail_the_build(tmp_path):
+    tcl = tmp_path / "tcl"
+    shutil.copytree(ROOT / "tcl", tcl)
+    done = write_gds(tcl, tmp_path / "gds")
+    assert done.returncode != 0
+    assert "no sizes file" in done.stderr and "rowdec6_wl32.tcl" in done.stderr

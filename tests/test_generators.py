@@ -4,7 +4,7 @@ import re
 
 from kit import ROOT, run_magic
 
-TESTS = 27
+TESTS = 51
 
 
 def test_generator_cases(tmp_path):
@@ -25,3 +25,10 @@ def test_package_loads_as_documented(tmp_path):
     script.write_text("package require emprow\nputs \"drawn [emprow::inv -size 3.69]\"\nquit -noprompt\n")
     output = run_magic(script, tmp_path)
     assert "drawn emprow_inv_3p69" in output, output[-2000:]
+
+
+def test_column_draws_as_documented(tmp_path):
+    script = tmp_path / "draw.tcl"
+    script.write_text("package require emprow\nputs \"drawn [emprow::rows -first 0 -count 8]\"\nquit -noprompt\n")
+    output = run_magic(script, tmp_path)
+    assert "drawn emprow_rows8" in output, output[-2000:]

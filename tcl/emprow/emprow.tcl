@@ -4,8 +4,10 @@ package provide emprow 0.1
 
 namespace eval emprow {
     variable home [file dirname [file normalize [info script]]]
+    variable shapes
+    array set shapes {}
 }
 
-foreach part {rules fold draw gate} {
+foreach part {rules fold draw gate column slice} {
     source [file join $emprow::home $part.tcl]
 }

@@ -68,6 +68,7 @@ proc emprow::draw {spec nrows prows lines} {
     set pad [expr {2 * $cut + [rule Cnt.b] + 2 * [rule Cnt.d]}]
     set pad_height [expr {$cut + 2 * [rule Cnt.d]}]
     set strip [rule M1.a]
+    set shapes {}
 
     # Keep row metal one space from pad metal
     set row_metal_inset [expr {[rule Cnt.c] - [rule M1.c1]}]
@@ -175,6 +176,7 @@ proc emprow::draw {spec nrows prows lines} {
         rect polycont $cx1 $cy0 [expr {$cx1 + $cut}] $cy1
         rect metal1 [expr {$xpad + $pad_metal_inset}] $cy0 $pad_right $cy1
         label_port $input metal1 [expr {$xpad + $pad_metal_inset}] $cy0 $pad_right $cy1 $port
+        dict set shapes pad $input [list [expr {$xpad + $pad_metal_inset}] $cy0 $pad_right $cy1]
         incr port
     }
 
@@ -189,6 +191,7 @@ proc emprow::draw {spec nrows prows lines} {
         } else {
             set reach [expr {$need_strip ? $xs1 : $xp0}]
             rect metal1 $mx0 $my0 $reach $my1
+            dict lappend shapes output n [list $mx0 $my0 $reach $my1]
             set output_label [list $xn1 $my0 $xpad $my1]
             set route_y [list $my0 $my1]
         }
@@ -205,8 +208,10 @@ proc emprow::draw {spec nrows prows lines} {
             rect metal1 $mx0 $my0 $width $my1
         } elseif {abs($my0 - [lindex $route_y 0]) < 1e-6} {
             rect metal1 $xn1 $my0 $mx1 $my1
+            dict lappend shapes output p [list $xn1 $my0 $mx1 $my1]
         } else {
             rect metal1 $xs0 $my0 $mx1 $my1
+            dict lappend shapes output p [list $xs0 $my0 $mx1 $my1]
             lappend low_y $my0
         }
     }
@@ -229,7 +234,13 @@ proc emprow::draw {spec nrows prows lines} {
         }
     }
 
-    # Ports and outline
+    # Ports and outline, with the shapes that a slice wires to
+    dict set shapes width $width
+    dict set shapes ndiff [list $xn0 $nbottom $xn1 $top]
+    dict set shapes pdiff [list $xp0 $pbottom $xp1 $top]
+    dict set shapes vss [list 0 0 $tap $pitch]
+    dict set shapes vdd [list $xt0 0 $width $pitch]
+    set emprow::shapes([dict get $spec name]) $shapes
     label_port y metal1 {*}$output_label $port
     label_port vdd metal1 $xt0 0 $width $pitch [incr port]
     label_port vss metal1 0 0 $tap $pitch [incr port]

@@ -9,13 +9,15 @@ MAGIC = TCLLIBPATH=$(CURDIR)/tcl magic -dnull -noconsole -rcfile $(KIT)/magic/ih
 XSCHEM = xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
 
 CELLS = $(shell tclsh tcl/list_cells.tcl)
+BLOCKS = $(shell tclsh tcl/list_cells.tcl blocks)
 CHAR = build/char
 TRACK_SPACE = $(shell sed -n 's/^dict set rowdec6_wl32 track_space_um //p' sizing/rowdec6_wl32.tcl)
 STUDY = build/study
 JOBS ?= $(shell nproc)
 SIZING = tcl/cells.tcl tcl/emprow/rules.tcl tcl/emprow/fold.tcl
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
-NETLISTS = $(CELLS:%=build/netlist/%.spice)
+NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
+ROWS = build/xschem/emprow_rows8.sch build/xschem/emprow_rows8.sym build/xschem/rows_tb.sch
 
 .PHONY: setup gds netlist bench views char char-runs study study-decks drc lvs pex signoff check test clean
 
@@ -29,9 +31,12 @@ gds:
 	rm -rf build/gds
 	$(MAGIC) tcl/gds.tcl </dev/null
 
-# Schematics, symbols and testbench, typed out from the cell list
-$(SCHEMATICS) build/xschem/cells_tb.sch &: xschem/cells.tcl $(SIZING)
+# Schematics, symbols and testbenches, typed out from the cell list and the slice list
+$(SCHEMATICS) build/xschem/cells_tb.sch &: xschem/cells.tcl xschem/parts.tcl $(SIZING)
 	tclsh xschem/cells.tcl build/xschem
+
+$(ROWS) &: xschem/rows.tcl xschem/parts.tcl tcl/emprow/column.tcl sizing/rowdec6_wl32.tcl spice/wl32.spice $(SIZING)
+	tclsh xschem/rows.tcl build/xschem
 
 # LVS netlists
 build/netlist/%.spice: build/xschem/%.sch | build/netlist
@@ -42,17 +47,23 @@ build/netlist build/bench:
 
 netlist: $(NETLISTS)
 	@test -n "$(strip $(CELLS))" || { echo "netlist: tcl/list_cells.tcl printed no cells" >&2; exit 1; }
+	@test -n "$(strip $(BLOCKS))" || { echo "netlist: tcl/list_cells.tcl printed no blocks" >&2; exit 1; }
 
-# Cell testbench deck
-bench: build/bench/cells.sp
+# Testbench decks
+bench: build/bench/cells.sp build/bench/rows.sp
 build/bench/cells.sp: build/xschem/cells_tb.sch $(SCHEMATICS) xschem/deck.tcl | build/bench
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
 	tclsh xschem/deck.tcl build/bench/cells_tb.spice $@
 
+build/bench/rows.sp: build/xschem/rows_tb.sch build/xschem/emprow_rows8.sym xschem/deck.tcl | build/bench
+	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
+	tclsh xschem/deck.tcl build/bench/rows_tb.spice $@ "emprow row column testbench" xschem/rows.tcl
+
 # Copy the typed-out views over the committed ones
-views: $(SCHEMATICS) build/bench/cells.sp
+views: $(SCHEMATICS) $(ROWS) build/bench/cells.sp build/bench/rows.sp
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/bench/cells.sp benches/cells.sp
+	cp build/bench/rows.sp benches/rows.sp
 
 # Characterisation of SG13G2 into build/char: the Metal2 lines in Magic and
 # in a field solve, the device benches, the stage sizes, a simulation of the

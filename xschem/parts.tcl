@@ -1,0 +1,103 @@
+# Schematic parts shared by the xschem generators
+
+# Escape text for an xschem property block
+proc escape {text} {
+    return [string map [list \\ \\\\ \" \\\" \{ \\\{ \} \\\}] $text]
+}
+
+proc microns {value} {
+    return [format %gu $value]
+}
+
+proc picoseconds {seconds} {
+    return [format %gp [expr {$seconds * 1e12}]]
+}
+
+# Start a file, its banner names the script that sourced this one
+proc header {} {
+    global banner
+    return [list "v {xschem version=3.4.7 file_version=1.2" $banner "}" "G {}"]
+}
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts "wrote [file tail $path]"
+}
+
+# Net label on a pin, vertical pins get a short stub so the text stays level
+proc label {x y net side {stub 20}} {
+    set lines {}
+    switch -- $side {
+        left {
+            set rotation 0
+        }
+        right {
+            set rotation 2
+        }
+        top {
+            lappend lines "N $x $y $x [expr {$y - $stub}] {}"
+            set y [expr {$y - $stub}]
+            set rotation 2
+        }
+        bottom {
+            lappend lines "N $x $y $x [expr {$y + $stub}] {}"
+            set y [expr {$y + $stub}]
+            set rotation 2
+        }
+    }
+    lappend lines "C {lab_pin.sym} $x $y $rotation 0 {name=l[incr ::label_count] sig_type=std_logic lab=[escape $net]}"
+    return $lines
+}
+
+# Place a kit MOS device with a label on every terminal
+proc device {name type x y drain gate source bulk width length fingers {multiplier 1}} {
+    set lines [list "C {sg13g2_pr/sg13_lv_$type.sym} $x $y 0 0 {name=$name\nl=[microns $length]\nw=[microns $width]\nng=$fingers\nm=$multiplier\nmodel=sg13_lv_$type\nspiceprefix=X\n}"]
+
+    # Drain and source swap ends between the two kit symbols
+    if {$type eq "nmos"} {
+        set top $drain
+        set bottom $source
+    } else {
+        set top $source
+        set bottom $drain
+    }
+    lappend lines {*}[label [expr {$x + 20}] [expr {$y - 30}] $top top 30]
+    lappend lines {*}[label [expr {$x + 20}] [expr {$y + 30}] $bottom bottom 30]
+    lappend lines {*}[label [expr {$x - 20}] $y $gate left]
+
+    # Run the bulk stub past the parameter text
+    lappend lines "N [expr {$x + 20}] $y [expr {$x + 100}] $y {}"
+    lappend lines {*}[label [expr {$x + 100}] $y $bulk right]
+    return $lines
+}
+
+proc voltage_source {name x y net value} {
+    return [list \
+        "C {vsource.sym} $x $y 0 0 {name=$name value=\"[escape $value]\" savecurrent=false}" \
+        {*}[label $x [expr {$y - 30}] $net top] \
+        {*}[label $x [expr {$y + 30}] 0 bottom]]
+}
+
+proc capacitor {name x y net value} {
+    return [list \
+        "C {capa.sym} $x $y 0 0 {name=$name m=1 value=\"[escape $value]\"}" \
+        {*}[label $x [expr {$y - 30}] $net top] \
+        {*}[label $x [expr {$y + 30}] 0 bottom]]
+}
+
+# Place a text block that xschem copies into the netlist
+proc code_block {name x y lines} {
+    return "C {code_shown.sym} $x $y 0 0 {name=$name only_toplevel=false value=\"[escape [join $lines \n]]\"}"
+}
+
+# Take the output folder from the first argument, else the script's own folder
+proc output_folder {script arguments} {
+    set folder [file dirname [file normalize $script]]
+    if {[llength $arguments] > 0} {
+        set folder [lindex $arguments 0]
+    }
+    file mkdir $folder
+    return $folder
+}

@@ -34,7 +34,7 @@ Findings of the architecture review
      - high
      - Each low-group predecoded line has taps on rows j to j + 56, so its wire is 40 to 43 fF and stage 4 slows by 13 to 18 ps at SS.
      - Carry each group's own wire in the sizing, size stage 4 per group, keep lines that swap on a one-bit change off neighbouring tracks, and pick the worst transitions on the extracted netlist at SS.
-     - The sizing part: ``emprow::sizing::decoder`` sizes stage 4 for each group's own line, and the cases ``decoder-low-heavier``, ``decoder-high-heavier``, ``decoder-shared-tail`` and ``decoder-lighter-front`` in ``tests/sizing_test.tcl`` hold it, with the heavier line in either group. ``sizing/rowdec6.tcl`` gives the low line 160 um and the high line 80 um of Metal2 at the measured capacitance of a line between two neighbours. The study netlist places the lines in the track order L0 L3 L5 L6 L1 L2 L4 L7, ``en``, H0 H3 H5 H6 H1 H2 H4 H7, at 0.63 um space, and ``test_line_order_keeps_one_bit_swaps_apart`` in ``tests/test_study.py`` holds the order. The prototype ``delay`` deck times 0 to 63, 0 to 1 and 0 to 8, and the study compares the other classes at SS (Topology and supply filter study, section Transition classes and the halved driver). The worst class found is a swap between neighbouring tracks in both groups (0 to 27), 6 ps slower at SS than the deck's own set, which the prototype deck does not time. Open: the track order in the predecoder layout and the choice of transitions on the extracted netlist (``todo:bench-delay``, ``todo:sweep``).
+     - The sizing part: ``emprow::sizing::decoder`` sizes stage 4 for each group's own line, and the cases ``decoder-low-heavier``, ``decoder-high-heavier``, ``decoder-shared-tail`` and ``decoder-lighter-front`` in ``tests/sizing_test.tcl`` hold it, with the heavier line in either group. ``sizing/rowdec6.tcl`` gives the low line 160 um and the high line 80 um of Metal2 at the measured capacitance of a line between two neighbours. The study netlist places the lines in the track order L0 L3 L5 L6 L1 L2 L4 L7, ``en``, H0 H3 H5 H6 H1 H2 H4 H7, at 0.63 um space, and ``test_line_order_keeps_one_bit_swaps_apart`` in ``tests/test_study.py`` holds the order. The prototype ``delay`` deck times 0 to 63, 0 to 1 and 0 to 8, and the study compares the other classes at SS (Topology and supply filter study, section Transition classes and the halved driver). The worst class found is a swap between neighbouring tracks in both groups (0 to 27), 6 ps slower at SS than the deck's own set, which the prototype deck does not time. The row slice draws the same order (``emprow::tracks``), and ``emprow::check_tracks`` refuses any order with two lines one bit apart side by side (cases ``tracks-order`` and ``tracks-neighbours`` in ``tests/generators_test.tcl``). Open: the predecoder layout and the choice of transitions on the extracted netlist (``todo:predec``, ``todo:bench-delay``, ``todo:sweep``).
    * - R5
      - high
      - 64 full ``wl32`` loads make one bench run 25 to 155 s and a whole sign-off 20 to 78 minutes.
@@ -49,12 +49,12 @@ Findings of the architecture review
      - medium
      - With taps in every slice pair a deleted guard ring passes a distance rule, and a script that reads N+ from nSD finds nothing in SG13G2.
      - Require exactly one closed p+ ring on ``vss`` and fail on an empty N+, tie or ring set. Cases: no ring, a ring with a 1 um gap, an empty N+ set.
-     - Open: the own latch-up check (``todo:latchup-check``).
+     - Open: the own latch-up check (``todo:latchup-check``). The taps of every slice pair are in place in ``emprow_rows8``, within the design's tap rule of 4 um (README, section Row column).
    * - R8
      - medium
      - Removing one cut of a two-cut via leaves the wordline connected, so LVS still matches.
      - The patch removes the whole via between the driver output and the wordline pin, and a run confirms that LVS reports the open.
-     - Open: the fault ``wordline driver output via removed``.
+     - The fault ``wl_via_removed`` in ``signoff/emprow.toml`` (``tests/faults/wl_via_removed.patch``) makes a copy of ``emprow::slice`` leave out the two-cut Via1 of row 3 and rebuilds with ``make gds``, and the faults check of every ``signoff run`` requires ``lvs`` to fail on ``emprow_rows8``. Run by hand on the working tree of issue 8, LVS reported that port ``wl3`` lacks the driver's NMOS and PMOS drains and that the driver output is an unmatched net of the layout.
    * - R9
      - low
      - The reference's 664.45 ps uses h rounded to 3.66, so a test held to the exact h fails a correct script.

@@ -1,8 +1,8 @@
-"""The sign-off configuration lists the same cells as tcl/cells.tcl."""
+"""The sign-off configuration lists the same cells and blocks as tcl/cells.tcl."""
 
 import tomllib
 
-from kit import ROOT, listed_cells
+from kit import ROOT, listed_blocks, listed_cells
 
 
 def config():
@@ -23,3 +23,24 @@ def test_every_cell_has_its_logic_and_fo4_rows():
         assert logic["cell"] == name, logic
         fo4 = rows[f"{tag}_fo4"]
         assert fo4["figure"] == f"cells.{tag}_fo4_ps", fo4
+
+
+def test_every_block_is_extracted_with_resistance():
+    cells = {cell["name"]: cell for cell in config().get("cell", [])}
+    for name in listed_blocks():
+        print(f"block {name}")
+        assert cells[name]["parasitics"] == "rc", cells[name]
+
+
+def test_row_column_rows_gate_the_function_and_slew():
+    rows = {row["name"]: row for row in config()["spec"]}
+    for name, bound in [("rows_selected", ("min", 90)), ("rows_unselected", ("max", 10)),
+                        ("rows_en_low", ("max", 10)), ("rows_high_low", ("max", 10)),
+                        ("rows_wl0_rise", ("max", 250)), ("rows_wl0_fall", ("max", 250)),
+                        ("rows_wl7_rise", ("max", 250)), ("rows_wl7_fall", ("max", 250))]:
+        row = rows[name]
+        assert row[bound[0]] == bound[1] and not row.get("stretch"), row
+        assert row["cell"] == "emprow_rows8" and row["figure"].startswith("rows."), row
+    benches = {bench["name"]: bench for bench in config()["bench"]}
+    assert benches["rows"]["deck"] == "benches/rows.sp"
+    assert "benches/pitch.py build/gds/emprow_rows8.gds" in benches["pitch"]["command"]

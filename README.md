@@ -2,7 +2,7 @@
 
 emprow is a set of Magic Tcl layout generators for SRAM row decoders on IHP SG13G2, built with the 1.2 V `sg13_lv_nmos` and `sg13_lv_pmos` devices, and the 6-to-64 row decoder made from them. The generators draw pitch-matched row cells at a 2.5 um row pitch, and each cell has an xschem schematic whose netlist is the LVS reference.
 
-The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. The list is in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
+The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. So does `emprow_rows8`, rows 0 to 7 of the decoder at the sizes of `sizing/rowdec6_wl32.tcl`, extracted with resistance and capacitance. The lists are in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -36,6 +36,9 @@ Then type `package require emprow` and a generator call. Each call draws one cel
 | `emprow::inv -size 3.69` | `emprow_inv_3p69` |
 | `emprow::nand -inputs 3 -size 2.04` | `emprow_nand3_2p04` |
 | `emprow::nand -inputs 2 -size 1 -skew 1.15 -taps 0` | `emprow_nand2_1_k1p15_nt` |
+| `emprow::slice -row 3 -gate 1.873 -driver 5.993` | `emprow_slice_3_1p873_5p993` |
+| `emprow::tap -pitch 2.5 -gate 1.873 -driver 5.993` | `emprow_tap_2p5_1p873_5p993` |
+| `emprow::rows -first 0 -count 8` | `emprow_rows8` |
 
 Sizes are in minimum inverters (Wn = 0.30 um, Wp = 0.60 um, L = 0.13 um). A NAND of size S has N x 0.30 x S um in each series NMOS and 0.60 x S x K um in each PMOS, where K is the `-skew`. `-taps 1`, the default, adds the substrate and well taps that a cell signed off on its own needs. Cells placed in the decoder are drawn with `-taps 0`.
 
@@ -54,6 +57,25 @@ A cell is one row pitch (2.5 um) high. The `vss` rail runs vertically along the 
 
 The inverter folds into one or two fingers. A NAND is one series NMOS stack, with input `a` next to `vss` and the last input next to the output, and one PMOS finger per input. Each finger is at least 0.30 um wide, so that it holds a contact, and at most 6.0 um. Sizes outside these bounds are refused.
 
+## Row column
+
+A row slice holds one decoder row at the 2.5 um pitch. From left to right it contains the line field, the NAND3 row gate and the wordline driver. The field is 17 vertical Metal2 tracks, 0.20 um wide at the track space of `sizing/rowdec6_wl32.tcl` (0.63 um), in the order l0 l3 l5 l6 l1 l2 l4 l7 en h0 h3 h5 h6 h1 h2 h4 h7. No two lines of one group whose numbers differ in one bit are neighbours, because such lines swap on a one-bit address change, and the generators refuse any order that breaks this. Row r takes `en` on the gate input next to `vss`, line h(r div 8) in the middle and line l(r mod 8) next to the output. Each input drops from its track by a Via1 to Metal1 under the field and hops on Metal2 over the gate's `vss` rail to a Via1 on its pad. The driver is the gate's mirror image, so the two share the `vdd` rail and one n-well strip. The wordline leaves the driver's NMOS output through a two-cut Via1 and runs on Metal2 to the right edge, where it is the pin `wl`.
+
+`emprow::slice` takes `-row`, the gate and driver sizes, an optional `-skew` and `-space` (the track space). `emprow::rows` reads the sizes and the track space from `sizing/rowdec6_wl32.tcl`, or from the file that `-sizes` names. It stacks the slices as mirrored pairs, odd rows upside down, so that the two gates of a pair face each other with their output sides.
+
+`emprow::tap` draws the ties of one pair and is laid over the pair's rails: a substrate tie under each `vss` rail and a well tie along the middle of the `vdd` rail, each 0.30 um wide and as tall as the pair less 0.24 um at each end. A Metal2 strap where the two rows of the pair meet joins the gate's and the driver's `vss` rails. The taps of neighbouring pairs abut, and the rails, the n-well and the line field run through the whole column.
+
+The design's tap rule is that every N+ and P+ part lies within 4 um of a tie of its own slice pair. `emprow::tap` measures the farthest corner of every diffusion of the pair and refuses sizes that break the rule. In `emprow_rows8` the farthest part is 2.25 um from its tie (the driver's PMOS). The kit's latch-up rules allow 20 um.
+
+| port of `emprow_rows8` | direction | layer |
+|---|---|---|
+| `l0` to `l7`, `h0` to `h7`, `en` | input | Metal2 track, bottom edge |
+| `wl0` to `wl7` | output | Metal2, right edge, one per row at the row pitch |
+| `vdd` | supply | Metal1 rail, middle of the column |
+| `vss` | supply | Metal1 rails at the gate's left and the driver's right, joined in every pair |
+
+Lines h1 to h7 pass through rows 0 to 7 with nothing on them. They are ports so that the column abuts the next one.
+
 ## Cell testbench
 
 `benches/cells.sp` runs every listed cell at each corner of the sign-off, on its extracted netlist. It is typed out as an xschem testbench by `xschem/cells.tcl` and netlisted by `make bench`. Each cell has two parts in it.
@@ -69,6 +91,21 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 | `TAG_fo4_ps` | the worse of the two, judged by the row `TAG_fo4` |
 
 `doc/sizing.md` explains why the side copies are loaded, with the run that compares drive arrangements.
+
+## Row column testbench
+
+`benches/rows.sp` runs `emprow_rows8` at each corner on its extracted netlist. `xschem/rows.tcl` types out its schematic from the same slice list as the layout, and the testbench `xschem/rows_tb.sch`, which `make bench` netlists. Each of the 17 lines is driven by a bench inverter of four minimum sizes on the block's supply, and each wordline carries the lumped `wl32` load of `spice/wl32.spice` at its nominal Metal2 figures. The vectors are 1.5 ns long. With `en` and `h0` high, all low lines are low, then `l0` to `l7` rise one at a time, each as the one before falls, then all fall. Two more vectors hold `l0` high with `en` low, and with `h0` low.
+
+| figure | meaning | row |
+|---|---|---|
+| `selected_pct` | lowest selected wordline in the last 100 ps of each vector, % of `vdd` | at least 90 |
+| `unselected_pct` | highest wordline that must be low, in the same windows | at most 10 |
+| `en_low_pct` | highest wordline with `en` low | at most 10 |
+| `high_low_pct` | highest wordline with `h0` low | at most 10 |
+| `wl0_rise_ps`, `wl0_fall_ps`, `wl7_rise_ps`, `wl7_fall_ps` | 10% to 90% at the wordline pin | at most 250, the specification's slew limit |
+| `wl0_on_ps`, `wl0_off_ps`, `wl7_on_ps`, `wl7_off_ps` | from the line pin at 50% to the wordline at 50%, rising and falling | printed only |
+
+The `pitch` bench reads the `wl` labels of `build/gds/emprow_rows8.gds` with `benches/pitch.py` and prints `wl_pitch_um`, the largest distance between neighbouring wordline pins, for the specification's stretch row `pitch`. It runs once, because no corner moves a drawn pin. It fails on a missing or unreadable layout, a gap in the pin numbers, a repeated pin and a block with fewer than two pins.
 
 ## Sizing
 
@@ -96,15 +133,16 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 
 | target | does |
 |---|---|
-| `make gds` | draws every listed cell in Magic into `build/gds/` |
-| `make netlist` | writes the schematics with `xschem/cells.tcl` and their netlists into `build/netlist/` |
-| `make bench` | writes the cell testbench deck `benches/cells.sp` from its xschem schematic |
+| `make gds` | draws every listed cell and block in Magic into `build/gds/` |
+| `make netlist` | writes the schematics with `xschem/cells.tcl` and `xschem/rows.tcl` and their netlists into `build/netlist/` |
+| `make bench` | writes the testbench decks `cells.sp` and `rows.sp` from their xschem schematics into `build/bench/` |
+| `make views` | copies the typed-out schematics, symbols and decks over the committed ones |
 | `make char` | measures the sizing constants into `build/char/`, with a field solve of the Metal2 cross-section (`sizing/char/field.py`) as the second method of the Metal2 lines, and copies `sg13g2.tcl`, `comparison.md` and `rowdec6_wl32.tcl` into `sizing/` |
 | `make study-decks` | writes the prototype decks and the filter device figures into `build/study/` |
 | `make study` | the whole study, then copies `results.md`, `filter_devices.tcl` and the prototype decks over the committed ones |
 | `make drc`, `make lvs`, `make pex` | one group of the sign-off checks, on what was just built |
 | `make signoff` | the layouts, netlists and testbench, the characterisation runs into `build/char/` and `make study-decks`, then `signoff run signoff/emprow.toml`, and prints `signoff/pending` |
-| `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, the cell testbench tests in ngspice, one run of each prototype deck at TT, the supply figures and the short deck of the halved wordline driver at TT, SS and FF, and the device check `checks/device_types.py` on the schematic, study and extracted netlists |
+| `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, the cell and row column testbench tests in ngspice, the pitch bench on drawn test layouts, one run of each prototype deck at TT, the supply figures and the short deck of the halved wordline driver at TT, SS and FF, and the device check `checks/device_types.py` on the schematic, study and extracted netlists |
 | `make test` | `make check`, then `make signoff` |
 
 ## Tools
@@ -113,4 +151,4 @@ emprow needs Magic, xschem, ngspice 45, netgen, KLayout with the kit's DRC and L
 
 ## Documents
 
-`doc/design_review.rst` lists the findings of the three design reviews and the test or run that covers each. The short decks that tried the second review's cases are in `spice/review/`, with `fo4_drive.sp`, which compares ways of driving a cell under test (typed out by `fo4_drive.tcl`), and `ng_gate_charge.sp`, which shows the lower gate charge of a folded device in the kit's model. `doc/sizing.md` describes the sizing and its constants, and holds the rule for the input edge of every delay bench. `doc/study.md` gives the topology and supply filter chosen for the decoder, with the runs behind the choice. `doc/runs.md` records how long the whole sign-off takes and the fan-out-of-4 delay of each row cell.
+`doc/design_review.rst` lists the findings of the three design reviews and the test or run that covers each. The short decks that tried the second review's cases are in `spice/review/`, with `fo4_drive.sp`, which compares ways of driving a cell under test (typed out by `fo4_drive.tcl`), and `ng_gate_charge.sp`, which shows the lower gate charge of a folded device in the kit's model. `doc/sizing.md` describes the sizing and its constants, and holds the rule for the input edge of every delay bench. `doc/study.md` gives the topology and supply filter chosen for the decoder, with the runs behind the choice. `doc/runs.md` records how long the whole sign-off takes, the fan-out-of-4 delay of each row cell and the figures of the row column.

@@ -45,8 +45,8 @@ def cell_netlists(replace=None):
     return [simulation_netlist(path) for path in cells.values()]
 
 
-def simulate(folder, title, body, replace=None):
-    """Run one deck at TT with every cell's netlist and return its printed figures."""
+def run_deck(folder, title, netlists, body, batch=True):
+    """Run one deck at TT beside the kit's .spiceinit and return its printed figures."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder.mkdir(parents=True, exist_ok=True)
     init = (kit_tech("ngspice") / ".spiceinit").read_text()
@@ -56,13 +56,14 @@ def simulate(folder, title, body, replace=None):
             ".lib cornerMOSlv.lib mos_tt",
             ".temp 27",
             ".param vdd=1.2",
-            *cell_netlists(replace),
+            *netlists,
             *body,
             ".end"]
     (folder / "deck.sp").write_text("\n".join(deck) + "\n")
 
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+    command = ["ngspice", "-b", "deck.sp"] if batch else ["ngspice", "deck.sp"]
+    done = subprocess.run(command, cwd=folder, env=env,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output[-3000:]
@@ -72,6 +73,11 @@ def simulate(folder, title, body, replace=None):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures, output
+
+
+def simulate(folder, title, body, replace=None):
+    """Run one deck at TT with every cell's netlist and return its printed figures."""
+    return run_deck(folder, title, cell_netlists(replace), body)
 
 
 def run_bench(folder, replace=None, bench=BENCH):

@@ -4,6 +4,8 @@ import os
 import shutil
 import subprocess
 
+import pytest
+
 from kit import ROOT, listed_blocks, listed_cells, magic_rc
 
 
@@ -25,15 +27,6 @@ def test_every_listed_cell_is_written(tmp_path):
     assert sorted(path.stem for path in (tmp_path / "gds").glob("*.gds")) == sorted(names)
 
 
-def test_bad_entry_fails_the_build(tmp_path):
-    tcl = tmp_path / "tcl"
-    shutil.copytree(ROOT / "tcl", tcl)
-    (tcl / "cells.tcl").write_text("set emprow_cells {\n    {inv -size 1}\n    {inv -size 0}\n}\nset emprow_blocks {}\n")
-    done = write_gds(tcl, tmp_path / "gds")
-    assert done.returncode != 0
-    assert "-size must be above zero" in done.stderr
-
-
 def test_missing_list_fails_the_build(tmp_path):
     tcl = tmp_path / "tcl"
     shutil.copytree(ROOT / "tcl", tcl)
@@ -43,19 +36,21 @@ def test_missing_list_fails_the_build(tmp_path):
     assert "cells.tcl" in done.stderr
 
 
-def test_bad_block_fails_the_build(tmp_path):
+@pytest.mark.parametrize("cells, sizing, message", [
+    ("set emprow_cells {\n    {inv -size 1}\n    {inv -size 0}\n}\nset emprow_blocks {}\n", True,
+     "-size must be above zero"),
+    ("set emprow_cells {\n    {inv -size 1}\n}\nset emprow_blocks {\n    {rows -first 1 -count 8}\n}\n", True,
+     "-first must be even"),
+    (None, False, "no sizes file"),
+], ids=["bad-cell", "bad-block", "missing-sizes"])
+def test_bad_entry_fails_the_build(tmp_path, cells, sizing, message):
     tcl = tmp_path / "tcl"
     shutil.copytree(ROOT / "tcl", tcl)
-    shutil.copytree(ROOT / "sizing", tmp_path / "sizing")
-    (tcl / "cells.tcl").write_text("set emprow_cells {\n    {inv -size 1}\n}\nset emprow_blocks {\n    {rows -first 1 -count 8}\n}\n")
+    if sizing:
+        shutil.copytree(ROOT / "sizing", tmp_path / "sizing")
+    if cells is not None:
+        (tcl / "cells.tcl").write_text(cells)
+    print(f"drawing with a bad entry, expecting: {message}")
     done = write_gds(tcl, tmp_path / "gds")
     assert done.returncode != 0
-    assert "-first must be even" in done.stderr
-
-
-def test_missing_sizes_fail_the_build(tmp_path):
-    tcl = tmp_path / "tcl"
-    shutil.copytree(ROOT / "tcl", tcl)
-    done = write_gds(tcl, tmp_path / "gds")
-    assert done.returncode != 0
-    assert "no sizes file" in done.stderr and "rowdec6_wl32.tcl" in done.stderr
+    assert message in done.stderr

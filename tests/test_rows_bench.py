@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from kit import ROOT, kit_tech
-from test_cell_bench import FIGURE, simulation_netlist
+from test_cell_bench import FIGURE, run_deck, simulation_netlist
 
 BLOCK = "emprow_rows8"
 BENCH = ROOT / "benches" / "rows.sp"
@@ -76,34 +76,10 @@ def built(tmp_path_factory):
 
 def simulate(folder, netlist, body, batch=True):
     """Run one deck at TT on one netlist of the block and return its printed figures."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder.mkdir(parents=True, exist_ok=True)
-    init = (kit_tech("ngspice") / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-
-    deck = ["* emprow row column bench test at TT",
-            ".lib cornerMOSlv.lib mos_tt",
-            ".temp 27",
-            f".param vdd={VDD}",
-            simulation_netlist(netlist),
-            *body,
-            ".end"]
-    (folder / "deck.sp").write_text("\n".join(deck) + "\n")
-
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     start = time.monotonic()
-    command = ["ngspice", "-b", "deck.sp"] if batch else ["ngspice", "deck.sp"]
-    done = subprocess.run(command, cwd=folder, env=env,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    seconds = time.monotonic() - start
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, output[-3000:]
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    print(f"{folder.name}: {seconds:.1f} s")
+    figures, output = run_deck(folder, "emprow row column bench test at TT",
+                               [simulation_netlist(netlist)], body, batch)
+    print(f"{folder.name}: {time.monotonic() - start:.1f} s")
     return figures, output
 
 

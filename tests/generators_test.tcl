@@ -188,6 +188,14 @@ test slice-narrow-space {a track space under the Metal2 space is refused} -body 
     refused slice -row 0 -gate 1.873 -driver 5.993 -space 0.2
 } -result {{emprow::slice: -space 0.2 is under the Metal2 space of 0.21 um} left {}}
 
+test slice-small-driver {a driver too narrow to keep its input clear of the wordline cuts is refused} -body {
+    refused slice -row 0 -gate 1.873 -driver 4
+} -result {{emprow::slice: a driver of size 4 leaves 0.080 um of Metal2 between its input and the wordline's two cuts, under the 0.21 um of M2.b} left {}}
+
+test slice-driver-at-bound {the smallest driver that keeps the wordline cuts clear draws} -body {
+    emprow::slice -row 0 -gate 1.873 -driver 4.5
+} -result emprow_slice_0_1p873_4p5
+
 test slice-driver-past-fold {a driver past the fold leaves neither gate nor slice} -body {
     lindex [refused slice -row 0 -gate 1.5 -driver 20.01] 1 2
 } -result {}

@@ -73,6 +73,22 @@ proc emprow::slice_frame {command values} {
         error "$command: the gate and driver vdd rails differ in width"
     }
 
+    # Keep the wordline's two cuts clear of the Metal2 that drops to the driver's input
+    lassign [dict get $shapes($driver) pad a] x0 y0 x1 y1
+    set output {}
+    foreach {kind rect} [dict get $shapes($driver) output] {
+        if {$kind eq "n"} { set output $rect }
+    }
+    set clear [expr {($x0 + $x1 - $via) / 2 - ([lindex $output 0] + 2 * $via_cap + 0.005 + $emprow::via_pair + 0.005)}]
+    if {$clear < [rule M2.b] - 1e-9} {
+        error "$command: a driver of size [dict get $values -driver] leaves [format %.3f $clear] um of Metal2 between its input and the wordline's two cuts, under the [rule M2.b] um of M2.b"
+    }
+
+    # Grow the output row upward only under the two cuts, because the input pad sits M1.b below it.
+    # The pin stays centred on the row, so that mirrored rows keep the pitch.
+    set wl_bottom [snap [expr {[lindex $output 1] + 0.005}]]
+    set pin_bottom [snap [expr {([lindex $output 1] + [lindex $output 3] - $track_width) / 2}]]
+
     set step [expr {$track_width + $space}]
     set field [snap [expr {16 * $step + $track_width}]]
     set hop [snap [expr {$field + [rule M2.b] + $via_cap}]]
@@ -80,7 +96,7 @@ proc emprow::slice_frame {command values} {
     set driver_x [snap [expr {$gate_x + [dict get $shapes($gate) width] - $rail}]]
     set right [snap [expr {$driver_x + [dict get $shapes($driver) width]}]]
     return [dict create gate $gate driver $driver step $step field $field hop $hop \
-        gate_x $gate_x driver_x $driver_x rail $rail right $right]
+        gate_x $gate_x driver_x $driver_x rail $rail right $right wl_bottom $wl_bottom pin_bottom $pin_bottom]
 }
 
 proc emprow::slice_name {values} {
@@ -194,11 +210,11 @@ proc emprow::draw_slice {frame row} {
     }
     lassign $output x0 y0 x1 y1
     set wl_via [snap [expr {$driver_x + $driver_width - $x0 - $via_cap - 0.005 - $emprow::via_pair}]]
-    set wl_bottom [snap [expr {($y0 + $y1 - $via) / 2}]]
     set wl_top [expr {$wl_bottom + $via}]
     rect metal1 [expr {$wl_via - $via_cap - 0.005}] [expr {$wl_bottom - 0.005}] [expr {$wl_via + $emprow::via_pair + $via_cap + 0.005}] [expr {$wl_top + 0.005}]
     via1 $wl_via $wl_bottom 2
-    rect metal2 [expr {$wl_via - $via_cap}] $wl_bottom $right $wl_top
+    set pin_top [expr {$pin_bottom + $track_width}]
+    rect metal2 [expr {$wl_via - $via_cap}] [expr {min($wl_bottom, $pin_bottom)}] $right [expr {max($wl_top, $pin_top)}]
 
     # Ports
     set port 1
@@ -209,7 +225,7 @@ proc emprow::draw_slice {frame row} {
         incr index
         incr port
     }
-    label_port wl metal2 [expr {$right - $track_width}] $wl_bottom $right $wl_top $port
+    label_port wl metal2 [expr {$right - $track_width}] $pin_bottom $right $pin_top $port
     property FIXED_BBOX [list 0 0 $right $pitch]
     select clear
 }
@@ -414,11 +430,7 @@ proc emprow::draw_rows {frame rows cells tap} {
     }
 
     # Wordline pins where each slice's Metal2 leaves the right edge
-    set output {}
-    foreach {kind rect} [dict get $shapes($driver) output] {
-        if {$kind eq "n"} { set output $rect }
-    }
-    set middle [expr {([lindex $output 1] + [lindex $output 3]) / 2}]
+    set middle [expr {$pin_bottom + $track_width / 2}]
     set y 0
     foreach entry $rows {
         set centre [expr {[dict get $entry mirrored] ? $y + $pitch - $middle : $y + $middle}]

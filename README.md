@@ -61,7 +61,7 @@ The inverter folds into one or two fingers. A NAND is one series NMOS stack, wit
 
 A row slice holds one decoder row at the 2.5 um pitch. From left to right it contains the line field, the NAND3 row gate and the wordline driver. The field is 17 vertical Metal2 tracks, 0.20 um wide at the track space of `sizing/rowdec6_wl32.tcl` (0.63 um), in the order l0 l3 l5 l6 l1 l2 l4 l7 en h0 h3 h5 h6 h1 h2 h4 h7. No two lines of one group whose numbers differ in one bit are neighbours, because such lines swap on a one-bit address change, and the generators refuse any order that breaks this. Row r takes `en` on the gate input next to `vss`, line h(r div 8) in the middle and line l(r mod 8) next to the output. Each input drops from its track by a Via1 to Metal1 under the field and hops on Metal2 over the gate's `vss` rail to a Via1 on its pad. The driver is the gate's mirror image, so the two share the `vdd` rail and one n-well strip. The wordline leaves the driver's NMOS output through a two-cut Via1 and runs on Metal2 to the right edge, where it is the pin `wl`.
 
-`emprow::slice` takes `-row`, the gate and driver sizes, an optional `-skew` and `-space` (the track space). `emprow::rows` reads the sizes and the track space from `sizing/rowdec6_wl32.tcl`, or from the file that `-sizes` names. It stacks the slices as mirrored pairs, odd rows upside down, so that the two gates of a pair face each other with their output sides.
+`emprow::slice` takes `-row`, the gate and driver sizes, an optional `-skew` and `-space` (the track space). The wordline's two cuts sit over the driver's NMOS output row, and the Metal2 that drops to the driver's input passes beside them, so a driver under size 4.5 is refused, because that Metal2 would come closer than M2.b. Besides the sizes of `sizing/rowdec6_wl32.tcl`, columns of four rows with gate and driver sizes 0.5 and 4.5, 1.0 and 5, and 1.873 and 8 passed the kit's DRC deck (`signoff run --only drc` on a scratch configuration, at the working tree of issue 8, outside CI). `emprow::rows` reads the sizes and the track space from `sizing/rowdec6_wl32.tcl`, or from the file that `-sizes` names. It stacks the slices as mirrored pairs, odd rows upside down, so that the two gates of a pair face each other with their output sides.
 
 `emprow::tap` draws the ties of one pair and is laid over the pair's rails: a substrate tie under each `vss` rail and a well tie along the middle of the `vdd` rail, each 0.30 um wide and as tall as the pair less 0.24 um at each end. A Metal2 strap where the two rows of the pair meet joins the gate's and the driver's `vss` rails. The taps of neighbouring pairs abut, and the rails, the n-well and the line field run through the whole column.
 

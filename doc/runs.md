@@ -24,18 +24,18 @@ In the run at 0d46456, `drc` took 195 s, `lvs` and `pex` 5 s each, `spec` 379 s 
 
 On a clean clone at 0d46456, held to two cores, `.ci/run` took 824 s: `make check` took 287 s for 102 tests, and the sign-off's `spec` step took 370 s.
 
-In the run on the working tree of issue 8, `drc` took 11 s, `lvs` and `pex` 4 s each, `spec` 319 s and `faults` 12 s. `make check` ran at the same time on four other cores. `emprow_rows8` adds one block with 64 transistors, extracted with resistance and capacitance (104 fF and 456 resistors of wiring), the `rows` deck at three corners and the fault `wl_via_removed`. One run of `rows` takes about 10 s on one core on the schematic netlist. The `pitch` command runs at each corner and prints the same 2.5 um, because it reads the layout.
+In the run on the working tree of issue 8, `drc` took 11 s, `lvs` and `pex` 4 s each, `spec` 319 s and `faults` 12 s. `make check` ran at the same time on four other cores. `emprow_rows8` adds one block with 64 transistors, extracted with resistance and capacitance (104.2 fF and 456 resistors of wiring), the `rows` deck at three corners and the fault `wl_via_removed`. One run of `rows` takes about 10 s on one core on the schematic netlist. The `pitch` command runs at each corner and prints the same 2.5 um, because it reads the layout.
 
 ## Row column
 
-The `rows` figures of that run on the extracted `emprow_rows8`, from `spec/values.csv` and each corner's `run.log`. The line-to-wordline delays are printed and gate nothing.
+The `rows` figures on the extracted `emprow_rows8`, from `spec/values.csv` and each corner's `run.log` of a `make signoff` run on the working tree of issue 8, after the wordline's two cuts moved up onto the output row. The line-to-wordline delays are printed and gate nothing.
 
 | figure | TT | SS | FF |
 |---|---|---|---|
-| `wl0_rise_ps`, `wl7_rise_ps` | 84.3, 84.9 | 126.2, 127.0 | 58.1, 58.7 |
-| `wl0_fall_ps`, `wl7_fall_ps` | 80.5, 80.8 | 126.4, 126.7 | 56.4, 56.8 |
-| `wl0_on_ps`, `wl7_on_ps` | 105.4, 106.8 | 166.9, 169.0 | 71.5, 72.6 |
-| `wl0_off_ps`, `wl7_off_ps` | 126.6, 126.2 | 199.8, 198.9 | 83.6, 83.5 |
+| `wl0_rise_ps`, `wl7_rise_ps` | 84.3, 84.9 | 126.3, 127.1 | 58.1, 58.7 |
+| `wl0_fall_ps`, `wl7_fall_ps` | 80.5, 80.8 | 126.5, 126.7 | 56.4, 56.8 |
+| `wl0_on_ps`, `wl7_on_ps` | 105.4, 106.8 | 167.0, 169.1 | 71.5, 72.6 |
+| `wl0_off_ps`, `wl7_off_ps` | 126.6, 126.2 | 199.8, 198.9 | 83.7, 83.6 |
 
 A run of the same deck on the schematic netlist at SS, on the working tree of issue 8, gave 158.4 ps and 189.0 ps for `wl0_on_ps` and `wl0_off_ps`, so the column's layout adds about 9 to 11 ps (5 to 6%) to stages 4 and 5. Every selected wordline reaches 100% of `vdd`, and no other rises above 0.0002% at any corner.
 

@@ -53,7 +53,7 @@ netlist: $(NETLISTS)
 bench: build/bench/cells.sp build/bench/rows.sp
 build/bench/cells.sp: build/xschem/cells_tb.sch $(SCHEMATICS) xschem/deck.tcl | build/bench
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
-	tclsh xschem/deck.tcl build/bench/cells_tb.spice $@
+	tclsh xschem/deck.tcl build/bench/cells_tb.spice $@ "emprow row cell testbench" xschem/cells.tcl
 
 build/bench/rows.sp: build/xschem/rows_tb.sch build/xschem/emprow_rows8.sym xschem/deck.tcl | build/bench
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<

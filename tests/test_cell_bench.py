@@ -244,7 +244,8 @@ def test_mismatch_refuses_a_garbled_figure(value):
 ])
 def test_deck_writer_refuses_bad_netlists(tmp_path, case, message):
     done = subprocess.run(["tclsh", str(ROOT / "xschem" / "deck.tcl"), str(CASES / case),
-                           str(tmp_path / "deck.sp")], capture_output=True, text=True)
+                           str(tmp_path / "deck.sp"), "emprow row cell testbench", "xschem/cells.tcl"],
+                          capture_output=True, text=True)
     assert done.returncode != 0
     assert message in done.stderr
     assert not (tmp_path / "deck.sp").exists()

@@ -243,7 +243,7 @@ def test_level_takes_the_worse_wordline_in_either_order(runs, direction):
             assert first[name] > limit and second[name] > limit
 
 
-def test_deck_writer_takes_a_title_and_generator_or_none(tmp_path):
+def test_deck_writer_needs_a_title_and_generator(tmp_path):
     done = subprocess.run(["tclsh", str(ROOT / "xschem" / "deck.tcl"), "netlist.spice", "deck.sp", TITLE],
                           capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode != 0

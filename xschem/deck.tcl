@@ -1,16 +1,10 @@
 # Testbench deck from the xschem netlist
 
-if {[llength $argv] ni {2 4}} {
-    puts stderr "usage: tclsh xschem/deck.tcl NETLIST DECK ?TITLE GENERATOR?"
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh xschem/deck.tcl NETLIST DECK TITLE GENERATOR"
     exit 1
 }
 lassign $argv netlist deck title generator
-
-# Default to the row cell testbench, whose recipe names no title
-if {[llength $argv] == 2} {
-    set title "emprow row cell testbench"
-    set generator xschem/cells.tcl
-}
 
 set channel [open $netlist]
 set lines [split [read -nonewline $channel] \n]

@@ -12,7 +12,7 @@ time taskset -c 0,1 signoff run signoff/emprow.toml
 | fan-out-of-4 drive in the cell bench | a97873c | 13 | `cells` at TT, SS and FF | 1 | 342 s | SIGNOFF OPEN |
 | sizing script and characterisation | 0d46456 | 13 | `cells` at TT, SS and FF | 3 | 390 s | SIGNOFF OPEN |
 | topology and supply filter study | c5f2ff7 | 13 | `cells` at TT, SS and FF | 3 | 413 s | SIGNOFF OPEN |
-| row slice and eight-row column | working tree of issue 8 | 13 and `emprow_rows8` | `cells`, `rows` at TT, SS and FF, `pitch` | 4 | 332 s | SIGNOFF OPEN |
+| row slice and eight-row column | 7b36a20 | 13 and `emprow_rows8` | `cells`, `rows` at TT, SS and FF, `pitch` | 4 | 350 s | SIGNOFF OPEN |
 
 In the run at a91f92e, `drc` took 10 s, `lvs` and `pex` 4 s each, `spec` 46 s and `faults` 8 s. The checks overlap, so these add up to more than the wall time.
 
@@ -24,11 +24,11 @@ In the run at 0d46456, `drc` took 195 s, `lvs` and `pex` 5 s each, `spec` 379 s 
 
 On a clean clone at 0d46456, held to two cores, `.ci/run` took 824 s: `make check` took 287 s for 102 tests, and the sign-off's `spec` step took 370 s.
 
-In the run on the working tree of issue 8, `drc` took 11 s, `lvs` and `pex` 4 s each, `spec` 319 s and `faults` 12 s. `make check` ran at the same time on four other cores. `emprow_rows8` adds one block with 64 transistors, extracted with resistance and capacitance (104.2 fF and 456 resistors of wiring), the `rows` deck at three corners and the fault `wl_via_removed`. One run of `rows` takes about 10 s on one core on the schematic netlist. The `pitch` command runs at each corner and prints the same 2.5 um, because it reads the layout.
+In the run at 7b36a20, `drc` took 11 s, `lvs` and `pex` 4 s each, `spec` 336 s and `faults` 13 s. A clean-clone CI job ran at the same time on two other cores. `emprow_rows8` adds one block with 64 transistors, extracted with resistance and capacitance (104.2 fF and 456 resistors of wiring), the `rows` deck at three corners and the fault `wl_via_removed`. One run of `rows` takes about 10 s on one core on the schematic netlist. The `pitch` command runs at each corner and prints the same 2.5 um, because it reads the layout. On a clean clone at 49682c5, held to two cores, `.ci/run` took 1224 s, and `make check` took 700 s for 611 tests, 5 of them known misses.
 
 ## Row column
 
-The `rows` figures on the extracted `emprow_rows8`, from `spec/values.csv` and each corner's `run.log` of a `make signoff` run on the working tree of issue 8, after the wordline's two cuts moved up onto the output row. The line-to-wordline delays are printed and gate nothing.
+The `rows` figures on the extracted `emprow_rows8`, from `spec/values.csv` and each corner's `run.log` of a `make signoff` run on the working tree that became 7b36a20. The line-to-wordline delays are printed and gate nothing.
 
 | figure | TT | SS | FF |
 |---|---|---|---|

@@ -51,20 +51,9 @@ set port_pitch 40
 set track_pitch 400
 set load_pitch 400
 
-proc line_names {} {
-    set lines {}
-    foreach group {l h} {
-        for {set index 0} {$index < 8} {incr index} {
-            lappend lines $group$index
-        }
-    }
-    lappend lines en
-    return $lines
-}
-
 proc block_ports {} {
     global row_count
-    set ports [line_names]
+    set ports [emprow::lines]
     for {set row 0} {$row < $row_count} {incr row} {
         lappend ports wl$row
     }
@@ -141,7 +130,7 @@ proc block_schematic {slices} {
 proc pin_offsets {} {
     global row_count
     set offsets {}
-    set inputs [line_names]
+    set inputs [emprow::lines]
     set count [llength $inputs]
     for {set index 0} {$index < $count} {incr index} {
         dict set offsets [lindex $inputs $index] [list -120 [expr {($index - $count / 2) * 20}]]
@@ -449,7 +438,7 @@ proc testbench {slices load} {
 
     # Drive each line through a bench inverter
     set y 0
-    foreach line [line_names] {
+    foreach line [emprow::lines] {
         lappend lines {*}[voltage_source Vin_$line 0 $y in_$line [line_waveform $line]]
         lappend lines {*}[device MNdrive_$line nmos 400 [expr {$y + 140}] $line in_$line 0 0 $drive_wn $emprow::length 1]
         lappend lines {*}[device MPdrive_$line pmos 400 [expr {$y - 100}] $line in_$line vdd vdd $drive_wp $emprow::length 1]

@@ -16,14 +16,19 @@ proc emprow::sizes_file {} {
     return [file normalize [file join $home .. .. sizing rowdec6_wl32.tcl]]
 }
 
-# Refuse a field where two lines of one group one bit apart are neighbours
-proc emprow::check_tracks {command tracks} {
+# Lines of the field in pin order: low group, high group, enable
+proc emprow::lines {} {
     set lines {}
     foreach group {l h} {
         for {set line 0} {$line < 8} {incr line} { lappend lines $group$line }
     }
     lappend lines en
-    if {[lsort $tracks] ne [lsort $lines]} {
+    return $lines
+}
+
+# Refuse a field where two lines of one group one bit apart are neighbours
+proc emprow::check_tracks {command tracks} {
+    if {[lsort $tracks] ne [lsort [lines]]} {
         error "$command: the track field must hold l0 to l7, h0 to h7 and en once each, not \"$tracks\""
     }
     foreach left [lrange $tracks 0 end-1] right [lrange $tracks 1 end] {

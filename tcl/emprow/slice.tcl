@@ -10,6 +10,7 @@ namespace eval emprow {
     # Tie strips stop this far from a pair's ends, so that the n-well edge of a
     # column end still encloses the well tie
     variable tie_margin [rule NW.e]
+    variable tie_width [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
 
     # Design tap rule: the farthest any N+ or P+ part may lie from a tie of its own slice pair
     variable tap_rule 4.0
@@ -39,6 +40,18 @@ proc emprow::via1 {x0 y0 {count 1}} {
     variable via_pair
     set width [expr {$count == 1 ? $via : $via_pair}]
     rect via1 $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $via}]
+}
+
+# Output metal of a drawn gate: its NMOS row, or its highest PMOS row
+proc emprow::output_row {cell kind} {
+    variable shapes
+    set found {}
+    foreach {side rect} [dict get $shapes($cell) output] {
+        if {$side eq $kind && ($found eq "" || [lindex $rect 1] > [lindex $found 1])} {
+            set found $rect
+        }
+    }
+    return $found
 }
 
 # Slice arguments shared by the slice and its tap
@@ -75,10 +88,7 @@ proc emprow::slice_frame {command values} {
 
     # Keep the wordline's two cuts clear of the Metal2 that drops to the driver's input
     lassign [dict get $shapes($driver) pad a] x0 y0 x1 y1
-    set output {}
-    foreach {kind rect} [dict get $shapes($driver) output] {
-        if {$kind eq "n"} { set output $rect }
-    }
+    set output [output_row $driver n]
     set clear [expr {($x0 + $x1 - $via) / 2 - ([lindex $output 0] + 2 * $via_cap + 0.005 + $emprow::via_pair + 0.005)}]
     if {$clear < [rule M2.b] - 1e-9} {
         error "$command: a driver of size [dict get $values -driver] leaves [format %.3f $clear] um of Metal2 between its input and the wordline's two cuts, under the [rule M2.b] um of M2.b"
@@ -181,13 +191,7 @@ proc emprow::draw_slice {frame row} {
     }
 
     # Join the gate output to the driver input over both PMOS and the shared rail
-    set highest {}
-    foreach {kind rect} [dict get $gate_shapes output] {
-        if {$kind eq "p" && ($highest eq "" || [lindex $rect 1] > [lindex $highest 1])} {
-            set highest $rect
-        }
-    }
-    lassign $highest x0 y0 x1 y1
+    lassign [output_row $gate p] x0 y0 x1 y1
     set out_via [snap [expr {$gate_x + $x1 - $via_cap - 0.005 - $via}]]
     set out_bottom [expr {$y0 + 0.005}]
     set out_top [expr {$out_bottom + $via}]
@@ -204,11 +208,7 @@ proc emprow::draw_slice {frame row} {
     rect metal2 $in_via [expr {$in_bottom - $via_cap}] [expr {$in_via + $via}] $out_top
 
     # Take the wordline from the driver's NMOS output row through two cuts to the right edge
-    set output {}
-    foreach {kind rect} [dict get $driver_shapes output] {
-        if {$kind eq "n"} { set output $rect }
-    }
-    lassign $output x0 y0 x1 y1
+    lassign [output_row $driver n] x0 y0 x1 y1
     set wl_via [snap [expr {$driver_x + $driver_width - $x0 - $via_cap - 0.005 - $emprow::via_pair}]]
     set wl_top [expr {$wl_bottom + $via}]
     rect metal1 [expr {$wl_via - $via_cap - 0.005}] [expr {$wl_bottom - 0.005}] [expr {$wl_via + $emprow::via_pair + $via_cap + 0.005}] [expr {$wl_top + 0.005}]
@@ -268,7 +268,7 @@ proc emprow::ties {frame} {
     variable pitch
     variable tie_margin
     dict with frame {}
-    set tie [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
+    set tie $emprow::tie_width
     set well [snap [expr {$driver_x + ($rail - $tie) / 2}]]
     set low $tie_margin
     set high [expr {2 * $pitch - $tie_margin}]
@@ -326,7 +326,7 @@ proc emprow::draw_tap {frame} {
     variable tie_margin
     dict with frame {}
     set height [expr {2 * $pitch}]
-    set tie [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
+    set tie $emprow::tie_width
     set low $tie_margin
     set high [expr {$height - $tie_margin}]
 
@@ -418,12 +418,7 @@ proc emprow::draw_rows {frame rows cells tap} {
 
     # Pins in the schematic's order: lines, enable, wordlines, supplies
     set port 1
-    set order {}
-    foreach group {l h} {
-        for {set line 0} {$line < 8} {incr line} { lappend order $group$line }
-    }
-    lappend order en
-    foreach line $order {
+    foreach line [lines] {
         set x [expr {[lsearch -exact $tracks $line] * $step}]
         label_port $line metal2 $x 0 [expr {$x + $track_width}] $track_width $port
         incr port
@@ -440,7 +435,7 @@ proc emprow::draw_rows {frame rows cells tap} {
     }
 
     # Supply pins on the rails at the column's foot
-    set tie [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
+    set tie $emprow::tie_width
     label_port vdd metal1 $driver_x 0 [expr {$driver_x + $rail}] $track_width $port
     incr port
     label_port vss metal1 $gate_x 0 [expr {$gate_x + $tie}] $track_width $port

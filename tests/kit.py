@@ -32,6 +32,13 @@ def listed_blocks():
     return done.stdout.split()
 
 
+def tcl_with(sources, code, folder):
+    """Run Tcl code in tclsh after sourcing the given files."""
+    path = folder / "script.tcl"
+    path.write_text("".join(f"source {source}\n" for source in sources) + code + "\n")
+    return subprocess.run(["tclsh", str(path)], capture_output=True, text=True)
+
+
 def run_magic(script, folder):
     """Run a Tcl script in Magic with the kit's technology and return its output."""
     assert shutil.which("magic"), "magic is not on PATH"

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from kit import ROOT
+from kit import ROOT, tcl_with
 
 STUDY = ROOT / "study"
 SIZES = ROOT / "sizing" / "rowdec6_wl32.tcl"
@@ -22,10 +22,8 @@ spec.loader.exec_module(report)
 
 
 def run_tcl(code, folder):
-    """Run a Tcl script file with the study netlist procs loaded."""
-    path = folder / "script.tcl"
-    path.write_text(f"source {STUDY / 'decoder.tcl'}\nsource {SIZES}\n{code}\n")
-    return subprocess.run(["tclsh", str(path)], capture_output=True, text=True)
+    """Run Tcl code with the study netlist procs loaded."""
+    return tcl_with([STUDY / "decoder.tcl", SIZES], code, folder)
 
 
 def tcl(code, folder):
@@ -382,17 +380,23 @@ def test_time_table_keeps_the_longest_run(tmp_path, times):
     assert "| delay | 90 | 90 | 90 | 9 |" in report.time_table(tmp_path)
 
 
+def filter_runs(folder, figures, droop_pct, deck):
+    """Write the delay and droop runs of one filter at every corner."""
+    droop = {"delay_increase_pct": droop_pct, "vdd_int_min_v": 1.0}
+    for corner in report.CORNERS:
+        for bench, names in (("delay", figures), ("droop", droop)):
+            run = folder / f"{bench}-{corner}"
+            run.mkdir(parents=True)
+            (run / "figures.txt").write_text("".join(f"{name} {value}\n" for name, value in names.items()))
+            (run / "deck.sp").write_text(deck)
+
+
 def test_unfiltered_row_takes_the_period_of_its_run(tmp_path):
     folder = tmp_path / "filter" / "none"
     figures = {"delay_ps": 450, "delay_rise_ps": 450, "delay_fall_ps": 400, "wl_rise_ps": 130,
                "wl_fall_ps": 110, "vdd_int_before": 1.2, "rest_drop_mv": 0, "sag_mv": 0,
                "access_charge_pc": 0.6, "vdd_int_min_v": 1.19}
-    for corner in report.CORNERS:
-        for bench, names in (("delay", figures), ("droop", {"delay_increase_pct": 30, "vdd_int_min_v": 1.0})):
-            run = folder / f"{bench}-{corner}"
-            run.mkdir(parents=True)
-            (run / "figures.txt").write_text("".join(f"{name} {value}\n" for name, value in names.items()))
-            (run / "deck.sp").write_text("* 16 accesses alternating addresses 0 and 63 every 10000 ps\n")
+    filter_runs(folder, figures, 30, "* 16 accesses alternating addresses 0 and 63 every 10000 ps\n")
     (folder / "rowdec6.spice").write_text(".subckt filter vdd vdd_int vss\nRfilter vdd vdd_int 1m\n.ends\n")
     devices = {"tt": {"pmos_cap_vdd_ff_per_um2": 12.5, "mim_cap_ff_per_um2": 1.5, "pmos_leak_na_per_um2": 0.08}}
     row = [line for line in report.filter_table(tmp_path, devices) if line.startswith("| none ")]
@@ -418,13 +422,8 @@ def test_hand_values_of_a_filter(tmp_path):
     figures = {"delay_ps": 450, "delay_rise_ps": 450, "delay_fall_ps": 400, "wl_rise_ps": 130,
                "wl_fall_ps": 110, "vdd_int_before": 1.07, "rest_drop_mv": 9, "sag_mv": 5.5,
                "access_charge_pc": 0.6, "vdd_int_min_v": 1.06}
-    for corner in report.CORNERS:
-        for bench, names in (("delay", figures), ("droop", {"delay_increase_pct": 6, "vdd_int_min_v": 1.0})):
-            run = folder / f"{bench}-{corner}"
-            run.mkdir(parents=True)
-            (run / "figures.txt").write_text("".join(f"{name} {value}\n" for name, value in names.items()))
-            (run / "deck.sp").write_text("* 16 accesses alternating addresses 0 and 63 every 5000 ps\n"
-                                         ".param filter_r=80\n.param filter_c=100p\n")
+    filter_runs(folder, figures, 6, "* 16 accesses alternating addresses 0 and 63 every 5000 ps\n"
+                                    ".param filter_r=80\n.param filter_c=100p\n")
     (folder / "rowdec6.spice").write_text(".subckt filter vdd vdd_int vss\nRfilter vdd vdd_int {filter_r}\n"
                                           "Cfilter vdd_int vss {filter_c}\n.ends\n")
     devices = {"tt": {"pmos_cap_vdd_ff_per_um2": 12.5, "mim_cap_ff_per_um2": 1.5, "pmos_leak_na_per_um2": 0.08}}

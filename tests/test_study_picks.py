@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from kit import ROOT
+from kit import ROOT, tcl_with
 
 STUDY = ROOT / "study"
 COMMON = ROOT / "sizing" / "char" / "common.tcl"
@@ -13,10 +13,8 @@ VDD = 1.2
 
 
 def run_tcl(code, folder):
-    """Run a Tcl script with the prototype deck procs and char::write_run loaded."""
-    path = folder / "script.tcl"
-    path.write_text(f"source {COMMON}\nsource {STUDY / 'benches.tcl'}\n{code}\n")
-    return subprocess.run(["tclsh", str(path)], capture_output=True, text=True)
+    """Run Tcl code with the prototype deck procs and char::write_run loaded."""
+    return tcl_with([COMMON, STUDY / "benches.tcl"], code, folder)
 
 
 def tcl(code, folder):

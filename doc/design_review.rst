@@ -54,7 +54,7 @@ Findings of the architecture review
      - medium
      - Removing one cut of a two-cut via leaves the wordline connected, so LVS still matches.
      - The patch removes the whole via between the driver output and the wordline pin, and a run confirms that LVS reports the open.
-     - The fault ``wl_via_removed`` in ``signoff/emprow.toml`` (``tests/faults/wl_via_removed.patch``) makes a copy of ``emprow::slice`` leave out the two-cut Via1 of row 3 and rebuilds with ``make gds``, and the faults check of every ``signoff run`` requires ``lvs`` to fail on ``emprow_rows8``. Run by hand on the working tree of issue 8, LVS reported that port ``wl3`` lacks the driver's NMOS and PMOS drains and that the driver output is an unmatched net of the layout.
+     - The fault ``wl_via_removed`` in ``signoff/emprow.toml`` (``tests/faults/wl_via_removed.patch``) makes a copy of ``emprow::slice`` leave out the two-cut Via1 of row 3 and rebuilds with ``make gds``, and the faults check of every ``signoff run`` requires ``lvs`` to fail on ``emprow_rows8``. In a separate run of the patched generator on the working tree of issue 8, LVS reported that port ``wl3`` lacks the driver's NMOS and PMOS drains and that the driver output is an unmatched net of the layout.
    * - R9
      - low
      - The reference's 664.45 ps uses h rounded to 3.66, so a test held to the exact h fails a correct script.

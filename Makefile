@@ -17,7 +17,7 @@ JOBS ?= $(shell nproc)
 SIZING = tcl/cells.tcl tcl/emprow/rules.tcl tcl/emprow/fold.tcl
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
 NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
-ROWS = build/xschem/emprow_rows8.sch build/xschem/emprow_rows8.sym build/xschem/rows_tb.sch
+ROWS = build/xschem/emprow_rows8.sch build/xschem/emprow_rows8_ring.sch build/xschem/emprow_rows8.sym build/xschem/rows_tb.sch
 
 .PHONY: setup gds netlist bench views char char-runs study study-decks drc lvs pex signoff check test clean
 

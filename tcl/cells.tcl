@@ -23,4 +23,5 @@ lappend emprow_cells \
 # Blocks signed off with parasitics, drawn after the cells
 set emprow_blocks {
     {rows -first 0 -count 8}
+    {ring -around emprow_rows8}
 }

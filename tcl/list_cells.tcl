@@ -6,11 +6,20 @@ source [file join $home emprow fold.tcl]
 source [file join $home emprow column.tcl]
 source [file join $home cells.tcl]
 
-# Print the blocks instead when asked
-if {[lindex $argv 0] eq "blocks"} {
+# Print the blocks, or only those drawn with a guard ring, when asked
+set mode [lindex $argv 0]
+if {$mode in {blocks rings}} {
     foreach entry $emprow_blocks {
         set values [dict create {*}[lrange $entry 1 end]]
-        puts [emprow::column_name [dict get $values -first] [dict get $values -count]]
+        switch -- [lindex $entry 0] {
+            rows {
+                if {$mode eq "blocks"} {
+                    puts [emprow::column_name [dict get $values -first] [dict get $values -count]]
+                }
+            }
+            ring { puts [dict get $values -around]_ring }
+            default { error "list_cells: unknown block kind [lindex $entry 0]" }
+        }
     }
     exit
 }

@@ -275,5 +275,77 @@ test rows-draw-failure {a drawing error in the column leaves none of its cells} 
     rename saved_draw_rows emprow::draw_rows
 } -result {{column failed} left {}}
 
+# Guard ring
+test ring-name {a ring is named from the cell inside it} -body {
+    emprow::ring -around [emprow::rows -first 0 -count 2]
+} -result emprow_rows2_ring
+
+test ring-outline {the ring's outer edge lies the gap and one tie width outside the cell} -body {
+    set cell [emprow::rows -first 0 -count 2]
+    load $cell
+    select top cell
+    lassign [box values] left bottom right top
+    select clear
+    load [emprow::ring -around $cell]
+    lassign [property FIXED_BBOX] x0 y0 x1 y1
+    set margin [expr {$emprow::ring_gap + $emprow::tie_width}]
+    list [format %.3f [expr {$left - $x0}]] [format %.3f [expr {$y1 - $top}]] [format %.3f $margin]
+} -result {0.670 0.670 0.670}
+
+test ring-keeps-ports {the ring cell carries the block's ports in their order} -body {
+    set cell [emprow::rows -first 0 -count 2]
+    load $cell
+    set inner [list [port first] [port last] [port vss index] [port wl1 index]]
+    load [emprow::ring -around $cell]
+    list {*}$inner [port first] [port last] [port vss index] [port wl1 index]
+} -result {1 21 21 19 1 21 21 19}
+
+test ring-missing-cell {a ring around a cell that does not exist is refused} -body {
+    refused ring -around emprow_nothing
+} -result {{emprow::ring: no cell named "emprow_nothing" to draw a ring around} left {}}
+
+test ring-missing-around {a ring without -around names -around} -body {
+    refused ring
+} -result {{emprow::ring: option -around needs a value} left {}}
+
+test ring-no-vss {a cell without a vss pin is refused} -setup {
+    cellname create emprow_bare
+    load emprow_bare
+    box values 0um 0um 1um 1um
+    paint metal1
+    label vdd c metal1
+    port make 1
+} -body {
+    refused ring -around emprow_bare
+} -cleanup {
+    catch {cellname delete emprow_bare}
+} -result {{emprow::ring: emprow_bare has no vss pin to tie a ring to} left {}}
+
+test ring-inner-vss {a vss pin away from the outline is refused} -setup {
+    cellname create emprow_inner
+    load emprow_inner
+    box values 0um 0um 3um 3um
+    paint metal2
+    box values 1um 1um 2um 2um
+    paint metal1
+    label vss c metal1
+    port make 1
+} -body {
+    refused ring -around emprow_inner
+} -cleanup {
+    catch {cellname delete emprow_inner}
+} -result {{emprow::ring: emprow_inner has no Metal1 vss pin on its outline} left {}}
+
+test ring-draw-failure {a drawing error in the ring leaves no ring cell} -setup {
+    set cell [emprow::rows -first 0 -count 2]
+    rename emprow::draw_ring saved_draw_ring
+    proc emprow::draw_ring {args} { error "ring failed" }
+} -body {
+    refused ring -around $cell
+} -cleanup {
+    rename emprow::draw_ring {}
+    rename saved_draw_ring emprow::draw_ring
+} -result {{ring failed} left {}}
+
 cleanupTests
 quit -noprompt

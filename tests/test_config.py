@@ -44,3 +44,9 @@ def test_row_column_rows_gate_the_function_and_slew():
     benches = {bench["name"]: bench for bench in config()["bench"]}
     assert benches["rows"]["deck"] == "benches/rows.sp"
     assert "benches/pitch.py build/gds/emprow_rows8.gds" in benches["pitch"]["command"]
+
+
+def test_every_listed_block_cell_is_a_block():
+    names = [cell["name"] for cell in config().get("cell", [])]
+    assert sorted(names) == sorted(listed_blocks())
+

@@ -476,5 +476,8 @@ if {[dict get $load ports] ne {wl vdd vss}} {
     error "$command: $load_name must have the ports wl, vdd and vss, not [dict get $load ports]"
 }
 write_lines [file join $folder $block.sch] [block_schematic $slices]
+
+# The guard ring adds no device, so the ringed block has the same schematic
+write_lines [file join $folder ${block}_ring.sch] [block_schematic $slices]
 write_lines [file join $folder $block.sym] [block_symbol]
 write_lines [file join $folder rows_tb.sch] [testbench $slices $load]

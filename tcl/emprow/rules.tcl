@@ -28,6 +28,7 @@ namespace eval emprow {
         M1.c    0.00
         M1.c1   0.05
         M1.d    0.09
+        M1.e    0.22
 
         NW.a    0.62
         NW.b    0.62
@@ -36,6 +37,7 @@ namespace eval emprow {
         NW.e    0.24
         NW.f    0.24
 
+        pSD.b   0.31
         pSD.c   0.18
         pSD.c1  0.03
         pSD.d   0.18

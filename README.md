@@ -2,7 +2,7 @@
 
 emprow is a set of Magic Tcl layout generators for SRAM row decoders on IHP SG13G2, built with the 1.2 V `sg13_lv_nmos` and `sg13_lv_pmos` devices, and the 6-to-64 row decoder made from them. The generators draw pitch-matched row cells at a 2.5 um row pitch, and each cell has an xschem schematic whose netlist is the LVS reference.
 
-The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. So does `emprow_rows8`, rows 0 to 7 of the decoder at the sizes of `sizing/rowdec6_wl32.tcl`, extracted with resistance and capacitance. The lists are in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
+The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. So does `emprow_rows8`, rows 0 to 7 of the decoder at the sizes of `sizing/rowdec6_wl32.tcl`, extracted with resistance and capacitance, alone and inside a guard ring (`emprow_rows8_ring`). The lists are in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -75,6 +75,12 @@ The design's tap rule is that every N+ and P+ part lies within 4 um of a tie of 
 | `vss` | supply | Metal1 rails at the gate's left and the driver's right, joined in every pair |
 
 Lines h1 to h7 pass through rows 0 to 7 with nothing on them. They are ports so that the column abuts the next one.
+
+## Guard ring
+
+`emprow::ring -around CELL` draws `CELL_ring`, which holds the cell as an instance inside a closed ring of substrate tie (Activ under pSD, with contacts and Metal1 along its whole length). The ring is 0.30 um wide and lies 0.37 um outside the cell's drawn outline, the largest of the kit spacings that apply there (pSD.b between the ring's pSD and the cell's, each 0.03 um outside its diffusion). Each Metal1 `vss` pin on the cell's outline is run straight out to the ring in Metal1, and the ring cell repeats every pin of the cell at the same place and in the same order. A cell that does not exist, or has no `vss` pin or no Metal1 `vss` pin on its outline, is refused with an error that names it, and no cell is left behind.
+
+`emprow_rows8_ring` is `emprow_rows8` inside its ring, signed off as a block of its own with resistance and capacitance. Its schematic is that of `emprow_rows8`, because the ring adds no device, and `xschem/rows.tcl` types out both.
 
 ## Cell testbench
 

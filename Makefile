@@ -10,6 +10,7 @@ XSCHEM = xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc
 
 CELLS = $(shell tclsh tcl/list_cells.tcl)
 BLOCKS = $(shell tclsh tcl/list_cells.tcl blocks)
+RINGS = $(shell tclsh tcl/list_cells.tcl rings)
 CHAR = build/char
 TRACK_SPACE = $(shell sed -n 's/^dict set rowdec6_wl32 track_space_um //p' sizing/rowdec6_wl32.tcl)
 STUDY = build/study
@@ -19,7 +20,7 @@ SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
 NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 ROWS = build/xschem/emprow_rows8.sch build/xschem/emprow_rows8_ring.sch build/xschem/emprow_rows8.sym build/xschem/rows_tb.sch
 
-.PHONY: setup gds netlist bench views char char-runs study study-decks drc lvs pex signoff check test clean
+.PHONY: setup gds netlist bench views char char-runs study study-decks drc lvs pex layout-checks signoff check test clean
 
 setup: build/.setup
 build/.setup: .ci/setup
@@ -114,10 +115,30 @@ signoff: setup gds netlist bench char-runs study-decks
 drc lvs pex: setup gds netlist bench
 	signoff run signoff/emprow.toml --only $@
 
+# Own latch-up and wide-metal checks on every signed-off layout. The design's
+# tap rule of 4 um is one of the decoder's slice pairs, so the standalone cells
+# are held to the kit's 20 um, and the ring rule applies to the ringed blocks.
+layout-checks:
+	@test -n "$(strip $(CELLS))" || { echo "layout-checks: tcl/list_cells.tcl printed no cells" >&2; exit 1; }
+	@test -n "$(strip $(RINGS))" || { echo "layout-checks: tcl/list_cells.tcl printed no ringed block" >&2; exit 1; }
+	failed=0; \
+	for cell in $(CELLS); do \
+	    python3 checks/latchup.py build/gds/$$cell.gds --tap-rule 20 || failed=1; \
+	done; \
+	for cell in $(BLOCKS); do \
+	    ring=$$(case " $(RINGS) " in *" $$cell "*) echo --ring;; esac); \
+	    python3 checks/latchup.py build/gds/$$cell.gds $$ring || failed=1; \
+	done; \
+	for cell in $(CELLS) $(BLOCKS); do \
+	    python3 checks/wide_metal.py build/gds/$$cell.gds || failed=1; \
+	done; \
+	test $$failed = 0 || { echo "layout-checks: failed" >&2; exit 1; }; \
+	echo "layout-checks: every layout passed"
+
 check: setup netlist
 	python3 -m pytest -v tests
 
-test: check signoff
+test: check signoff layout-checks
 
 clean:
 	rm -rf build

@@ -1,0 +1,438 @@
+"""Own latch-up check."""
+
+import argparse
+import heapq
+import itertools
+import math
+import sys
+from pathlib import Path
+
+import klayout.db
+import numpy
+
+ACTIV = (1, 0)
+CONT = (6, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+
+# Metals from the bottom up, each with its label layers (text, pin) and the via above it
+METALS = [
+    ("Metal1", (8, 0), [(8, 25), (8, 2)], (19, 0)),
+    ("Metal2", (10, 0), [(10, 25), (10, 2)], (29, 0)),
+    ("Metal3", (30, 0), [(30, 25), (30, 2)], (49, 0)),
+    ("Metal4", (50, 0), [(50, 25), (50, 2)], (66, 0)),
+    ("Metal5", (67, 0), [(67, 25), (67, 2)], (125, 0)),
+    ("TopMetal1", (126, 0), [(126, 25), (126, 2)], (133, 0)),
+    ("TopMetal2", (134, 0), [(134, 25), (134, 2)], None),
+]
+
+LU_LIMIT = 20.0
+# The kit's largest distance from any part of a tie to a contact (LU_d in its rule values)
+CONTACT_LIMIT = 6.0
+TAP_RULE = 4.0
+SUPPLY = "vss"
+
+CIRCLE_POINTS = 256
+# The farthest-point search resolves distances to a quarter of a database unit and looks at
+# no more than this many boxes in one region; past it, the region's upper bound is reported
+BOX_LIMIT = 200_000
+TOLERANCE = 0.25
+# Points measured at once against the edges, so that one array stays small
+CHUNK = 2_000_000
+
+
+class CheckError(Exception):
+    """The check cannot run."""
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise CheckError(message)
+
+
+def arguments(argv):
+    parser = Parser(prog="latchup", description="Own latch-up check of an SG13G2 layout.")
+    parser.add_argument("layout", help="GDS or OASIS layout")
+    parser.add_argument("--cell", help="cell to check, needed when there are several top cells")
+    parser.add_argument("--ring", action="store_true",
+                        help="also require exactly one closed p+ ring on vss around the block")
+    parser.add_argument("--tap-rule", type=float, default=TAP_RULE, metavar="UM",
+                        help=f"the design's tap rule in um (default {TAP_RULE:g})")
+    args = parser.parse_args(argv)
+    if not math.isfinite(args.tap_rule) or args.tap_rule <= 0:
+        raise CheckError(f"the tap rule must be a positive number of um, not {args.tap_rule:g}")
+    return args
+
+
+def read(path, name):
+    """The layout and the cell to check."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no layout file {path}")
+    layout = klayout.db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        raise CheckError(f"cannot read {path}: {error}") from None
+    if name is not None:
+        if not layout.has_cell(name):
+            raise CheckError(f"{path} has no cell named {name}")
+        return layout, layout.cell(name)
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError(f"{path} has no cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise CheckError(f"{path} has {len(tops)} top cells ({names}); name one with --cell")
+    return layout, tops[0]
+
+
+class Flat:
+    """The shapes of one cell, flattened through the hierarchy, by layer."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.dbu = layout.dbu
+
+    def region(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return klayout.db.Region()
+        region = klayout.db.Region(self.cell.begin_shapes_rec(index))
+        return region.merged()
+
+    def texts(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return klayout.db.Texts()
+        return klayout.db.Texts(self.cell.begin_shapes_rec(index))
+
+
+# Derive the sets as the kit deck does. SG13G2 draws no nSD over NMOS diffusion,
+# so N+ is Activ under neither pSD nor nSD block, and never read from nSD.
+class Sets:
+
+    def __init__(self, flat):
+        activ = flat.region(ACTIV)
+        psd = flat.region(PSD)
+        nwell = flat.region(NWELL)
+        cont = flat.region(CONT)
+        nactiv = activ - (psd + flat.region(NSD_BLOCK))
+        pactiv = activ & psd
+        self.activ = activ
+        self.nwell = nwell
+        self.cont = cont
+        self.pplus_outside = (pactiv - nwell).merged()
+        self.substrate_ties = (self.pplus_outside - flat.region(PWELL_BLOCK)).merged().overlapping(cont)
+        self.well_ties = (nactiv & nwell).merged().overlapping(cont)
+        self.nplus = (nactiv - nwell - self.well_ties).merged()
+        self.pplus = ((pactiv & nwell) - self.substrate_ties).merged()
+
+
+def points_of(polygon):
+    """Every vertex of a polygon, hull and holes, as an array of x and y."""
+    points = [(point.x, point.y) for point in polygon.each_point_hull()]
+    for hole in range(polygon.holes()):
+        points += [(point.x, point.y) for point in polygon.each_point_hole(hole)]
+    return numpy.array(points, dtype=float).reshape(-1, 2)
+
+
+def edges_of(region):
+    """Every edge of a region, hull and holes, as an array of x1, y1, x2, y2."""
+    edges = [(edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y)
+             for polygon in region.each() for edge in polygon.each_edge()]
+    return numpy.array(edges, dtype=float).reshape(-1, 4)
+
+
+def distances(points, edges):
+    """Exact distance of every point to every edge, points by rows."""
+    x1, y1, x2, y2 = (edges[:, column] for column in range(4))
+    dx, dy = x2 - x1, y2 - y1
+    length = dx * dx + dy * dy
+    length = numpy.where(length > 0, length, 1.0)
+    rows = []
+    step = max(1, CHUNK // max(1, len(edges)))
+    for start in range(0, len(points), step):
+        px = points[start:start + step, 0:1]
+        py = points[start:start + step, 1:2]
+        along = numpy.clip(((px - x1) * dx + (py - y1) * dy) / length, 0.0, 1.0)
+        rows.append(numpy.hypot(px - (x1 + along * dx), py - (y1 + along * dy)))
+    return numpy.vstack(rows)
+
+
+def box_gap(box, edges):
+    """Distance between a box and the bounding box of every edge."""
+    low_x = numpy.minimum(edges[:, 0], edges[:, 2])
+    high_x = numpy.maximum(edges[:, 0], edges[:, 2])
+    low_y = numpy.minimum(edges[:, 1], edges[:, 3])
+    high_y = numpy.maximum(edges[:, 1], edges[:, 3])
+    gap_x = numpy.maximum(0.0, numpy.maximum(low_x - box.right, box.left - high_x))
+    gap_y = numpy.maximum(0.0, numpy.maximum(low_y - box.top, box.bottom - high_y))
+    return numpy.hypot(gap_x, gap_y)
+
+
+def farthest(polygon, edges):
+    """The point of a polygon farthest from a set of edges, its distance, and a bound.
+
+    Boxes are split in four, highest bound first. Within a box the polygon's clipped
+    vertices give a lower bound, and because the distance to one edge is convex, the least
+    over the edges of their largest distance is an upper bound.
+    """
+    corners = points_of(polygon)
+    found = distances(corners, edges).min(axis=1)
+    best = float(found.max())
+    point = corners[int(found.argmax())]
+    bbox = polygon.bbox()
+    reach = float(found.min()) + math.hypot(bbox.width(), bbox.height())
+    edges = edges[box_gap(bbox, edges) <= reach + 1.0]
+
+    shape = klayout.db.Region(polygon)
+    order = itertools.count()
+    queue = [(-math.inf, next(order), bbox)]
+    count = 0
+    bound = best
+    while queue:
+        negative, _, box = heapq.heappop(queue)
+        if -negative <= best + TOLERANCE:
+            break
+        if count >= BOX_LIMIT:
+            bound = max(bound, -negative)
+            break
+        count += 1
+        pieces = shape & klayout.db.Region(box)
+        if pieces.is_empty():
+            continue
+        points = numpy.vstack([points_of(piece) for piece in pieces.each()])
+        reached = distances(points, edges)
+        nearest = reached.min(axis=1)
+        if nearest.max() > best:
+            best = float(nearest.max())
+            point = points[int(nearest.argmax())]
+        upper = float(reached.max(axis=0).min())
+        if upper <= best + TOLERANCE:
+            continue
+        if box.width() <= 1 and box.height() <= 1:
+            bound = max(bound, upper)
+            continue
+        for child in split(box):
+            heapq.heappush(queue, (-upper, next(order), child))
+    return (float(point[0]), float(point[1])), best, max(best, bound)
+
+
+def split(box):
+    xs = [box.left, box.right]
+    ys = [box.bottom, box.top]
+    if box.width() > 1:
+        xs.insert(1, box.left + box.width() // 2)
+    if box.height() > 1:
+        ys.insert(1, box.bottom + box.height() // 2)
+    return [klayout.db.Box(x1, y1, x2, y2)
+            for x1, x2 in zip(xs, xs[1:]) for y1, y2 in zip(ys, ys[1:])]
+
+
+def circle(radius, points):
+    """A polygon inscribed in a circle of the given radius in database units."""
+    corners = []
+    for number in range(points):
+        angle = 2 * math.pi * number / points
+        corners.append(klayout.db.Point(int(math.floor(radius * math.cos(angle) + 0.5)),
+                                        int(math.floor(radius * math.sin(angle) + 0.5))))
+    return klayout.db.Polygon(corners)
+
+
+def circle_points(radius):
+    """At least 256 points, and enough that the polygon's sag stays under half a unit."""
+    if radius <= 1:
+        return CIRCLE_POINTS
+    points = math.ceil(math.pi / math.acos(max(-1.0, 1.0 - 0.5 / radius)))
+    return max(CIRCLE_POINTS, 8 * math.ceil(points / 8))
+
+
+def beyond(parts, ties, limit, dbu):
+    """Every region of parts farther than limit um from ties: (distance, x, y) in um."""
+
+    # Shrink the circle by one unit so that the reach never passes the limit, then
+    # measure what lies outside it exactly
+    radius = limit / dbu
+    inner = radius - 1.0
+    if inner >= 2:
+        reach = ties.minkowski_sum(circle(inner, circle_points(inner))).merged()
+    else:
+        reach = ties
+    edges = edges_of(ties)
+    found = []
+    for region in (parts - reach).merged().each():
+        (x, y), distance, bound = farthest(region, edges)
+        if bound > radius:
+            found.append((bound * dbu, x * dbu, y * dbu))
+    return sorted(found, reverse=True)
+
+
+def number(value):
+    return f"{value:g}"
+
+
+def where(x, y):
+    return f"({x:.3f}, {y:.3f})"
+
+
+def distance_lines(sets, dbu, tap_rule):
+    """The LU.b, LU.a and TAP lines, each group worst first."""
+    lub, lua, tap = [], [], []
+    has_nwell = not sets.nwell.is_empty()
+    if not sets.nplus.is_empty() and not sets.substrate_ties.is_empty():
+        for distance, x, y in beyond(sets.nplus, sets.substrate_ties, LU_LIMIT, dbu):
+            lub.append((distance, f"LU.b at {where(x, y)}: N+ lies {distance:.2f} um from a "
+                                  f"substrate tie, over {number(LU_LIMIT)} um"))
+        for distance, x, y in beyond(sets.nplus, sets.substrate_ties, tap_rule, dbu):
+            tap.append((distance, f"TAP at {where(x, y)}: N+ lies {distance:.2f} um from a "
+                                  f"substrate tie, over the design's tap rule of "
+                                  f"{number(tap_rule)} um"))
+    if has_nwell and not sets.pplus.is_empty() and not sets.well_ties.is_empty():
+        for distance, x, y in beyond(sets.pplus, sets.well_ties, LU_LIMIT, dbu):
+            lua.append((distance, f"LU.a at {where(x, y)}: P+ in an n-well lies {distance:.2f} "
+                                  f"um from a well tie, over {number(LU_LIMIT)} um"))
+        for distance, x, y in beyond(sets.pplus, sets.well_ties, tap_rule, dbu):
+            tap.append((distance, f"TAP at {where(x, y)}: P+ in an n-well lies {distance:.2f} "
+                                  f"um from a well tie, over the design's tap rule of "
+                                  f"{number(tap_rule)} um"))
+    lines = []
+    for group in (lub, lua, tap):
+        lines += [line for _, line in sorted(group, key=lambda item: -item[0])]
+    return lines
+
+
+def empty_lines(sets):
+    lines = []
+    if sets.nplus.is_empty():
+        lines.append("EMPTY: no N+ outside an n-well")
+    if sets.substrate_ties.is_empty():
+        lines.append("EMPTY: no substrate tie")
+    if not sets.nwell.is_empty() and sets.well_ties.is_empty():
+        lines.append("EMPTY: no well tie")
+    return lines
+
+
+def hole_polygon(polygon, number):
+    return klayout.db.Polygon(list(polygon.each_point_hole(number)))
+
+
+def holes_of(polygon):
+    return [klayout.db.Region(hole_polygon(polygon, number)) for number in range(polygon.holes())]
+
+
+def within(region, other):
+    """Whether region lies wholly inside other."""
+    return (region - other).is_empty()
+
+
+def rings(sets):
+    """The closed p+ rings around the block, each with the hole that holds the block."""
+
+    # Leave out the candidates around each one, so that nested rings count each
+    candidates = [(polygon, klayout.db.Region(polygon), holes_of(polygon))
+                  for polygon in sets.pplus_outside.each() if polygon.holes()]
+    everything = (sets.activ + sets.nwell).merged()
+    found = []
+    for polygon, region, holes in candidates:
+        rest = everything - region
+        for _, other, other_holes in candidates:
+            if other is not region and any(within(region, hole) for hole in other_holes):
+                rest -= other
+        for hole in holes:
+            if within(rest, hole):
+                found.append((region, hole))
+                break
+    return found
+
+
+def on_supply(flat, start):
+    """Whether Metal1 polygons reach a vss label through the metal and via stack."""
+    metals = [flat.region(layer) for _, layer, _, _ in METALS]
+    vias = [flat.region(via) if via else None for _, _, _, via in METALS]
+    reached = [klayout.db.Region() for _ in METALS]
+    reached[0] = metals[0].overlapping(start)
+    # Each pass adds at least one polygon or stops, so the polygon count bounds the passes
+    passes = sum(metal.count() for metal in metals) + 1
+    for _ in range(passes):
+        before = sum(region.count() for region in reached)
+        for level in range(len(METALS) - 1):
+            cuts = vias[level].overlapping(reached[level]) + vias[level].overlapping(reached[level + 1])
+            reached[level + 1] = metals[level + 1].overlapping(cuts) + reached[level + 1]
+            reached[level] = metals[level].overlapping(cuts) + reached[level]
+            reached[level].merge()
+            reached[level + 1].merge()
+        if sum(region.count() for region in reached) == before:
+            break
+    for level, (_, _, labels, _) in enumerate(METALS):
+        if reached[level].is_empty():
+            continue
+        for layer in labels:
+            texts = klayout.db.Texts([text for text in flat.texts(layer).each()
+                                      if text.string.strip().lower() == SUPPLY])
+            if not texts.is_empty() and not texts.interacting(reached[level]).is_empty():
+                return True
+    return False
+
+
+def ring_lines(flat, sets):
+    found = rings(sets)
+    if not found:
+        return ["RING: no closed p+ ring around the block"]
+    if len(found) > 1:
+        return [f"RING: {len(found)} closed p+ rings around the block, exactly one allowed"]
+    ring, hole = found[0]
+    lines = []
+    contacts = (sets.cont & ring).merged()
+    if contacts.is_empty():
+        lines.append("RING: the ring carries no contact")
+    else:
+        for distance, x, y in beyond(ring, contacts, CONTACT_LIMIT, flat.dbu):
+            lines.append(f"RING at {where(x, y)}: the ring lies {distance:.2f} um from a "
+                         f"contact, over {number(CONTACT_LIMIT)} um")
+    metal = (flat.region(METALS[0][1]) & ring).merged()
+    closed = any(within(hole, metal_hole)
+                 for polygon in metal.each() for metal_hole in holes_of(polygon))
+    if not closed:
+        lines.append("RING: the ring's Metal1 is not closed")
+    if metal.is_empty() or not on_supply(flat, metal):
+        lines.append("RING: the ring's Metal1 is not on vss")
+    return lines
+
+
+def check(argv):
+    args = arguments(argv)
+    layout, cell = read(args.layout, args.cell)
+    print(f"latchup: {args.layout}, cell {cell.name}, tap rule {number(args.tap_rule)} um"
+          f"{', ring required' if args.ring else ''}", file=sys.stderr)
+    flat = Flat(layout, cell)
+    sets = Sets(flat)
+    print(f"latchup: {sets.nplus.count()} N+ shapes, {sets.pplus.count()} P+ shapes in n-wells, "
+          f"{sets.substrate_ties.count()} substrate ties, {sets.well_ties.count()} well ties",
+          file=sys.stderr)
+    lines = distance_lines(sets, flat.dbu, args.tap_rule)
+    lines += empty_lines(sets)
+    if args.ring:
+        lines += ring_lines(flat, sets)
+    for line in lines:
+        print(line)
+    print(f"latchup: {len(lines)} violations in {cell.name}")
+    return 1 if lines else 0
+
+
+def main(argv=None):
+    try:
+        return check(sys.argv[1:] if argv is None else argv)
+    except CheckError as error:
+        print(f"latchup: error: {error}", file=sys.stderr)
+        return 2
+    except Exception as error:
+        print(f"latchup: error: the check failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -133,6 +133,22 @@ The `pitch` bench reads the `wl` labels of `build/gds/emprow_rows8.gds` with `be
 
 ## Own checks
 
+`checks/latchup.py LAYOUT [--cell NAME] [--ring] [--tap-rule UM]` reads a GDS layout, flattened from its top cell, and measures every part of every diffusion against the kit's latch-up rules and the design's tap rule. It takes the sets as the kit's KLayout deck does. N+ is Activ under neither pSD nor the nSD block, because SG13G2 draws no nSD over NMOS diffusion, and P+ is Activ under pSD. A substrate tie is P+ outside the n-well that carries a contact, and a well tie is N+ inside the n-well that carries a contact. The kit's deck flags an N+ shape only when no part of it is within 20 um of a tie. This check is stricter, because it measures the farthest point of every part with the true Euclidean distance.
+
+| rule | holds |
+|---|---|
+| `LU.b` | every part of N+ outside an n-well lies within 20 um of a substrate tie |
+| `LU.a` | every part of P+ inside an n-well lies within 20 um of a well tie |
+| `TAP` | both lie within the design's tap rule (4 um unless `--tap-rule` says otherwise) of a tie of their kind |
+| `EMPTY` | the layout has N+ outside an n-well and a substrate tie, and a well tie wherever an n-well is drawn |
+| `RING` | with `--ring`, exactly one closed p+ ring surrounds every other diffusion and n-well, with no part more than 6 um from a contact (LU.d1), and its Metal1 is a closed loop that reaches a `vss` label through the metal stack |
+
+`checks/wide_metal.py LAYOUT [--cell NAME]` applies the space beside wide lines: 0.22 um on Metal1 beside a line wider than 0.3 um over a parallel run above 1 um (M1.e), 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um over a run above 1 um (M2.e to M5.e), 0.6 um where width and run both pass 10 um (M1.f to M5.f), and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um (TM2.bR, a recommended rule of the kit). A wide line is found as the kit's deck finds it, by sizing the layer down and up by half the width. Unlike the kit's deck, the check also flags two wide lines that face each other and a notch inside one wide polygon. A layout with no metal passes.
+
+Both scripts print one line for each violation, with its rule and location, grouped by rule and worst first within a rule, and end with a count line such as `latchup: 0 violations in emprow_rows8_ring`. They exit with 1 when the count is not zero, and with 2 when they cannot run (a missing or unreadable layout, no top cell or more than one, an unknown `--cell`).
+
+`make layout-checks` runs both on every layout that the sign-off lists, and `.ci/run` fails when it fails. The tap rule belongs to the decoder's slice pairs, so it holds on the blocks, and the standalone cells are held to the kit's 20 um only. Three of them would miss it on their own: `emprow_inv_20`, `emprow_nand2_10` and `emprow_nand3_6p66` have diffusion 6.33 um from their ties, whose strips run along the cell's rails (`signoff/pending`, `miss:tap-rule-cells`). The ring rule holds on the blocks drawn with `emprow::ring`. `tests/test_latchup.py` and `tests/test_wide_metal.py` draw their layouts with `tests/cases/latchup_layouts.py` and `tests/cases/wide_metal_layouts.py` when they run, and hold each rule just inside and just past its limit. One LU.b case and one M1.e case also go through the kit's own deck, which must flag the same shape.
+
 `checks/device_types.py NETLIST ...` reads SPICE netlists and fails, naming each line, on any device that is not `sg13_lv_nmos`, `sg13_lv_pmos`, the MIM capacitor `cap_cmim` or a kit resistor (`rppd`, `rsil`, `rhigh`), and on a file that is missing or cannot be read. Wires, sources and parasitic R and C are counted and not judged, so an ideal filter element in a study netlist passes it. `tests/test_device_types.py` runs it on the schematic netlists, on study netlists and on a fresh extraction of every layout that the sign-off lists.
 
 ## Make targets
@@ -148,8 +164,9 @@ The `pitch` bench reads the `wl` labels of `build/gds/emprow_rows8.gds` with `be
 | `make study` | the whole study, then copies `results.md`, `filter_devices.tcl` and the prototype decks over the committed ones |
 | `make drc`, `make lvs`, `make pex` | one group of the sign-off checks, on what was just built |
 | `make signoff` | the layouts, netlists and testbench, the characterisation runs into `build/char/` and `make study-decks`, then `signoff run signoff/emprow.toml`, and prints `signoff/pending` |
-| `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, the cell and row column testbench tests in ngspice, the pitch bench on drawn test layouts, one run of each prototype deck at TT, the supply figures and the short deck of the halved wordline driver at TT, SS and FF, and the device check `checks/device_types.py` on the schematic, study and extracted netlists |
-| `make test` | `make check`, then `make signoff` |
+| `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, the cell and row column testbench tests in ngspice, the pitch bench on drawn test layouts, one run of each prototype deck at TT, the supply figures and the short deck of the halved wordline driver at TT, SS and FF, the device check `checks/device_types.py` on the schematic, study and extracted netlists, and the latch-up and wide-metal checks on drawn test layouts |
+| `make layout-checks` | the own latch-up and wide-metal checks on every layout in `build/gds/` that the sign-off lists |
+| `make test` | `make check`, `make signoff` and `make layout-checks` |
 
 ## Tools
 

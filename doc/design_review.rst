@@ -49,7 +49,7 @@ Findings of the architecture review
      - medium
      - With taps in every slice pair a deleted guard ring passes a distance rule, and a script that reads N+ from nSD finds nothing in SG13G2.
      - Require exactly one closed p+ ring on ``vss`` and fail on an empty N+, tie or ring set. Cases: no ring, a ring with a 1 um gap, an empty N+ set.
-     - Open: the own latch-up check (``todo:latchup-check``). The taps of every slice pair are in place in ``emprow_rows8``, within the design's tap rule of 4 um (README, section Row column).
+     - ``checks/latchup.py`` takes N+ as Activ not under pSD and fails on an empty N+, substrate tie or well tie set, and under ``--ring`` on anything but one closed p+ ring with contacts and Metal1 on ``vss``. ``tests/test_latchup.py`` holds the cases ``ring_none``, ``ring_gap`` (a 1 um cut through the ring) and ``empty_nplus`` to their lines, beside a ring on ``vdd``, nested rings, a ring without contacts and a ring whose Metal1 is cut. The faults ``guard_ring_deleted`` and ``well_taps_deleted`` run the check on ``emprow_rows8_ring`` in every ``signoff run``, where taps in every slice pair leave all N+ within the design's tap rule of 4 um once the ring is gone. ``make layout-checks`` runs the check on every listed layout in CI.
    * - R8
      - medium
      - Removing one cut of a two-cut via leaves the wordline connected, so LVS still matches.

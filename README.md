@@ -147,7 +147,7 @@ The `pitch` bench reads the `wl` labels of `build/gds/emprow_rows8.gds` with `be
 
 Both scripts print one line for each violation, with its rule and location, grouped by rule and worst first within a rule, and end with a count line such as `latchup: 0 violations in emprow_rows8_ring`. They exit with 1 when the count is not zero, and with 2 when they cannot run (a missing or unreadable layout, no top cell or more than one, an unknown `--cell`).
 
-`make layout-checks` runs both on every layout that the sign-off lists, and `.ci/run` fails when it fails. The tap rule belongs to the decoder's slice pairs, so it holds on the blocks, and the standalone cells are held to the kit's 20 um only. Three of them would miss it on their own: `emprow_inv_20`, `emprow_nand2_10` and `emprow_nand3_6p66` have diffusion 6.33 um from their ties, whose strips run along the cell's rails (`signoff/pending`, `miss:tap-rule-cells`). The ring rule holds on the blocks drawn with `emprow::ring`. `tests/test_latchup.py` and `tests/test_wide_metal.py` draw their layouts with `tests/cases/latchup_layouts.py` and `tests/cases/wide_metal_layouts.py` when they run, and hold each rule just inside and just past its limit. One LU.b case and one M1.e case also go through the kit's own deck, which must flag the same shape.
+`make layout-checks` runs both on every layout that the sign-off lists, and `.ci/run` fails when it fails. The tap rule belongs to the decoder's slice pairs, so it holds on the blocks, and the standalone cells are held to the kit's 20 um only. Three of them would miss it on their own: `emprow_inv_20`, `emprow_nand2_10` and `emprow_nand3_6p66` have diffusion 6.33 um from their ties, whose strips run along the cell's rails (`signoff/pending`, `miss:tap-rule-cells`). The ring rule holds on the blocks drawn with `emprow::ring`. Extraction can't see a missing ring or missing taps, so the planted faults `guard_ring_deleted` (the ring left out of `emprow_rows8_ring`) and `well_taps_deleted` (`emprow::tap` draws no ties) are caught by this check, with the lines `RING: no closed p+ ring around the block` and `EMPTY: no well tie`. `tests/test_latchup.py` and `tests/test_wide_metal.py` draw their layouts with `tests/cases/latchup_layouts.py` and `tests/cases/wide_metal_layouts.py` when they run, and hold each rule just inside and just past its limit. One LU.b case and one M1.e case also go through the kit's own deck, which must flag the same shape.
 
 `checks/device_types.py NETLIST ...` reads SPICE netlists and fails, naming each line, on any device that is not `sg13_lv_nmos`, `sg13_lv_pmos`, the MIM capacitor `cap_cmim` or a kit resistor (`rppd`, `rsil`, `rhigh`), and on a file that is missing or cannot be read. Wires, sources and parasitic R and C are counted and not judged, so an ideal filter element in a study netlist passes it. `tests/test_device_types.py` runs it on the schematic netlists, on study netlists and on a fresh extraction of every layout that the sign-off lists.
 

@@ -13,6 +13,7 @@ time taskset -c 0,1 signoff run signoff/emprow.toml
 | sizing script and characterisation | 0d46456 | 13 | `cells` at TT, SS and FF | 3 | 390 s | SIGNOFF OPEN |
 | topology and supply filter study | c5f2ff7 | 13 | `cells` at TT, SS and FF | 3 | 413 s | SIGNOFF OPEN |
 | row slice and eight-row column | 7b36a20 | 13 and `emprow_rows8` | `cells`, `rows` at TT, SS and FF, `pitch` | 4 | 350 s | SIGNOFF OPEN |
+| guard ring and own layout checks | e0b1f03 | 13, `emprow_rows8` and `emprow_rows8_ring` | `cells`, `rows` at TT, SS and FF, `pitch` | 6 | 354 s | SIGNOFF OPEN |
 
 In the run at a91f92e, `drc` took 10 s, `lvs` and `pex` 4 s each, `spec` 46 s and `faults` 8 s. The checks overlap, so these add up to more than the wall time.
 
@@ -25,6 +26,8 @@ In the run at 0d46456, `drc` took 195 s, `lvs` and `pex` 5 s each, `spec` 379 s 
 On a clean clone at 0d46456, held to two cores, `.ci/run` took 824 s: `make check` took 287 s for 102 tests, and the sign-off's `spec` step took 370 s.
 
 In the run at 7b36a20, `drc` took 11 s, `lvs` and `pex` 4 s each, `spec` 336 s and `faults` 13 s. A clean-clone CI job ran at the same time on two other cores. `emprow_rows8` adds one block with 64 transistors, extracted with resistance and capacitance (104.2 fF and 456 resistors of wiring), the `rows` deck at three corners and the fault `wl_via_removed`. One run of `rows` takes about 10 s on one core on the schematic netlist. The `pitch` command runs at each corner and prints the same 2.5 um, because it reads the layout. On a clean clone at 49682c5, held to two cores, `.ci/run` took 1224 s, and `make check` took 700 s for 611 tests, 5 of them known misses.
+
+In the run at e0b1f03, `drc` took 12 s, `lvs` and `pex` 6 s each, `spec` 338 s and `faults` 15 s. `make check` ran at the same time on four other cores, and took 453 s for 710 tests, 5 of them known misses. `emprow_rows8_ring` adds one block, extracted with resistance and capacitance, and no bench. The faults `guard_ring_deleted` and `well_taps_deleted` each rebuild the layouts with `make gds` and run `checks/latchup.py` once. `make layout-checks` runs both own checks on the 15 listed layouts in about 10 s.
 
 ## Row column
 

@@ -10,6 +10,9 @@ from pathlib import Path
 import klayout.db
 import numpy
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from flat_layout import Flat, LayoutError, open_cell  # noqa: E402
+
 ACTIV = (1, 0)
 CONT = (6, 0)
 NSD_BLOCK = (7, 21)
@@ -64,51 +67,6 @@ def arguments(argv):
     if not math.isfinite(args.tap_rule) or args.tap_rule <= 0:
         raise CheckError(f"the tap rule must be a positive number of um, not {args.tap_rule:g}")
     return args
-
-
-def read(path, name):
-    """The layout and the cell to check."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no layout file {path}")
-    layout = klayout.db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-    if name is not None:
-        if not layout.has_cell(name):
-            raise CheckError(f"{path} has no cell named {name}")
-        return layout, layout.cell(name)
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"{path} has no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"{path} has {len(tops)} top cells ({names}); name one with --cell")
-    return layout, tops[0]
-
-
-class Flat:
-    """The shapes of one cell, flattened through the hierarchy, by layer."""
-
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.dbu = layout.dbu
-
-    def region(self, layer):
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return klayout.db.Region()
-        region = klayout.db.Region(self.cell.begin_shapes_rec(index))
-        return region.merged()
-
-    def texts(self, layer):
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return klayout.db.Texts()
-        return klayout.db.Texts(self.cell.begin_shapes_rec(index))
 
 
 # Derive the sets as the kit deck does. SG13G2 draws no nSD over NMOS diffusion,
@@ -282,23 +240,18 @@ def where(x, y):
 def distance_lines(sets, dbu, tap_rule):
     """The LU.b, LU.a and TAP lines, each group worst first."""
     lub, lua, tap = [], [], []
-    has_nwell = not sets.nwell.is_empty()
-    if not sets.nplus.is_empty() and not sets.substrate_ties.is_empty():
-        for distance, x, y in beyond(sets.nplus, sets.substrate_ties, LU_LIMIT, dbu):
-            lub.append((distance, f"LU.b at {where(x, y)}: N+ lies {distance:.2f} um from a "
-                                  f"substrate tie, over {number(LU_LIMIT)} um"))
-        for distance, x, y in beyond(sets.nplus, sets.substrate_ties, tap_rule, dbu):
-            tap.append((distance, f"TAP at {where(x, y)}: N+ lies {distance:.2f} um from a "
-                                  f"substrate tie, over the design's tap rule of "
-                                  f"{number(tap_rule)} um"))
-    if has_nwell and not sets.pplus.is_empty() and not sets.well_ties.is_empty():
-        for distance, x, y in beyond(sets.pplus, sets.well_ties, LU_LIMIT, dbu):
-            lua.append((distance, f"LU.a at {where(x, y)}: P+ in an n-well lies {distance:.2f} "
-                                  f"um from a well tie, over {number(LU_LIMIT)} um"))
-        for distance, x, y in beyond(sets.pplus, sets.well_ties, tap_rule, dbu):
-            tap.append((distance, f"TAP at {where(x, y)}: P+ in an n-well lies {distance:.2f} "
-                                  f"um from a well tie, over the design's tap rule of "
-                                  f"{number(tap_rule)} um"))
+    kinds = [(lub, "LU.b", "N+", sets.nplus, "a substrate tie", sets.substrate_ties)]
+    if not sets.nwell.is_empty():
+        kinds.append((lua, "LU.a", "P+ in an n-well", sets.pplus, "a well tie", sets.well_ties))
+    for group, rule, what, parts, tie, ties in kinds:
+        if parts.is_empty() or ties.is_empty():
+            continue
+        for distance, x, y in beyond(parts, ties, LU_LIMIT, dbu):
+            group.append((distance, f"{rule} at {where(x, y)}: {what} lies {distance:.2f} um "
+                                    f"from {tie}, over {number(LU_LIMIT)} um"))
+        for distance, x, y in beyond(parts, ties, tap_rule, dbu):
+            tap.append((distance, f"TAP at {where(x, y)}: {what} lies {distance:.2f} um from "
+                                  f"{tie}, over the design's tap rule of {number(tap_rule)} um"))
     lines = []
     for group in (lub, lua, tap):
         lines += [line for _, line in sorted(group, key=lambda item: -item[0])]
@@ -405,7 +358,7 @@ def ring_lines(flat, sets):
 
 def check(argv):
     args = arguments(argv)
-    layout, cell = read(args.layout, args.cell)
+    layout, cell = open_cell(args.layout, args.cell)
     print(f"latchup: {args.layout}, cell {cell.name}, tap rule {number(args.tap_rule)} um"
           f"{', ring required' if args.ring else ''}", file=sys.stderr)
     flat = Flat(layout, cell)
@@ -426,7 +379,7 @@ def check(argv):
 def main(argv=None):
     try:
         return check(sys.argv[1:] if argv is None else argv)
-    except CheckError as error:
+    except (CheckError, LayoutError) as error:
         print(f"latchup: error: {error}", file=sys.stderr)
         return 2
     except Exception as error:

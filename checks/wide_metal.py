@@ -7,6 +7,9 @@ from pathlib import Path
 
 import klayout.db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from flat_layout import Flat, LayoutError, open_cell  # noqa: E402
+
 # Wide-line rules of the kit's KLayout deck in report order: name, layer,
 # least space, width that makes a line wide, parallel run (um)
 RULES = [
@@ -27,48 +30,11 @@ LAYER_NAMES = {(8, 0): "Metal1", (10, 0): "Metal2", (30, 0): "Metal3", (50, 0): 
                (67, 0): "Metal5", (134, 0): "TopMetal2"}
 
 
-class Failure(Exception):
-    pass
-
-
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.print_usage(sys.stderr)
         print(f"wide_metal: error: {message}", file=sys.stderr)
         sys.exit(2)
-
-
-def read_layout(path):
-    if not Path(path).exists():
-        raise Failure(f"no layout file {path}")
-    if not Path(path).is_file():
-        raise Failure(f"{path} is not a file")
-    layout = klayout.db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Failure(f"cannot read {path} ({error})")
-    return layout
-
-
-def top_cell(layout, name):
-    if name:
-        cell = layout.cell(name)
-        if cell is None:
-            raise Failure(f"no cell named {name}")
-        return cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        found = ", ".join(cell.name for cell in tops) or "none"
-        raise Failure(f"{len(tops)} top cells ({found}), name the one to check with --cell")
-    return tops[0]
-
-
-def flat_region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return klayout.db.Region()
-    return klayout.db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def direction(edge):
@@ -209,14 +175,14 @@ def message(violation):
 
 
 def check(path, name):
-    layout = read_layout(path)
-    cell = top_cell(layout, name)
+    layout, cell = open_cell(path, name)
+    flat = Flat(layout, cell)
     print(f"wide_metal: checking {cell.name} in {Path(path).name}")
 
     # Flatten each metal once
     regions = {}
     for layer in LAYER_NAMES:
-        regions[layer] = flat_region(layout, cell, layer)
+        regions[layer] = flat.region(layer)
     counts = ", ".join(f"{LAYER_NAMES[layer]} {region.count()}" for layer, region in regions.items())
     print(f"wide_metal: merged shapes {counts}")
 
@@ -236,7 +202,7 @@ def main(arguments):
     # Treat any crash as a check that could not run, never as a count
     try:
         name, violations = check(options.layout, options.cell)
-    except Failure as error:
+    except LayoutError as error:
         print(f"wide_metal: error: {error}", file=sys.stderr)
         return 2
     except Exception as error:

@@ -164,7 +164,7 @@ def test_named_top_cell(layouts, cell, count):
 
 @pytest.mark.parametrize("case, options, message", [
     ("two_tops", (), "2 top cells"),
-    ("two_tops", ("--cell", "nokit"), "no cell named nokit"),
+    ("two_tops", ("--cell", "nocell"), "no cell named nocell"),
     ("no_cells", (), "0 top cells"),
 ])
 def test_unknown_top_cell_fails(layouts, case, options, message):

@@ -86,9 +86,9 @@ def lub(far):
     return drawing
 
 
-def lua(far):
+def lua(far, name="lua"):
     """P+ in an n-well whose far part lies far um from the well tie."""
-    drawing = Drawing(f"lua_{tag(far)}")
+    drawing = Drawing(f"{name}_{tag(far)}")
     drawing.nwell(-2.0, -1.0, far + 1.0, 2.0)
     drawing.well_tie(-1.0, 0.0, 0.0, 1.0)
     drawing.pplus(far - 2.0, 0.0, far, 1.0)
@@ -100,15 +100,6 @@ def tap_nplus(far):
     drawing = Drawing(f"tap_nplus_{tag(far)}")
     drawing.substrate_tie(-1.0, 0.0, 0.0, 1.0)
     drawing.nplus(far - 2.0, 0.0, far, 1.0)
-    return drawing
-
-
-def tap_pplus(far):
-    drawing = Drawing(f"tap_pplus_{tag(far)}")
-    drawing.nwell(-2.0, -1.0, far + 1.0, 2.0)
-    drawing.well_tie(-1.0, 0.0, 0.0, 1.0)
-    drawing.pplus(far - 2.0, 0.0, far, 1.0)
-    drawing.core(0.0, -5.0)
     return drawing
 
 
@@ -322,7 +313,7 @@ def cases():
         *(lub(far) for far in (19.9, 20.1)),
         *(lua(far) for far in (19.9, 20.1)),
         *(tap_nplus(far) for far in (3.9, 4.1)),
-        *(tap_pplus(far) for far in (3.9, 4.1)),
+        *(lua(far, "tap_pplus") for far in (3.9, 4.1)),
         *(diagonal(corner) for corner in (14.1, 15.0)),
         two(True), two(False), hierarchy(),
         empty_nplus(), no_substrate_tie(), tie_without_contact(), no_well_tie(), empty_cell(),

@@ -1,5 +1,6 @@
 """The sign-off configuration lists the same cells and blocks as tcl/cells.tcl."""
 
+import subprocess
 import tomllib
 
 from kit import ROOT, listed_blocks, listed_cells
@@ -50,3 +51,12 @@ def test_every_listed_block_cell_is_a_block():
     names = [cell["name"] for cell in config().get("cell", [])]
     assert sorted(names) == sorted(listed_blocks())
 
+
+
+def test_ringed_blocks_are_listed_blocks():
+    done = subprocess.run(["tclsh", str(ROOT / "tcl" / "list_cells.tcl"), "rings"],
+                          capture_output=True, text=True, check=True)
+    rings = done.stdout.split()
+    print(f"ringed blocks {rings}")
+    assert rings == ["emprow_rows8_ring"]
+    assert set(rings) <= set(listed_blocks())

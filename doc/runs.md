@@ -27,7 +27,7 @@ On a clean clone at 0d46456, held to two cores, `.ci/run` took 824 s: `make chec
 
 In the run at 7b36a20, `drc` took 11 s, `lvs` and `pex` 4 s each, `spec` 336 s and `faults` 13 s. A clean-clone CI job ran at the same time on two other cores. `emprow_rows8` adds one block with 64 transistors, extracted with resistance and capacitance (104.2 fF and 456 resistors of wiring), the `rows` deck at three corners and the fault `wl_via_removed`. One run of `rows` takes about 10 s on one core on the schematic netlist. The `pitch` command runs at each corner and prints the same 2.5 um, because it reads the layout. On a clean clone at 49682c5, held to two cores, `.ci/run` took 1224 s, and `make check` took 700 s for 611 tests, 5 of them known misses.
 
-In the run at e0b1f03, `drc` took 12 s, `lvs` and `pex` 6 s each, `spec` 338 s and `faults` 15 s. `make check` ran at the same time on four other cores, and took 453 s for 710 tests, 5 of them known misses. `emprow_rows8_ring` adds one block, extracted with resistance and capacitance, and no bench. The faults `guard_ring_deleted` and `well_taps_deleted` each rebuild the layouts with `make gds` and run `checks/latchup.py` once. `make layout-checks` runs both own checks on the 15 listed layouts in about 10 s.
+In the run at e0b1f03, `drc` took 12 s, `lvs` and `pex` 6 s each, `spec` 338 s and `faults` 15 s. `make check` ran at the same time on four other cores, and took 453 s for 710 tests, 5 of them known misses. `emprow_rows8_ring` adds one block, extracted with resistance and capacitance, and no bench. The faults `guard_ring_deleted` and `well_taps_deleted` each rebuild the layouts with `make gds` and run `checks/latchup.py` once. `make layout-checks` runs both own checks on the 15 listed layouts in about 10 s. On a clean clone at 94fe641, not held to any cores, `.ci/run` took 723 s, and `make check` took 432 s for 710 tests, 5 of them known misses.
 
 ## Row column
 

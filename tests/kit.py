@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,3 +49,11 @@ def run_magic(script, folder):
         cwd=folder, env=env, capture_output=True, text=True,
         stdin=subprocess.DEVNULL)
     return done.stdout + done.stderr
+
+
+def draw_layouts(script, folder):
+    """Run a layout script of tests/cases into a folder and return the folder."""
+    print(f"drawing {script.stem} into {folder.name}")
+    done = subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder

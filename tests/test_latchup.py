@@ -9,7 +9,7 @@ import xml.etree.ElementTree
 import klayout.db
 import pytest
 
-from kit import ROOT, kit_tech
+from kit import ROOT, draw_layouts, kit_tech
 
 CHECK = ROOT / "checks" / "latchup.py"
 DRAW = ROOT / "tests" / "cases" / "latchup_layouts.py"
@@ -25,11 +25,7 @@ RING = ("--ring", *AWAY)
 
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("latchup")
-    print("drawing the latch-up layouts")
-    done = subprocess.run([sys.executable, str(DRAW), str(folder)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
+    return draw_layouts(DRAW, tmp_path_factory.mktemp("latchup"))
 
 
 def run_check(path, *options):

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from kit import ROOT, run_magic
+from kit import ROOT, draw_layouts, run_magic
 
 BENCH = ROOT / "benches" / "pitch.py"
 DRAW = ROOT / "tests" / "cases" / "pitch_layouts.py"
@@ -30,11 +30,7 @@ quit -noprompt
 
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("pitch")
-    print("drawing the pitch layouts")
-    done = subprocess.run([sys.executable, str(DRAW), str(folder)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
+    return draw_layouts(DRAW, tmp_path_factory.mktemp("pitch"))
 
 
 def run_pitch(path, *cell):

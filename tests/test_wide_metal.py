@@ -11,7 +11,7 @@ import klayout.db
 import klayout.rdb
 import pytest
 
-from kit import ROOT, kit_tech
+from kit import ROOT, draw_layouts, kit_tech
 
 CHECK = ROOT / "checks" / "wide_metal.py"
 DRAW = ROOT / "tests" / "cases" / "wide_metal_layouts.py"
@@ -25,11 +25,7 @@ COUNT = re.compile(r"^wide_metal: (\d+) violations in (\S+)$")
 
 @pytest.fixture(scope="module")
 def layouts(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("wide_metal")
-    print("drawing the wide-metal layouts")
-    done = subprocess.run([sys.executable, str(DRAW), str(folder)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return folder
+    return draw_layouts(DRAW, tmp_path_factory.mktemp("wide_metal"))
 
 
 def run_check(path, *options):

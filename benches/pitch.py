@@ -7,6 +7,9 @@ from pathlib import Path
 
 import klayout.db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "checks"))
+from flat_layout import LayoutError, open_cell  # noqa: E402
+
 # Read Metal2 labels from the text layer, where Magic writes port labels
 LABEL_LAYER = (10, 25)
 PIN = re.compile(r"^wl(0|[1-9][0-9]*)$")
@@ -14,19 +17,6 @@ PIN = re.compile(r"^wl(0|[1-9][0-9]*)$")
 
 class Failure(Exception):
     pass
-
-
-def top_cell(layout, name):
-    if name:
-        cell = layout.cell(name)
-        if cell is None:
-            raise Failure(f"no cell named {name}")
-        return cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        found = ", ".join(cell.name for cell in tops) or "none"
-        raise Failure(f"{len(tops)} top cells ({found}), name the block to measure")
-    return tops[0]
 
 
 def pin_points(layout, cell):
@@ -50,14 +40,7 @@ def pin_points(layout, cell):
 
 
 def measure(path, name):
-    if not Path(path).is_file():
-        raise Failure(f"no layout file {path}")
-    layout = klayout.db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Failure(f"cannot read {path} ({error})")
-    cell = top_cell(layout, name)
+    layout, cell = open_cell(path, name)
     points = pin_points(layout, cell)
 
     # Check the numbering
@@ -121,7 +104,7 @@ def main(arguments):
         largest, count, name = measure(options.layout, options.cell)
         if options.netlist is not None:
             check_netlist(options.netlist, name, count)
-    except Failure as failure:
+    except (Failure, LayoutError) as failure:
         print(f"pitch: {failure}", file=sys.stderr)
         return 1
     print(f"wl_pitch_um = {largest:.4f}")

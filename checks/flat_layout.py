@@ -29,7 +29,7 @@ def open_cell(path, name=None):
     tops = layout.top_cells()
     if len(tops) != 1:
         found = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise LayoutError(f"{path} has {len(tops)} top cells ({found}), name the one to check with --cell")
+        raise LayoutError(f"{path} has {len(tops)} top cells ({found}), name the one to use")
     return layout, tops[0]
 
 

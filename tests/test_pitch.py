@@ -69,7 +69,7 @@ def test_largest_step_is_printed(layouts, case, cell, pitch):
     ("same_point", (), "same point"),
     ("single", (), "only one wordline label"),
     ("two_tops", (), "2 top cells"),
-    ("two_tops", ("nokit",), "no cell named nokit"),
+    ("two_tops", ("nocell",), "no cell named nocell"),
     ("wrong_layer", (), "no wordline label"),
     ("subcell", (), "no wordline label"),
 ])

@@ -1,9 +1,10 @@
 """Latch-up layouts for the own latch-up check, in um."""
 
 import sys
-from pathlib import Path
 
 import klayout.db
+
+from case_files import write_cases
 
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -327,17 +328,5 @@ def cases():
     return found
 
 
-def main(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, drawing in cases().items():
-        drawing.layout.write(str(folder / f"{name}.gds"))
-        print(f"latchup_layouts: wrote {name}.gds")
-    return 0
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print("usage: python3 tests/cases/latchup_layouts.py FOLDER", file=sys.stderr)
-        sys.exit(2)
-    sys.exit(main(sys.argv[1]))
+    sys.exit(write_cases(__file__, {name: drawing.layout for name, drawing in cases().items()}))

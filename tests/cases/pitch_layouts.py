@@ -1,9 +1,10 @@
 """Wordline pin layouts for the pitch bench."""
 
 import sys
-from pathlib import Path
 
 import klayout.db
+
+from case_files import write_cases
 
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
@@ -84,17 +85,5 @@ CASES = {
 }
 
 
-def main(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, draw in CASES.items():
-        draw().write(str(folder / f"{name}.gds"))
-        print(f"pitch_layouts: wrote {name}.gds")
-    return 0
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print("usage: python3 tests/cases/pitch_layouts.py FOLDER", file=sys.stderr)
-        sys.exit(2)
-    sys.exit(main(sys.argv[1]))
+    sys.exit(write_cases(__file__, {name: draw() for name, draw in CASES.items()}))

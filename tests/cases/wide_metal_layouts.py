@@ -1,9 +1,10 @@
 """Wide-metal spacing layouts."""
 
 import sys
-from pathlib import Path
 
 import klayout.db
+
+from case_files import write_cases
 
 ACTIV = (1, 0)
 METAL1 = (8, 0)
@@ -175,17 +176,5 @@ CASES = {
 }
 
 
-def main(folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, draw in CASES.items():
-        draw().write(str(folder / f"{name}.gds"))
-        print(f"wide_metal_layouts: wrote {name}.gds")
-    return 0
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        print("usage: python3 tests/cases/wide_metal_layouts.py FOLDER", file=sys.stderr)
-        sys.exit(2)
-    sys.exit(main(sys.argv[1]))
+    sys.exit(write_cases(__file__, {name: draw() for name, draw in CASES.items()}))

@@ -126,8 +126,10 @@ layout-checks:
 	    python3 checks/latchup.py build/gds/$$cell.gds --tap-rule 20 || failed=1; \
 	done; \
 	for cell in $(BLOCKS); do \
-	    ring=$$(case " $(RINGS) " in *" $$cell "*) echo --ring;; esac); \
-	    python3 checks/latchup.py build/gds/$$cell.gds $$ring || failed=1; \
+	    set --; \
+	    case " $(RINGS) " in *" $$cell "*) set -- --ring;; esac; \
+	    case $$cell in emprow_rows*) set -- "$$@" --frames 'emprow_slice_*';; esac; \
+	    python3 checks/latchup.py build/gds/$$cell.gds "$$@" || failed=1; \
 	done; \
 	for cell in $(CELLS) $(BLOCKS); do \
 	    python3 checks/wide_metal.py build/gds/$$cell.gds || failed=1; \

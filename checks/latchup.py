@@ -1,6 +1,7 @@
 """Own latch-up check."""
 
 import argparse
+import fnmatch
 import heapq
 import itertools
 import math
@@ -19,6 +20,7 @@ NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
+BOUNDARY = (189, 4)
 
 # Metals from the bottom up, each with its label layers (text, pin) and the via above it
 METALS = [
@@ -35,7 +37,8 @@ LU_LIMIT = 20.0
 # The kit's largest distance from any part of a tie to a contact (LU_d in its rule values)
 CONTACT_LIMIT = 6.0
 TAP_RULE = 4.0
-SUPPLY = "vss"
+SUBSTRATE_SUPPLY = "vss"
+WELL_SUPPLY = "vdd"
 
 CIRCLE_POINTS = 256
 # The farthest-point search resolves distances to a quarter of a database unit and looks at
@@ -63,6 +66,8 @@ def arguments(argv):
                         help="also require exactly one closed p+ ring on vss around the block")
     parser.add_argument("--tap-rule", type=float, default=TAP_RULE, metavar="UM",
                         help=f"the design's tap rule in um (default {TAP_RULE:g})")
+    parser.add_argument("--frames", action="append", default=[], metavar="PATTERN",
+                        help="cells whose placed instances are the frames of the tap rule")
     args = parser.parse_args(argv)
     if not math.isfinite(args.tap_rule) or args.tap_rule <= 0:
         raise CheckError(f"the tap rule must be a positive number of um, not {args.tap_rule:g}")
@@ -83,11 +88,57 @@ class Sets:
         self.activ = activ
         self.nwell = nwell
         self.cont = cont
+        self.metal1 = flat.region(METALS[0][1])
         self.pplus_outside = (pactiv - nwell).merged()
-        self.substrate_ties = (self.pplus_outside - flat.region(PWELL_BLOCK)).merged().overlapping(cont)
-        self.well_ties = (nactiv & nwell).merged().overlapping(cont)
-        self.nplus = (nactiv - nwell - self.well_ties).merged()
-        self.pplus = ((pactiv & nwell) - self.substrate_ties).merged()
+        self.nplus = (nactiv - nwell).merged()
+        self.pplus = (pactiv & nwell).merged()
+
+        # Count a tie only where a contact sits under Metal1 on its supply
+        self.vss_metal1 = supply_metal1(flat, SUBSTRATE_SUPPLY)
+        self.vdd_metal1 = supply_metal1(flat, WELL_SUPPLY)
+        substrate = (self.pplus_outside - flat.region(PWELL_BLOCK)).merged().overlapping(cont)
+        well = (nactiv & nwell).merged().overlapping(cont)
+        self.substrate_contacts = cont.inside(self.vss_metal1).overlapping(substrate)
+        self.well_contacts = cont.inside(self.vdd_metal1).overlapping(well)
+        self.substrate_ties = substrate.overlapping(self.substrate_contacts)
+        self.well_ties = well.overlapping(self.well_contacts)
+        self.floating_substrate = substrate.not_overlapping(self.substrate_contacts)
+        self.floating_well = well.not_overlapping(self.well_contacts)
+
+
+def top_texts(flat, layer, name):
+    """The top cell's labels of one net on one layer."""
+    index = flat.layout.find_layer(*layer)
+    if index is None:
+        return klayout.db.Texts()
+    return klayout.db.Texts([text for text in klayout.db.Texts(flat.cell.shapes(index)).each()
+                             if text.string.strip().lower() == name])
+
+
+def supply_metal1(flat, name):
+    """The Metal1 that reaches a top-level label of the named net through the metal and via stack."""
+    metals = [flat.region(layer) for _, layer, _, _ in METALS]
+    vias = [flat.region(via) if via else None for _, _, _, via in METALS]
+    reached = []
+    for metal, (_, _, labels, _) in zip(metals, METALS):
+        start = klayout.db.Region()
+        for layer in labels:
+            texts = top_texts(flat, layer, name)
+            if not texts.is_empty():
+                start += metal.interacting(texts)
+        reached.append(start.merged())
+
+    # Each pass adds at least one polygon or stops, so the polygon count bounds the passes
+    passes = sum(metal.count() for metal in metals) + 1
+    for _ in range(passes):
+        before = sum(region.count() for region in reached)
+        for level in range(len(METALS) - 1):
+            cuts = vias[level].overlapping(reached[level]) + vias[level].overlapping(reached[level + 1])
+            reached[level + 1] = (metals[level + 1].overlapping(cuts) + reached[level + 1]).merged()
+            reached[level] = (metals[level].overlapping(cuts) + reached[level]).merged()
+        if sum(region.count() for region in reached) == before:
+            break
+    return reached[0]
 
 
 def points_of(polygon):
@@ -237,25 +288,218 @@ def where(x, y):
     return f"({x:.3f}, {y:.3f})"
 
 
-def distance_lines(sets, dbu, tap_rule):
-    """The LU.b, LU.a and TAP lines, each group worst first."""
-    lub, lua, tap = [], [], []
-    kinds = [(lub, "LU.b", "N+", sets.nplus, "a substrate tie", sets.substrate_ties)]
-    if not sets.nwell.is_empty():
-        kinds.append((lua, "LU.a", "P+ in an n-well", sets.pplus, "a well tie", sets.well_ties))
-    for group, rule, what, parts, tie, ties in kinds:
-        if parts.is_empty() or ties.is_empty():
+def spot(polygon):
+    """A point of a polygon to report it by: its box's centre when inside, else a corner."""
+    centre = polygon.bbox().center()
+    if polygon.inside(centre):
+        return centre
+    return next(polygon.each_point_hull())
+
+
+def spot_text(polygon, dbu):
+    point = spot(polygon)
+    return where(point.x * dbu, point.y * dbu)
+
+
+def placed(layout, cell, trans):
+    """Every cell placed under a cell, with its transformation to the top."""
+    for instance in cell.each_inst():
+        child = layout.cell(instance.cell_index)
+        for each in instance.cell_inst.each_cplx_trans():
+            total = trans * each
+            yield child, total
+            yield from placed(layout, child, total)
+
+
+def frames(flat, patterns):
+    """The prBoundary boxes of the placed cells that the patterns name, smallest first."""
+    if not patterns:
+        return []
+    index = flat.layout.find_layer(*BOUNDARY)
+    found = []
+    matched = set()
+    for child, trans in placed(flat.layout, flat.cell, klayout.db.ICplxTrans()):
+        hits = [pattern for pattern in patterns if fnmatch.fnmatchcase(child.name, pattern)]
+        if not hits:
             continue
-        for distance, x, y in beyond(parts, ties, LU_LIMIT, dbu):
-            group.append((distance, f"{rule} at {where(x, y)}: {what} lies {distance:.2f} um "
-                                    f"from {tie}, over {number(LU_LIMIT)} um"))
-        for distance, x, y in beyond(parts, ties, tap_rule, dbu):
-            tap.append((distance, f"TAP at {where(x, y)}: {what} lies {distance:.2f} um from "
-                                  f"{tie}, over the design's tap rule of {number(tap_rule)} um"))
+        matched.update(hits)
+        boundary = klayout.db.Region() if index is None else klayout.db.Region(child.shapes(index))
+        if boundary.is_empty():
+            raise CheckError(f"cell {child.name} has no prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]}) "
+                             "to frame it")
+        found.append((child.name, boundary.bbox().transformed(trans)))
+    for pattern in patterns:
+        if pattern not in matched:
+            raise CheckError(f"no placed cell matches the frame pattern {pattern}")
+    return sorted(found, key=lambda item: (item[1].area(), item[1].bottom, item[1].left, item[0]))
+
+
+class Frame:
+    """The part of the block that one frame holds, and the ties that overlap the frame."""
+
+    def __init__(self, name, area, holds):
+        self.name = name
+        self.area = area
+        self.holds = holds
+
+
+def frame_list(flat, patterns):
+    """Each frame with what it holds. Nested frames leave their area to the smaller one."""
+    boxes = frames(flat, patterns)
+    assigned = klayout.db.Region()
+    found = []
+    for name, box in boxes:
+        region = klayout.db.Region(box)
+        label = f"{name} at {where(box.left * flat.dbu, box.bottom * flat.dbu)}"
+        found.append(Frame(label, region - assigned, lambda ties, region=region: ties.overlapping(region)))
+        assigned += region
+    everything = klayout.db.Region(flat.cell.bbox())
+    if boxes:
+        found.append(Frame("the block outside every frame", everything - assigned,
+                           lambda ties: ties.not_overlapping(assigned)))
+    else:
+        found.append(Frame("the block", everything, lambda ties: ties))
+    return found
+
+
+def reach(parts, ties, dbu):
+    """The part farthest from the ties, as (distance um, x, y), infinite when there is no tie."""
+    if ties.is_empty():
+        point = spot(next(parts.each()))
+        return math.inf, point.x * dbu, point.y * dbu
+    edges = edges_of(ties)
+    worst = None
+    for polygon in parts.each():
+        (x, y), _, bound = farthest(polygon, edges)
+        if worst is None or bound > worst[0]:
+            worst = (bound, x, y)
+    return worst[0] * dbu, worst[1] * dbu, worst[2] * dbu
+
+
+def tap_reach(flat, sets, patterns):
+    """Per frame, the N+ and the P+ part farthest from a tie of their kind in the frame.
+
+    P+ is measured only to the ties of its own n-well. An n-well without a tie is left to
+    its WELL line, and a block without a substrate tie to its EMPTY line.
+    """
+    wells = [klayout.db.Region(polygon) for polygon in sets.nwell.each()]
+    found = []
+    for frame in frame_list(flat, patterns):
+        figures = {}
+        nplus = sets.nplus & frame.area
+        if not nplus.is_empty() and not sets.substrate_ties.is_empty():
+            figures["N+"] = reach(nplus, frame.holds(sets.substrate_ties), flat.dbu)
+        pplus = sets.pplus & frame.area
+        worst = None
+        for well in wells:
+            parts = pplus & well
+            own = sets.well_ties.interacting(well)
+            if parts.is_empty() or own.is_empty():
+                continue
+            figure = reach(parts, frame.holds(own), flat.dbu)
+            if worst is None or figure[0] > worst[0]:
+                worst = figure
+        if worst is not None:
+            figures["P+"] = worst
+        found.append((frame.name, figures))
+    return found
+
+
+TIE_NAMES = {"N+": "a substrate tie", "P+": "a well tie"}
+PART_NAMES = {"N+": "N+", "P+": "P+ in an n-well"}
+
+
+def tap_lines(found, tap_rule):
+    """One TAP line for each frame and kind past the rule, worst first."""
     lines = []
-    for group in (lub, lua, tap):
+    for name, figures in found:
+        for kind, (distance, x, y) in figures.items():
+            if distance <= tap_rule:
+                continue
+            if math.isinf(distance):
+                text = f"{PART_NAMES[kind]} has no {TIE_NAMES[kind][2:]} in its frame ({name})"
+            else:
+                text = (f"{PART_NAMES[kind]} lies {distance:.2f} um from {TIE_NAMES[kind]} of its "
+                        f"frame, over the design's tap rule of {number(tap_rule)} um")
+            lines.append((distance, f"TAP at {where(x, y)}: {text}"))
+    return [line for _, line in sorted(lines, key=lambda item: -item[0])]
+
+
+def tap_report(found):
+    """The frames' figures and the farthest of each kind, for the log."""
+    lines = []
+    worst = {}
+    for name, figures in found:
+        parts = [f"{kind} {'no tie' if math.isinf(distance) else f'{distance:.2f} um'}"
+                 for kind, (distance, _, _) in figures.items()]
+        lines.append(f"latchup: frame {name}: {', '.join(parts) or 'no diffusion'}")
+        for kind, figure in figures.items():
+            if kind not in worst or figure[0] > worst[kind][0][0]:
+                worst[kind] = (figure, name)
+    summary = []
+    for kind in ("N+", "P+"):
+        if kind in worst:
+            (distance, x, y), name = worst[kind]
+            if math.isinf(distance):
+                text = f"has no {TIE_NAMES[kind][2:]} in its frame"
+            else:
+                text = f"lies {distance:.2f} um from {TIE_NAMES[kind]} of its frame"
+            summary.append(f"latchup: farthest {PART_NAMES[kind]} {text}, at {where(x, y)} in {name}")
+    return lines, summary
+
+
+def distance_lines(sets, dbu):
+    """The LU.b and LU.a lines, each group worst first. P+ counts only its own well's ties."""
+    lub = []
+    if not sets.nplus.is_empty() and not sets.substrate_ties.is_empty():
+        for distance, x, y in beyond(sets.nplus, sets.substrate_ties, LU_LIMIT, dbu):
+            lub.append((distance, f"LU.b at {where(x, y)}: N+ lies {distance:.2f} um from a "
+                                  f"substrate tie, over {number(LU_LIMIT)} um"))
+    lua = []
+    for polygon in sets.nwell.each():
+        well = klayout.db.Region(polygon)
+        parts = sets.pplus & well
+        own = sets.well_ties.interacting(well)
+        if parts.is_empty() or own.is_empty():
+            continue
+        for distance, x, y in beyond(parts, own, LU_LIMIT, dbu):
+            lua.append((distance, f"LU.a at {where(x, y)}: P+ in an n-well lies {distance:.2f} um "
+                                  f"from a well tie, over {number(LU_LIMIT)} um"))
+    lines = []
+    for group in (lub, lua):
         lines += [line for _, line in sorted(group, key=lambda item: -item[0])]
     return lines
+
+
+def well_lines(sets, dbu):
+    lines = []
+    for polygon in sets.nwell.each():
+        if sets.well_ties.interacting(klayout.db.Region(polygon)).is_empty():
+            lines.append(f"WELL at {spot_text(polygon, dbu)}: the n-well holds no well tie "
+                         f"on {WELL_SUPPLY}")
+    return lines
+
+
+def tie_lines(sets, dbu, ring):
+    """FLOAT lines for ties off their supply, TIE lines for ties too far from a contact."""
+    floating = []
+    far = []
+    kinds = [("substrate", SUBSTRATE_SUPPLY, sets.substrate_ties, sets.floating_substrate,
+              sets.substrate_contacts),
+             ("well", WELL_SUPPLY, sets.well_ties, sets.floating_well, sets.well_contacts)]
+    for kind, supply, ties, loose, contacts in kinds:
+        if ring is not None and kind == "substrate":
+            ties = ties.not_overlapping(ring)
+            loose = loose.not_overlapping(ring)
+        for polygon in loose.each():
+            floating.append(f"FLOAT at {spot_text(polygon, dbu)}: a {kind} tie whose contacts "
+                            f"reach no Metal1 on {supply}")
+        for polygon in ties.each():
+            tie = klayout.db.Region(polygon)
+            for distance, x, y in beyond(tie, contacts.interacting(tie), CONTACT_LIMIT, dbu):
+                far.append((distance, f"TIE at {where(x, y)}: a {kind} tie lies {distance:.2f} um "
+                                      f"from a contact on {supply}, over {number(CONTACT_LIMIT)} um"))
+    return floating + [line for _, line in sorted(far, key=lambda item: -item[0])]
 
 
 def empty_lines(sets):
@@ -302,37 +546,7 @@ def rings(sets):
     return found
 
 
-def on_supply(flat, start):
-    """Whether Metal1 polygons reach a vss label through the metal and via stack."""
-    metals = [flat.region(layer) for _, layer, _, _ in METALS]
-    vias = [flat.region(via) if via else None for _, _, _, via in METALS]
-    reached = [klayout.db.Region() for _ in METALS]
-    reached[0] = metals[0].overlapping(start)
-    # Each pass adds at least one polygon or stops, so the polygon count bounds the passes
-    passes = sum(metal.count() for metal in metals) + 1
-    for _ in range(passes):
-        before = sum(region.count() for region in reached)
-        for level in range(len(METALS) - 1):
-            cuts = vias[level].overlapping(reached[level]) + vias[level].overlapping(reached[level + 1])
-            reached[level + 1] = metals[level + 1].overlapping(cuts) + reached[level + 1]
-            reached[level] = metals[level].overlapping(cuts) + reached[level]
-            reached[level].merge()
-            reached[level + 1].merge()
-        if sum(region.count() for region in reached) == before:
-            break
-    for level, (_, _, labels, _) in enumerate(METALS):
-        if reached[level].is_empty():
-            continue
-        for layer in labels:
-            texts = klayout.db.Texts([text for text in flat.texts(layer).each()
-                                      if text.string.strip().lower() == SUPPLY])
-            if not texts.is_empty() and not texts.interacting(reached[level]).is_empty():
-                return True
-    return False
-
-
-def ring_lines(flat, sets):
-    found = rings(sets)
+def ring_lines(flat, sets, found):
     if not found:
         return ["RING: no closed p+ ring around the block"]
     if len(found) > 1:
@@ -346,31 +560,43 @@ def ring_lines(flat, sets):
         for distance, x, y in beyond(ring, contacts, CONTACT_LIMIT, flat.dbu):
             lines.append(f"RING at {where(x, y)}: the ring lies {distance:.2f} um from a "
                          f"contact, over {number(CONTACT_LIMIT)} um")
-    metal = (flat.region(METALS[0][1]) & ring).merged()
+    metal = (sets.metal1 & ring).merged()
     closed = any(within(hole, metal_hole)
                  for polygon in metal.each() for metal_hole in holes_of(polygon))
     if not closed:
         lines.append("RING: the ring's Metal1 is not closed")
-    if metal.is_empty() or not on_supply(flat, metal):
-        lines.append("RING: the ring's Metal1 is not on vss")
+    if metal.overlapping(sets.vss_metal1).is_empty():
+        lines.append(f"RING: the ring's Metal1 is not on {SUBSTRATE_SUPPLY}")
     return lines
 
 
 def check(argv):
     args = arguments(argv)
     layout, cell = open_cell(args.layout, args.cell)
+    framing = f", frames {' '.join(args.frames)}" if args.frames else ""
     print(f"latchup: {args.layout}, cell {cell.name}, tap rule {number(args.tap_rule)} um"
-          f"{', ring required' if args.ring else ''}", file=sys.stderr)
+          f"{framing}{', ring required' if args.ring else ''}", file=sys.stderr)
     flat = Flat(layout, cell)
     sets = Sets(flat)
     print(f"latchup: {sets.nplus.count()} N+ shapes, {sets.pplus.count()} P+ shapes in n-wells, "
-          f"{sets.substrate_ties.count()} substrate ties, {sets.well_ties.count()} well ties",
+          f"{sets.substrate_ties.count()} substrate ties, {sets.well_ties.count()} well ties, "
+          f"{sets.floating_substrate.count() + sets.floating_well.count()} floating ties",
           file=sys.stderr)
-    lines = distance_lines(sets, flat.dbu, args.tap_rule)
+    found = tap_reach(flat, sets, args.frames)
+    frame_report, summary = tap_report(found)
+    for line in frame_report:
+        print(line, file=sys.stderr)
+
+    rings_found = rings(sets) if args.ring else []
+    ring = rings_found[0][0] if len(rings_found) == 1 else None
+    lines = distance_lines(sets, flat.dbu)
+    lines += tap_lines(found, args.tap_rule)
+    lines += well_lines(sets, flat.dbu)
+    lines += tie_lines(sets, flat.dbu, ring)
     lines += empty_lines(sets)
     if args.ring:
-        lines += ring_lines(flat, sets)
-    for line in lines:
+        lines += ring_lines(flat, sets, rings_found)
+    for line in summary + lines:
         print(line)
     print(f"latchup: {len(lines)} violations in {cell.name}")
     return 1 if lines else 0

@@ -16,11 +16,14 @@ DRAW = ROOT / "tests" / "cases" / "latchup_layouts.py"
 KIT_DRC = kit_tech("klayout") / "tech" / "drc" / "run_drc.py"
 
 COUNT = re.compile(r"^latchup: (\d+) violations in (\S+)$")
-LOCATED = re.compile(r"^(LU\.b|LU\.a|TAP|RING) at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\): (.*)$")
+LOCATED = re.compile(r"^(LU\.b|LU\.a|TAP|WELL|FLOAT|TIE|RING) at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\): (.*)$")
 
 # Keep the tap rule out of the way where another rule is under test
 AWAY = ("--tap-rule", "30")
 RING = ("--ring", *AWAY)
+FRAMES = ("--frames", "slice*")
+FARTHEST = re.compile(r"^latchup: farthest (N\+|P\+ in an n-well) lies (\d+\.\d\d) um from .* of its "
+                      r"frame, at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\) in (.*)$")
 
 
 @pytest.fixture(scope="module")
@@ -72,6 +75,10 @@ def can_not_run(done, message):
     ("ring_good", RING),
     ("ring_good", ()),
     ("ring_through_metal2", RING),
+    ("column_intact", FRAMES),
+    ("pair_reach_3p99", FRAMES),
+    ("second_well_tied", FRAMES),
+    ("tie_reach_5p99", ()),
 ])
 def test_good_layout_passes(layouts, case, options):
     assert violations(run_check(layouts / f"{case}.gds", *options), case) == []
@@ -85,9 +92,15 @@ LOCATED_CASES = [
     ("lua_20p1", AWAY, "LU.a", (20.1, 0.0, 20.1, 1.0),
      "P+ in an n-well lies 20.10 um from a well tie, over 20 um"),
     ("tap_nplus_4p1", (), "TAP", (4.1, 0.0, 4.1, 1.0),
-     "N+ lies 4.10 um from a substrate tie, over the design's tap rule of 4 um"),
+     "N+ lies 4.10 um from a substrate tie of its frame, over the design's tap rule of 4 um"),
     ("tap_pplus_4p1", (), "TAP", (4.1, 0.0, 4.1, 1.0),
-     "P+ in an n-well lies 4.10 um from a well tie, over the design's tap rule of 4 um"),
+     "P+ in an n-well lies 4.10 um from a well tie of its frame, over the design's tap rule of 4 um"),
+    ("pair_reach_4p01", FRAMES, "TAP", (4.31, 3.0, 4.31, 4.5),
+     "N+ lies 4.01 um from a substrate tie of its frame, over the design's tap rule of 4 um"),
+    ("second_well_untied", FRAMES, "WELL", (3.0, 10.7, 6.0, 12.7),
+     "the n-well holds no well tie on vdd"),
+    ("tie_reach_6p01", (), "TIE", (0.0, 6.24, 0.3, 6.24),
+     "a substrate tie lies 6.01 um from a contact on vss, over 6 um"),
     ("diagonal_15", AWAY, "LU.b", (15.0, 15.0, 15.0, 15.0),
      "N+ lies 21.21 um from a substrate tie, over 20 um"),
     ("hierarchy", AWAY, "LU.b", (30.1, -1.0, 30.1, 0.0),
@@ -111,7 +124,7 @@ def test_far_part_fails_at_its_farthest_point(layouts, case, options, rule, wher
     ("empty_nplus", AWAY, "EMPTY: no N+ outside an n-well"),
     ("no_substrate_tie", AWAY, "EMPTY: no substrate tie"),
     ("tie_without_contact", AWAY, "EMPTY: no substrate tie"),
-    ("no_well_tie", AWAY, "EMPTY: no well tie"),
+
     ("ring_none", RING, "RING: no closed p+ ring around the block"),
     ("ring_gap", RING, "RING: no closed p+ ring around the block"),
     ("ring_shape_outside", RING, "RING: no closed p+ ring around the block"),
@@ -122,6 +135,64 @@ def test_far_part_fails_at_its_farthest_point(layouts, case, options, rule, wher
 ])
 def test_bad_layout_fails_with_its_line(layouts, case, options, line):
     assert violations(run_check(layouts / f"{case}.gds", *options), case) == [line]
+
+
+def test_well_without_tie_fails_on_its_well_and_the_empty_set(layouts):
+    found = violations(run_check(layouts / "no_well_tie.gds", *AWAY), "no_well_tie")
+    assert found == ["WELL at (2.250, 0.500): the n-well holds no well tie on vdd",
+                     "EMPTY: no well tie"]
+
+
+@pytest.mark.parametrize("case", ["tie_no_metal", "tie_on_vdd"])
+def test_tie_off_its_supply_does_not_count(layouts, case):
+    found = violations(run_check(layouts / f"{case}.gds"), case)
+    assert found == ["FLOAT at (0.350, 0.500): a substrate tie whose contacts reach no Metal1 on vss",
+                     "EMPTY: no substrate tie"]
+
+
+def test_pair_without_ties_fails_in_both_rows(layouts):
+    case = "column_pair_taps_deleted"
+    found = violations(run_check(layouts / f"{case}.gds", *FRAMES), case)
+    assert len(found) == 4, found
+    for line, (kind, row) in zip(found, [("N+", 5.0), ("P+ in an n-well", 5.0),
+                                         ("N+", 7.5), ("P+ in an n-well", 7.5)]):
+        rule, _, y, message = located(line)
+        assert rule == "TAP" and row <= y <= row + 2.5, line
+        assert message.startswith(f"{kind} has no "), line
+        assert message.endswith(f"in its frame (slice at (0.000, {row:.3f}))"), line
+
+
+def farthest_lines(done):
+    return {match[1]: match for match in map(FARTHEST.match, done.stdout.splitlines()) if match}
+
+
+@pytest.mark.parametrize("case, row", [("column_far_first", 0), ("column_far_last", 7)])
+def test_farthest_part_is_reported_in_its_frame(layouts, case, row):
+    done = run_check(layouts / f"{case}.gds", *FRAMES)
+    assert violations(done, case) == []
+    nplus = farthest_lines(done)["N+"]
+    assert nplus[2] == "2.30" and float(nplus[3]) == 2.6
+    assert row * 2.5 <= float(nplus[4]) <= (row + 1) * 2.5
+    assert nplus[5] == f"slice_wide at (0.000, {row * 2.5:.3f})"
+
+
+@pytest.mark.parametrize("case", ["frame_worse_left", "frame_worse_right"])
+def test_one_tap_line_for_the_worse_part_of_a_frame(layouts, case):
+    found = violations(run_check(layouts / f"{case}.gds", *FRAMES), case)
+    assert len(found) == 1, found
+    _, x, _, message = located(found[0])
+    assert message == "N+ lies 5.50 um from a substrate tie of its frame, over the design's tap rule of 4 um"
+    assert (x < 10.0) == (case == "frame_worse_left")
+
+
+@pytest.mark.parametrize("case", ["wells_worse_left", "wells_worse_right"])
+def test_one_tap_line_for_the_worse_well_of_a_frame(layouts, case):
+    found = violations(run_check(layouts / f"{case}.gds", *FRAMES), case)
+    assert len(found) == 1, found
+    _, x, _, message = located(found[0])
+    assert message == ("P+ in an n-well lies 5.50 um from a well tie of its frame, "
+                       "over the design's tap rule of 4 um")
+    assert (x < 15.0) == (case == "wells_worse_left")
 
 
 def test_empty_cell_fails_on_both_empty_sets(layouts):
@@ -187,6 +258,14 @@ def test_truncated_file_can_not_run(layouts, tmp_path):
 ])
 def test_bad_arguments_can_not_run(layouts, options, message):
     can_not_run(run_check(layouts / "ring_good.gds", *options), message)
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("nocell*", "no placed cell matches the frame pattern nocell*"),
+    ("tap", "cell tap has no prBoundary"),
+])
+def test_frames_that_are_not_there_can_not_run(layouts, pattern, message):
+    can_not_run(run_check(layouts / "column_intact.gds", "--frames", pattern), message)
 
 
 def kit_markers(path, folder):

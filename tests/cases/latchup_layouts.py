@@ -15,6 +15,7 @@ METAL2_LABEL = (10, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
 NWELL = (31, 0)
+BOUNDARY = (189, 4)
 
 CONTACT = 0.16
 # Width of the thin N+ strips of the LU.b pair, so that the whole strip of the failing
@@ -53,13 +54,21 @@ class Drawing:
         self.box(ACTIV, x1, y1, x2, y2, cell)
         self.box(PSD, x1, y1, x2, y2, cell)
 
-    def substrate_tie(self, x1, y1, x2, y2, cell=None):
+    def substrate_tie(self, x1, y1, x2, y2, cell=None, supply="vss", metal=True):
         self.pplus(x1, y1, x2, y2, cell)
-        self.contact((x1 + x2) / 2, (y1 + y2) / 2, cell)
+        self.tie_metal(x1, y1, x2, y2, cell, supply, metal)
 
-    def well_tie(self, x1, y1, x2, y2, cell=None):
+    def well_tie(self, x1, y1, x2, y2, cell=None, supply="vdd", metal=True):
         self.nplus(x1, y1, x2, y2, cell)
+        self.tie_metal(x1, y1, x2, y2, cell, supply, metal)
+
+    def tie_metal(self, x1, y1, x2, y2, cell, supply, metal):
+        """A contact in the middle of a tie, Metal1 over the tie, and a label when asked."""
         self.contact((x1 + x2) / 2, (y1 + y2) / 2, cell)
+        if metal:
+            self.box(METAL1, x1, y1, x2, y2, cell)
+        if supply:
+            self.label(METAL1_LABEL, supply, (x1 + x2) / 2, (y1 + y2) / 2, cell)
 
     def nwell(self, x1, y1, x2, y2, cell=None):
         self.box(NWELL, x1, y1, x2, y2, cell)
@@ -140,6 +149,10 @@ def hierarchy():
     drawing.top.insert(klayout.db.DCellInstArray(
         nmos.cell_index(), klayout.db.DTrans(klayout.db.DTrans.R90, 30.1, -1.0)))
     drawing.top.insert(klayout.db.DCellInstArray(tie.cell_index(), klayout.db.DTrans(-1.0, 10.0)))
+
+    # Label both ties in the top cell, because the check reads the top cell's labels only
+    drawing.label(METAL1_LABEL, "vss", 9.5, -0.5)
+    drawing.label(METAL1_LABEL, "vss", -0.5, 10.5)
     return drawing
 
 
@@ -304,6 +317,147 @@ def ring_shape_outside():
     return drawing
 
 
+# Columns of slice pairs, each row a placed cell framed by its prBoundary, one tap over each
+# pair. A row spans x 0 to 6 and ROW um in y, with its vss rail at x 0 to 0.3 and its vdd
+# rail over the n-well at x 5.5 to 5.8.
+
+ROW = 2.5
+RAIL = 0.3
+NPLUS_LEFT = 0.6
+
+
+def slice_cell(drawing, name, far=1.6, well=True, nplus=True):
+    """A row cell whose N+ ends at x = far."""
+    cell = drawing.layout.create_cell(name)
+    drawing.box(BOUNDARY, 0.0, 0.0, 6.0, ROW, cell)
+    drawing.box(METAL1, 0.0, 0.0, RAIL, ROW, cell)
+    if nplus:
+        drawing.nplus(NPLUS_LEFT, 0.5, far, 2.0, cell)
+    if well:
+        drawing.nwell(3.0, 0.0, 6.0, ROW, cell)
+        drawing.pplus(3.6, 0.5, 4.6, 2.0, cell)
+        drawing.box(METAL1, 5.5, 0.0, 5.8, ROW, cell)
+    return cell
+
+
+def tap_cell(drawing, name="tap", well=True):
+    """Ties under both rails of a pair, with a contact every um."""
+    cell = drawing.layout.create_cell(name)
+    ties = [(0.0, drawing.pplus)]
+    if well:
+        ties.append((5.5, drawing.nplus))
+    for x, diffusion in ties:
+        diffusion(x, 0.3, x + RAIL, 2 * ROW - 0.3, cell)
+        drawing.box(METAL1, x, 0.3, x + RAIL, 2 * ROW - 0.3, cell)
+        for number in range(5):
+            drawing.contact(x + RAIL / 2, 0.5 + number, cell)
+    return cell
+
+
+def place(drawing, cell, x, y):
+    drawing.top.insert(klayout.db.DCellInstArray(cell.cell_index(), klayout.db.DTrans(x, y)))
+
+
+def column(name, pairs=4, skip_pair=None, rows=None, well=True):
+    """A column of pairs whose rows are the given cells, and rail labels at its foot."""
+    drawing = Drawing(name)
+    plain = slice_cell(drawing, "slice", well=well)
+    tap = tap_cell(drawing, well=well)
+    rows = rows(drawing) if rows else {}
+    for row in range(2 * pairs):
+        place(drawing, rows.get(row, plain), 0.0, row * ROW)
+    for pair in range(pairs):
+        if pair != skip_pair:
+            place(drawing, tap, 0.0, pair * 2 * ROW)
+    drawing.label(METAL1_LABEL, "vss", RAIL / 2, 0.1)
+    if well:
+        drawing.label(METAL1_LABEL, "vdd", 5.65, 0.1)
+    return drawing
+
+
+def far_row(row):
+    """The column with one row's N+ reaching 2.3 um from its tie, the others 1.3 um."""
+    return lambda drawing: {row: slice_cell(drawing, "slice_wide", far=RAIL + 2.3)}
+
+
+def pair_reach(reach):
+    """Two pairs without n-well. The N+ of row 1 ends reach um from its pair's tie, and a tie
+    of the next pair lies 1.3 um from it, so only the pair's own tie sets the distance."""
+    def rows(drawing):
+        return {0: slice_cell(drawing, "slice_empty", well=False, nplus=False),
+                1: slice_cell(drawing, "slice_far", far=RAIL + reach, well=False)}
+    drawing = column(f"pair_reach_{tag(reach)}", pairs=2, rows=rows, well=False)
+    drawing.substrate_tie(3.0, 2 * ROW + 0.3, 3.3, 4 * ROW - 0.3)
+    return drawing
+
+
+def second_well(tied):
+    """An intact column of two pairs and a second n-well 0.7 um above it with a P+."""
+    drawing = column("second_well_tied" if tied else "second_well_untied", pairs=2)
+    bottom = 4 * ROW + 0.7
+    drawing.nwell(3.0, bottom, 6.0, bottom + 2.0)
+    drawing.pplus(3.6, bottom + 0.5, 4.6, bottom + 1.5)
+    if tied:
+        drawing.well_tie(5.0, bottom + 0.5, 5.3, bottom + 1.5, supply=None, metal=False)
+        drawing.box(METAL1, 5.0, 4 * ROW - 0.2, 5.8, 4 * ROW)
+        drawing.box(METAL1, 5.0, 4 * ROW - 0.2, 5.3, bottom + 1.5)
+    return drawing
+
+
+def frame_two(worse_left):
+    """One framed row whose tie sits between two N+ parts, 4.5 um and 5.5 um from it."""
+    drawing = Drawing("frame_worse_left" if worse_left else "frame_worse_right")
+    row = drawing.layout.create_cell("slice")
+    drawing.box(BOUNDARY, 0.0, 0.0, 20.0, ROW, row)
+    drawing.substrate_tie(10.0, 0.3, 10.3, 2.2, row, supply=None)
+    left, right = (5.5, 4.5) if worse_left else (4.5, 5.5)
+    drawing.nplus(10.0 - left, 0.5, 10.0 - left + 1.0, 2.0, row)
+    drawing.nplus(10.3 + right - 1.0, 0.5, 10.3 + right, 2.0, row)
+    place(drawing, row, 0.0, 0.0)
+
+    # Label the tie in the top cell, where the check reads labels
+    drawing.label(METAL1_LABEL, "vss", 10.15, 1.0)
+    return drawing
+
+
+def wells_two(worse_left):
+    """One framed row with two n-wells, each with its tie and a P+ 4.5 um or 5.5 um from it."""
+    drawing = Drawing("wells_worse_left" if worse_left else "wells_worse_right")
+    row = drawing.layout.create_cell("slice")
+    drawing.box(BOUNDARY, 0.0, 0.0, 30.0, ROW, row)
+    drawing.substrate_tie(0.0, 0.3, 0.3, 2.2, row, supply=None)
+    drawing.nplus(0.6, 0.5, 1.6, 2.0, row)
+    for left, reach in ((2.0, 5.5 if worse_left else 4.5), (16.0, 4.5 if worse_left else 5.5)):
+        drawing.nwell(left, 0.0, left + 12.0, ROW, row)
+        drawing.well_tie(left + 0.5, 0.3, left + 0.8, 2.2, row, supply=None)
+        drawing.pplus(left + 0.8 + reach - 1.0, 0.5, left + 0.8 + reach, 2.0, row)
+        drawing.label(METAL1_LABEL, "vdd", left + 0.65, 1.0)
+    place(drawing, row, 0.0, 0.0)
+    drawing.label(METAL1_LABEL, "vss", 0.15, 1.0)
+    return drawing
+
+
+def floating(name, supply):
+    """An NMOS beside a substrate tie whose Metal1 is missing or on another net."""
+    drawing = Drawing(name)
+    drawing.substrate_tie(0.0, 0.0, 0.7, 1.0, supply=supply, metal=supply is not None)
+    drawing.nplus(1.0, 0.0, 4.0, 1.0)
+    return drawing
+
+
+def tie_reach(reach):
+    """A tie with one contact at its foot, whose far end lies reach um from the contact."""
+    drawing = Drawing(f"tie_reach_{tag(reach)}")
+    half = CONTACT / 2
+    top = RAIL / 2 + half + reach
+    drawing.pplus(0.0, 0.0, RAIL, top)
+    drawing.contact(RAIL / 2, RAIL / 2)
+    drawing.box(METAL1, 0.0, 0.0, RAIL, top)
+    drawing.label(METAL1_LABEL, "vss", RAIL / 2, RAIL / 2)
+    drawing.nplus(0.6, 0.0, 1.6, 1.0)
+    return drawing
+
+
 def tag(number):
     return f"{number:g}".replace(".", "p")
 
@@ -322,6 +476,13 @@ def cases():
         ringed("ring_metal_gap", metal_gap=2.0), ring_vdd(), ring_through_metal2(),
         ringed("ring_no_contact", contacts=[]), ring_contacts_stop(), ring_nested(),
         ring_shape_outside(),
+        column("column_intact"), column("column_pair_taps_deleted", skip_pair=1),
+        column("column_far_first", rows=far_row(0)), column("column_far_last", rows=far_row(7)),
+        *(pair_reach(reach) for reach in (3.99, 4.01)),
+        second_well(False), second_well(True), frame_two(True), frame_two(False),
+        wells_two(True), wells_two(False),
+        floating("tie_no_metal", None), floating("tie_on_vdd", "vdd"),
+        *(tie_reach(reach) for reach in (5.99, 6.01)),
     ]
     found = {drawing.top.name: drawing for drawing in drawings}
     found["two_tops"] = two_tops()

@@ -133,21 +133,28 @@ The `pitch` bench reads the `wl` labels of `build/gds/emprow_rows8.gds` with `be
 
 ## Own checks
 
-`checks/latchup.py LAYOUT [--cell NAME] [--ring] [--tap-rule UM]` reads a GDS layout, flattened from its top cell, and measures every part of every diffusion against the kit's latch-up rules and the design's tap rule. It takes the sets as the kit's KLayout deck does. N+ is Activ under neither pSD nor the nSD block, because SG13G2 draws no nSD over NMOS diffusion, and P+ is Activ under pSD. A substrate tie is P+ outside the n-well that carries a contact, and a well tie is N+ inside the n-well that carries a contact. The kit's deck flags an N+ shape only when no part of it is within 20 um of a tie. This check is stricter, because it measures the farthest point of every part with the true Euclidean distance.
+`checks/latchup.py LAYOUT [--cell NAME] [--ring] [--tap-rule UM] [--frames PATTERN]` reads a GDS layout, flattened from its top cell, and measures every part of every diffusion against the kit's latch-up rules and the design's tap rule. It takes the sets as the kit's KLayout deck does. N+ is Activ under neither pSD nor the nSD block, because SG13G2 draws no nSD over NMOS diffusion, and P+ is Activ under pSD. A substrate tie is P+ outside the n-well and a well tie is N+ inside it. A tie counts only where one of its contacts sits under Metal1 that reaches a label of its supply in the top cell through the metal and via stack (`vss` for a substrate tie, `vdd` for a well tie). The kit's deck flags an N+ shape only when no part of it is within 20 um of a tie. This check is stricter, because it measures the farthest point of every part with the true Euclidean distance.
+
+The tap rule is measured inside frames. `--frames PATTERN` names the cells whose placed instances are the frames, and each frame is the box of that cell's prBoundary (189/4), which Magic writes from the cell's fixed bounding box. A diffusion in a frame is measured only to the ties that overlap the frame. In a row column the frames are the slices (`--frames 'emprow_slice_*'`), and the ties that overlap a slice are exactly those of its pair, because each tap stops 0.24 um short of the pair's edges. The rest of the block is one more frame, measured to the ties that overlap no frame, and without `--frames` the whole block is one frame. A pattern that matches no placed cell, or a matched cell with no prBoundary, stops the check. P+ is measured only to the ties of its own n-well.
 
 | rule | holds |
 |---|---|
 | `LU.b` | every part of N+ outside an n-well lies within 20 um of a substrate tie |
-| `LU.a` | every part of P+ inside an n-well lies within 20 um of a well tie |
-| `TAP` | both lie within the design's tap rule (4 um unless `--tap-rule` says otherwise) of a tie of their kind |
+| `LU.a` | every part of P+ inside an n-well lies within 20 um of a well tie in the same n-well |
+| `TAP` | both lie within the design's tap rule (4 um unless `--tap-rule` says otherwise) of a tie of their kind in their own frame, one line for each frame and kind at its farthest point |
+| `WELL` | every n-well holds a well tie |
+| `FLOAT` | every tie has a contact under Metal1 on its supply |
+| `TIE` | no part of a tie lies more than 6 um from one of its contacts on its supply (LU.d1) |
 | `EMPTY` | the layout has N+ outside an n-well and a substrate tie, and a well tie wherever an n-well is drawn |
 | `RING` | with `--ring`, exactly one closed p+ ring surrounds every other diffusion and n-well, with no part more than 6 um from a contact (LU.d1), and its Metal1 is a closed loop that reaches a `vss` label through the metal stack |
 
+With `--ring`, the ring is judged by its `RING` lines and left out of the `FLOAT` and `TIE` lines. The check prints, for the log, the farthest N+ and P+ of each frame, and before the count line the farthest of each kind with its frame. In `emprow_rows8` these are 2.02 um for N+ and 2.25 um for P+, both in the slice of row 0 and the same in every slice (`make layout-checks` at the working tree of issue 23).
+
 `checks/wide_metal.py LAYOUT [--cell NAME]` applies the space beside wide lines: 0.22 um on Metal1 beside a line wider than 0.3 um over a parallel run above 1 um (M1.e), 0.24 um on Metal2 to Metal5 beside a line wider than 0.39 um over a run above 1 um (M2.e to M5.e), 0.6 um where width and run both pass 10 um (M1.f to M5.f), and 5 um on TopMetal2 beside a line wider than 5 um over a run above 50 um (TM2.bR, a recommended rule of the kit). A wide line is found as the kit's deck finds it, by sizing the layer down and up by half the width. Unlike the kit's deck, the check also flags two wide lines that face each other and a notch inside one wide polygon. A layout with no metal passes.
 
-Both scripts print one line for each violation, with its rule and location, grouped by rule and worst first within a rule, and end with a count line such as `latchup: 0 violations in emprow_rows8_ring`. They exit with 1 when the count is not zero, and with 2 when they cannot run (a missing or unreadable layout, no top cell or more than one, an unknown `--cell`).
+Both scripts print one line for each violation, with its rule and location, grouped by rule and worst first within a rule, and end with a count line such as `latchup: 0 violations in emprow_rows8_ring`. They exit with 1 when the count is not zero, and with 2 when they cannot run (a missing or unreadable layout, no top cell or more than one, an unknown `--cell`, a frame pattern that finds nothing).
 
-`make layout-checks` runs both on every layout that the sign-off lists, and `.ci/run` fails when it fails. The tap rule belongs to the decoder's slice pairs, so it holds on the blocks, and the standalone cells are held to the kit's 20 um only. Three of them would miss it on their own: `emprow_inv_20`, `emprow_nand2_10` and `emprow_nand3_6p66` have diffusion 6.33 um from their ties, whose strips run along the cell's rails (`signoff/pending`, `miss:tap-rule-cells`). The ring rule holds on the blocks drawn with `emprow::ring`. Extraction can't see a missing ring or missing taps, so the planted faults `guard_ring_deleted` (the ring left out of `emprow_rows8_ring`) and `well_taps_deleted` (`emprow::tap` draws no ties) are caught by this check, with the lines `RING: no closed p+ ring around the block` and `EMPTY: no well tie`. `tests/test_latchup.py` and `tests/test_wide_metal.py` draw their layouts with `tests/cases/latchup_layouts.py` and `tests/cases/wide_metal_layouts.py` when they run, and hold each rule just inside and just past its limit. One LU.b case and one M1.e case also go through the kit's own deck, which must flag the same shape.
+`make layout-checks` runs both on every layout that the sign-off lists, and `.ci/run` fails when it fails. The tap rule belongs to the decoder's slice pairs, so it holds on the blocks, and the standalone cells are held to the kit's 20 um only. Three of them would miss it on their own: `emprow_inv_20`, `emprow_nand2_10` and `emprow_nand3_6p66` have diffusion 6.33 um from their ties, whose strips run along the cell's rails (`signoff/pending`, `miss:tap-rule-cells`). The ring rule holds on the blocks drawn with `emprow::ring`, and the row columns are checked with the slices as frames. Extraction can't see a missing ring or missing taps, so three planted faults are caught by this check on `emprow_rows8_ring`: `guard_ring_deleted` (the ring left out) by `RING: no closed p+ ring around the block`, `well_taps_deleted` (`emprow::tap` draws no ties) by `EMPTY: no well tie`, and `pair_taps_deleted` (no tap over rows 2 and 3) by the `TAP at` lines of those two slices. `tests/test_latchup.py` and `tests/test_wide_metal.py` draw their layouts with `tests/cases/latchup_layouts.py` and `tests/cases/wide_metal_layouts.py` when they run, and hold each rule just inside and just past its limit. One LU.b case and one M1.e case also go through the kit's own deck, which must flag the same shape.
 
 `checks/device_types.py NETLIST ...` reads SPICE netlists and fails, naming each line, on any device that is not `sg13_lv_nmos`, `sg13_lv_pmos`, the MIM capacitor `cap_cmim` or a kit resistor (`rppd`, `rsil`, `rhigh`), and on a file that is missing or cannot be read. Wires, sources and parasitic R and C are counted and not judged, so an ideal filter element in a study netlist passes it. `tests/test_device_types.py` runs it on the schematic netlists, on study netlists and on a fresh extraction of every layout that the sign-off lists.
 

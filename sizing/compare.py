@@ -10,7 +10,7 @@ from pathlib import Path
 CORNERS = ("tt", "ss", "ff")
 NUMBER = re.compile(r"[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?")
 
-TABLE = "the kit's OpenRCX table"
+TABLE = "the kit's magic.rules OpenRCX table"
 FIELD = "field solve of the cross-section"
 MAGIC_CLOSED = "Magic's Metal2 values in closed form"
 
@@ -72,12 +72,16 @@ class KnownMiss(namedtuple("KnownMiss", "ratio band reason")):
 SKEWED_PATH = ("the estimate of the five-stage path with skewed NAND gates is slow at SS, "
                "and the stage that carries the error was not isolated")
 TABLE_GROUND = "the kit's OpenRCX Metal2 table gives 1.4 times Magic's capacitance of a lone line"
-TABLE_COUPLING = "the kit's OpenRCX Metal2 table gives twice Magic's coupling"
+TABLE_COUPLING = ("the kit's magic.rules OpenRCX Metal2 table gives 2.02 times Magic's coupling to one "
+                  "neighbour, as if both neighbours were summed")
 FIELD_GROUND = ("the field solve leaves more of a line's fringe to the substrate than Magic's shielding "
                 "of it by the neighbours does")
 FIELD_COUPLING = ("Magic's sidewall rule gives more coupling than the field solve, and the more so as the "
                   "space closes: 1.84 times it at 0.21 um and 1.30 times at 0.63 um")
-FIELD_TABLE = "the field solve lies nearer Magic's figures than the kit's OpenRCX table"
+FIELD_TABLE = "the field solve lies nearer Magic's figures than the kit's magic.rules OpenRCX table"
+FIELD_TABLE_COUPLING = ("the kit's magic.rules OpenRCX table gives about twice the coupling to one neighbour; "
+                        "the kit's other table, IHP_rcx_patterns.rules, gives 0.118 fF/um per neighbour at "
+                        "0.21 um, beside the field solve's 0.1236")
 FIELD_TABLE_GROUND = ("the field solve leaves more of a line's fringe to the substrate than either "
                       "extraction does")
 KNOWN_MISSES = {
@@ -94,9 +98,9 @@ KNOWN_MISSES = {
     ("m2_track_couple_ff_per_um", "m2_track_couple_field_ff_per_um"): KnownMiss(0.770, 0.03, FIELD_COUPLING),
     ("m2_isolated_table_ff_per_um", "m2_isolated_field_ff_per_um"): KnownMiss(0.685, 0.03, FIELD_TABLE),
     ("m2_ground_table_ff_per_um", "m2_ground_field_ff_per_um"): KnownMiss(2.25, 0.22, FIELD_TABLE_GROUND),
-    ("m2_couple_table_ff_per_um", "m2_couple_field_ff_per_um"): KnownMiss(0.269, 0.02, FIELD_TABLE),
+    ("m2_couple_table_ff_per_um", "m2_couple_field_ff_per_um"): KnownMiss(0.269, 0.02, FIELD_TABLE_COUPLING),
     ("m2_track_ground_table_ff_per_um", "m2_track_ground_field_ff_per_um"): KnownMiss(1.77, 0.18, FIELD_TABLE_GROUND),
-    ("m2_track_couple_table_ff_per_um", "m2_track_couple_field_ff_per_um"): KnownMiss(0.381, 0.02, FIELD_TABLE),
+    ("m2_track_couple_table_ff_per_um", "m2_track_couple_field_ff_per_um"): KnownMiss(0.381, 0.02, FIELD_TABLE_COUPLING),
 }
 
 

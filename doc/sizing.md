@@ -167,13 +167,13 @@ The test `test_fo4_against_a_chain_of_five_stages` in `tests/test_cell_bench.py`
 |---|---|---|---|
 | sized path at SS, estimate against simulation, low and high group | 0.857, 0.851 | 0.03 | the estimate of the skewed five-stage path is slow at SS, and the stage that carries the error was not isolated |
 | Magic against the kit's OpenRCX table, line alone | 1.42 | 0.07 | the table gives 1.4 times Magic's capacitance of a lone line |
-| Magic against the OpenRCX table, bus and coupling at 0.21 um; bus and coupling at 0.63 um | 2.0, 2.0; 1.93, 2.02 | 0.1 | the table gives twice Magic's coupling |
+| Magic against the OpenRCX table, bus and coupling at 0.21 um; bus and coupling at 0.63 um | 2.0, 2.0; 1.93, 2.02 | 0.1 | the table's coupling to one neighbour is 2.02 times Magic's, as if both neighbours were summed |
 | Magic against the field solve, ground term at 0.21 and 0.63 um | 2.49, 1.88 | 0.25, 0.19 | the field solve leaves more of a line's fringe to the substrate than Magic's neighbours do |
 | Magic against the field solve, coupling at 0.21 and 0.63 um | 0.543, 0.770 | 0.03 | Magic's sidewall rule gives more coupling, the more so as the space closes |
 | OpenRCX table against the field solve, line alone; coupling at 0.21 and 0.63 um | 0.685; 0.269, 0.381 | 0.03; 0.02 | the field solve lies nearer Magic |
 | OpenRCX table against the field solve, ground term at 0.21 and 0.63 um | 2.25, 1.77 | 0.22, 0.18 | the field solve leaves more fringe to the substrate than either extraction |
 
-The kit's OpenRCX tables (`ihp-sg13g2.nom.magic.rules` and its `min` and `max` companions) give twice Magic's Metal2 coupling at every spacing and corner, and 1.4 times its capacitance for a line alone. Earlier text here cited a run of OpenROAD's extraction on the same lines that applied the coupling column once for each neighbour. That run was never committed or named, so the claim is withdrawn: the factor of 2 is the tables' coupling column read once per neighbour, as `sizing/char/kit_table.py` reads it.
+The kit's `magic.rules` OpenRCX tables (`ihp-sg13g2.nom.magic.rules` and its `min` and `max` companions) give 2.02 times Magic's Metal2 coupling at both spaces and every corner, and 1.4 times its capacitance for a line alone. `sizing/char/kit_table.py` reads the coupling column as the coupling to one neighbour. That is the convention of OpenROAD's rules writer, which stores a pattern's total coupling halved (design review, section Review of the own layout checks, U5; OpenROAD's source was not read here). The kit's LibreLane configuration describes these tables as generated with open-source tools, and their names give Magic as the reference, yet their column is not Magic's coupling to one neighbour but about twice it, as if both neighbours were summed. The kit's other table, `IHP_rcx_patterns.rules`, which the same configuration uses by default and describes as generated with a proprietary reference extractor, gives 0.118 fF/um per neighbour at 0.21 um (its `Metal 2 OVER 0` row). That lies within 5% of the field solve's 0.1236, and Magic's 0.2277 is 1.84 times it. Extraction for sign-off is Magic's, so the effect of the line coupling on the decoder is bracketed by two extracted runs at SS, one with the field solve's coupling and one with 2.02 times Magic's (`signoff/pending`, `todo:openrcx-sensitivity`).
 
 `sizing/char/field.py` is the physical second method. It solves Laplace's equation by finite differences (numpy, conjugate gradients) on a cross-section of three parallel 0.20 um Metal2 lines, with the layer stack of the kit's process description (`sg13g2_typ.itf`): Metal2 from 2.40 to 2.89 um over the substrate, in the dielectrics that the file gives around it, with the substrate taken as a conductor at the bottom of the trench layer. It gives the capacitance of a line alone, and the ground and coupling terms of the middle line at 0.21 um and at the track space. `tests/test_field.py` holds it within 2% of the parallel-plate value on a wide plate, in one oxide and over two in series. A solve at half the grid step, run once while the script was written at the working tree of issue 16 and not committed, moved the figures by 0.2%. The field figures are for TT only, because the process description holds one stack.
 
@@ -186,7 +186,7 @@ The kit's OpenRCX tables (`ihp-sg13g2.nom.magic.rules` and its `min` and `max` c
 | coupling to one neighbour at 0.63 um | 0.0683 | 0.0526 | 0.1380 |
 | bus line at 0.63 um | 0.1502 | 0.1308 | 0.2904 |
 
-The figures are those of the `make char` run at the working tree of issue 16. The field solve lies far closer to Magic than to the OpenRCX table: within 3% for a line alone, and its coupling is 0.54 times Magic's at 0.21 um and 0.77 times at 0.63 um, against 0.27 and 0.38 times the table's. It leaves about twice Magic's ground term, because in Magic the neighbours take most of a line's fringe. Moving the substrate to the top of the trench layer, as Magic's area value implies, changes the field's ground terms by 4 to 5% and its coupling by under 1%, so the gap is not in that choice. At the track space, where the sizing draws its line load, the field solve gives a bus line of 0.131 fF/um against Magic's 0.150, so Magic's line load, which the sizing and the study use, is about 15% above the field's and the sizing is on the slow side. Had the sizing taken the OpenRCX table, its line load would be about twice as high. The sizing keeps Magic's values, because Magic extracts the layouts for sign-off.
+The figures are those of the `make char` run at the working tree of issue 16. The field solve lies far closer to Magic than to the OpenRCX table: within 3% for a line alone, and its coupling is 0.54 times Magic's at 0.21 um and 0.77 times at 0.63 um, against 0.27 and 0.38 times the table's. It leaves about twice Magic's ground term, because in Magic the neighbours take most of a line's fringe. Moving the substrate to the top of the trench layer, as Magic's area value implies, changes the field's ground terms by 4 to 5% and its coupling by under 1%, so the gap is not in that choice. At the track space, where the sizing draws its line load, the field solve gives a bus line of 0.131 fF/um against Magic's 0.150, so Magic's line load, which the sizing and the study use, is about 15% above the field's and the sizing is on the slow side. Had the sizing taken the `magic.rules` table, its line load would be about twice as high. The sizing keeps Magic's values, because Magic extracts the layouts for sign-off.
 
 ## Hazards
 

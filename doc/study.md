@@ -199,7 +199,7 @@ In the `make study` run at the working tree of issue 16, with five runs at a tim
 ## Limits of the study
 
 - Every figure is on the schematic with the wiring estimate. The layout adds diffusion and local wiring to every node, so the extracted delay will be larger.
-- The Metal2 line load follows Magic's extraction at the track space. The kit's OpenRCX tables give twice Magic's coupling, and a field solve of the cross-section gives 0.77 times it (`sizing/comparison.md`; Sizing, section Known misses). The study's line load is therefore about 15% above the field solve's and far below what the OpenRCX tables would give.
+- The Metal2 line load follows Magic's extraction at the track space. The kit's `magic.rules` OpenRCX tables give 2.02 times Magic's coupling to one neighbour, the kit's other OpenRCX table 0.52 times it at 0.21 um, and a field solve of the cross-section gives 0.77 times it at the track space (`sizing/comparison.md`; Sizing, section Known misses). The study's line load is therefore about 15% above the field solve's and far below what the OpenRCX tables would give.
 - The `delay` bench times three transitions chosen by reasoning, not by `make sweep` over all 4,032, and it misses the worst class found here (0 to 27).
 - The sizing estimate of the chosen path is 17% slow at SS against the `path` simulation of `make char`, past the 15% bound, and the stage that carries the error was not isolated (`sizing/comparison.md`, two known misses).
 - The glitch bench covers skew between the address groups, not skew within a group.

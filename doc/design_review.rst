@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every finding of the design review of the architecture, of its second review and of the review of the five-stage path. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says "open" and names the part that will cover it, and that part stands in ``signoff/pending``.
+This table follows every finding of the design review of the architecture, of its second review, of the review of the five-stage path and of the review of the own layout checks. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says "open" and names the part that will cover it, and that part stands in ``signoff/pending``.
 
 Findings of the architecture review
 -----------------------------------
@@ -140,3 +140,43 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - A datasheet goal at the signed-off figure plus 3% freezes a small figure. The glitch of 2.0% at FF (run ``kit/skew40``) would get a goal of 2.06%, which less than a picosecond of group timing can move.
      - Keep plus 3% on the delay and on the rise and fall times, and give the glitch and the droop increase plus one percentage point.
      - Open: the datasheet goals (``todo:goals``).
+
+Review of the own layout checks
+-------------------------------
+
+These findings came from a reading of ``checks/latchup.py`` with probes on copies of the built ``emprow_rows8_ring``, and from a second reading of the kit's OpenRCX tables. Each case below is drawn as a test layout. The six wrong layouts among them (``column_pair_taps_deleted``, ``pair_reach_4p01``, ``second_well_untied``, ``tie_no_metal``, ``tie_on_vdd`` and ``tie_reach_6p01``) each gave 0 violations under the check as it stood before the repair, run on the drawn cases at the working tree of issue 23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - U1
+     - high
+     - The tap rule names a tie of the diffusion's own slice pair, but the check measured to the nearest tie anywhere. With the tap of rows 2 and 3 left out, every diffusion of that pair lay within 3.14 um of a tie of the neighbouring pairs and the check passed.
+     - Measure the tap rule inside frames. ``--frames 'emprow_slice_*'`` makes each slice a frame, and a diffusion is measured only to the ties that overlap its frame, which in a column are those of its pair. One ``TAP`` line is printed for each frame and kind at its farthest point, and the farthest of each kind is printed with its frame.
+     - ``tests/test_latchup.py``: the column cases ``column_intact`` (passes) and ``column_pair_taps_deleted`` (fails in both rows), ``pair_reach_3p99`` and ``pair_reach_4p01``, where a tie of the next pair lies 1.3 um from the far corner, ``column_far_first`` and ``column_far_last`` for the reported farthest point, and ``frame_worse_left`` and ``frame_worse_right`` for the worse part inside one frame. The planted fault ``pair_taps_deleted`` on ``emprow_rows8_ring`` is caught by the ``TAP at`` lines on every ``signoff run``. ``make layout-checks`` prints 2.02 um for N+ and 2.25 um for P+ in every slice of ``emprow_rows8``.
+   * - U2
+     - high
+     - A second n-well 0.7 um above the column, with P+ and no tie of its own, passed because its P+ lay 1.44 um from a tie in the column's well.
+     - Require a well tie inside every n-well (``WELL`` line), and measure P+ only to the ties of its own n-well, for the tap rule and for LU.a.
+     - ``second_well_untied`` fails with one ``WELL`` line, ``second_well_tied`` passes, and ``no_well_tie`` gives its ``WELL`` line before ``EMPTY: no well tie``.
+   * - U3
+     - high
+     - A tie counted once a contact touched it. With every Metal1 and Via1 removed from the taps the check passed, and extraction cannot see a floating tie either.
+     - Count a tie only where one of its contacts lies under Metal1 that reaches a ``vss`` label (substrate tie) or a ``vdd`` label (well tie) of the top cell through the metal and via stack, and print a ``FLOAT`` line for any other tie.
+     - ``tie_no_metal`` and ``tie_on_vdd`` each fail with a ``FLOAT`` line and ``EMPTY: no substrate tie``. The probe of the review still passes after the repair, because in ``emprow_rows8`` every one of the tap cell's 39 contacts also lies under the slices' rail Metal1, which is on its supply, so no tie floats (a probe on a copy of the built layout at the working tree of issue 23, not committed).
+   * - U4
+     - low
+     - The ring was held to the kit's reach from any part of a tie to a contact (LU.d1), and the other ties were not. No tie of today's layouts is long enough to break it.
+     - Hold every tie to 6 um from its nearest contact on its supply (``TIE`` line). With ``--ring`` the ring keeps its ``RING`` line instead.
+     - ``tie_reach_5p99`` passes and ``tie_reach_6p01`` fails with its ``TIE`` line at the far end of the tie.
+   * - U5
+     - medium
+     - The sizing document said that the kit's ``magic.rules`` OpenRCX tables give twice Magic's Metal2 coupling, and the plan's sensitivity run took twice Magic's coupling as the other extractor's figure. Per the review, OpenROAD writes the coupling column as the coupling to one neighbour, so the factor of 2.02 looks like both neighbours summed, and the kit's other table gives 0.118 fF/um per neighbour at 0.21 um, within 5% of the field solve's 0.1236.
+     - State the convention and both tables in the sizing document and in the reasons of the known misses, and bracket the sensitivity run: one extracted run at SS with the field solve's coupling and one with 2.02 times Magic's.
+     - Sizing, section Known misses, and the reasons in ``sizing/compare.py`` and ``sizing/comparison.md``. Open: the two bracket runs on the extracted decoder (``todo:openrcx-sensitivity``).

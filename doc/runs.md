@@ -83,3 +83,7 @@ Each committed prototype deck was run once at SS with the chosen kit filter, on 
 `make char-runs` now also extracts the Metal2 bus at the track space in Magic at each corner and runs the field solve of the Metal2 cross-section. In the working tree of issue 16 it took about 3 minutes with `JOBS=2` on two cores, of which the field solve took 17 s, and `make study` with `JOBS=5` ran its 163 decks in 57 minutes on five cores.
 
 On a clean clone at 5ee313f, held to two cores, `.ci/run` took 1117 s. `make check` took 634 s for 549 tests, of which 5 are known misses marked to fail, and in the sign-off `drc` took 10 s, `lvs` and `pex` 4 s each, `spec` 309 s and `faults` 11 s. Its fan-out-of-4 figures at SS agree with the table of section Fan-out-of-4 delay of the row cells to the digits shown.
+
+## Latch-up check repair
+
+In the `make signoff` run of the repaired latch-up check, held to two cores at the working tree of e1ac3e1, `drc` took 10 s, `lvs` 5 s, `pex` 6 s, `spec` 307 s and `faults` 13 s. The fault `pair_taps_deleted` adds one rebuild with `make gds` and one run of `checks/latchup.py`. On a clean clone at 8e1bd20, not held to any cores, `.ci/run` took 697 s, and `make check` took 398 s for 729 tests, 5 of them known misses.

@@ -19,6 +19,7 @@ SIZING = tcl/cells.tcl tcl/emprow/rules.tcl tcl/emprow/fold.tcl
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
 NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 ROWS = build/xschem/emprow_rows8.sch build/xschem/emprow_rows8_ring.sch build/xschem/emprow_rows8.sym build/xschem/rows_tb.sch
+FRONT = $(foreach block,emprow_predec3_low emprow_predec3_high emprow_enbuf,build/xschem/$(block).sch build/xschem/$(block)_ring.sch build/xschem/$(block).sym) build/xschem/predec_tb.sch
 
 .PHONY: setup gds netlist bench views char char-runs study study-decks drc lvs pex layout-checks signoff check test clean
 
@@ -39,6 +40,9 @@ $(SCHEMATICS) build/xschem/cells_tb.sch &: xschem/cells.tcl xschem/parts.tcl $(S
 $(ROWS) &: xschem/rows.tcl xschem/parts.tcl tcl/emprow/column.tcl sizing/rowdec6_wl32.tcl spice/wl32.spice $(SIZING)
 	tclsh xschem/rows.tcl build/xschem
 
+$(FRONT) &: xschem/predec.tcl xschem/parts.tcl tcl/emprow/column.tcl sizing/rowdec6_wl32.tcl sizing/sg13g2.tcl $(SIZING)
+	tclsh xschem/predec.tcl build/xschem
+
 # LVS netlists
 build/netlist/%.spice: build/xschem/%.sch | build/netlist
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/netlist $<
@@ -51,7 +55,7 @@ netlist: $(NETLISTS)
 	@test -n "$(strip $(BLOCKS))" || { echo "netlist: tcl/list_cells.tcl printed no blocks" >&2; exit 1; }
 
 # Testbench decks
-bench: build/bench/cells.sp build/bench/rows.sp
+bench: build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp
 build/bench/cells.sp: build/xschem/cells_tb.sch $(SCHEMATICS) xschem/deck.tcl | build/bench
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
 	tclsh xschem/deck.tcl build/bench/cells_tb.spice $@ "emprow row cell testbench" xschem/cells.tcl
@@ -60,11 +64,16 @@ build/bench/rows.sp: build/xschem/rows_tb.sch build/xschem/emprow_rows8.sym xsch
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
 	tclsh xschem/deck.tcl build/bench/rows_tb.spice $@ "emprow row column testbench" xschem/rows.tcl
 
+build/bench/predec.sp: build/xschem/predec_tb.sch $(filter %.sym,$(FRONT)) xschem/deck.tcl | build/bench
+	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
+	tclsh xschem/deck.tcl build/bench/predec_tb.spice $@ "emprow predecoder testbench" xschem/predec.tcl
+
 # Copy the typed-out views over the committed ones
-views: $(SCHEMATICS) $(ROWS) build/bench/cells.sp build/bench/rows.sp
+views: $(SCHEMATICS) $(ROWS) $(FRONT) build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/bench/cells.sp benches/cells.sp
 	cp build/bench/rows.sp benches/rows.sp
+	cp build/bench/predec.sp benches/predec.sp
 
 # Characterisation of SG13G2 into build/char: the Metal2 lines in Magic and
 # in a field solve, the device benches, the stage sizes, a simulation of the
@@ -128,7 +137,11 @@ layout-checks:
 	for cell in $(BLOCKS); do \
 	    set --; \
 	    case " $(RINGS) " in *" $$cell "*) set -- --ring;; esac; \
-	    case $$cell in emprow_rows*) set -- "$$@" --frames 'emprow_slice_*';; esac; \
+	    case $$cell in \
+	        emprow_rows*) set -- "$$@" --frames 'emprow_slice_*';; \
+	        emprow_predec3_*) set -- "$$@" --frames 'emprow_predec3_*_row*';; \
+	        emprow_enbuf*) set -- "$$@" --frames 'emprow_enbuf_row*';; \
+	    esac; \
 	    python3 checks/latchup.py build/gds/$$cell.gds "$$@" || failed=1; \
 	done; \
 	for cell in $(CELLS) $(BLOCKS); do \

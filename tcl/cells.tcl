@@ -24,4 +24,10 @@ lappend emprow_cells \
 set emprow_blocks {
     {rows -first 0 -count 8}
     {ring -around emprow_rows8}
+    {predec -bits 3 -group low}
+    {ring -around emprow_predec3_low}
+    {predec -bits 3 -group high}
+    {ring -around emprow_predec3_high}
+    {enbuf}
+    {ring -around emprow_enbuf}
 }

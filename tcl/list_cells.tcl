@@ -17,6 +17,16 @@ if {$mode in {blocks rings}} {
                     puts [emprow::column_name [dict get $values -first] [dict get $values -count]]
                 }
             }
+            predec {
+                if {$mode eq "blocks"} {
+                    puts [emprow::predec_name [dict get $values -group]]
+                }
+            }
+            enbuf {
+                if {$mode eq "blocks"} {
+                    puts emprow_enbuf
+                }
+            }
             ring { puts [dict get $values -around]_ring }
             default { error "list_cells: unknown block kind [lindex $entry 0]" }
         }

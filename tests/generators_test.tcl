@@ -347,5 +347,72 @@ test ring-draw-failure {a drawing error in the ring leaves no ring cell} -setup 
     rename saved_draw_ring emprow::draw_ring
 } -result {{ring failed} left {}}
 
+# Predecoders
+test predec-name {the low group's predecoder is named from its bits and group} -body {
+    emprow::predec -bits 3 -group low
+} -result emprow_predec3_low
+
+test predec-ports {the high group's predecoder carries its pins in the schematic's order} -body {
+    load [emprow::predec -bits 3 -group high]
+    list [port first] [port last] [port a3 index] [port a_b5 index] [port h0 index] [port vss index]
+} -result {1 16 1 6 7 16}
+
+test predec-rows {a predecoder holds six literal rows and three rows for each line} -body {
+    load [emprow::predec -bits 3 -group low]
+    lassign [property FIXED_BBOX] x0 y0 x1 y1
+    format %.3f [expr {($y1 - $y0) / $emprow::pitch}]
+} -result 30.000
+
+test predec-bits {a predecoder of other than three bits is refused} -body {
+    refused predec -bits 4 -group low
+} -result {{emprow::predec: -bits must be 3, not "4"} left {}}
+
+test predec-group {an unknown group is refused} -body {
+    refused predec -bits 3 -group middle
+} -result {{emprow::predec: -group must be low or high, not "middle"} left {}}
+
+test predec-missing-sizes {a missing sizes file is named} -body {
+    refused predec -bits 3 -group high -sizes /nonexistent/rowdec6_wl32.tcl
+} -result {{emprow::predec: no sizes file /nonexistent/rowdec6_wl32.tcl} left {}}
+
+test predec-wide-gate {a predecode gate whose copies outgrow the row gate's slot is refused} -setup {
+    foreach cell [lsearch -all -inline -glob [cellname list allcells] emprow_*] { catch {cellname delete $cell} }
+} -body {
+    refused predec -bits 3 -group low -sizes [file join $cases sizes_wide_predecode.tcl]
+} -result {{emprow::predec: emprow_nand3_2_k1p6_nt is 7.030 um wide, over the 6.120 um of the row's left slot} left {}}
+
+test predec-draw-failure {a drawing error in the block leaves none of its cells} -setup {
+    foreach cell [lsearch -all -inline -glob [cellname list allcells] emprow_*] { catch {cellname delete $cell} }
+    rename emprow::draw_block saved_draw_block
+    proc emprow::draw_block {args} { error "predecoder failed" }
+} -body {
+    refused predec -bits 3 -group low
+} -cleanup {
+    rename emprow::draw_block {}
+    rename saved_draw_block emprow::draw_block
+} -result {{predecoder failed} left {}}
+
+# En buffer
+test enbuf-name {the en buffer is named as the block} -body {
+    emprow::enbuf
+} -result emprow_enbuf
+
+test enbuf-ports {the en buffer carries en, en_line and the supplies in order} -body {
+    load [emprow::enbuf]
+    list [port first] [port last] [port en index] [port en_line index] [port vss index]
+} -result {1 4 1 2 4}
+
+test enbuf-unknown-option {an unknown option is named} -body {
+    refused enbuf -size 8
+} -result {{emprow::enbuf: unknown option -size} left {}}
+
+test enbuf-missing-sizes {a missing sizes file is named} -body {
+    refused enbuf -sizes /nonexistent/rowdec6_wl32.tcl
+} -result {{emprow::enbuf: no sizes file /nonexistent/rowdec6_wl32.tcl} left {}}
+
+test enbuf-three-stages {a sizes file with a three-stage en buffer is refused} -body {
+    refused enbuf -sizes [file join $cases sizes_en_three_stages.tcl]
+} -result {{emprow::enbuf: the sizes file gives the en buffer 3 stages, not 2} left {}}
+
 cleanupTests
 quit -noprompt

@@ -9,6 +9,13 @@ namespace eval emprow {
     variable track_width 0.20
     variable track_space 0.63
     variable rows_max 64
+
+    # Each predecode gate and line driver is split into equal copies, one per
+    # row, so that every copy fits the slots of the row slice's gate and driver
+    variable predec_copies 3
+
+    # The en buffer is split into this many equal two-stage chains, one per row
+    variable enbuf_copies 8
 }
 
 proc emprow::sizes_file {} {
@@ -47,8 +54,8 @@ proc emprow::row_lines {row} {
     return [dict create a en b h[expr {$row / 8}] c l[expr {$row % 8}]]
 }
 
-# Row gate, driver and skew of the wl32 sizing, with its track space
-proc emprow::read_sizes {command path} {
+# The sizing dictionary of a sizes file, read in a safe interpreter
+proc emprow::read_stages {command path} {
     if {![file readable $path]} {
         error "$command: no sizes file $path"
     }
@@ -65,6 +72,12 @@ proc emprow::read_sizes {command path} {
         error "$command: $path sets no rowdec6_wl32"
     }
     interp delete $reader
+    return $sizes
+}
+
+# Row gate, driver and skew of the wl32 sizing, with its track space
+proc emprow::read_sizes {command path} {
+    set sizes [read_stages $command $path]
     foreach key {gates row_skew track_space_um low high} {
         if {![dict exists $sizes $key]} {
             error "$command: $path has no $key"
@@ -116,4 +129,118 @@ proc emprow::column_name {first count} {
         return emprow_rows$count
     }
     return emprow_rows${count}_from$first
+}
+
+# Address bits and line prefix of a predecoder group
+proc emprow::predec_group {command group} {
+    switch -- $group {
+        low { return [dict create first 0 prefix l] }
+        high { return [dict create first 3 prefix h] }
+        default { error "$command: -group must be low or high, not \"$group\"" }
+    }
+}
+
+proc emprow::predec_name {group} {
+    return emprow_predec3_$group
+}
+
+# Rows of a predecoder, bottom up, each with the gate of its left slot and of
+# its right slot (or none). A gate is {kind size skew inputs output}, inputs
+# ordered from the one next to vss. Six rows hold the literal drivers, one
+# each, and three rows hold each line: a third of its predecode gate and a
+# third of its line driver, chained inside the row.
+proc emprow::predec_rows {command group sizes} {
+    variable predec_copies
+    set values [predec_group $command $group]
+    set first [dict get $values first]
+    set prefix [dict get $values prefix]
+    foreach key {gates buffer skew first_stage} {
+        if {![dict exists $sizes $key]} {
+            error "$command: the sizes file has no $key"
+        }
+    }
+    if {![dict exists $sizes $group size]} {
+        error "$command: the sizes file has no $group size"
+    }
+    if {[lrange [dict get $sizes gates] 0 2] ne {inv nand3 inv} || [dict get $sizes buffer] != 0} {
+        error "$command: the sizes file does not size literal driver, NAND3 and line driver with no input buffer"
+    }
+    lassign [dict get $sizes $group size] literal predecode driver
+    set skew [dict get $sizes skew]
+    set part_gate [format %.3f [expr {double($predecode) / $predec_copies}]]
+    set part_driver [format %.3f [expr {double($driver) / $predec_copies}]]
+
+    # Literal drivers: the complement pin drives the true literal and the reverse
+    set rows {}
+    for {set bit $first} {$bit < $first + 3} {incr bit} {
+        lappend rows [list [list inv $literal 1 [list a_b$bit] t$bit] {}]
+        lappend rows [list [list inv $literal 1 [list a$bit] c$bit] {}]
+    }
+
+    # Predecode gates: bit 0 of the group next to vss, bit 2 next to the output
+    for {set line 0} {$line < 8} {incr line} {
+        set inputs {}
+        for {set index 0} {$index < 3} {incr index} {
+            set bit [expr {$first + $index}]
+            lappend inputs [expr {($line >> $index) & 1 ? "t$bit" : "c$bit"}]
+        }
+        for {set copy 0} {$copy < $predec_copies} {incr copy} {
+            set node $prefix${line}_b$copy
+            lappend rows [list [list nand3 $part_gate $skew $inputs $node] \
+                [list inv $part_driver 1 [list $node] $prefix$line]]
+        }
+    }
+    return $rows
+}
+
+# Pins of a predecoder in port order
+proc emprow::predec_ports {command group} {
+    set values [predec_group $command $group]
+    set first [dict get $values first]
+    set ports {}
+    foreach sense {a a_b} {
+        for {set bit $first} {$bit < $first + 3} {incr bit} {
+            lappend ports $sense$bit
+        }
+    }
+    for {set line 0} {$line < 8} {incr line} {
+        lappend ports [dict get $values prefix]$line
+    }
+    return [concat $ports {vdd vss}]
+}
+
+# Literal tracks left of the line field, nearest first
+proc emprow::predec_literals {command group} {
+    set first [dict get [predec_group $command $group] first]
+    set literals {}
+    foreach sense {t c} {
+        for {set bit $first} {$bit < $first + 3} {incr bit} {
+            lappend literals $sense$bit
+        }
+    }
+    return $literals
+}
+
+# Rows of the en buffer: equal two-stage chains from the en pin to the en track
+proc emprow::enbuf_rows {command sizes} {
+    variable enbuf_copies
+    if {![dict exists $sizes en size]} {
+        error "$command: the sizes file has no en size"
+    }
+    set stages [dict get $sizes en size]
+    if {[llength $stages] != 2} {
+        error "$command: the sizes file gives the en buffer [llength $stages] stages, not 2"
+    }
+    lassign $stages first second
+    set first [format %.3f [expr {double($first) / $enbuf_copies}]]
+    set second [format %.3f [expr {double($second) / $enbuf_copies}]]
+    set rows {}
+    for {set copy 0} {$copy < $enbuf_copies} {incr copy} {
+        lappend rows [list [list inv $first 1 {en} en_b$copy] [list inv $second 1 [list en_b$copy] en_line]]
+    }
+    return $rows
+}
+
+proc emprow::enbuf_ports {} {
+    return {en en_line vdd vss}
 }

@@ -8,6 +8,6 @@ namespace eval emprow {
     array set shapes {}
 }
 
-foreach part {rules fold draw gate column slice ring} {
+foreach part {rules fold draw gate column slice ring predec} {
     source [file join $emprow::home $part.tcl]
 }

@@ -16,11 +16,19 @@ namespace eval emprow {
     variable tap_rule 4.0
 }
 
-# Remove the cells that a failed call drew
+# Remove the cells that a failed call drew. Magic keeps a cell that another
+# still holds, so pass again while any cell goes.
 proc emprow::drop_new {before} {
-    foreach cell [cellname list allcells] {
-        if {[string match emprow_* $cell] && $cell ni $before} {
-            catch {cellname delete $cell}
+    set dropped 1
+    while {$dropped} {
+        set dropped 0
+        foreach cell [cellname list allcells] {
+            if {[string match emprow_* $cell] && $cell ni $before} {
+                catch {cellname delete $cell}
+                if {$cell ni [cellname list allcells]} {
+                    set dropped 1
+                }
+            }
         }
     }
 }

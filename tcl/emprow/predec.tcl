@@ -1,0 +1,369 @@
+# 3-to-8 predecoder
+
+namespace eval emprow {
+    # Metal2 and Metal3 reach the kit's least area as a strip of this length
+    variable landing 0.72
+}
+
+proc emprow::via2 {x0 y0} {
+    variable via
+    rect via2 $x0 $y0 [expr {$x0 + $via}] [expr {$y0 + $via}]
+}
+
+# Literal drivers, predecode gates and line drivers of one address group
+proc emprow::predec {args} {
+    variable pitch
+    variable tracks
+    set command emprow::predec
+    set values [options $command [list -bits {} -group {} -sizes [sizes_file]] $args]
+    set bits [dict get $values -bits]
+    if {$bits ne "3"} {
+        error "$command: -bits must be 3, not \"$bits\""
+    }
+    set group [dict get $values -group]
+    predec_group $command $group
+    set stages [read_stages $command [dict get $values -sizes]]
+    set sizes [read_sizes $command [dict get $values -sizes]]
+    set rows [predec_rows $command $group $stages]
+    check_tracks $command $tracks
+
+    set name [predec_name $group]
+    if {$name in [cellname list allcells]} {
+        cellname delete $name
+    }
+    set before [cellname list allcells]
+    set slice [list -gate [dict get $sizes gate] -driver [dict get $sizes driver] \
+        -skew [dict get $sizes skew] -space [dict get $sizes space]]
+    if {[catch {
+        set frame [slice_frame $command [slice_values $command $slice]]
+        set tap [tap_cell $slice]
+        set cells [predec_cells $command $frame $rows]
+        set plan [predec_plan $command $group]
+        set names [block_rows $command $name $frame $plan $rows $cells]
+        cellname create $name
+        load $name
+        draw_block $command $frame $plan $rows $cells $names $tap [predec_ports $command $group]
+    } message options]} {
+        drop_new $before
+        return -options $options $message
+    }
+    return $name
+}
+
+# Two-stage en buffer, its output on the en track of the line field
+proc emprow::enbuf {args} {
+    variable pitch
+    variable tracks
+    set command emprow::enbuf
+    set values [options $command [list -sizes [sizes_file]] $args]
+    set stages [read_stages $command [dict get $values -sizes]]
+    set sizes [read_sizes $command [dict get $values -sizes]]
+    set rows [enbuf_rows $command $stages]
+    check_tracks $command $tracks
+
+    set name emprow_enbuf
+    if {$name in [cellname list allcells]} {
+        cellname delete $name
+    }
+    set before [cellname list allcells]
+    set slice [list -gate [dict get $sizes gate] -driver [dict get $sizes driver] \
+        -skew [dict get $sizes skew] -space [dict get $sizes space]]
+    if {[catch {
+        set frame [slice_frame $command [slice_values $command $slice]]
+        set tap [tap_cell $slice]
+        set cells [predec_cells $command $frame $rows]
+        set plan [block_plan {en} {en_line en} {en}]
+        set names [block_rows $command $name $frame $plan $rows $cells]
+        cellname create $name
+        load $name
+        draw_block $command $frame $plan $rows $cells $names $tap [enbuf_ports]
+    } message options]} {
+        drop_new $before
+        return -options $options $message
+    }
+    return $name
+}
+
+# Draw the pair tap once and reuse it, because redrawing would drop the column's instances
+proc emprow::tap_cell {slice} {
+    variable pitch
+    set name emprow_tap_[size_tag $pitch]_[string range [slice_name [slice_values emprow::tap $slice]] [string length emprow_slice_0_] end]
+    if {$name ni [cellname list allcells]} {
+        tap -pitch $pitch {*}$slice
+    }
+    return $name
+}
+
+# Draw the gate cells of every row and check that each fits its slot
+proc emprow::predec_cells {command frame rows} {
+    variable shapes
+    set slots [list [dict get $shapes([dict get $frame gate]) width] \
+        [dict get $shapes([dict get $frame driver]) width]]
+    set cells {}
+    foreach row $rows {
+        set pair {}
+        foreach gate $row slot $slots side {left right} {
+            if {$gate eq ""} {
+                lappend pair {}
+                continue
+            }
+            lassign $gate kind size skew
+            if {$kind eq "inv"} {
+                set cell [gate_cell inv [list -size $size -taps 0]]
+            } else {
+                set cell [gate_cell nand [list -inputs 3 -size $size -skew $skew -taps 0]]
+            }
+            set width [dict get $shapes($cell) width]
+            if {$width > $slot + 1e-9} {
+                error "$command: $cell is $width um wide, over the $slot um of the row's $side slot"
+            }
+            lappend pair $cell
+        }
+        lappend cells $pair
+    }
+    return $cells
+}
+
+# Where a block's nets run: local tracks left of the line field, nearest
+# first, the line-field track of each output, and the pins at the left edge
+proc emprow::block_plan {local outputs pins} {
+    variable track_space
+    variable track_width
+    set step [expr {$track_width + $track_space}]
+    set left [snap [expr {-[llength $local] * $step - 0.1}]]
+    set places {}
+    set index 0
+    foreach net $local {
+        incr index
+        dict set places $net [expr {-$index * $step}]
+    }
+    return [dict create left $left local $places outputs $outputs pins $pins]
+}
+
+proc emprow::predec_plan {command group} {
+    set outputs {}
+    for {set line 0} {$line < 8} {incr line} {
+        set net [dict get [predec_group $command $group] prefix]$line
+        dict set outputs $net $net
+    }
+    set pins [lrange [predec_ports $command $group] 0 5]
+    return [block_plan [predec_literals $command $group] $outputs $pins]
+}
+
+# Draw each row of a block as a cell of its own and return their names
+proc emprow::block_rows {command block frame plan rows cells} {
+    set names {}
+    set index 0
+    foreach row $rows pair $cells {
+        lappend names [block_row $command ${block}_row$index $frame $plan $row $pair]
+        incr index
+    }
+    return $names
+}
+
+# One row, drawn upright
+proc emprow::block_row {command name frame plan row pair} {
+    variable pitch
+    variable tracks
+    variable track_width
+    variable shapes
+    variable via
+    variable via_cap
+    variable landing
+    dict with frame {}
+    if {$name in [cellname list allcells]} {
+        cellname delete $name
+    }
+    cellname create $name
+    load $name
+    set left [dict get $plan left]
+    set local [dict get $plan local]
+    set outputs [dict get $plan outputs]
+    set tap_width [lindex [dict get $shapes($gate) vss] 2]
+    lassign $row left_gate right_gate
+    lassign $pair left_cell right_cell
+
+    # Local tracks and the block's own line-field tracks, each a port
+    set port 1
+    dict for {net x} $local {
+        rect metal2 $x 0 [expr {$x + $track_width}] $pitch
+        label_port $net metal2 $x 0 [expr {$x + $track_width}] $track_width $port
+        incr port
+    }
+    dict for {net track} $outputs {
+        set x [expr {[lsearch -exact $tracks $track] * $step}]
+        rect metal2 $x 0 [expr {$x + $track_width}] $pitch
+        label_port $net metal2 $x 0 [expr {$x + $track_width}] $track_width $port
+        incr port
+    }
+
+    # Left slot: the gate sits against the shared vdd rail, its vss rail widened to the tie
+    set left_width [dict get $shapes($left_cell) width]
+    set left_x [snap [expr {$driver_x + $rail - $left_width}]]
+    getcell $left_cell child 0 0 parent [um $left_x] 0um
+    if {$left_x > $gate_x + 1e-9} {
+        rect metal1 $gate_x 0 [expr {$left_x + $tap_width}] $pitch
+    }
+
+    # Right slot: the gate sits against the right vss rail, its vdd rail widened to the shared one.
+    # The row driver's n-well is always drawn, because the pair's well tie needs it on both sides.
+    lassign [dict get $shapes($driver) pdiff] well_x0
+    set well [expr {[dict get $shapes($driver) width] - $well_x0 + [rule NW.c]}]
+    rect nwell $driver_x 0 [expr {$driver_x + $well}] $pitch
+    if {$right_cell eq ""} {
+        rect metal1 [expr {$right - $tap_width}] 0 $right $pitch
+    } else {
+        set right_width [dict get $shapes($right_cell) width]
+        getcell $right_cell h child 0 0 parent [um $right] 0um
+        if {$right - $right_width > $driver_x + 1e-9} {
+            rect metal1 $driver_x 0 [expr {$right - $right_width + $rail}] $pitch
+        }
+    }
+
+    # Left gate inputs: from a local track, from the pin at the left edge, or both
+    set inputs [lindex $left_gate 3]
+    set names [lrange {a b c} 0 [expr {[llength $inputs] - 1}]]
+    foreach input $names net $inputs {
+        lassign [dict get $shapes($left_cell) pad $input] x0 y0 x1 y1
+        set pad_via [snap [expr {$left_x + ($x0 + $x1 - $via) / 2}]]
+        set top [expr {$y1 - 0.005}]
+        set bottom [expr {$top - $via}]
+        rect metal1 [expr {$pad_via - $via_cap - 0.005}] [expr {$bottom - 0.005}] [expr {$pad_via + $via + $via_cap + 0.005}] $y1
+        via1 $pad_via $bottom
+        via1 $hop $bottom
+        rect metal2 [expr {$hop - $via_cap}] $bottom [expr {$pad_via + $via + $via_cap}] $top
+        set reach [expr {$hop + $via + $via_cap + 0.005}]
+        set start {}
+        if {[dict exists $local $net]} {
+            set x [dict get $local $net]
+            via1 $x $bottom
+            set start [expr {$x - $via_cap - 0.005}]
+        }
+        if {$net in [dict get $plan pins]} {
+            set start $left
+            if {![dict exists $local $net]} {
+                label_port $net metal1 $left [expr {$bottom - 0.005}] [expr {$left + $track_width}] [expr {$top + 0.005}] $port
+                incr port
+            }
+        }
+        if {$start eq ""} {
+            error "$command: $net reaches the row neither on a local track nor at a pin"
+        }
+        rect metal1 $start [expr {$bottom - 0.005}] $reach [expr {$top + 0.005}]
+    }
+
+    # Left gate output: to the right gate's input, or up to Metal3 and back to its local track
+    lassign [output_row $left_cell p] x0 y0 x1 y1
+    set out_via [snap [expr {$left_x + $x1 - $via_cap - 0.005 - $via}]]
+    set out_bottom [expr {$y0 + 0.005}]
+    set out_top [expr {$out_bottom + $via}]
+    rect metal1 [expr {$out_via - $via_cap - 0.005}] $y0 [expr {$left_x + $x1}] [expr {$out_top + 0.005}]
+    via1 $out_via $out_bottom
+    if {$right_cell eq ""} {
+        via2 $out_via $out_bottom
+        rect metal2 [expr {$out_via - $via_cap}] $out_bottom [expr {$out_via - $via_cap + $landing}] $out_top
+        set x [dict get $local [lindex $left_gate 4]]
+        via2 $x $out_bottom
+        rect metal3 [expr {$x - $via_cap}] $out_bottom [expr {$out_via + $via + $via_cap}] $out_top
+    } else {
+        set right_width [dict get $shapes($right_cell) width]
+        lassign [dict get $shapes($right_cell) pad a] x0 y0 x1 y1
+        set in_via [snap [expr {$right - ($x0 + $x1 + $via) / 2}]]
+        set in_top [expr {$y1 - 0.005}]
+        set in_bottom [expr {$in_top - $via}]
+        rect metal1 [expr {$in_via - $via_cap - 0.005}] [expr {$in_bottom - 0.005}] [expr {$in_via + $via + $via_cap + 0.005}] $y1
+        via1 $in_via $in_bottom
+        rect metal2 [expr {$out_via - $via_cap}] $out_bottom [expr {$in_via + $via}] $out_top
+        rect metal2 $in_via [expr {$in_bottom - $via_cap}] [expr {$in_via + $via}] $out_top
+
+        # Right gate output: one cut on its NMOS output row, up to Metal3 and back to the line track
+        lassign [output_row $right_cell n] x0 y0 x1 y1
+        set line_via [snap [expr {$right - $x0 - $via_cap - 0.005 - $via}]]
+        set line_bottom [snap [expr {$y0 + 0.005}]]
+        set line_top [expr {$line_bottom + $via}]
+        set clear [expr {$line_via - $via_cap - ($in_via + $via)}]
+        if {$clear < [rule M2.b] - 1e-9} {
+            error "$command: $right_cell leaves [format %.3f $clear] um of Metal2 between its input and its output cut, under the [rule M2.b] um of M2.b"
+        }
+        rect metal1 [expr {$line_via - $via_cap - 0.005}] [expr {$line_bottom - 0.005}] [expr {$line_via + $via + $via_cap + 0.005}] [expr {$line_top + 0.005}]
+        via1 $line_via $line_bottom
+        via2 $line_via $line_bottom
+        rect metal2 [expr {$line_via - $via_cap}] $line_bottom [expr {$line_via - $via_cap + $landing}] $line_top
+        set line [dict get $outputs [lindex $right_gate 4]]
+        set x [expr {[lsearch -exact $tracks $line] * $step}]
+        via2 $x $line_bottom
+        rect metal3 [expr {$x - $via_cap}] $line_bottom [expr {$line_via + $via + $via_cap}] $line_top
+    }
+    property FIXED_BBOX [list $left 0 $right $pitch]
+    select clear
+    return $name
+}
+
+# Stack the rows as mirrored pairs with a tap over each pair, and label the pins
+proc emprow::draw_block {command frame plan rows cells names tap ports} {
+    variable pitch
+    variable tracks
+    variable track_width
+    variable shapes
+    dict with frame {}
+
+    set y 0
+    set index 0
+    foreach name $names {
+        if {$index % 2} {
+            getcell $name v child 0 0 parent 0um [um [expr {$y + $pitch}]]
+        } else {
+            getcell $tap child 0 0 parent 0um [um $y]
+            getcell $name child 0 0 parent 0um [um $y]
+        }
+        set y [expr {$y + $pitch}]
+        incr index
+    }
+    set height $y
+
+    # Pins where a row's input leaves the left edge, or at the foot of a local track
+    set left [dict get $plan left]
+    set pins {}
+    set index 0
+    foreach row $rows pair $cells {
+        set net [lindex $row 0 3 0]
+        if {$net in [dict get $plan pins] && ![dict exists $pins $net]} {
+            lassign [dict get $shapes([lindex $pair 0]) pad a] x0 y0 x1 y1
+            set top [expr {$y1 - 0.005}]
+            set low [expr {$top - $emprow::via - 0.005}]
+            set high [expr {$top + 0.005}]
+            set base [expr {$index * $pitch}]
+            if {$index % 2} {
+                lassign [list [expr {$base + $pitch - $high}] [expr {$base + $pitch - $low}]] low high
+            } else {
+                lassign [list [expr {$base + $low}] [expr {$base + $high}]] low high
+            }
+            dict set pins $net [list metal1 $left $low [expr {$left + $track_width}] $high]
+        }
+        incr index
+    }
+    dict for {net track} [dict get $plan outputs] {
+        set x [expr {[lsearch -exact $tracks $track] * $step}]
+        dict set pins $net [list metal2 $x 0 [expr {$x + $track_width}] $track_width]
+    }
+
+    set port 1
+    foreach net $ports {
+        if {[dict exists $pins $net]} {
+            label_port $net {*}[dict get $pins $net] $port
+        } elseif {$net eq "vdd"} {
+            label_port vdd metal1 $driver_x 0 [expr {$driver_x + $rail}] $track_width $port
+        } elseif {$net eq "vss"} {
+            set tie $emprow::tie_width
+            label_port vss metal1 $gate_x 0 [expr {$gate_x + $tie}] $track_width $port
+            box values [um [expr {$right - $tie}]] 0um [um $right] [um $track_width]
+            label vss c metal1
+            port make $port
+        } else {
+            error "$command: no place for pin $net"
+        }
+        incr port
+    }
+    property FIXED_BBOX [list $left 0 $right $height]
+    select clear
+}

@@ -146,6 +146,14 @@ foreach corner {tt ss ff} {
         set path [emprow::sizing::path_delay [dict get $spec tp0] $stages $inputs [dict get $spec load]]
         dict set estimates $corner $group [dict get $path delay]
         dict set estimates $corner ${group}_effort [dict get $path effort]
+
+        # Keep the front end apart, stages 1 to 3, for the predecoder bench
+        set front 0.0
+        set last [expr {[dict get $spec buffer] + 2}]
+        foreach effort [lrange [dict get $path effort] 0 $last] parasitic [lrange [dict get $path p] 0 $last] {
+            set front [expr {$front + $effort + $parasitic}]
+        }
+        dict set estimates $corner ${group}_front [expr {[dict get $spec tp0] * $front}]
     }
     puts [format "rowdec6: %s low %.1f ps, high %.1f ps" $corner \
         [dict get $estimates $corner low] [dict get $estimates $corner high]]
@@ -193,6 +201,14 @@ foreach corner {tt ss ff} {
     foreach group {low high} {
         puts $handle [format "dict set rowdec6_wl32 delay_ps %s %-4s %.1f" $corner $group \
             [dict get $estimates $corner $group]]
+    }
+}
+puts $handle ""
+puts $handle "# Estimated delay in ps of the predecoder, from the address pin to the predecoded line"
+foreach corner {tt ss ff} {
+    foreach group {low high} {
+        puts $handle [format "dict set rowdec6_wl32 front_ps %s %-4s %.1f" $corner $group \
+            [dict get $estimates $corner ${group}_front]]
     }
 }
 close $handle

@@ -28,3 +28,11 @@ dict set rowdec6_wl32 delay_ps ss low  585.6
 dict set rowdec6_wl32 delay_ps ss high 570.0
 dict set rowdec6_wl32 delay_ps ff low  230.8
 dict set rowdec6_wl32 delay_ps ff high 225.7
+
+# Estimated delay in ps of the predecoder, from the address pin to the predecoded line
+dict set rowdec6_wl32 front_ps tt low  215.8
+dict set rowdec6_wl32 front_ps tt high 207.2
+dict set rowdec6_wl32 front_ps ss low  352.7
+dict set rowdec6_wl32 front_ps ss high 337.1
+dict set rowdec6_wl32 front_ps ff low  139.1
+dict set rowdec6_wl32 front_ps ff high 134.0

@@ -47,6 +47,28 @@ def test_row_column_rows_gate_the_function_and_slew():
     assert "benches/pitch.py build/gds/emprow_rows8.gds" in benches["pitch"]["command"]
 
 
+def test_front_end_rows_gate_the_function_and_pins():
+    rows = {row["name"]: row for row in config()["spec"]}
+    gating = [("predec_low_selected", "min", 90, "emprow_predec3_low"),
+              ("predec_low_unselected", "max", 10, "emprow_predec3_low"),
+              ("predec_high_selected", "min", 90, "emprow_predec3_high"),
+              ("predec_high_unselected", "max", 10, "emprow_predec3_high"),
+              ("predec_low_pin", "max", 16, "emprow_predec3_low"),
+              ("predec_high_pin", "max", 16, "emprow_predec3_high"),
+              ("enbuf_high", "min", 90, "emprow_enbuf"),
+              ("enbuf_low", "max", 10, "emprow_enbuf")]
+    for name, side, bound, cell in gating:
+        row = rows[name]
+        print(f"row {name}")
+        assert row[side] == bound and not row.get("stretch"), row
+        assert row["cell"] == cell and row["figure"].startswith("predec."), row
+    for group in ("low", "high"):
+        for edge in ("rise", "fall"):
+            assert rows[f"predec_{group}_{edge}"].get("stretch") is True
+    benches = {bench["name"]: bench for bench in config()["bench"]}
+    assert benches["predec"]["deck"] == "benches/predec.sp"
+
+
 def test_every_listed_block_cell_is_a_block():
     names = [cell["name"] for cell in config().get("cell", [])]
     assert sorted(names) == sorted(listed_blocks())
@@ -58,5 +80,5 @@ def test_ringed_blocks_are_listed_blocks():
                           capture_output=True, text=True, check=True)
     rings = done.stdout.split()
     print(f"ringed blocks {rings}")
-    assert rings == ["emprow_rows8_ring"]
+    assert rings == ["emprow_rows8_ring", "emprow_predec3_low_ring", "emprow_predec3_high_ring", "emprow_enbuf_ring"]
     assert set(rings) <= set(listed_blocks())

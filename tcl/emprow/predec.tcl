@@ -10,6 +10,19 @@ proc emprow::via2 {x0 y0} {
     rect via2 $x0 $y0 [expr {$x0 + $via}] [expr {$y0 + $via}]
 }
 
+proc emprow::via3 {x0 y0} {
+    variable via
+    rect via3 $x0 $y0 [expr {$x0 + $via}] [expr {$y0 + $via}]
+}
+
+# Where a gate's output leaves it: one cut at the right end of its highest PMOS output row
+proc emprow::out_via {cell left_x} {
+    variable via
+    variable via_cap
+    lassign [output_row $cell p] x0 y0 x1 y1
+    return [snap [expr {$left_x + $x1 - $via_cap - 0.005 - $via}]]
+}
+
 # Literal drivers, predecode gates and line drivers of one address group
 proc emprow::predec {args} {
     variable pitch
@@ -38,7 +51,7 @@ proc emprow::predec {args} {
         set frame [slice_frame $command [slice_values $command $slice]]
         set tap [tap_cell $slice]
         set cells [predec_cells $command $frame $rows]
-        set plan [predec_plan $command $group]
+        set plan [predec_plan $command $group $frame $cells]
         set names [block_rows $command $name $frame $plan $rows $cells]
         cellname create $name
         load $name
@@ -72,7 +85,7 @@ proc emprow::enbuf {args} {
         set frame [slice_frame $command [slice_values $command $slice]]
         set tap [tap_cell $slice]
         set cells [predec_cells $command $frame $rows]
-        set plan [block_plan {en} {en_line en} {en}]
+        set plan [block_plan $command $frame $cells {en} {en_line en} {en}]
         set names [block_rows $command $name $frame $plan $rows $cells]
         cellname create $name
         load $name
@@ -124,30 +137,49 @@ proc emprow::predec_cells {command frame rows} {
     return $cells
 }
 
-# Where a block's nets run: local tracks left of the line field, nearest
-# first, the line-field track of each output, and the pins at the left edge
-proc emprow::block_plan {local outputs pins} {
-    variable track_space
-    variable track_width
-    set step [expr {$track_width + $track_space}]
-    set left [snap [expr {-[llength $local] * $step - 0.1}]]
+# Where a block's nets run: local tracks in Metal3 over the left slot, spread
+# from the hop to the left gates' outputs, the line-field track of each output,
+# and the pins at the left edge
+proc emprow::block_plan {command frame cells local outputs pins} {
+    variable shapes
+    variable via
+    variable via_cap
+    dict with frame {}
+
+    # Keep every input hop one Metal2 space short of the left gates' output cuts
+    set high {}
+    foreach pair $cells {
+        set cell [lindex $pair 0]
+        set left_x [snap [expr {$driver_x + $rail - [dict get $shapes($cell) width]}]]
+        set limit [expr {[out_via $cell $left_x] - 2 * $via_cap - [rule M2.b] - $via}]
+        if {$high eq "" || $limit < $high} { set high $limit }
+    }
+
+    # Start clear of the Metal3 strips under the returns to the rightmost line tracks,
+    # which reach about 0.3 um past the hop. Metal3 keeps the Metal2 space (Mn.b).
+    set low [snap [expr {$hop + 0.6}]]
+    set count [llength $local]
+    set step [expr {$count > 1 ? ($high - $low) / ($count - 1) : 0}]
+    if {$count > 1 && $step < $via + [rule M2.b] - 1e-9} {
+        error "$command: $count local tracks do not fit between $low and [format %.3f $high] um"
+    }
     set places {}
     set index 0
     foreach net $local {
+        dict set places $net [snap [expr {$low + $index * $step}]]
         incr index
-        dict set places $net [expr {-$index * $step}]
     }
-    return [dict create left $left local $places outputs $outputs pins $pins]
+    return [dict create left 0 local $places outputs $outputs pins $pins]
 }
 
-proc emprow::predec_plan {command group} {
+proc emprow::predec_plan {command group frame cells} {
     set outputs {}
     for {set line 0} {$line < 8} {incr line} {
         set net [dict get [predec_group $command $group] prefix]$line
         dict set outputs $net $net
     }
     set pins [lrange [predec_ports $command $group] 0 5]
-    return [block_plan [predec_literals $command $group] $outputs $pins]
+    return [block_plan $command $frame $cells [predec_literals $command $group] $outputs $pins]
 }
 
 # Draw each row of a block as a cell of its own and return their names
@@ -159,6 +191,17 @@ proc emprow::block_rows {command block frame plan rows cells} {
         incr index
     }
     return $names
+}
+
+# Stack Via2 and Via3 on a Via1 cut, with Metal2 and Metal3 strips long enough for the least area
+proc emprow::up_to_metal4 {x y} {
+    variable via
+    variable via_cap
+    variable landing
+    via2 $x $y
+    via3 $x $y
+    rect metal2 [expr {$x - $via_cap}] $y [expr {$x - $via_cap + $landing}] [expr {$y + $via}]
+    rect metal3 [expr {$x - $via_cap}] $y [expr {$x - $via_cap + $landing}] [expr {$y + $via}]
 }
 
 # One row, drawn upright
@@ -186,8 +229,8 @@ proc emprow::block_row {command name frame plan row pair} {
     # Local tracks and the block's own line-field tracks, each a port
     set port 1
     dict for {net x} $local {
-        rect metal2 $x 0 [expr {$x + $track_width}] $pitch
-        label_port $net metal2 $x 0 [expr {$x + $track_width}] $track_width $port
+        rect metal3 $x 0 [expr {$x + $track_width}] $pitch
+        label_port $net metal3 $x 0 [expr {$x + $track_width}] $track_width $port
         incr port
     }
     dict for {net track} $outputs {
@@ -220,7 +263,8 @@ proc emprow::block_row {command name frame plan row pair} {
         }
     }
 
-    # Left gate inputs: from a local track, from the pin at the left edge, or both
+    # Left gate inputs: a Metal2 hop to the pad from its local track above, from the
+    # pin at the left edge through Metal1 under the line field, or from both
     set inputs [lindex $left_gate 3]
     set names [lrange {a b c} 0 [expr {[llength $inputs] - 1}]]
     foreach input $names net $inputs {
@@ -230,41 +274,43 @@ proc emprow::block_row {command name frame plan row pair} {
         set bottom [expr {$top - $via}]
         rect metal1 [expr {$pad_via - $via_cap - 0.005}] [expr {$bottom - 0.005}] [expr {$pad_via + $via + $via_cap + 0.005}] $y1
         via1 $pad_via $bottom
-        via1 $hop $bottom
-        rect metal2 [expr {$hop - $via_cap}] $bottom [expr {$pad_via + $via + $via_cap}] $top
-        set reach [expr {$hop + $via + $via_cap + 0.005}]
-        set start {}
+        set ends [list $pad_via]
         if {[dict exists $local $net]} {
             set x [dict get $local $net]
-            via1 $x $bottom
-            set start [expr {$x - $via_cap - 0.005}]
+            via2 $x $bottom
+            lappend ends $x
         }
         if {$net in [dict get $plan pins]} {
-            set start $left
+            via1 $hop $bottom
+            lappend ends $hop
+            rect metal1 $left [expr {$bottom - 0.005}] [expr {$hop + $via + $via_cap + 0.005}] [expr {$top + 0.005}]
             if {![dict exists $local $net]} {
                 label_port $net metal1 $left [expr {$bottom - 0.005}] [expr {$left + $track_width}] [expr {$top + 0.005}] $port
                 incr port
             }
         }
-        if {$start eq ""} {
+        if {[llength $ends] < 2} {
             error "$command: $net reaches the row neither on a local track nor at a pin"
         }
-        rect metal1 $start [expr {$bottom - 0.005}] $reach [expr {$top + 0.005}]
+
+        # Keep a short hop at the least Metal2 area by growing it to the left
+        set far [expr {[tcl::mathfunc::max {*}$ends] + $via + $via_cap}]
+        set near [expr {min([tcl::mathfunc::min {*}$ends] - $via_cap, $far - $landing)}]
+        rect metal2 $near $bottom $far $top
     }
 
-    # Left gate output: to the right gate's input, or up to Metal3 and back to its local track
+    # Left gate output: to the right gate's input, or up to Metal4 and back to its local track
     lassign [output_row $left_cell p] x0 y0 x1 y1
-    set out_via [snap [expr {$left_x + $x1 - $via_cap - 0.005 - $via}]]
+    set out_via [out_via $left_cell $left_x]
     set out_bottom [expr {$y0 + 0.005}]
     set out_top [expr {$out_bottom + $via}]
     rect metal1 [expr {$out_via - $via_cap - 0.005}] $y0 [expr {$left_x + $x1}] [expr {$out_top + 0.005}]
     via1 $out_via $out_bottom
     if {$right_cell eq ""} {
-        via2 $out_via $out_bottom
-        rect metal2 [expr {$out_via - $via_cap}] $out_bottom [expr {$out_via - $via_cap + $landing}] $out_top
+        up_to_metal4 $out_via $out_bottom
         set x [dict get $local [lindex $left_gate 4]]
-        via2 $x $out_bottom
-        rect metal3 [expr {$x - $via_cap}] $out_bottom [expr {$out_via + $via + $via_cap}] $out_top
+        via3 $x $out_bottom
+        rect metal4 [expr {$x - $via_cap}] $out_bottom [expr {$out_via + $via + $via_cap}] $out_top
     } else {
         set right_width [dict get $shapes($right_cell) width]
         lassign [dict get $shapes($right_cell) pad a] x0 y0 x1 y1
@@ -276,7 +322,7 @@ proc emprow::block_row {command name frame plan row pair} {
         rect metal2 [expr {$out_via - $via_cap}] $out_bottom [expr {$in_via + $via}] $out_top
         rect metal2 $in_via [expr {$in_bottom - $via_cap}] [expr {$in_via + $via}] $out_top
 
-        # Right gate output: one cut on its NMOS output row, up to Metal3 and back to the line track
+        # Right gate output: one cut on its NMOS output row, up to Metal4 and back to the line track
         lassign [output_row $right_cell n] x0 y0 x1 y1
         set line_via [snap [expr {$right - $x0 - $via_cap - 0.005 - $via}]]
         set line_bottom [snap [expr {$y0 + 0.005}]]
@@ -287,12 +333,13 @@ proc emprow::block_row {command name frame plan row pair} {
         }
         rect metal1 [expr {$line_via - $via_cap - 0.005}] [expr {$line_bottom - 0.005}] [expr {$line_via + $via + $via_cap + 0.005}] [expr {$line_top + 0.005}]
         via1 $line_via $line_bottom
-        via2 $line_via $line_bottom
-        rect metal2 [expr {$line_via - $via_cap}] $line_bottom [expr {$line_via - $via_cap + $landing}] $line_top
+        up_to_metal4 $line_via $line_bottom
         set line [dict get $outputs [lindex $right_gate 4]]
         set x [expr {[lsearch -exact $tracks $line] * $step}]
         via2 $x $line_bottom
-        rect metal3 [expr {$x - $via_cap}] $line_bottom [expr {$line_via + $via + $via_cap}] $line_top
+        via3 $x $line_bottom
+        rect metal3 [expr {$x - $via_cap}] $line_bottom [expr {$x - $via_cap + $landing}] $line_top
+        rect metal4 [expr {$x - $via_cap}] $line_bottom [expr {$line_via + $via + $via_cap}] $line_top
     }
     property FIXED_BBOX [list $left 0 $right $pitch]
     select clear

@@ -18,7 +18,7 @@ set vector_period 1e-9
 set sample_window 100e-12
 set ramp 30e-12
 set pin_skew 40e-12
-set max_step 2e-12
+set max_step 10e-12
 
 # Size the bench pin drivers as four minimum inverters
 set drive_wn 1.2

@@ -31,7 +31,7 @@ def simulation_netlist(path):
     for line in path.read_text().splitlines():
         if line.startswith("**"):
             continue
-        lines.append("X" + line[1:] if line[:1] in "Mm" else line)
+        lines.append("X" + line[1:] if line[:1] and line[:1] in "Mm" else line)
     return "\n".join(lines)
 
 

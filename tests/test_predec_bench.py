@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from kit import ROOT
+from kit import ROOT, run_magic
 from test_cell_bench import run_deck, simulation_netlist
 from test_rows_bench import xschem
 
@@ -583,3 +583,76 @@ def test_reader_refuses_garbled_output(clean, text):
 def test_reader_refuses_a_repeated_figure(clean):
     with pytest.raises(ValueError, match="pin_ff"):
         figures_of(printed(clean) + "\npin_ff = 3.0")
+
+
+EXTRACT = """\
+# Draw the low predecoder, flatten it and extract its devices and wiring capacitance
+if {[catch {
+    package require emprow
+    set name [emprow::predec -bits 3 -group low]
+    load $name
+    flatten ${name}_flat
+    load ${name}_flat
+    extract all
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice subcircuit top on
+    ext2spice -o flat.spice
+    puts "extract: $name"
+} message]} {
+    puts stderr "extract: $message"
+    exit 1
+}
+quit -noprompt
+"""
+
+
+@pytest.fixture(scope="module")
+def extracted_low(tmp_path_factory):
+    """The drawn low predecoder, flat, with its wiring capacitance and no resistance.
+
+    Its devices take pre_layout=0 as the sign-off's extracted netlists do, because
+    the extraction draws what the model would otherwise estimate."""
+    folder = tmp_path_factory.mktemp("extract")
+    print("extracting emprow_predec3_low with its capacitance")
+    (folder / "extract.tcl").write_text(EXTRACT)
+    output = run_magic(folder / "extract.tcl", folder)
+    assert "extract: emprow_predec3_low" in output, output[-3000:]
+    lines = []
+    for line in (folder / "flat.spice").read_text().splitlines():
+        line = line.replace("emprow_predec3_low_flat", "emprow_predec3_low")
+        if line[:1] in "Xx" and "sg13_lv_" in line:
+            line += " pre_layout=0"
+        lines.append(line)
+    path = folder / "emprow_predec3_low.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def wire_capacitance_ff(netlist, net):
+    """Every capacitor of a flat extracted netlist that touches a net, in fF."""
+    total = 0.0
+    units = {"f": 1.0, "a": 1e-3, "p": 1e3}
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if line[:1] in "Cc" and net in words[1:3]:
+            match = re.fullmatch(r"([0-9.eE+-]+)([fap])?", words[3])
+            assert match, line
+            total += float(match[1]) * (units[match[2]] if match[2] else 1e15)
+    return total
+
+
+@pytest.mark.xfail(strict=True, reason="known miss miss:predec-pin-cap in signoff/pending: the extracted "
+                   "pin reads about 23% under eight minimum inverters and its wiring")
+def test_extracted_pin_against_gates_and_wire(built, extracted_low, tmp_path):
+    """The drawn pin against eight minimum inverters of sizing/sg13g2.tcl and its extracted wire, within 10%."""
+    netlists = built["netlists"]
+    figures = figures_of(simulate(tmp_path / "extracted", [extracted_low, netlists["high"], netlists["en"]],
+                                  bench_body()))
+    wire = wire_capacitance_ff(extracted_low, "a0")
+    expected = LITERAL_SIZE * constants()["cinv_ff"] + wire
+    error = relative_error(figures["low_pin_ff"], expected)
+    print(f"low_pin_ff = {figures['low_pin_ff']:.2f} fF, gates and {wire:.2f} fF of wire {expected:.2f} fF, "
+          f"{error:.1%} off")
+    assert 1.0 < wire < 5.0, "the pin's Metal1 under the line field carries a few fF"
+    assert error <= PIN_TOLERANCE

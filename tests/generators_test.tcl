@@ -348,6 +348,21 @@ test ring-draw-failure {a drawing error in the ring leaves no ring cell} -setup 
 } -result {{ring failed} left {}}
 
 # Predecoders
+
+# Write a copy of the sizes file with one line replaced, for a case that must be refused
+proc sizes_with {name old new} {
+    set channel [open [emprow::sizes_file]]
+    set text [read $channel]
+    close $channel
+    if {[string first $old $text] < 0} {
+        error "sizes_with: the sizes file has no \"$old\""
+    }
+    set channel [file tempfile path $name]
+    puts -nonewline $channel [string map [list $old $new] $text]
+    close $channel
+    return $path
+}
+
 test predec-name {the low group's predecoder is named from its bits and group} -body {
     emprow::predec -bits 3 -group low
 } -result emprow_predec3_low
@@ -378,7 +393,7 @@ test predec-missing-sizes {a missing sizes file is named} -body {
 test predec-wide-gate {a predecode gate whose copies outgrow the row gate's slot is refused} -setup {
     foreach cell [lsearch -all -inline -glob [cellname list allcells] emprow_*] { catch {cellname delete $cell} }
 } -body {
-    refused predec -bits 3 -group low -sizes [file join $cases sizes_wide_predecode.tcl]
+    refused predec -bits 3 -group low -sizes [sizes_with sizes_wide_predecode.tcl "8.000 3.590 12.284" "8.000 6.000 12.284"]
 } -result {{emprow::predec: emprow_nand3_2_k1p6_nt is 7.030 um wide, over the 6.120 um of the row's left slot} left {}}
 
 test predec-draw-failure {a drawing error in the block leaves none of its cells} -setup {
@@ -411,7 +426,7 @@ test enbuf-missing-sizes {a missing sizes file is named} -body {
 } -result {{emprow::enbuf: no sizes file /nonexistent/rowdec6_wl32.tcl} left {}}
 
 test enbuf-three-stages {a sizes file with a three-stage en buffer is refused} -body {
-    refused enbuf -sizes [file join $cases sizes_en_three_stages.tcl]
+    refused enbuf -sizes [sizes_with sizes_en_three_stages.tcl "8.000 42.546" "3.000 11.300 42.546"]
 } -result {{emprow::enbuf: the sizes file gives the en buffer 3 stages, not 2} left {}}
 
 cleanupTests

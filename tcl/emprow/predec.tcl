@@ -25,8 +25,6 @@ proc emprow::out_via {cell left_x} {
 
 # Literal drivers, predecode gates and line drivers of one address group
 proc emprow::predec {args} {
-    variable pitch
-    variable tracks
     set command emprow::predec
     set values [options $command [list -bits {} -group {} -sizes [sizes_file]] $args]
     set bits [dict get $values -bits]
@@ -36,45 +34,32 @@ proc emprow::predec {args} {
     set group [dict get $values -group]
     predec_group $command $group
     set stages [read_stages $command [dict get $values -sizes]]
-    set sizes [read_sizes $command [dict get $values -sizes]]
-    set rows [predec_rows $command $group $stages]
-    check_tracks $command $tracks
-
-    set name [predec_name $group]
-    if {$name in [cellname list allcells]} {
-        cellname delete $name
+    set outputs {}
+    for {set line 0} {$line < 8} {incr line} {
+        set net [dict get [predec_group $command $group] prefix]$line
+        dict set outputs $net $net
     }
-    set before [cellname list allcells]
-    set slice [list -gate [dict get $sizes gate] -driver [dict get $sizes driver] \
-        -skew [dict get $sizes skew] -space [dict get $sizes space]]
-    if {[catch {
-        set frame [slice_frame $command [slice_values $command $slice]]
-        set tap [tap_cell $slice]
-        set cells [predec_cells $command $frame $rows]
-        set plan [predec_plan $command $group $frame $cells]
-        set names [block_rows $command $name $frame $plan $rows $cells]
-        cellname create $name
-        load $name
-        draw_block $command $frame $plan $rows $cells $names $tap [predec_ports $command $group]
-    } message options]} {
-        drop_new $before
-        return -options $options $message
-    }
-    return $name
+    set ports [predec_ports $command $group]
+    return [front_block $command [predec_name $group] [dict get $values -sizes] \
+        [predec_rows $command $group $stages] [predec_literals $command $group] $outputs \
+        [lrange $ports 0 5] $ports]
 }
 
 # Two-stage en buffer, its output on the en track of the line field
 proc emprow::enbuf {args} {
-    variable pitch
-    variable tracks
     set command emprow::enbuf
     set values [options $command [list -sizes [sizes_file]] $args]
     set stages [read_stages $command [dict get $values -sizes]]
-    set sizes [read_sizes $command [dict get $values -sizes]]
-    set rows [enbuf_rows $command $stages]
-    check_tracks $command $tracks
+    return [front_block $command emprow_enbuf [dict get $values -sizes] \
+        [enbuf_rows $command $stages] {en} {en_line en} {en} [enbuf_ports]]
+}
 
-    set name emprow_enbuf
+# Draw a block of rows in the row column's slots, its local tracks, outputs and pins
+# as block_plan takes them, and leave no cell behind when it fails
+proc emprow::front_block {command name path rows local outputs pins ports} {
+    variable tracks
+    set sizes [read_sizes $command $path]
+    check_tracks $command $tracks
     if {$name in [cellname list allcells]} {
         cellname delete $name
     }
@@ -85,11 +70,11 @@ proc emprow::enbuf {args} {
         set frame [slice_frame $command [slice_values $command $slice]]
         set tap [tap_cell $slice]
         set cells [predec_cells $command $frame $rows]
-        set plan [block_plan $command $frame $cells {en} {en_line en} {en}]
+        set plan [block_plan $command $frame $cells $local $outputs $pins]
         set names [block_rows $command $name $frame $plan $rows $cells]
         cellname create $name
         load $name
-        draw_block $command $frame $plan $rows $cells $names $tap [enbuf_ports]
+        draw_block $command $frame $plan $rows $cells $names $tap $ports
     } message options]} {
         drop_new $before
         return -options $options $message
@@ -170,16 +155,6 @@ proc emprow::block_plan {command frame cells local outputs pins} {
         incr index
     }
     return [dict create left 0 local $places outputs $outputs pins $pins]
-}
-
-proc emprow::predec_plan {command group frame cells} {
-    set outputs {}
-    for {set line 0} {$line < 8} {incr line} {
-        set net [dict get [predec_group $command $group] prefix]$line
-        dict set outputs $net $net
-    }
-    set pins [lrange [predec_ports $command $group] 0 5]
-    return [block_plan $command $frame $cells [predec_literals $command $group] $outputs $pins]
 }
 
 # Draw each row of a block as a cell of its own and return their names

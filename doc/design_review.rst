@@ -34,7 +34,7 @@ Findings of the architecture review
      - high
      - Each low-group predecoded line has taps on rows j to j + 56, so its wire is 40 to 43 fF and stage 4 slows by 13 to 18 ps at SS.
      - Carry each group's own wire in the sizing, size stage 4 per group, keep lines that swap on a one-bit change off neighbouring tracks, and pick the worst transitions on the extracted netlist at SS.
-     - The sizing part: ``emprow::sizing::decoder`` sizes stage 4 for each group's own line, and the cases ``decoder-low-heavier``, ``decoder-high-heavier``, ``decoder-shared-tail`` and ``decoder-lighter-front`` in ``tests/sizing_test.tcl`` hold it, with the heavier line in either group. ``sizing/rowdec6.tcl`` gives the low line 160 um and the high line 80 um of Metal2 at the measured capacitance of a line between two neighbours. The study netlist places the lines in the track order L0 L3 L5 L6 L1 L2 L4 L7, ``en``, H0 H3 H5 H6 H1 H2 H4 H7, at 0.63 um space, and ``test_line_order_keeps_one_bit_swaps_apart`` in ``tests/test_study.py`` holds the order. The prototype ``delay`` deck times 0 to 63, 0 to 1 and 0 to 8, and the study compares the other classes at SS (Topology and supply filter study, section Transition classes and the halved driver). The worst class found is a swap between neighbouring tracks in both groups (0 to 27), 6 ps slower at SS than the deck's own set, which the prototype deck does not time. The row slice draws the same order (``emprow::tracks``), and ``emprow::check_tracks`` refuses any order with two lines one bit apart side by side (cases ``tracks-order`` and ``tracks-neighbours`` in ``tests/generators_test.tcl``). Open: the predecoder layout and the choice of transitions on the extracted netlist (``todo:predec``, ``todo:bench-delay``, ``todo:sweep``).
+     - The sizing part: ``emprow::sizing::decoder`` sizes stage 4 for each group's own line, and the cases ``decoder-low-heavier``, ``decoder-high-heavier``, ``decoder-shared-tail`` and ``decoder-lighter-front`` in ``tests/sizing_test.tcl`` hold it, with the heavier line in either group. ``sizing/rowdec6.tcl`` gives the low line 160 um and the high line 80 um of Metal2 at the measured capacitance of a line between two neighbours. The study netlist places the lines in the track order L0 L3 L5 L6 L1 L2 L4 L7, ``en``, H0 H3 H5 H6 H1 H2 H4 H7, at 0.63 um space, and ``test_line_order_keeps_one_bit_swaps_apart`` in ``tests/test_study.py`` holds the order. The prototype ``delay`` deck times 0 to 63, 0 to 1 and 0 to 8, and the study compares the other classes at SS (Topology and supply filter study, section Transition classes and the halved driver). The worst class found is a swap between neighbouring tracks in both groups (0 to 27), 6 ps slower at SS than the deck's own set, which the prototype deck does not time. The row slice draws the same order (``emprow::tracks``), and ``emprow::check_tracks`` refuses any order with two lines one bit apart side by side (cases ``tracks-order`` and ``tracks-neighbours`` in ``tests/generators_test.tcl``). The predecoders drive their lines onto the same tracks (``emprow::predec``). Open: the choice of transitions on the extracted netlist (``todo:bench-delay``, ``todo:sweep``). The two predecoders and the ``en`` buffer make the column 132 rows tall, so a low-group line will run about 330 um, twice the 160 um that the sizing carries (``todo:rowdec``).
    * - R5
      - high
      - 64 full ``wl32`` loads make one bench run 25 to 155 s and a whole sign-off 20 to 78 minutes.
@@ -129,12 +129,12 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - high
      - The skew contract covered only skew between the two groups. Each literal follows the other pin of its bit, so on a change from 9 to 0 at FF with the complement pin late, both literals of bits 0 and 3 are high and rows 1 and 8 are decoded for a moment. A pin that runs ahead of the others in its group does the same.
      - State one 40 ps bound over all twelve address pins in the port table and the datasheet. Add glitch cases for skew between the groups, skew of one pin inside a group and skew within a pair in both senses, each chosen at FF.
-     - The review's tries on the study netlist with the kit filter gave at most 1.2% of ``vdd`` at FF for 40 ps of pair skew (9 to 0 with the complement pin late, 0 to 9 with the true pin late), and at most 0.1% for one bit 40 ps late inside a group (0 to 3 and back), because the predecoder filters a pulse that short. Skew between the groups stays the worst case, 2.0% at 40 ps at FF (run ``kit/skew40``). Open: the ``glitch`` bench with group, in-group and pair skew at FF, and the 40 ps bound in the datasheet (``todo:bench-glitch``, ``todo:datasheet``).
+     - The review's tries on the study netlist with the kit filter gave at most 1.2% of ``vdd`` at FF for 40 ps of pair skew (9 to 0 with the complement pin late, 0 to 9 with the true pin late), and at most 0.1% for one bit 40 ps late inside a group (0 to 3 and back), because the predecoder filters a pulse that short. Skew between the groups stays the worst case, 2.0% at 40 ps at FF (run ``kit/skew40``). The ``predec`` bench holds both pins of bit 0 and of bit 3 low for 40 ps in its last vector and prints the largest excursion of a line that is neither the old nor the new one: 1.87% of ``vdd`` at FF on the extracted predecoders (Topology and supply filter study, section Pair skew on the drawn predecoders). Open: the ``glitch`` bench with group, in-group and pair skew at FF, and the 40 ps bound in the datasheet (``todo:bench-glitch``, ``todo:datasheet``).
    * - T4
      - medium
      - A filter column beside the logic lies either between the pins and the literal drivers, where it adds about 3 fF to each pin, or between the line drivers and the wordline pins, where it adds 45 to 105 um of wire to every wordline and 11 to 26% to the stage-5 load. Each pin already carries 14.3 fF at TT and 15.1 fF at FF in the literal driver of 8 (Topology and supply filter study, first table), so 3 fF more breaks the 16 fF budget.
      - Place the filter at the two ends of the row column, and measure the pin capacitance on the extracted layout.
-     - Open: the filter at the two ends of the row column and the pin capacitance measured on the extracted layout (``todo:filter``, ``todo:rowdec``, ``todo:bench-pins``).
+     - The ``predec`` bench measures the address pin on the extracted predecoders, 13.37 fF at most (FF), against the 16 fF budget in a row that gates, with the pin's own Metal1 under the line field carrying 2.5 fF of wiring (Sizing, section Predecoders against the estimate). Open: the filter at the two ends of the row column and the pin on the extracted decoder (``todo:filter``, ``todo:rowdec``, ``todo:bench-pins``).
    * - T5
      - low
      - A datasheet goal at the signed-off figure plus 3% freezes a small figure. The glitch of 2.0% at FF (run ``kit/skew40``) would get a goal of 2.06%, which less than a picosecond of group timing can move.

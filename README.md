@@ -39,6 +39,8 @@ Then type `package require emprow` and a generator call. Each call draws one cel
 | `emprow::slice -row 3 -gate 1.873 -driver 5.993` | `emprow_slice_3_1p873_5p993` |
 | `emprow::tap -pitch 2.5 -gate 1.873 -driver 5.993` | `emprow_tap_2p5_1p873_5p993` |
 | `emprow::rows -first 0 -count 8` | `emprow_rows8` |
+| `emprow::predec -bits 3 -group low` | `emprow_predec3_low` |
+| `emprow::enbuf` | `emprow_enbuf` |
 
 Sizes are in minimum inverters (Wn = 0.30 um, Wp = 0.60 um, L = 0.13 um). A NAND of size S has N x 0.30 x S um in each series NMOS and 0.60 x S x K um in each PMOS, where K is the `-skew`. `-taps 1`, the default, adds the substrate and well taps that a cell signed off on its own needs. Cells placed in the decoder are drawn with `-taps 0`.
 
@@ -76,6 +78,31 @@ The design's tap rule is that every N+ and P+ part lies within 4 um of a tie of 
 
 Lines h1 to h7 pass through rows 0 to 7 with nothing on them. They are ports so that the column abuts the next one.
 
+## Predecoders and en buffer
+
+`emprow::predec -bits 3 -group low|high` draws stages 1 to 3 of one address group (`a0` to `a2` for `low`, `a3` to `a5` for `high`) as `emprow_predec3_low` or `emprow_predec3_high`. `emprow::enbuf` draws the two-stage `en` buffer as `emprow_enbuf`, a block of its own rather than an option of the predecoder. Both read their sizes from `sizing/rowdec6_wl32.tcl`, or from the file that `-sizes` names, and refuse `-bits` other than 3, an unknown group, a missing sizes file and a sizes file that does not give the stages they draw.
+
+Each block is a stack of rows at the 2.5 um pitch with the row column's rails, n-well and pair taps, so that it abuts the row column. A row has the column's two slots: the row gate's slot (6.12 um, the gate's `vss` rail on the left and the shared `vdd` rail on the right) and the wordline driver's slot (5.12 um, mirrored, its own `vss` rail at the right edge). A gate narrower than its slot is placed against the shared `vdd` rail and its outer rail is widened to the tie. The predecoder's gates are too wide for one slot at the sizes of the sizing, so each predecode gate and line driver is split into three equal chains, one per row. Each chain is a NAND3 with a third of the size and pull-up skew 1.6, followed by an inverter with a third of the line driver, and the three drive the same line.
+
+| rows | left slot | right slot |
+|---|---|---|
+| 0 to 5 | literal driver of size 8, on `a_bN` for the true literal `tN` and on `aN` for the complement `cN` | none |
+| 6 to 29, three for each line | NAND3, size 1.197 (low) or 1.113 (high), skew 1.6 | line driver, size 4.095 (low) or 3.561 (high) |
+
+The `en` buffer has eight rows, each a chain of an inverter of size 1 and one of 5.318 (8 and 42.546 split in eight). Its input `en` runs on a local track, and its output `en_line` leaves on the `en` track of the line field.
+
+The literals run on six Metal3 tracks over the left slot, spread between the Metal2 hop and the left gates' output cuts, about 0.9 um apart. Each gate input is a Metal2 hop under its literal's track to the gate's pad, with Via2 at the track and Via1 at the pad. An address pin enters as Metal1 at the left edge, under the line field, and rises to the hop of its literal driver. Each driver's output goes up through stacked Via1, Via2 and Via3 on one cut to Metal4, which runs left to its track: a literal's Metal3 track, or the block's own track of the line field (lines `l0` to `l7`, `h0` to `h7` or `en`), which it reaches through Via3 and Via2. The block draws only its own tracks of the line field, and the decoder adds the others across it. The predecoder is 30 rows (75 um) tall and 24.865 um wide, the width of the row column, and the `en` buffer 8 rows (20 um).
+
+A first layout ran the literals on Metal2 tracks left of the line field, with every input reaching its pad through a Metal1 run under the field. Those runs lie side by side for about 19 um in every row, and the extracted literals carried 60 to 92 fF of wiring, most of it coupling between literals. The Metal3 tracks carry 21 to 28 fF (Sizing, section Predecoders against the estimate).
+
+| port of `emprow_predec3_low` | direction | layer |
+|---|---|---|
+| `a0`, `a1`, `a2`, `a_b0`, `a_b1`, `a_b2` | input | Metal1, left edge |
+| `l0` to `l7` | output | Metal2, line field tracks, full height |
+| `vdd`, `vss` | supply | Metal1 rails at the foot |
+
+The high group has `a3` to `a5`, `a_b3` to `a_b5` and `h0` to `h7` in the same places. The ringed blocks `emprow_predec3_low_ring`, `emprow_predec3_high_ring` and `emprow_enbuf_ring` are signed off beside the plain ones.
+
 ## Guard ring
 
 `emprow::ring -around CELL` draws `CELL_ring`, which holds the cell as an instance inside a closed ring of substrate tie (Activ under pSD, with contacts and Metal1 along its whole length). The ring is 0.30 um wide and lies 0.37 um outside the cell's drawn outline, the largest of the kit spacings that apply there (pSD.b between the ring's pSD and the cell's, each 0.03 um outside its diffusion). Each Metal1 `vss` pin on the cell's outline is run straight out to the ring in Metal1, and the ring cell repeats every pin of the cell at the same place and in the same order. A cell that does not exist, or has no `vss` pin or no Metal1 `vss` pin on its outline, is refused with an error that names it, and no cell is left behind.
@@ -112,6 +139,22 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 | `wl0_on_ps`, `wl0_off_ps`, `wl7_on_ps`, `wl7_off_ps` | from the line pin at 50% to the wordline at 50%, rising and falling | printed only |
 
 The `pitch` bench reads the `wl` labels of `build/gds/emprow_rows8.gds` with `benches/pitch.py` and prints `wl_pitch_um`, the largest distance between neighbouring wordline pins, for the specification's stretch row `pitch`. It runs once, because no corner moves a drawn pin. It fails on a missing or unreadable layout, a gap in the pin numbers, a repeated pin and a block with fewer than two pins.
+
+## Predecoder testbench
+
+`benches/predec.sp` runs both predecoders and the `en` buffer at each corner on their extracted netlists. `xschem/predec.tcl` types out their schematics and symbols from the same row plan as the layout (`emprow::predec_rows`, `emprow::enbuf_rows`), and the testbench `xschem/predec_tb.sch`. Each address pin and `en` is driven by a bench inverter of four minimum sizes on the blocks' supply, through a 0 V source that senses the pin's current. The input ramp is 30 ps. Each line carries a lumped capacitor of eight row gate inputs of `sizing/sg13g2.tcl`, scaled from the characterised NAND3 to the row gate's size, and its group's wire from `sizing/rowdec6_wl32.tcl` (71.06 fF on a low line, 57.34 fF on a high line). `en_line` carries the 64 row gates' inputs next to `vss` and 160 um of track (384.5 fF). The loads take the TT figures at every corner, because the sign-off passes a deck only `vdd` and the temperature. The vectors are 1 ns long and step both groups through the codes 0 to 7, then 0, 1 and 0. In the last vector `a_b0` and `a_b3` arrive 40 ps late, so both pins of bit 0 (and of bit 3) are low for 40 ps.
+
+| figure | meaning | row |
+|---|---|---|
+| `low_selected_pct`, `high_selected_pct` | lowest selected line in the last 100 ps of each vector, % of `vdd` | at least 90 |
+| `low_unselected_pct`, `high_unselected_pct` | highest line that must be low, in the same windows | at most 10 |
+| `low_pin_ff`, `high_pin_ff` | largest address pin capacitance, the charge of a rising and a falling edge over `vdd` | at most 16, the architecture's budget |
+| `low_rise_ps`, `low_fall_ps`, `high_rise_ps`, `high_fall_ps` | address pin at 50% to line at 50%, the worst code for each line edge | stretch, at most the SS estimate of stages 1 to 3 plus 15% |
+| `en_high_pct`, `en_low_pct` | lowest `en_line` with `en` high, highest with `en` low | at least 90, at most 10 |
+| `en_rise_ps`, `en_fall_ps` | `en` at 50% to `en_line` at 50% | printed only |
+| `skew_glitch_pct` | highest line other than the old and new one in the skewed vector | printed only |
+
+The planted fault `address_short` joins `a0` and `a_b0` with Metal1 at the left edge of `emprow_predec3_low`, and `lvs` catches it.
 
 ## Sizing
 
@@ -154,7 +197,7 @@ With `--ring`, the ring is judged by its `RING` lines and left out of the `FLOAT
 
 Both scripts print one line for each violation, with its rule and location, grouped by rule and worst first within a rule, and end with a count line such as `latchup: 0 violations in emprow_rows8_ring`. They exit with 1 when the count is not zero, and with 2 when they cannot run (a missing or unreadable layout, no top cell or more than one, an unknown `--cell`, a frame pattern that finds nothing).
 
-`make layout-checks` runs both on every layout that the sign-off lists, and `.ci/run` fails when it fails. The tap rule belongs to the decoder's slice pairs, so it holds on the blocks, and the standalone cells are held to the kit's 20 um only. Three of them would miss it on their own: `emprow_inv_20`, `emprow_nand2_10` and `emprow_nand3_6p66` have diffusion 6.33 um from their ties, whose strips run along the cell's rails (`signoff/pending`, `miss:tap-rule-cells`). The ring rule holds on the blocks drawn with `emprow::ring`, and the row columns are checked with the slices as frames. Extraction can't see a missing ring or missing taps, so three planted faults are caught by this check on `emprow_rows8_ring`: `guard_ring_deleted` (the ring left out) by `RING: no closed p+ ring around the block`, `well_taps_deleted` (`emprow::tap` draws no ties) by `EMPTY: no well tie`, and `pair_taps_deleted` (no tap over rows 2 and 3) by the `TAP at` lines of those two slices. `tests/test_latchup.py` and `tests/test_wide_metal.py` draw their layouts with `tests/cases/latchup_layouts.py` and `tests/cases/wide_metal_layouts.py` when they run, and hold each rule just inside and just past its limit. One LU.b case and one M1.e case also go through the kit's own deck, which must flag the same shape.
+`make layout-checks` runs both on every layout that the sign-off lists, and `.ci/run` fails when it fails. The tap rule belongs to the decoder's slice pairs, so it holds on the blocks, and the standalone cells are held to the kit's 20 um only. Three of them would miss it on their own: `emprow_inv_20`, `emprow_nand2_10` and `emprow_nand3_6p66` have diffusion 6.33 um from their ties, whose strips run along the cell's rails (`signoff/pending`, `miss:tap-rule-cells`). The ring rule holds on the blocks drawn with `emprow::ring`. The row columns are checked with the slices as frames, and the predecoders and the `en` buffer with their rows as frames. Extraction can't see a missing ring or missing taps, so three planted faults are caught by this check on `emprow_rows8_ring`: `guard_ring_deleted` (the ring left out) by `RING: no closed p+ ring around the block`, `well_taps_deleted` (`emprow::tap` draws no ties) by `EMPTY: no well tie`, and `pair_taps_deleted` (no tap over rows 2 and 3) by the `TAP at` lines of those two slices. `tests/test_latchup.py` and `tests/test_wide_metal.py` draw their layouts with `tests/cases/latchup_layouts.py` and `tests/cases/wide_metal_layouts.py` when they run, and hold each rule just inside and just past its limit. One LU.b case and one M1.e case also go through the kit's own deck, which must flag the same shape.
 
 `checks/device_types.py NETLIST ...` reads SPICE netlists and fails, naming each line, on any device that is not `sg13_lv_nmos`, `sg13_lv_pmos`, the MIM capacitor `cap_cmim` or a kit resistor (`rppd`, `rsil`, `rhigh`), and on a file that is missing or cannot be read. Wires, sources and parasitic R and C are counted and not judged, so an ideal filter element in a study netlist passes it. `tests/test_device_types.py` runs it on the schematic netlists, on study netlists and on a fresh extraction of every layout that the sign-off lists.
 
@@ -163,15 +206,15 @@ Both scripts print one line for each violation, with its rule and location, grou
 | target | does |
 |---|---|
 | `make gds` | draws every listed cell and block in Magic into `build/gds/` |
-| `make netlist` | writes the schematics with `xschem/cells.tcl` and `xschem/rows.tcl` and their netlists into `build/netlist/` |
-| `make bench` | writes the testbench decks `cells.sp` and `rows.sp` from their xschem schematics into `build/bench/` |
+| `make netlist` | writes the schematics with `xschem/cells.tcl`, `xschem/rows.tcl` and `xschem/predec.tcl` and their netlists into `build/netlist/` |
+| `make bench` | writes the testbench decks `cells.sp`, `rows.sp` and `predec.sp` from their xschem schematics into `build/bench/` |
 | `make views` | copies the typed-out schematics, symbols and decks over the committed ones |
 | `make char` | measures the sizing constants into `build/char/`, with a field solve of the Metal2 cross-section (`sizing/char/field.py`) as the second method of the Metal2 lines, and copies `sg13g2.tcl`, `comparison.md` and `rowdec6_wl32.tcl` into `sizing/` |
 | `make study-decks` | writes the prototype decks and the filter device figures into `build/study/` |
 | `make study` | the whole study, then copies `results.md`, `filter_devices.tcl` and the prototype decks over the committed ones |
 | `make drc`, `make lvs`, `make pex` | one group of the sign-off checks, on what was just built |
 | `make signoff` | the layouts, netlists and testbench, the characterisation runs into `build/char/` and `make study-decks`, then `signoff run signoff/emprow.toml`, and prints `signoff/pending` |
-| `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, the cell and row column testbench tests in ngspice, the pitch bench on drawn test layouts, one run of each prototype deck at TT, the supply figures and the short deck of the halved wordline driver at TT, SS and FF, the device check `checks/device_types.py` on the schematic, study and extracted netlists, and the latch-up and wide-metal checks on drawn test layouts |
+| `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, the cell, row column and predecoder testbench tests in ngspice (the last also on a predecoder extracted with its capacitance), the pitch bench on drawn test layouts, one run of each prototype deck at TT, the supply figures and the short deck of the halved wordline driver at TT, SS and FF, the device check `checks/device_types.py` on the schematic, study and extracted netlists, and the latch-up and wide-metal checks on drawn test layouts |
 | `make layout-checks` | the own latch-up and wide-metal checks on every layout in `build/gds/` that the sign-off lists |
 | `make test` | `make check`, `make signoff` and `make layout-checks` |
 

@@ -87,3 +87,11 @@ On a clean clone at 5ee313f, held to two cores, `.ci/run` took 1117 s. `make che
 ## Latch-up check repair
 
 In the `make signoff` run of the repaired latch-up check, held to two cores at the working tree of e1ac3e1, `drc` took 10 s, `lvs` 5 s, `pex` 6 s, `spec` 307 s and `faults` 13 s. The fault `pair_taps_deleted` adds one rebuild with `make gds` and one run of `checks/latchup.py`. On a clean clone at 8e1bd20, not held to any cores, `.ci/run` took 697 s, and `make check` took 398 s for 729 tests, 5 of them known misses.
+
+## Predecoders and en buffer
+
+| change | commit | cells | benches | faults | wall time | verdict |
+|---|---|---|---|---|---|---|
+| predecoders and en buffer | 74b169f | 13, `emprow_rows8`, the two predecoders and `emprow_enbuf`, each also in its ring | `cells`, `rows`, `predec` at TT, SS and FF, `pitch` | 8 | 460 s | SIGNOFF OPEN |
+
+In the run at 74b169f, `drc` took 17 s, `lvs` 15 s, `pex` 166 s, `spec` 434 s and `faults` 26 s. The six new blocks are extracted with resistance and capacitance, about 1,800 resistors and 2,100 capacitors for each predecoder. The `predec` deck runs both predecoders and the `en` buffer in one 11 ns transient with a 10 ps step, 99 s on one core at SS on the extracted netlists. With a 2 ps step the same deck took about 400 s at each corner and the whole `signoff run` 1137 s, at the working tree committed as 198cfe0, with every figure within 0.1% of the 10 ps run. `pex` took 19 s in that run and 166 to 171 s in the other two, on the same blocks. The fault `address_short` adds one rebuild with `make gds` and one `lvs` run.

@@ -136,6 +136,24 @@ The estimate is slow at every corner, by 9 to 10% at FF, 13 to 14% at TT and 17 
 
 The six-stage topology of the reference, sized the same way on SG13G2 with a first stage of 1, no skew and tracks at the minimum space, estimates 873.9 ps at SS (`sizing/rowdec6.tcl` at the working tree of issue 4, with the options of the example above). Most of its path effort lies in the branching and in the 74 fF (at TT) of the low-group line.
 
+## Predecoders against the estimate
+
+`sizing/rowdec6.tcl` also writes the estimate of stages 1 to 3 alone, from the address pin to the predecoded line (`front_ps` in `sizing/rowdec6_wl32.tcl`), with the same efforts and parasitic delays as the whole path. The `predec` bench measures the same span on the drawn predecoders, from the pin at 50% to the line at 50%, on a lumped line load of eight row gates and the group's wire. The estimate column gives both groups. The other columns give the low group, which is the slower at every corner, for the rising and the falling line. The high group is 2 to 9 ps faster.
+
+| corner | estimate, low / high | schematic, rise / fall | first layout, rise / fall | drawn layout, rise / fall |
+|---|---|---|---|---|
+| TT | 215.8 / 207.2 ps | 199.1 / 186.4 ps | 300.5 / 260.9 ps | 236.5 / 208.0 ps |
+| SS | 352.7 / 337.1 ps | 315.6 / 293.4 ps | 477.4 / 416.4 ps | 374.6 / 328.6 ps |
+| FF | 139.1 / 134.0 ps | 134.8 / 124.3 ps | 198.3 / 174.9 ps | 159.1 / 140.1 ps |
+
+The estimate is `sizing/rowdec6.tcl` at the working tree of issue 24. The schematic column is the bench run by ngspice on the schematic netlists at the working tree of issue 24 (`tests/test_predec_bench.py` repeats the TT run on every CI run). The first layout is the `signoff run` at 344baf4, which ran the literals on Metal2 left of the line field. The drawn layout is the `signoff run` at 74b169f, with the literals on Metal3 over the gates. Both take their figures from extraction with resistance and capacitance.
+
+On the schematic, the bench is 3 to 11% faster than the estimate, as the simulated whole path of `make char` is. The drawn predecoder is 9.6% slower than the estimate at TT and 6.2% slower at SS on the rising line, inside the 15% that the sizing is held to, so the delay rows of the bench (stretch rows at the SS estimate plus 15%, 405 ps for the low group and 387 ps for the high) are met. The drawn layout adds 24 to 59 ps to the schematic, most of it on the literals. Each literal carries 21 to 28 fF of extracted wiring besides its twelve NAND3 inputs, against the 20 um (3 fF) of the sizing, because it runs the whole 75 um height of the predecoder beside the other five. In the first layout every input reached its pad by a Metal1 run of about 19 um under the line field, beside the runs of the other two inputs of the same gate, and the literals carried 60 to 92 fF, which made the first layout another 39 to 103 ps slower.
+
+On the drawn layout the rising line is the slower edge by about 14%. The predecode gate's pull-up skew of 1.6 speeds the falling line, which is the deselection on a one-bit change.
+
+The address pin reads 12.97 fF at TT, 12.56 fF at SS and 13.31 fF at FF on the drawn low predecoder (13.04, 12.62 and 13.37 fF on the high one), under the 16 fF budget. The comparison with the gate capacitances of `sizing/sg13g2.tcl` and the pin's extracted wire misses its 10%. `test_extracted_pin_against_gates_and_wire` in `tests/test_predec_bench.py` extracts the low predecoder flat with its capacitance and runs the bench at TT on it. Eight minimum inverters give 14.31 fF, and the extraction puts 2.51 fF of wiring on `a0`, so the hand figure is 16.82 fF, and the bench reads 13.00 fF, 22.8% under it. On the schematic the bench reads 12.92 fF against the same 14.31 fF, 9.8% under, because the kit's model gives the two-finger literal driver less gate charge than eight single inverters. The extracted devices carry `pre_layout=0`, which leaves out the model's estimate of the layout's own parasitics, so the gate's share falls further while the wire is added as drawn. The test is kept as a strict expected failure and the miss as `miss:predec-pin-cap` in `signoff/pending`, because the two figures were not brought onto one footing.
+
 ## Input edge of delay benches
 
 A gate's delay depends on the edge at its input, and a sharp edge makes every delay look short. Every bench that times a gate, for the sizing or for sign-off, therefore drives the gate under test with the edge of a chain:

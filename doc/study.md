@@ -167,10 +167,14 @@ Leaving out the input buffer changes the stage count, so every finding of Design
 | R5 | Unchanged. | the run times below and in `doc/runs.md` |
 | R6 to R9 | Not touched. The sizing test still holds the reference report's six-stage example. | their own rows in `doc/design_review.rst` |
 | R10 | Unchanged. The filter uses PMOS and MIM capacitors. | the filter table |
-| N1 | The address pin now carries the literal driver's gate, 14.3 fF at TT and 15.1 fF at FF, which leaves 0.9 fF of the 16 fF pin budget for the pin's own wiring. | the pin capacitance row of the predecoder bench (`todo:predec`) |
+| N1 | The address pin now carries the literal driver's gate, 14.3 fF at TT and 15.1 fF at FF, which leaves 0.9 fF of the 16 fF pin budget for the pin's own wiring. | the rows `predec_low_pin` and `predec_high_pin` of the `predec` bench, 13.37 fF at most on the extracted predecoders (Sizing, section Predecoders against the estimate) |
 | N2 | Each literal is driven from the complement pin, so a pair whose two pins are driven alike selects two lines of a group or none. The six-stage path behaves the same way, and the ports stay as they are. | no test, by reasoning |
 | N3 | A NAND whose pull-up is weaker than its pull-down lets a third row be decoded during a change. | `topology/first8_skew` and `topology/five_skew` |
 | N4 | A one-bit change deselects the old row through a single PMOS in each NAND, so the falling wordline is slowest on a one-bit change. | the rise and fall columns of the topology table |
+
+## Pair skew on the drawn predecoders
+
+The last vector of the `predec` bench changes both groups from code 1 to 0 with the complement pin of bit 0 (and of bit 3) 40 ps late, so both pins of the bit are low for 40 ps and both of its literals are high. The largest excursion of a line other than the old and the new one is 1.61% of `vdd` at TT, 1.47% at SS and 1.87% at FF on the extracted predecoders (the `signoff run` at 74b169f), and under 0.06% on the schematic netlists. The lines that are neither old nor new keep a low literal on bit 1 or bit 2 throughout, so what reaches them is coupling from the literals and lines that switch, which the schematic has none of. The old and the new line are both above half of `vdd` for about 34 ps at TT on the schematic, which this figure leaves out by its definition. The design review's tries on the study netlist with the kit filter gave at most 1.2% of `vdd` on a wordline at FF for the same 40 ps of pair skew (design review, section Review of the five-stage path, T3), a figure of the whole path that the decoder's `glitch` bench will measure (`todo:bench-glitch`).
 
 ## Answers to the design review
 

@@ -91,7 +91,7 @@ Each block is a stack of rows at the 2.5 um pitch with the row column's rails, n
 
 The `en` buffer has eight rows, each a chain of an inverter of size 1 and one of 5.318 (8 and 42.546 split in eight). Its input `en` runs on a local track, and its output `en_line` leaves on the `en` track of the line field.
 
-The literals run on six Metal3 tracks over the left slot, spread between the Metal2 hop and the left gates' output cuts, about 0.9 um apart. Each gate input is a Metal2 hop under its literal's track to the gate's pad, with Via2 at the track and Via1 at the pad. An address pin enters as Metal1 at the left edge, under the line field, and rises to the hop of its literal driver. Each driver's output goes up through stacked Via1, Via2 and Via3 on one cut to Metal4, which runs left to its track: a literal's Metal3 track, or the block's own track of the line field (lines `l0` to `l7`, `h0` to `h7` or `en`), which it reaches through Via3 and Via2. The block draws only its own tracks of the line field, and the decoder adds the others across it. The predecoder is 30 rows (75 um) tall and 24.865 um wide, the width of the row column, and the `en` buffer 8 rows (20 um).
+The literals run on six Metal3 tracks over the left slot, spread 0.845 um apart between the Metal2 hop and the left gates' output cuts. Each gate input is a Metal2 hop under its literal's track to the gate's pad, with Via2 at the track and Via1 at the pad. An address pin enters as Metal1 at the left edge, under the line field, and rises to the hop of its literal driver. Each driver's output goes up through stacked Via1, Via2 and Via3 on one cut to Metal4, which runs left to its track: a literal's Metal3 track, or the block's own track of the line field (lines `l0` to `l7`, `h0` to `h7` or `en`), which it reaches through Via3 and Via2. The block draws only its own tracks of the line field, and the decoder adds the others across it. The predecoder is 30 rows (75 um) tall and 24.865 um wide, the width of the row column, and the `en` buffer 8 rows (20 um).
 
 A first layout ran the literals on Metal2 tracks left of the line field, with every input reaching its pad through a Metal1 run under the field. Those runs lie side by side for about 19 um in every row, and the extracted literals carried 60 to 92 fF of wiring, most of it coupling between literals. The Metal3 tracks carry 21 to 28 fF (Sizing, section Predecoders against the estimate).
 

@@ -95,3 +95,5 @@ In the `make signoff` run of the repaired latch-up check, held to two cores at t
 | predecoders and en buffer | 74b169f | 13, `emprow_rows8`, the two predecoders and `emprow_enbuf`, each also in its ring | `cells`, `rows`, `predec` at TT, SS and FF, `pitch` | 8 | 460 s | SIGNOFF OPEN |
 
 In the run at 74b169f, `drc` took 17 s, `lvs` 15 s, `pex` 166 s, `spec` 434 s and `faults` 26 s. The six new blocks are extracted with resistance and capacitance, about 1,800 resistors and 2,100 capacitors for each predecoder. The `predec` deck runs both predecoders and the `en` buffer in one 11 ns transient with a 10 ps step, 99 s on one core at SS on the extracted netlists. With a 2 ps step the same deck took about 400 s at each corner and the whole `signoff run` 1137 s, at the working tree committed as 198cfe0, with every figure within 0.1% of the 10 ps run. `pex` took 19 s in that run and 166 to 171 s in the other two, on the same blocks. The fault `address_short` adds one rebuild with `make gds` and one `lvs` run.
+
+On a clean clone at ef2abc8, not held to any cores, `.ci/run` took 791 s, and `make check` took 474 s for 775 tests, 6 of them known misses. Its sign-off's `spec` took 176 s and `faults` 22 s.

@@ -60,13 +60,8 @@ proc emprow::front_block {command name path rows local outputs pins ports} {
     variable tracks
     set sizes [read_sizes $command $path]
     check_tracks $command $tracks
-    if {$name in [cellname list allcells]} {
-        cellname delete $name
-    }
-    set before [cellname list allcells]
-    set slice [list -gate [dict get $sizes gate] -driver [dict get $sizes driver] \
-        -skew [dict get $sizes skew] -space [dict get $sizes space]]
-    if {[catch {
+    set slice [slice_arguments $sizes]
+    return [fresh_cell $name {
         set frame [slice_frame $command [slice_values $command $slice]]
         set tap [tap_cell $slice]
         set cells [predec_cells $command $frame $rows]
@@ -75,21 +70,7 @@ proc emprow::front_block {command name path rows local outputs pins ports} {
         cellname create $name
         load $name
         draw_block $command $frame $plan $rows $cells $names $tap $ports
-    } message options]} {
-        drop_new $before
-        return -options $options $message
-    }
-    return $name
-}
-
-# Draw the pair tap once and reuse it, because redrawing would drop the column's instances
-proc emprow::tap_cell {slice} {
-    variable pitch
-    set name emprow_tap_[size_tag $pitch]_[string range [slice_name [slice_values emprow::tap $slice]] [string length emprow_slice_0_] end]
-    if {$name ni [cellname list allcells]} {
-        tap -pitch $pitch {*}$slice
-    }
-    return $name
+    }]
 }
 
 # Draw the gate cells of every row and check that each fits its slot

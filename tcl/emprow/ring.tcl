@@ -37,11 +37,7 @@ proc emprow::ring {args} {
     }
 
     set name ${cell}_ring
-    if {$name in [cellname list allcells]} {
-        cellname delete $name
-    }
-    set before [cellname list allcells]
-    if {[catch {
+    return [fresh_cell $name {
         load $cell
         select top cell
         set outline [box values]
@@ -62,11 +58,7 @@ proc emprow::ring {args} {
             label_port $text $layer $x0 $y0 $x1 $y1 [dict get $ports $text]
         }
         select clear
-    } message options]} {
-        drop_new $before
-        return -options $options $message
-    }
-    return $name
+    }]
 }
 
 # Metal1 vss pins on the outline, as {side x0 y0 x1 y1}

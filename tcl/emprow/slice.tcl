@@ -33,6 +33,26 @@ proc emprow::drop_new {before} {
     }
 }
 
+# Draw a cell afresh: delete any old one, run the drawing script in the
+# caller, and on failure drop every cell that the script drew
+proc emprow::fresh_cell {name script} {
+    if {$name in [cellname list allcells]} {
+        cellname delete $name
+    }
+    set before [cellname list allcells]
+    if {[catch {uplevel 1 $script} message options]} {
+        drop_new $before
+        return -options $options $message
+    }
+    return $name
+}
+
+# Slice arguments of a sizes file, as emprow::slice and emprow::tap take them
+proc emprow::slice_arguments {sizes} {
+    return [list -gate [dict get $sizes gate] -driver [dict get $sizes driver] \
+        -skew [dict get $sizes skew] -space [dict get $sizes space]]
+}
+
 # Draw a gate cell once and reuse it, because redrawing would drop its instances
 proc emprow::gate_cell {kind arguments} {
     variable shapes
@@ -142,20 +162,12 @@ proc emprow::slice {args} {
     check_tracks $command $tracks
 
     set name [slice_name $values]
-    if {$name in [cellname list allcells]} {
-        cellname delete $name
-    }
-    set before [cellname list allcells]
-    if {[catch {
+    return [fresh_cell $name {
         set frame [slice_frame $command $values]
         cellname create $name
         load $name
         draw_slice $frame $row
-    } message options]} {
-        drop_new $before
-        return -options $options $message
-    }
-    return $name
+    }]
 }
 
 proc emprow::draw_slice {frame row} {
@@ -249,13 +261,8 @@ proc emprow::tap {args} {
         error "$command: -pitch must be the row pitch $pitch, not $size"
     }
     set values [slice_values $command [dict remove $arguments -pitch]]
-    set name emprow_tap_[size_tag $size]_[string range [slice_name $values] [string length emprow_slice_0_] end]
-
-    if {$name in [cellname list allcells]} {
-        cellname delete $name
-    }
-    set before [cellname list allcells]
-    if {[catch {
+    set name [tap_name $values]
+    return [fresh_cell $name {
         set frame [slice_frame $command $values]
         set reach [tie_reach $frame]
         if {$reach > $emprow::tap_rule + 1e-9} {
@@ -264,9 +271,21 @@ proc emprow::tap {args} {
         cellname create $name
         load $name
         draw_tap $frame
-    } message options]} {
-        drop_new $before
-        return -options $options $message
+    }]
+}
+
+proc emprow::tap_name {values} {
+    variable pitch
+    return emprow_tap_[size_tag $pitch]_[string range [slice_name $values] [string length emprow_slice_0_] end]
+}
+
+# The pair tap of a slice, drawn once and then reused, because redrawing it
+# would drop the instances that blocks drawn before hold
+proc emprow::tap_cell {slice} {
+    variable pitch
+    set name [tap_name [slice_values emprow::tap $slice]]
+    if {$name ni [cellname list allcells]} {
+        tap -pitch $pitch {*}$slice
     }
     return $name
 }
@@ -380,15 +399,10 @@ proc emprow::rows {args} {
     set rows [column_rows $command $first $count $sizes]
     check_tracks $command $tracks
 
+    set slice [slice_arguments $sizes]
     set name [column_name $first $count]
-    if {$name in [cellname list allcells]} {
-        cellname delete $name
-    }
-    set before [cellname list allcells]
-    set slice [list -gate [dict get $sizes gate] -driver [dict get $sizes driver] \
-        -skew [dict get $sizes skew] -space [dict get $sizes space]]
-    if {[catch {
-        set tap [tap -pitch $pitch {*}$slice]
+    return [fresh_cell $name {
+        set tap [tap_cell $slice]
         set frame [slice_frame $command [slice_values $command $slice]]
         set cells {}
         foreach entry $rows {
@@ -397,11 +411,7 @@ proc emprow::rows {args} {
         cellname create $name
         load $name
         draw_rows $frame $rows $cells $tap
-    } message options]} {
-        drop_new $before
-        return -options $options $message
-    }
-    return $name
+    }]
 }
 
 proc emprow::draw_rows {frame rows cells tap} {

@@ -5,6 +5,31 @@ from pathlib import Path
 import klayout.db
 
 
+# SG13G2 layers as (number, purpose), keyed by their names in the kit's layers_def.drc
+LAYERS = {
+    "activ_drw": (1, 0),
+    "cont_drw": (6, 0),
+    "nsd_block": (7, 21),
+    "psd_drw": (14, 0),
+    "nwell_drw": (31, 0),
+    "pwell_block": (46, 21),
+}
+
+# The metal stack from the bottom up: metal, its label layers (text, pin) and the via above it
+METALS = []
+for _metal, _number, _via in [("metal1", 8, 19), ("metal2", 10, 29), ("metal3", 30, 49), ("metal4", 50, 66),
+                              ("metal5", 67, 125), ("topmetal1", 126, 133), ("topmetal2", 134, None)]:
+    LAYERS[f"{_metal}_drw"] = (_number, 0)
+    LAYERS[f"{_metal}_text"] = (_number, 25)
+    LAYERS[f"{_metal}_pin"] = (_number, 2)
+    METALS.append((_metal, (_number, 0), [(_number, 25), (_number, 2)], (_via, 0) if _via else None))
+for _via, _number in [("via1", 19), ("via2", 29), ("via3", 49), ("via4", 66), ("topvia1", 125), ("topvia2", 133)]:
+    LAYERS[f"{_via}_drw"] = (_number, 0)
+
+# Magic writes a cell's fixed bounding box as prBoundary with this purpose, which the kit deck does not read
+BOUNDARY = (189, 4)
+
+
 class LayoutError(Exception):
     """The layout can't be checked."""
 

@@ -12,26 +12,14 @@ import klayout.db
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from flat_layout import Flat, LayoutError, open_cell  # noqa: E402
+from flat_layout import BOUNDARY, LAYERS, METALS, Flat, LayoutError, open_cell  # noqa: E402
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
-BOUNDARY = (189, 4)
-
-# Metals from the bottom up, each with its label layers (text, pin) and the via above it
-METALS = [
-    ("Metal1", (8, 0), [(8, 25), (8, 2)], (19, 0)),
-    ("Metal2", (10, 0), [(10, 25), (10, 2)], (29, 0)),
-    ("Metal3", (30, 0), [(30, 25), (30, 2)], (49, 0)),
-    ("Metal4", (50, 0), [(50, 25), (50, 2)], (66, 0)),
-    ("Metal5", (67, 0), [(67, 25), (67, 2)], (125, 0)),
-    ("TopMetal1", (126, 0), [(126, 25), (126, 2)], (133, 0)),
-    ("TopMetal2", (134, 0), [(134, 25), (134, 2)], None),
-]
+ACTIV = LAYERS["activ_drw"]
+CONT = LAYERS["cont_drw"]
+NSD_BLOCK = LAYERS["nsd_block"]
+PSD = LAYERS["psd_drw"]
+NWELL = LAYERS["nwell_drw"]
+PWELL_BLOCK = LAYERS["pwell_block"]
 
 LU_LIMIT = 20.0
 # The kit's largest distance from any part of a tie to a contact (LU_d in its rule values)

@@ -8,26 +8,27 @@ from pathlib import Path
 import klayout.db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from flat_layout import Flat, LayoutError, open_cell  # noqa: E402
+from flat_layout import LAYERS, Flat, LayoutError, open_cell  # noqa: E402
 
 # Wide-line rules of the kit's KLayout deck in report order: name, layer,
 # least space, width that makes a line wide, parallel run (um)
 RULES = [
-    ("M1.e", (8, 0), 0.22, 0.30, 1.0),
-    ("M1.f", (8, 0), 0.60, 10.0, 10.0),
-    ("M2.e", (10, 0), 0.24, 0.39, 1.0),
-    ("M2.f", (10, 0), 0.60, 10.0, 10.0),
-    ("M3.e", (30, 0), 0.24, 0.39, 1.0),
-    ("M3.f", (30, 0), 0.60, 10.0, 10.0),
-    ("M4.e", (50, 0), 0.24, 0.39, 1.0),
-    ("M4.f", (50, 0), 0.60, 10.0, 10.0),
-    ("M5.e", (67, 0), 0.24, 0.39, 1.0),
-    ("M5.f", (67, 0), 0.60, 10.0, 10.0),
-    ("TM2.bR", (134, 0), 5.0, 5.0, 50.0),
+    ("M1.e", LAYERS["metal1_drw"], 0.22, 0.30, 1.0),
+    ("M1.f", LAYERS["metal1_drw"], 0.60, 10.0, 10.0),
+    ("M2.e", LAYERS["metal2_drw"], 0.24, 0.39, 1.0),
+    ("M2.f", LAYERS["metal2_drw"], 0.60, 10.0, 10.0),
+    ("M3.e", LAYERS["metal3_drw"], 0.24, 0.39, 1.0),
+    ("M3.f", LAYERS["metal3_drw"], 0.60, 10.0, 10.0),
+    ("M4.e", LAYERS["metal4_drw"], 0.24, 0.39, 1.0),
+    ("M4.f", LAYERS["metal4_drw"], 0.60, 10.0, 10.0),
+    ("M5.e", LAYERS["metal5_drw"], 0.24, 0.39, 1.0),
+    ("M5.f", LAYERS["metal5_drw"], 0.60, 10.0, 10.0),
+    ("TM2.bR", LAYERS["topmetal2_drw"], 5.0, 5.0, 50.0),
 ]
 
-LAYER_NAMES = {(8, 0): "Metal1", (10, 0): "Metal2", (30, 0): "Metal3", (50, 0): "Metal4",
-               (67, 0): "Metal5", (134, 0): "TopMetal2"}
+LAYER_NAMES = {LAYERS[f"{key}_drw"]: name for key, name in
+               [("metal1", "Metal1"), ("metal2", "Metal2"), ("metal3", "Metal3"), ("metal4", "Metal4"),
+                ("metal5", "Metal5"), ("topmetal2", "TopMetal2")]}
 
 
 class Parser(argparse.ArgumentParser):

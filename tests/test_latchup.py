@@ -268,6 +268,18 @@ def test_frames_that_are_not_there_can_not_run(layouts, pattern, message):
     can_not_run(run_check(layouts / "column_intact.gds", "--frames", pattern), message)
 
 
+def test_layers_match_the_kit():
+    """Every layer that the own checks read has the kit's number and purpose."""
+    sys.path.insert(0, str(ROOT / "checks"))
+    import flat_layout
+    deck = (KIT_DRC.parent / "rule_decks" / "layers_def.drc").read_text()
+    kit = {name: (int(number), int(purpose)) for name, number, purpose in
+           re.findall(r"^(\w+) = (?:get_polygons|labels)\((\d+), (\d+)\)", deck, re.MULTILINE)}
+    print(f"comparing {len(flat_layout.LAYERS)} layers with the kit's {len(kit)}")
+    for name, layer in flat_layout.LAYERS.items():
+        assert kit[name] == layer, name
+
+
 def kit_markers(path, folder):
     """The kit deck's LU.b markers on a layout, as regions in database units."""
     print(f"kit latch-up deck on {path.name}")

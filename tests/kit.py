@@ -6,6 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db
+import klayout.rdb
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -57,3 +60,33 @@ def draw_layouts(script, folder):
     done = subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     return folder
+
+
+def kit_drc_markers(path, table, folder):
+    """Run one table of the kit's KLayout deck on a layout, without density, and return
+    each marker as its category and a polygon in um (None for a marker of another kind)."""
+    print(f"kit {table} deck on {path.name}")
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(
+        [sys.executable, str(kit_tech("klayout") / "tech" / "drc" / "run_drc.py"), f"--path={path}",
+         f"--table={table}", f"--run_dir={folder}", "--no_density"],
+        cwd=folder, capture_output=True, text=True)
+    reports = list(folder.glob(f"*_{table}.lyrdb"))
+    assert len(reports) == 1, done.stdout[-2000:] + done.stderr[-2000:]
+    database = klayout.rdb.ReportDatabase("")
+    database.load(str(reports[0]))
+    markers = []
+    for item in database.each_item():
+        category = database.category_by_id(item.category_id()).name()
+        for value in item.each_value():
+            if value.is_edge_pair():
+                shape = value.edge_pair().polygon(0)
+            elif value.is_polygon():
+                shape = value.polygon()
+            elif value.is_box():
+                shape = klayout.db.DPolygon(value.box())
+            else:
+                shape = None
+            markers.append((category, shape))
+    print(f"kit markers: {[(category, str(shape)) for category, shape in markers]}")
+    return markers

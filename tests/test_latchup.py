@@ -4,16 +4,15 @@ import random
 import re
 import subprocess
 import sys
-import xml.etree.ElementTree
 
 import klayout.db
 import pytest
 
-from kit import ROOT, draw_layouts, kit_tech
+from kit import ROOT, draw_layouts, kit_drc_markers, kit_tech
 
 CHECK = ROOT / "checks" / "latchup.py"
 DRAW = ROOT / "tests" / "cases" / "latchup_layouts.py"
-KIT_DRC = kit_tech("klayout") / "tech" / "drc" / "run_drc.py"
+KIT_DRC = kit_tech("klayout") / "tech" / "drc"
 
 COUNT = re.compile(r"^latchup: (\d+) violations in (\S+)$")
 LOCATED = re.compile(r"^(LU\.b|LU\.a|TAP|WELL|FLOAT|TIE|RING) at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\): (.*)$")
@@ -272,7 +271,7 @@ def test_layers_match_the_kit():
     """Every layer that the own checks read has the kit's number and purpose."""
     sys.path.insert(0, str(ROOT / "checks"))
     import flat_layout
-    deck = (KIT_DRC.parent / "rule_decks" / "layers_def.drc").read_text()
+    deck = (KIT_DRC / "rule_decks" / "layers_def.drc").read_text()
     kit = {name: (int(number), int(purpose)) for name, number, purpose in
            re.findall(r"^(\w+) = (?:get_polygons|labels)\((\d+), (\d+)\)", deck, re.MULTILINE)}
     print(f"comparing {len(flat_layout.LAYERS)} layers with the kit's {len(kit)}")
@@ -282,23 +281,10 @@ def test_layers_match_the_kit():
 
 def kit_markers(path, folder):
     """The kit deck's LU.b markers on a layout, as regions in database units."""
-    print(f"kit latch-up deck on {path.name}")
-    done = subprocess.run(
-        [sys.executable, str(KIT_DRC), f"--path={path}", "--table=latchup",
-         f"--run_dir={folder}", "--no_density"],
-        capture_output=True, text=True)
-    reports = list(folder.glob("*_latchup.lyrdb"))
-    assert len(reports) == 1, done.stdout[-2000:] + done.stderr[-2000:]
     markers = []
-    for item in xml.etree.ElementTree.parse(reports[0]).getroot().iter("item"):
-        category = item.findtext("category", "").strip("'")
-        assert category == "LU.b", category
-        for value in item.iter("value"):
-            text = value.text.strip()
-            assert text.startswith("polygon: "), text
-            polygon = klayout.db.DPolygon.from_s(text[len("polygon: "):])
-            markers.append(klayout.db.Region(polygon.to_itype(0.001)))
-    print(f"kit deck: {len(markers)} LU.b markers")
+    for category, shape in kit_drc_markers(path, "latchup", folder):
+        assert category == "LU.b" and shape is not None, category
+        markers.append(klayout.db.Region(shape.to_itype(0.001)))
     return markers
 
 

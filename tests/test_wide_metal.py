@@ -8,10 +8,9 @@ import subprocess
 import sys
 
 import klayout.db
-import klayout.rdb
 import pytest
 
-from kit import ROOT, draw_layouts, kit_tech
+from kit import ROOT, draw_layouts, kit_drc_markers, kit_tech
 
 CHECK = ROOT / "checks" / "wide_metal.py"
 DRAW = ROOT / "tests" / "cases" / "wide_metal_layouts.py"
@@ -218,29 +217,8 @@ def test_rules_match_the_kit():
 
 def kit_markers(layout, folder):
     """Categories and boxes of the kit deck's Metal1 markers."""
-    print(f"kit metal1 deck on {layout.name}")
-    done = subprocess.run(
-        [sys.executable, str(KIT_DRC / "run_drc.py"), f"--path={layout}", "--table=metal1",
-         f"--run_dir={folder}", "--no_density"],
-        cwd=folder, capture_output=True, text=True)
-    reports = list(folder.glob("*_metal1.lyrdb"))
-    assert len(reports) == 1, done.stdout[-2000:] + done.stderr[-2000:]
-    database = klayout.rdb.ReportDatabase("")
-    database.load(str(reports[0]))
-    markers = []
-    for item in database.each_item():
-        category = database.category_by_id(item.category_id()).name()
-        for value in item.each_value():
-            if value.is_edge_pair():
-                markers.append((category, value.edge_pair().bbox()))
-            elif value.is_polygon():
-                markers.append((category, value.polygon().bbox()))
-            elif value.is_box():
-                markers.append((category, value.box()))
-            else:
-                markers.append((category, None))
-    print(f"kit markers: {[(category, str(box)) for category, box in markers]}")
-    return markers
+    return [(category, shape.bbox() if shape else None)
+            for category, shape in kit_drc_markers(layout, "metal1", folder)]
 
 
 def test_kit_deck_flags_the_same_gap(layouts, tmp_path):

@@ -101,3 +101,31 @@ proc output_folder {script arguments} {
     file mkdir $folder
     return $folder
 }
+
+# Write the input of a bench inverter that drives a net through the given levels,
+# one per vector, inverted because the inverter follows it. An entry of delays
+# moves that vector's edge later.
+proc drive_waveform {levels period ramp {delays {}}} {
+    set level [lindex $levels 0]
+    set points [list 0 [expr {$level ? 0 : "{vdd}"}]]
+    for {set index 1} {$index < [llength $levels]} {incr index} {
+        set next [lindex $levels $index]
+        if {$next == $level} {
+            continue
+        }
+        set start [expr {$index * $period + [expr {$index < [llength $delays] ? [lindex $delays $index] : 0}]}]
+        lappend points [picoseconds $start] [lindex $points end]
+        lappend points [picoseconds [expr {$start + $ramp}]] [expr {$next ? 0 : "{vdd}"}]
+        set level $next
+    }
+    return "pwl([join $points])"
+}
+
+# Nest a two-argument function over terms, as .meas needs for max and min
+proc nest {function terms} {
+    set result [lindex $terms 0]
+    foreach term [lrange $terms 1 end] {
+        set result "$function\($result,$term)"
+    }
+    return $result
+}

@@ -191,18 +191,10 @@ proc block_symbol {ports} {
     return $lines
 }
 
-# Read one corner's constants of the characterisation in a safe interpreter
+# Read one corner's constants of the characterisation
 proc read_constants {path corner} {
     global command
-    set reader [interp create -safe]
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[catch {$reader eval $text} message] || [catch {$reader eval {set sg13g2}} constants]} {
-        interp delete $reader
-        error "$command: $path cannot be read: $message"
-    }
-    interp delete $reader
+    set constants [emprow::read_setting $command $path sg13g2 "constants file"]
     if {![dict exists $constants $corner]} {
         error "$command: $path has no $corner constants"
     }
@@ -253,22 +245,16 @@ proc pin_delay {pin vector} {
     return 0
 }
 
-# Write the input of a pin's bench inverter, the inverse of the pin
+# Write the drive waveform of one address pin
 proc pin_waveform {pin} {
     global codes vector_period ramp
-    set level [pin_level $pin [lindex $codes 0]]
-    set points [list 0 [expr {$level ? 0 : "{vdd}"}]]
-    for {set index 1} {$index < [llength $codes]} {incr index} {
-        set next [pin_level $pin [lindex $codes $index]]
-        if {$next == $level} {
-            continue
-        }
-        set start [expr {$index * $vector_period + [pin_delay $pin $index]}]
-        lappend points [picoseconds $start] [lindex $points end]
-        lappend points [picoseconds [expr {$start + $ramp}]] [expr {$next ? 0 : "{vdd}"}]
-        set level $next
+    set levels {}
+    set delays {}
+    for {set index 0} {$index < [llength $codes]} {incr index} {
+        lappend levels [pin_level $pin [lindex $codes $index]]
+        lappend delays [pin_delay $pin $index]
     }
-    return "pwl([join $points])"
+    return [drive_waveform $levels $vector_period $ramp $delays]
 }
 
 # Sense a pin's current with a zero-volt source
@@ -277,14 +263,6 @@ proc sense_source {name x y plus minus} {
         "C {vsource.sym} $x $y 0 0 {name=$name value=0 savecurrent=false}" \
         {*}[label $x [expr {$y - 30}] $plus top] \
         {*}[label $x [expr {$y + 30}] $minus bottom]]
-}
-
-proc nest {function terms} {
-    set result [lindex $terms 0]
-    foreach term [lrange $terms 1 end] {
-        set result "$function\($result,$term)"
-    }
-    return $result
 }
 
 # Place a block with a label on every pin
@@ -438,24 +416,6 @@ proc en_load {sizes figures} {
     return [format %.6g [expr {$femtofarads * 1e-15}]]
 }
 
-# Write the input of the en pin's bench inverter, the inverse of en
-proc en_waveform {} {
-    global en_levels vector_period ramp
-    set level [lindex $en_levels 0]
-    set points [list 0 [expr {$level ? 0 : "{vdd}"}]]
-    for {set index 1} {$index < [llength $en_levels]} {incr index} {
-        set next [lindex $en_levels $index]
-        if {$next == $level} {
-            continue
-        }
-        set start [expr {$index * $vector_period}]
-        lappend points [picoseconds $start] [lindex $points end]
-        lappend points [picoseconds [expr {$start + $ramp}]] [expr {$next ? 0 : "{vdd}"}]
-        set level $next
-    }
-    return "pwl([join $points])"
-}
-
 # Sample en_line at the end of each vector and time its first rise and fall from the pin
 proc en_measures {} {
     global en_levels vector_period sample_window
@@ -491,7 +451,7 @@ proc en_measures {} {
 }
 
 proc testbench {sizes figures} {
-    global groups codes vector_period max_step drive_wn drive_wp driver_pitch group_pitch command
+    global groups codes vector_period ramp en_levels max_step drive_wn drive_wp driver_pitch group_pitch command
     set ::label_count 0
     set lines [header]
     lappend lines "K {}" "V {}" "S {}" "E {}"
@@ -527,7 +487,7 @@ proc testbench {sizes figures} {
     }
 
     # Drive en through a bench inverter into the en buffer, and load its track
-    lappend lines {*}[voltage_source Vin_en 0 $top in_en [en_waveform]]
+    lappend lines {*}[voltage_source Vin_en 0 $top in_en [drive_waveform $en_levels $vector_period $ramp]]
     lappend lines {*}[device MNdrive_en nmos 400 [expr {$top + 140}] en in_en 0 0 $drive_wn $emprow::length 1]
     lappend lines {*}[device MPdrive_en pmos 400 [expr {$top - 100}] en in_en vdd vdd $drive_wp $emprow::length 1]
     lappend lines {*}[block_instance emprow_enbuf xenbuf [emprow::enbuf_ports] 1300 [expr {$top + 400}]]

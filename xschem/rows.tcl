@@ -330,30 +330,14 @@ proc selected_rows {slices high} {
     return $rows
 }
 
-# Write the drive waveform of one line, inverted because the bench inverter follows it
+# Write the drive waveform of one line
 proc line_waveform {line} {
     global vectors vector_period ramp
-    set level [expr {$line in [lindex $vectors 0 1]}]
-    set points [list 0 [expr {$level ? 0 : "{vdd}"}]]
-    for {set index 1} {$index < [llength $vectors]} {incr index} {
-        set next [expr {$line in [lindex $vectors $index 1]}]
-        if {$next == $level} {
-            continue
-        }
-        set start [expr {$index * $vector_period}]
-        lappend points [picoseconds $start] [lindex $points end]
-        lappend points [picoseconds [expr {$start + $ramp}]] [expr {$next ? 0 : "{vdd}"}]
-        set level $next
+    set levels {}
+    foreach vector $vectors {
+        lappend levels [expr {$line in [lindex $vector 1]}]
     }
-    return "pwl([join $points])"
-}
-
-proc nest {function terms} {
-    set result [lindex $terms 0]
-    foreach term [lrange $terms 1 end] {
-        set result "$function\($result,$term)"
-    }
-    return $result
+    return [drive_waveform $levels $vector_period $ramp]
 }
 
 # Sample every wordline near the end of each vector and keep the worst of each figure

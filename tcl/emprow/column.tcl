@@ -54,10 +54,10 @@ proc emprow::row_lines {row} {
     return [dict create a en b h[expr {$row / 8}] c l[expr {$row % 8}]]
 }
 
-# The sizing dictionary of a sizes file, read in a safe interpreter
-proc emprow::read_stages {command path} {
+# The variable that a generated Tcl file sets, read in a safe interpreter
+proc emprow::read_setting {command path variable {what "sizes file"}} {
     if {![file readable $path]} {
-        error "$command: no sizes file $path"
+        error "$command: no $what $path"
     }
     set reader [interp create -safe]
     set channel [open $path]
@@ -67,12 +67,17 @@ proc emprow::read_stages {command path} {
         interp delete $reader
         error "$command: $path cannot be read: $message"
     }
-    if {[catch {$reader eval {set rowdec6_wl32}} sizes]} {
+    if {[catch {$reader eval [list set $variable]} value]} {
         interp delete $reader
-        error "$command: $path sets no rowdec6_wl32"
+        error "$command: $path sets no $variable"
     }
     interp delete $reader
-    return $sizes
+    return $value
+}
+
+# The sizing dictionary of a sizes file
+proc emprow::read_stages {command path} {
+    return [read_setting $command $path rowdec6_wl32]
 }
 
 # Row gate, driver and skew of the wl32 sizing, with its track space

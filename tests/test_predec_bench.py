@@ -1,5 +1,6 @@
 """Predecoder testbench measurements, on the schematic netlists at TT."""
 
+import importlib.util
 import math
 import os
 import re
@@ -13,6 +14,10 @@ import pytest
 from kit import ROOT, run_magic
 from test_cell_bench import run_deck, simulation_netlist
 from test_rows_bench import xschem
+
+spec = importlib.util.spec_from_file_location("report", ROOT / "study" / "report.py")
+report = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(report)
 
 GROUPS = {"low": {"bits": (0, 1, 2), "prefix": "l", "row_input": "c"},
           "high": {"bits": (3, 4, 5), "prefix": "h", "row_input": "b"}}
@@ -54,48 +59,44 @@ SKEW_VECTOR = 10
 PIN_SKEW = 40e-12
 
 
-def read_tcl_dict(path, variable, corner=None):
-    """Numbers and lists set by `dict set` lines of a generated Tcl file."""
-    values = {}
-    pattern = re.compile(rf"^dict set {variable} (.+?)\s+(\{{[^}}]*\}}|\S+)\s*(;#.*)?$")
-    for line in path.read_text().splitlines():
-        match = pattern.match(line.strip())
-        if not match:
-            continue
-        keys = match.group(1).split()
-        if corner is not None:
-            if keys[0] != corner:
-                continue
-            keys = keys[1:]
-        text = match.group(2).strip("{}")
-        numbers = [float(word) for word in text.split()] if re.fullmatch(r"[-+0-9.eE ]+", text) else text
-        values[" ".join(keys)] = numbers[0] if isinstance(numbers, list) and len(numbers) == 1 else numbers
-    return values
+def numbers(text):
+    """A number, or a list of numbers, or the text when it holds anything else."""
+    words = text.split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        return text
+    return values[0] if len(values) == 1 else values
 
 
 def constants():
-    return read_tcl_dict(CONSTANTS, "sg13g2", "tt")
+    """The TT constants of sizing/sg13g2.tcl, by name."""
+    values = report.read_tcl_dict(CONSTANTS, "sg13g2")
+    return {key[3:]: numbers(value) for key, value in values.items() if key.startswith("tt ")}
 
 
 def sizes():
-    return read_tcl_dict(SIZES, "rowdec6_wl32")
+    return {key: numbers(value) for key, value in report.read_tcl_dict(SIZES, "rowdec6_wl32").items()}
+
+
+def wire_um(net):
+    words = sizes()["wire_um"].split()
+    return dict(zip(words[::2], map(float, words[1::2])))[net]
 
 
 def line_load_ff(group):
     """Eight row-gate inputs scaled from the characterised NAND3, and the group's wire."""
     figures, stages = constants(), sizes()
     row_gate = stages[f"{group} size"][3]
-    wire_um = dict(zip(stages["wire_um"].split()[::2], map(float, stages["wire_um"].split()[1::2])))[group]
     gate = figures[f"cnand3_{GROUPS[group]['row_input']}_ff"] * row_gate / ROW_GATE_MEASURED
-    return ROWS_PER_LINE * gate + wire_um * figures["m2_track_bus_ff_per_um"]
+    return ROWS_PER_LINE * gate + wire_um(group) * figures["m2_track_bus_ff_per_um"]
 
 
 def en_load_ff():
     """Every row gate's input next to vss, scaled from the characterised NAND3, and the en track."""
     figures, stages = constants(), sizes()
     row_gate = stages["low size"][3]
-    wire_um = dict(zip(stages["wire_um"].split()[::2], map(float, stages["wire_um"].split()[1::2])))["en"]
-    return 64 * figures["cnand3_a_ff"] * row_gate / ROW_GATE_MEASURED + wire_um * figures["m2_track_bus_ff_per_um"]
+    return 64 * figures["cnand3_a_ff"] * row_gate / ROW_GATE_MEASURED + wire_um("en") * figures["m2_track_bus_ff_per_um"]
 
 
 def delay_estimate_ps(group):

@@ -15,13 +15,6 @@ proc emprow::via3 {x0 y0} {
     rect via3 $x0 $y0 [expr {$x0 + $via}] [expr {$y0 + $via}]
 }
 
-# Where a gate's output leaves it: one cut at the right end of its highest PMOS output row
-proc emprow::out_via {cell left_x} {
-    variable via
-    variable via_cap
-    lassign [output_row $cell p] x0 y0 x1 y1
-    return [snap [expr {$left_x + $x1 - $via_cap - 0.005 - $via}]]
-}
 
 # Literal drivers, predecode gates and line drivers of one address group
 proc emprow::predec {args} {
@@ -256,27 +249,14 @@ proc emprow::block_row {command name frame plan row pair} {
     }
 
     # Left gate output: to the right gate's input, or up to Metal4 and back to its local track
-    lassign [output_row $left_cell p] x0 y0 x1 y1
-    set out_via [out_via $left_cell $left_x]
-    set out_bottom [expr {$y0 + 0.005}]
-    set out_top [expr {$out_bottom + $via}]
-    rect metal1 [expr {$out_via - $via_cap - 0.005}] $y0 [expr {$left_x + $x1}] [expr {$out_top + 0.005}]
-    via1 $out_via $out_bottom
+    lassign [gate_output $left_cell $left_x] out_via out_bottom out_top
     if {$right_cell eq ""} {
         up_to_metal4 $out_via $out_bottom
         set x [dict get $local [lindex $left_gate 4]]
         via3 $x $out_bottom
         rect metal4 [expr {$x - $via_cap}] $out_bottom [expr {$out_via + $via + $via_cap}] $out_top
     } else {
-        set right_width [dict get $shapes($right_cell) width]
-        lassign [dict get $shapes($right_cell) pad a] x0 y0 x1 y1
-        set in_via [snap [expr {$right - ($x0 + $x1 + $via) / 2}]]
-        set in_top [expr {$y1 - 0.005}]
-        set in_bottom [expr {$in_top - $via}]
-        rect metal1 [expr {$in_via - $via_cap - 0.005}] [expr {$in_bottom - 0.005}] [expr {$in_via + $via + $via_cap + 0.005}] $y1
-        via1 $in_via $in_bottom
-        rect metal2 [expr {$out_via - $via_cap}] $out_bottom [expr {$in_via + $via}] $out_top
-        rect metal2 $in_via [expr {$in_bottom - $via_cap}] [expr {$in_via + $via}] $out_top
+        set in_via [driver_input $right_cell $right $out_via $out_bottom $out_top]
 
         # Right gate output: one cut on its NMOS output row, up to Metal4 and back to the line track
         lassign [output_row $right_cell n] x0 y0 x1 y1

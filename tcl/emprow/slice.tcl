@@ -47,6 +47,44 @@ proc emprow::fresh_cell {name script} {
     return $name
 }
 
+# Where a gate placed at x takes its output: one cut at the right end of its highest PMOS output row
+proc emprow::out_via {cell x} {
+    variable via
+    variable via_cap
+    lassign [output_row $cell p] x0 y0 x1 y1
+    return [snap [expr {$x + $x1 - $via_cap - 0.005 - $via}]]
+}
+
+# Take a gate's output through that cut, and return the cut's x, bottom and top
+proc emprow::gate_output {cell x} {
+    variable via
+    variable via_cap
+    lassign [output_row $cell p] x0 y0 x1 y1
+    set out_via [out_via $cell $x]
+    set out_bottom [expr {$y0 + 0.005}]
+    set out_top [expr {$out_bottom + $via}]
+    rect metal1 [expr {$out_via - $via_cap - 0.005}] $y0 [expr {$x + $x1}] [expr {$out_top + 0.005}]
+    via1 $out_via $out_bottom
+    return [list $out_via $out_bottom $out_top]
+}
+
+# Run Metal2 from a gate's output cut to the input pad of a mirrored driver whose
+# right edge is at right, and return the x of the driver's input cut
+proc emprow::driver_input {cell right out_via out_bottom out_top} {
+    variable shapes
+    variable via
+    variable via_cap
+    lassign [dict get $shapes($cell) pad a] x0 y0 x1 y1
+    set in_via [snap [expr {$right - ($x0 + $x1 + $via) / 2}]]
+    set in_top [expr {$y1 - 0.005}]
+    set in_bottom [expr {$in_top - $via}]
+    rect metal1 [expr {$in_via - $via_cap - 0.005}] [expr {$in_bottom - 0.005}] [expr {$in_via + $via + $via_cap + 0.005}] $y1
+    via1 $in_via $in_bottom
+    rect metal2 [expr {$out_via - $via_cap}] $out_bottom [expr {$in_via + $via}] $out_top
+    rect metal2 $in_via [expr {$in_bottom - $via_cap}] [expr {$in_via + $via}] $out_top
+    return $in_via
+}
+
 # Slice arguments of a sizes file, as emprow::slice and emprow::tap take them
 proc emprow::slice_arguments {sizes} {
     return [list -gate [dict get $sizes gate] -driver [dict get $sizes driver] \
@@ -211,21 +249,7 @@ proc emprow::draw_slice {frame row} {
     }
 
     # Join the gate output to the driver input over both PMOS and the shared rail
-    lassign [output_row $gate p] x0 y0 x1 y1
-    set out_via [snap [expr {$gate_x + $x1 - $via_cap - 0.005 - $via}]]
-    set out_bottom [expr {$y0 + 0.005}]
-    set out_top [expr {$out_bottom + $via}]
-    rect metal1 [expr {$out_via - $via_cap - 0.005}] $y0 [expr {$gate_x + $x1}] [expr {$out_top + 0.005}]
-    via1 $out_via $out_bottom
-
-    lassign [dict get $driver_shapes pad a] x0 y0 x1 y1
-    set in_via [snap [expr {$driver_x + $driver_width - ($x0 + $x1 + $via) / 2}]]
-    set in_top [expr {$y1 - 0.005}]
-    set in_bottom [expr {$in_top - $via}]
-    rect metal1 [expr {$in_via - $via_cap - 0.005}] [expr {$in_bottom - 0.005}] [expr {$in_via + $via + $via_cap + 0.005}] $y1
-    via1 $in_via $in_bottom
-    rect metal2 [expr {$out_via - $via_cap}] $out_bottom [expr {$in_via + $via}] $out_top
-    rect metal2 $in_via [expr {$in_bottom - $via_cap}] [expr {$in_via + $via}] $out_top
+    driver_input $driver [expr {$driver_x + $driver_width}] {*}[gate_output $gate $gate_x]
 
     # Take the wordline from the driver's NMOS output row through two cuts to the right edge
     lassign [output_row $driver n] x0 y0 x1 y1

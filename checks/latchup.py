@@ -56,7 +56,13 @@ def arguments(argv):
                         help=f"the design's tap rule in um (default {TAP_RULE:g})")
     parser.add_argument("--frames", action="append", default=[], metavar="PATTERN",
                         help="cells whose placed instances are the frames of the tap rule")
+    parser.add_argument("--well-supply", default=WELL_SUPPLY, metavar="NET",
+                        help=f"the net of the well ties (default {WELL_SUPPLY})")
+    parser.add_argument("--no-nmos", action="store_true",
+                        help="the block holds no NMOS, so any N+ outside an n-well fails")
     args = parser.parse_args(argv)
+    if not args.well_supply.strip():
+        raise CheckError("the well supply needs a net name")
     if not math.isfinite(args.tap_rule) or args.tap_rule <= 0:
         raise CheckError(f"the tap rule must be a positive number of um, not {args.tap_rule:g}")
     return args
@@ -66,13 +72,14 @@ def arguments(argv):
 # so N+ is Activ under neither pSD nor nSD block, and never read from nSD.
 class Sets:
 
-    def __init__(self, flat):
+    def __init__(self, flat, well_supply=WELL_SUPPLY):
         activ = flat.region(ACTIV)
         psd = flat.region(PSD)
         nwell = flat.region(NWELL)
         cont = flat.region(CONT)
         nactiv = activ - (psd + flat.region(NSD_BLOCK))
         pactiv = activ & psd
+        self.dbu = flat.dbu
         self.activ = activ
         self.nwell = nwell
         self.cont = cont
@@ -83,7 +90,8 @@ class Sets:
 
         # Count a tie only where a contact sits under Metal1 on its supply
         self.vss_metal1 = supply_metal1(flat, SUBSTRATE_SUPPLY)
-        self.vdd_metal1 = supply_metal1(flat, WELL_SUPPLY)
+        self.well_supply = well_supply.strip().lower()
+        self.vdd_metal1 = supply_metal1(flat, self.well_supply)
         substrate = (self.pplus_outside - flat.region(PWELL_BLOCK)).merged().overlapping(cont)
         well = (nactiv & nwell).merged().overlapping(cont)
         self.substrate_contacts = cont.inside(self.vss_metal1).overlapping(substrate)
@@ -464,7 +472,7 @@ def well_lines(sets, dbu):
     for polygon in sets.nwell.each():
         if sets.well_ties.interacting(klayout.db.Region(polygon)).is_empty():
             lines.append(f"WELL at {spot_text(polygon, dbu)}: the n-well holds no well tie "
-                         f"on {WELL_SUPPLY}")
+                         f"on {sets.well_supply}")
     return lines
 
 
@@ -474,7 +482,7 @@ def tie_lines(sets, dbu, ring):
     far = []
     kinds = [("substrate", SUBSTRATE_SUPPLY, sets.substrate_ties, sets.floating_substrate,
               sets.substrate_contacts),
-             ("well", WELL_SUPPLY, sets.well_ties, sets.floating_well, sets.well_contacts)]
+             ("well", sets.well_supply, sets.well_ties, sets.floating_well, sets.well_contacts)]
     for kind, supply, ties, loose, contacts in kinds:
         if ring is not None and kind == "substrate":
             ties = ties.not_overlapping(ring)
@@ -490,9 +498,13 @@ def tie_lines(sets, dbu, ring):
     return floating + [line for _, line in sorted(far, key=lambda item: -item[0])]
 
 
-def empty_lines(sets):
+def empty_lines(sets, no_nmos=False):
     lines = []
-    if sets.nplus.is_empty():
+    if no_nmos:
+        for polygon in sets.nplus.each():
+            lines.append(f"NMOS at {spot_text(polygon, sets.dbu)}: N+ outside an n-well in a block "
+                         f"checked as holding no NMOS")
+    elif sets.nplus.is_empty():
         lines.append("EMPTY: no N+ outside an n-well")
     if sets.substrate_ties.is_empty():
         lines.append("EMPTY: no substrate tie")
@@ -563,9 +575,10 @@ def check(argv):
     layout, cell = open_cell(args.layout, args.cell)
     framing = f", frames {' '.join(args.frames)}" if args.frames else ""
     print(f"latchup: {args.layout}, cell {cell.name}, tap rule {number(args.tap_rule)} um"
-          f"{framing}{', ring required' if args.ring else ''}", file=sys.stderr)
+          f"{framing}{', ring required' if args.ring else ''}, well ties on {args.well_supply}"
+          f"{', no NMOS' if args.no_nmos else ''}", file=sys.stderr)
     flat = Flat(layout, cell)
-    sets = Sets(flat)
+    sets = Sets(flat, args.well_supply)
     print(f"latchup: {sets.nplus.count()} N+ shapes, {sets.pplus.count()} P+ shapes in n-wells, "
           f"{sets.substrate_ties.count()} substrate ties, {sets.well_ties.count()} well ties, "
           f"{sets.floating_substrate.count() + sets.floating_well.count()} floating ties",
@@ -581,7 +594,7 @@ def check(argv):
     lines += tap_lines(found, args.tap_rule)
     lines += well_lines(sets, flat.dbu)
     lines += tie_lines(sets, flat.dbu, ring)
-    lines += empty_lines(sets)
+    lines += empty_lines(sets, args.no_nmos)
     if args.ring:
         lines += ring_lines(flat, sets, rings_found)
     for line in summary + lines:

@@ -15,7 +15,7 @@ DRAW = ROOT / "tests" / "cases" / "latchup_layouts.py"
 KIT_DRC = kit_tech("klayout") / "tech" / "drc"
 
 COUNT = re.compile(r"^latchup: (\d+) violations in (\S+)$")
-LOCATED = re.compile(r"^(LU\.b|LU\.a|TAP|WELL|FLOAT|TIE|RING) at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\): (.*)$")
+LOCATED = re.compile(r"^(LU\.b|LU\.a|TAP|WELL|FLOAT|TIE|RING|NMOS) at \((-?\d+\.\d{3}), (-?\d+\.\d{3})\): (.*)$")
 
 # Keep the tap rule out of the way where another rule is under test
 AWAY = ("--tap-rule", "30")
@@ -149,6 +149,31 @@ def test_tie_off_its_supply_does_not_count(layouts, case):
                      "EMPTY: no substrate tie"]
 
 
+PMOS_ONLY = ("--no-nmos", "--well-supply", "vdd_int")
+
+
+def test_block_without_nmos_passes_with_its_well_supply(layouts):
+    assert violations(run_check(layouts / "pmos_only.gds", *PMOS_ONLY), "pmos_only") == []
+
+
+def test_block_without_nmos_fails_without_the_option(layouts):
+    found = violations(run_check(layouts / "pmos_only.gds", "--well-supply", "vdd_int"), "pmos_only")
+    assert found == ["EMPTY: no N+ outside an n-well"]
+
+
+def test_well_tie_on_another_net_floats(layouts):
+    found = violations(run_check(layouts / "pmos_only.gds", "--no-nmos"), "pmos_only")
+    assert found == ["WELL at (2.250, 0.500): the n-well holds no well tie on vdd",
+                     "FLOAT at (0.350, 0.500): a well tie whose contacts reach no Metal1 on vdd",
+                     "EMPTY: no well tie"]
+
+
+def test_nmos_in_a_block_checked_without_nmos_fails(layouts):
+    case = "pmos_only_with_nmos"
+    found = violations(run_check(layouts / f"{case}.gds", *PMOS_ONLY), case)
+    assert found == ["NMOS at (2.500, -4.500): N+ outside an n-well in a block checked as holding no NMOS"]
+
+
 def test_pair_without_ties_fails_in_both_rows(layouts):
     case = "column_pair_taps_deleted"
     found = violations(run_check(layouts / f"{case}.gds", *FRAMES), case)
@@ -254,6 +279,7 @@ def test_truncated_file_can_not_run(layouts, tmp_path):
     (("--tap-rule", "-4"), "tap rule must be a positive"),
     (("--tap-rule", "four"), "--tap-rule"),
     (("--bogus",), "unrecognized arguments"),
+    (("--well-supply", " "), "the well supply needs a net name"),
 ])
 def test_bad_arguments_can_not_run(layouts, options, message):
     can_not_run(run_check(layouts / "ring_good.gds", *options), message)

@@ -78,10 +78,10 @@ class Drawing:
         self.substrate_tie(x, y, x + 0.7, y + 1.0)
         self.nplus(x + 1.0, y, x + 4.0, y + 1.0)
 
-    def well(self, x=0.0, y=0.0):
+    def well(self, x=0.0, y=0.0, supply="vdd"):
         """An n-well with a PMOS diffusion 3.3 um from its well tie."""
         self.nwell(x - 0.5, y - 1.0, x + 5.0, y + 2.0)
-        self.well_tie(x, y, x + 0.7, y + 1.0)
+        self.well_tie(x, y, x + 0.7, y + 1.0, supply=supply)
         self.pplus(x + 1.0, y, x + 4.0, y + 1.0)
 
 
@@ -458,6 +458,16 @@ def tie_reach(reach):
     return drawing
 
 
+def pmos_only(name, nmos):
+    """A well tied to vdd_int beside a substrate tie, as in the supply filter, with or without an NMOS."""
+    drawing = Drawing(name)
+    drawing.substrate_tie(0.0, -5.0, 0.7, -4.0)
+    drawing.well(0.0, 0.0, supply="vdd_int")
+    if nmos:
+        drawing.nplus(1.0, -5.0, 4.0, -4.0)
+    return drawing
+
+
 def tag(number):
     return f"{number:g}".replace(".", "p")
 
@@ -483,6 +493,7 @@ def cases():
         wells_two(True), wells_two(False),
         floating("tie_no_metal", None), floating("tie_on_vdd", "vdd"),
         *(tie_reach(reach) for reach in (5.99, 6.01)),
+        pmos_only("pmos_only", False), pmos_only("pmos_only_with_nmos", True),
     ]
     found = {drawing.top.name: drawing for drawing in drawings}
     found["two_tops"] = two_tops()

@@ -21,7 +21,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 ROWS = build/xschem/emprow_rows8.sch build/xschem/emprow_rows8_ring.sch build/xschem/emprow_rows8.sym build/xschem/rows_tb.sch
 FRONT = $(foreach block,emprow_predec3_low emprow_predec3_high emprow_enbuf,build/xschem/$(block).sch build/xschem/$(block)_ring.sch build/xschem/$(block).sym) build/xschem/predec_tb.sch
 
-.PHONY: setup gds netlist bench views char char-runs study study-decks drc lvs pex layout-checks signoff check test clean
+.PHONY: setup gds netlist bench views char char-runs study study-decks study-filter drc lvs pex layout-checks signoff check test clean
 
 setup: build/.setup
 build/.setup: .ci/setup
@@ -114,6 +114,19 @@ study: study-decks
 	python3 study/report.py $(STUDY)/runs >$(STUDY)/results.md
 	cp $(STUDY)/results.md $(STUDY)/devices/filter_devices.tcl study/
 	cp $(STUDY)/decks/*.sp benches/study/
+
+# Supply filter candidates on the chosen topology, outside CI: the PMOS
+# candidates and the search of MIM alone first, then the smallest MIM filter
+# that the search passes, then their table over the committed one
+study-filter: study-decks
+	rm -rf $(STUDY)/filter
+	tclsh study/filters.tcl $(STUDY)/filter
+	xargs -P $(JOBS) -n 1 study/run.sh <$(STUDY)/filter/folders.txt
+	python3 study/report.py --mim-search $(STUDY)/filter >$(STUDY)/filter/mim_pf.txt
+	tclsh study/filters.tcl $(STUDY)/filter mim $$(cat $(STUDY)/filter/mim_pf.txt)
+	xargs -P $(JOBS) -n 1 study/run.sh <$(STUDY)/filter/mim_folders.txt
+	python3 study/report.py --candidates $(STUDY)/filter >$(STUDY)/filter/candidates.md
+	cp $(STUDY)/filter/candidates.md study/candidates.md
 
 # Whole sign-off on what was just built
 signoff: setup gds netlist bench char-runs study-decks

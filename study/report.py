@@ -88,20 +88,38 @@ SAG_BOUNDS = (0.70, 1.00)
 REST_BOUNDS = (0.65, 1.00)
 
 
-def kit_filter_values(netlist, devices, corner):
-    """Capacitance and resistance of the kit filter in a study netlist, at one corner."""
+def kit_filter_devices(netlist):
+    """PMOS units, MIM plates over them and alone, and the rppd's width and length, of a kit filter."""
     text = Path(netlist).read_text()
     units = re.search(r"sg13_lv_pmos w=10u l=5u ng=1 m=(\d+)", text)
     resistor = re.search(r"rppd w=([\d.]+)u l=([\d.]+)u", text)
-    sides = [float(side) for side in re.findall(r"cap_cmim w=([\d.]+)u", text)]
-    if not units or not resistor or not sides:
+    plates = {"over": [], "alone": []}
+    for name, width, length in re.findall(r"^Xmim(_alone)?\d+ \S+ \S+ cap_cmim w=([\d.]+)u l=([\d.]+)u",
+                                          text, re.MULTILINE):
+        plates["alone" if name else "over"].append(float(width) * float(length))
+    if not resistor or not (units or plates["over"] or plates["alone"]):
         raise StudyError(f"{netlist}: no kit filter of PMOS, MIM and rppd devices")
+    if bool(units) != bool(plates["over"]):
+        raise StudyError(f"{netlist}: PMOS capacitors and MIM plates over them must come together")
+    return {"units": int(units.group(1)) if units else 0, "over": plates["over"], "alone": plates["alone"],
+            "resistor": tuple(float(value) for value in resistor.groups())}
+
+
+def kit_filter_areas(netlist):
+    """PMOS area, with MIM above it, and the area of MIM alone, in um2."""
+    found = kit_filter_devices(netlist)
+    return found["units"] * 50.0, sum(found["alone"])
+
+
+def kit_filter_values(netlist, devices, corner):
+    """Capacitance and resistance of the kit filter in a study netlist, at one corner."""
+    found = kit_filter_devices(netlist)
     figures = devices[corner]
-    capacitance = (int(units.group(1)) * 50 * figures["pmos_cap_vdd_ff_per_um2"]
-                   + sum(side * side for side in sides) * figures["mim_cap_ff_per_um2"]) * 1e-15
+    capacitance = (found["units"] * 50 * figures["pmos_cap_vdd_ff_per_um2"]
+                   + sum(found["over"] + found["alone"]) * figures["mim_cap_ff_per_um2"]) * 1e-15
 
     # rppd of 1 x 10 um: 35 ohm um at each end, the rest by its ten squares
-    width, length = (float(value) for value in resistor.groups())
+    width, length = found["resistor"]
     sheet = (figures["rppd_ohm"] - 2 * 35.0) / 10
     return capacitance, 2 * 35.0 / width + sheet * length / width
 
@@ -525,14 +543,226 @@ def report(root, constants_path, devices_path):
     return "\n".join(lines) + "\n"
 
 
+# Rows of the filter candidates. The delay row lies 15 ps above the 518 ps of
+# the filter chosen before, because no filter reaches the 510 ps target on
+# the schematic. The leakage row is the stretch row and binds nothing.
+DELAY_LIMIT_PS = 533.0
+DROOP_LIMIT_PCT = 12.0
+SAG_LIMIT_MV = 20.0
+LEAKAGE_LIMIT_NA = 200.0
+BINDING = ("delay", "droop", "sag")
+LEAKAGE = ("whole_leak_na", "filter_leak_na", "logic_leak_na")
+CANDIDATE_RUNS = tuple(f"{bench}-{corner}" for bench in ("delay", "droop") for corner in CORNERS) + ("leakage-tt",)
+
+
+def run_list(root, name):
+    """Run folders that a list of study/filters.tcl names, each of which must have finished."""
+    path = root / name
+    if not path.is_file():
+        raise StudyError(f"{path} is missing, study/filters.tcl did not write its runs")
+    folders = [Path(line.strip()) for line in path.read_text().splitlines() if line.strip()]
+    if not folders:
+        raise StudyError(f"{path} lists no run")
+    for folder in folders:
+        if not (folder / "figures.txt").is_file():
+            raise StudyError(f"{folder / 'figures.txt'} is missing, the run did not finish")
+    return folders
+
+
+def candidate_row(folder, devices):
+    """Figures, devices and area of one candidate, every run present."""
+    expected = {"delay": DELAY, "droop": DROOP, "leakage": LEAKAGE}
+    runs = {run: read_figures(folder / run, expected[run.split("-")[0]]) for run in CANDIDATE_RUNS}
+    netlist = folder / "rowdec6.spice"
+    if not netlist.is_file():
+        raise StudyError(f"{netlist} is missing")
+    capacitance, resistance = kit_filter_values(netlist, devices, "tt")
+    pmos, alone = kit_filter_areas(netlist)
+    return {
+        "name": folder.name, "capacitance_pf": capacitance * 1e12, "resistance": resistance,
+        "pmos_um2": pmos, "mim_um2": alone, "area_um2": pmos + alone,
+        "delay_ss_ps": runs["delay-ss"]["delay_ps"],
+        "droop_pct": {corner: runs[f"droop-{corner}"]["delay_increase_pct"] for corner in CORNERS},
+        "sag_mv": {corner: runs[f"delay-{corner}"]["sag_mv"] for corner in CORNERS},
+        "rest_ss_mv": runs["delay-ss"]["rest_drop_mv"],
+        "filter_leak_na": runs["leakage-tt"]["filter_leak_na"],
+        "whole_leak_na": runs["leakage-tt"]["whole_leak_na"],
+    }
+
+
+def rows_met(row):
+    """Each row of the candidates against its limit."""
+    return {
+        "delay": row["delay_ss_ps"] <= DELAY_LIMIT_PS,
+        "droop": all(row["droop_pct"][corner] <= DROOP_LIMIT_PCT for corner in CORNERS),
+        "sag": all(row["sag_mv"][corner] <= SAG_LIMIT_MV for corner in CORNERS),
+        "leakage": row["whole_leak_na"] <= LEAKAGE_LIMIT_NA,
+    }
+
+
+def choose(rows):
+    """Among the candidates that meet every binding row, those that meet the leakage row
+    first, then the smallest total area. Equal areas go to the lower leakage, then the name.
+    None when no candidate meets the binding rows."""
+    binding = [row for row in rows if all(rows_met(row)[name] for name in BINDING)]
+    if not binding:
+        return None
+    return min(binding, key=lambda row: (not rows_met(row)["leakage"], row["area_um2"],
+                                         row["whole_leak_na"], row["name"]))
+
+
+def mim_search(root, devices):
+    """Runs of the search for the smallest filter of MIM alone, smallest capacitance first,
+    and the smallest whose sag at FF stays within the budget."""
+    folder = root / "search"
+    steps = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not steps:
+        raise StudyError(f"{folder} holds no run of the MIM search")
+    rows = []
+    for step in steps:
+        figures = read_figures(step / "delay-ff", DELAY)
+        netlist = step / "rowdec6.spice"
+        if not netlist.is_file():
+            raise StudyError(f"{netlist} is missing")
+        capacitance, resistance = kit_filter_values(netlist, devices, "tt")
+        pmos, alone = kit_filter_areas(netlist)
+        if pmos:
+            raise StudyError(f"{netlist}: the MIM search holds {pmos:.0f} um2 of PMOS")
+        rows.append({"name": step.name, "capacitance_pf": capacitance * 1e12, "resistance": resistance,
+                     "mim_um2": alone, "sag_ff_mv": figures["sag_mv"], "delay_ff_ps": figures["delay_ps"]})
+    rows.sort(key=lambda row: row["capacitance_pf"])
+    passing = [row for row in rows if row["sag_ff_mv"] <= SAG_LIMIT_MV]
+    if not passing:
+        largest = rows[-1]
+        raise StudyError(f"no step of the MIM search keeps the sag at FF within {SAG_LIMIT_MV:g} mV, the largest, "
+                         f"{largest['name']}, gives {largest['sag_ff_mv']:.1f} mV")
+    return rows, passing[0]
+
+
+def filter_text(netlist):
+    """The filter subcircuit of a study netlist."""
+    text = netlist.read_text() if netlist.is_file() else ""
+    match = re.search(r"^\.subckt filter .*?^\.ends$", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise StudyError(f"{netlist} holds no filter subcircuit")
+    return match.group(0)
+
+
+def candidate_times(folders):
+    """Longest run of each deck and corner, on one core."""
+    times = {}
+    for folder in folders:
+        bench, corner = folder.name.rsplit("-", 1)
+        times.setdefault(bench, {}).setdefault(corner, []).append(read_seconds(folder))
+    lines = ["| deck | TT s | SS s | FF s | runs |", "|---|---|---|---|---|"]
+    for bench in sorted(times):
+        cells = " | ".join(f"{max(times[bench][corner]):.0f}" if corner in times[bench] else "not run"
+                           for corner in CORNERS)
+        lines.append(f"| {bench} | {cells} | {sum(len(values) for values in times[bench].values())} |")
+    return lines
+
+
+def unsigned_zero(value):
+    """One decimal, with a few fA of either sign shown as 0.0 rather than -0.0."""
+    return f"{round(value, 1) + 0.0:.1f}"
+
+
+def spread(values):
+    return " / ".join(f"{values[corner]:.1f}" for corner in CORNERS)
+
+
+def choice_text(rows, chosen):
+    if chosen is None:
+        return ["No candidate meets every binding row (delay, droop and sag), so none is chosen."]
+    met = rows_met(chosen)
+    text = (f"The chosen filter is `{chosen['name']}`, {chosen['capacitance_pf']:.1f} pF and "
+            f"{chosen['resistance']:.0f} ohm in {chosen['area_um2']:,.0f} um2. ")
+    if met["leakage"]:
+        text += ("Of the candidates that meet every binding row and the leakage row, it takes the smallest "
+                 f"area, and the whole block leaks {chosen['whole_leak_na']:.1f} nA at TT.")
+        return [text]
+    binding = [row for row in rows if all(rows_met(row)[name] for name in BINDING)]
+    lowest = min(binding, key=lambda row: row["whole_leak_na"])
+    text += ("No candidate meets the leakage row together with the binding rows, so it takes the smallest "
+             f"area of those that meet the binding rows. The lowest leakage among them is "
+             f"{lowest['whole_leak_na']:.1f} nA (`{lowest['name']}`), against {LEAKAGE_LIMIT_NA:g} nA.")
+    return [text]
+
+
+def candidates_report(root, devices):
+    folders = run_list(root, "folders.txt") + run_list(root, "mim_folders.txt")
+    names = []
+    for folder in folders:
+        if folder.parent.parent.name != "search" and folder.parent.name not in names:
+            names.append(folder.parent.name)
+    if "mim" not in names:
+        raise StudyError(f"{root / 'mim_folders.txt'} lists no run of the mim candidate")
+    rows = [candidate_row(root / name, devices) for name in names]
+    search, smallest = mim_search(root, devices)
+    if filter_text(root / "mim" / "rowdec6.spice") != filter_text(root / "search" / smallest["name"] / "rowdec6.spice"):
+        raise StudyError(f"the mim candidate is not {smallest['name']}, the smallest step of the search "
+                         f"that keeps the sag at FF within {SAG_LIMIT_MV:g} mV")
+    chosen = choose(rows)
+
+    lines = ["# Supply filter candidates", "",
+             "Generated by study/report.py from the runs of study/filters.tcl, do not edit.", "",
+             "Each candidate is a filter of kit devices on the chosen topology, with R set for 8 ns at TT from "
+             "the TT capacitance of its devices. MIM over PMOS adds no area. The delay is the worst of the "
+             "`delay` deck's transitions, and the leakage is an operating point with address 0 selected and "
+             "`en` high (runs `NAME/leakage-tt`). The rows are the delay at SS "
+             f"(at most {DELAY_LIMIT_PS:g} ps), the droop increase (at most {DROOP_LIMIT_PCT:g}%) and the sag "
+             f"(at most {SAG_LIMIT_MV:g} mV) at every corner, which bind, and the leakage of the whole block at "
+             f"TT (at most {LEAKAGE_LIMIT_NA:g} nA), the stretch row. Among the candidates that meet the binding "
+             "rows, those that meet the leakage row come first, then the smallest total area.", "",
+             "| candidate | C pF (TT) | R ohm | PMOS um2 | MIM-only um2 | total um2 | delay SS ps "
+             "| droop % TT / SS / FF | sag mV TT / SS / FF | rest drop SS mV | filter leakage TT nA "
+             "| whole leakage TT nA | misses |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        misses = [name for name, met in rows_met(row).items() if not met]
+        lines.append(
+            f"| {row['name']} | {row['capacitance_pf']:.1f} | {row['resistance']:.1f} | {row['pmos_um2']:.0f} "
+            f"| {row['mim_um2']:.0f} | {row['area_um2']:.0f} | {row['delay_ss_ps']:.1f} "
+            f"| {spread(row['droop_pct'])} | {spread(row['sag_mv'])} "
+            f"| {row['rest_ss_mv']:.1f} | {unsigned_zero(row['filter_leak_na'])} | {row['whole_leak_na']:.1f} "
+            f"| {', '.join(misses) if misses else 'none'} |")
+    lines += ["", *choice_text(rows, chosen), "",
+              "## Search of MIM alone", "",
+              "The `delay` deck at FF, where the sag is largest, at each capacitance of MIM alone (runs "
+              f"`search/cNN`). The `mim` candidate takes the smallest whose sag stays within {SAG_LIMIT_MV:g} mV.", "",
+              "| step | C pF (TT) | R ohm | MIM-only um2 | sag FF mV | delay FF ps | sag within budget |",
+              "|---|---|---|---|---|---|---|"]
+    for row in search:
+        passes = "yes" if row["sag_ff_mv"] <= SAG_LIMIT_MV else "no"
+        if row is smallest:
+            passes += ", taken"
+        lines.append(f"| {row['name']} | {row['capacitance_pf']:.1f} | {row['resistance']:.1f} | {row['mim_um2']:.0f} "
+                     f"| {row['sag_ff_mv']:.1f} | {row['delay_ff_ps']:.1f} | {passes} |")
+    lines += ["", "## Run time on one core", "", *candidate_times(folders), "",
+              "Each cell is the longest run of that deck and corner."]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("root", type=Path, help="run root of study/study.tcl")
+    parser.add_argument("root", type=Path, nargs="?", help="run root of study/study.tcl")
+    parser.add_argument("--candidates", type=Path, metavar="FOLDER",
+                        help="table of the filter candidates in a run root of study/filters.tcl")
+    parser.add_argument("--mim-search", type=Path, metavar="FOLDER",
+                        help="print the capacitance in pF that the search of MIM alone picks")
     parser.add_argument("--constants", type=Path, default=ROOT / "sizing" / "sg13g2.tcl")
     parser.add_argument("--devices", type=Path, default=ROOT / "study" / "filter_devices.tcl")
     options = parser.parse_args()
+    if sum(value is not None for value in (options.root, options.candidates, options.mim_search)) != 1:
+        parser.error("give exactly one of ROOT, --candidates and --mim-search")
     try:
-        text = report(options.root, options.constants, options.devices)
+        if options.candidates:
+            text = candidates_report(options.candidates, read_devices(options.devices))
+        elif options.mim_search:
+            _, smallest = mim_search(options.mim_search, read_devices(options.devices))
+            text = smallest["name"].removeprefix("c") + "\n"
+        else:
+            text = report(options.root, options.constants, options.devices)
     except (StudyError, OSError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -20,6 +20,7 @@ SCHEMATICS = $(CELLS:%=build/xschem/%.sch)
 NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 ROWS = build/xschem/emprow_rows8.sch build/xschem/emprow_rows8_ring.sch build/xschem/emprow_rows8.sym build/xschem/rows_tb.sch
 FRONT = $(foreach block,emprow_predec3_low emprow_predec3_high emprow_enbuf,build/xschem/$(block).sch build/xschem/$(block)_ring.sch build/xschem/$(block).sym) build/xschem/predec_tb.sch
+FILTER = $(foreach block,$(filter emprow_filter_%,$(BLOCKS)),build/xschem/$(block).sch build/xschem/$(block).sym) build/xschem/filter_tb.sch
 
 .PHONY: setup gds netlist bench views char char-runs study study-decks study-filter drc lvs pex layout-checks signoff check test clean
 
@@ -28,10 +29,11 @@ build/.setup: .ci/setup
 	bash .ci/setup
 	@mkdir -p build && touch $@
 
-# Layouts
+# Layouts, with the EXTBlock that Magic leaves out over each rppd
 gds:
 	rm -rf build/gds
 	$(MAGIC) tcl/gds.tcl </dev/null
+	python3 layout/extblock.py build/gds/*.gds
 
 # Schematics, symbols and testbenches, typed out from the cell list and the slice list
 $(SCHEMATICS) build/xschem/cells_tb.sch &: xschem/cells.tcl xschem/parts.tcl $(SIZING)
@@ -42,6 +44,9 @@ $(ROWS) &: xschem/rows.tcl xschem/parts.tcl tcl/emprow/column.tcl sizing/rowdec6
 
 $(FRONT) &: xschem/predec.tcl xschem/parts.tcl tcl/emprow/column.tcl sizing/rowdec6_wl32.tcl sizing/sg13g2.tcl $(SIZING)
 	tclsh xschem/predec.tcl build/xschem
+
+$(FILTER) &: xschem/filter.tcl xschem/parts.tcl tcl/emprow/filter.tcl tcl/emprow/column.tcl study/filter_devices.tcl $(SIZING)
+	tclsh xschem/filter.tcl build/xschem
 
 # LVS netlists
 build/netlist/%.spice: build/xschem/%.sch | build/netlist
@@ -55,7 +60,7 @@ netlist: $(NETLISTS)
 	@test -n "$(strip $(BLOCKS))" || { echo "netlist: tcl/list_cells.tcl printed no blocks" >&2; exit 1; }
 
 # Testbench decks
-bench: build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp
+bench: build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp build/bench/filter.sp
 build/bench/cells.sp: build/xschem/cells_tb.sch $(SCHEMATICS) xschem/deck.tcl | build/bench
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
 	tclsh xschem/deck.tcl build/bench/cells_tb.spice $@ "emprow row cell testbench" xschem/cells.tcl
@@ -68,12 +73,17 @@ build/bench/predec.sp: build/xschem/predec_tb.sch $(filter %.sym,$(FRONT)) xsche
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
 	tclsh xschem/deck.tcl build/bench/predec_tb.spice $@ "emprow predecoder testbench" xschem/predec.tcl
 
+build/bench/filter.sp: build/xschem/filter_tb.sch $(filter %.sym,$(FILTER)) xschem/deck.tcl | build/bench
+	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
+	tclsh xschem/deck.tcl build/bench/filter_tb.spice $@ "emprow supply filter testbench" xschem/filter.tcl
+
 # Copy the typed-out views over the committed ones
-views: $(SCHEMATICS) $(ROWS) $(FRONT) build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp
+views: $(SCHEMATICS) $(ROWS) $(FRONT) $(FILTER) build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp build/bench/filter.sp
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/bench/cells.sp benches/cells.sp
 	cp build/bench/rows.sp benches/rows.sp
 	cp build/bench/predec.sp benches/predec.sp
+	cp build/bench/filter.sp benches/filter.sp
 
 # Characterisation of SG13G2 into build/char: the Metal2 lines in Magic and
 # in a field solve, the device benches, the stage sizes, a simulation of the
@@ -140,6 +150,7 @@ drc lvs pex: setup gds netlist bench
 # Own latch-up and wide-metal checks on every signed-off layout. The design's
 # tap rule of 4 um is one of the decoder's slice pairs, so the standalone cells
 # are held to the kit's 20 um, and the ring rule applies to the ringed blocks.
+# The supply filter holds no NMOS, and its well ties sit on vdd_int.
 layout-checks:
 	@test -n "$(strip $(CELLS))" || { echo "layout-checks: tcl/list_cells.tcl printed no cells" >&2; exit 1; }
 	@test -n "$(strip $(RINGS))" || { echo "layout-checks: tcl/list_cells.tcl printed no ringed block" >&2; exit 1; }
@@ -154,6 +165,7 @@ layout-checks:
 	        emprow_rows*) set -- "$$@" --frames 'emprow_slice_*';; \
 	        emprow_predec3_*) set -- "$$@" --frames 'emprow_predec3_*_row*';; \
 	        emprow_enbuf*) set -- "$$@" --frames 'emprow_enbuf_row*';; \
+	        emprow_filter_*) set -- "$$@" --no-nmos --well-supply vdd_int;; \
 	    esac; \
 	    python3 checks/latchup.py build/gds/$$cell.gds "$$@" || failed=1; \
 	done; \

@@ -8,11 +8,14 @@ import klayout.db
 # SG13G2 layers as (number, purpose), keyed by their names in the kit's layers_def.drc
 LAYERS = {
     "activ_drw": (1, 0),
+    "gatpoly_drw": (5, 0),
     "cont_drw": (6, 0),
     "nsd_block": (7, 21),
     "psd_drw": (14, 0),
     "nwell_drw": (31, 0),
     "pwell_block": (46, 21),
+    "extblock_drw": (111, 0),
+    "polyres_drw": (128, 0),
 }
 
 # The metal stack from the bottom up: metal, its label layers (text, pin) and the via above it

@@ -30,4 +30,5 @@ set emprow_blocks {
     {ring -around emprow_predec3_high}
     {enbuf}
     {ring -around emprow_enbuf}
+    {filter -c 35p -r 228.6 -pmos 950 -width 24.865 -name emprow_filter_half}
 }

@@ -4,6 +4,7 @@ set home [file dirname [file normalize [info script]]]
 source [file join $home emprow rules.tcl]
 source [file join $home emprow fold.tcl]
 source [file join $home emprow column.tcl]
+source [file join $home emprow filter.tcl]
 source [file join $home cells.tcl]
 
 # Print the blocks, or only those drawn with a guard ring, when asked
@@ -25,6 +26,11 @@ if {$mode in {blocks rings}} {
             enbuf {
                 if {$mode eq "blocks"} {
                     puts emprow_enbuf
+                }
+            }
+            filter {
+                if {$mode eq "blocks"} {
+                    puts [dict get [emprow::filter_plan {*}[lrange $entry 1 end]] name]
                 }
             }
             ring { puts [dict get $values -around]_ring }

@@ -429,5 +429,110 @@ test enbuf-three-stages {a sizes file with a three-stage en buffer is refused} -
     refused enbuf -sizes [sizes_with sizes_en_three_stages.tcl "8.000 42.546" "3.000 11.300 42.546"]
 } -result {{emprow::enbuf: the sizes file gives the en buffer 3 stages, not 2} left {}}
 
+# Supply filter
+test filter-name {a filter is named from its capacitance, resistance, PMOS area and width} -body {
+    emprow::filter -c 50p -r 160 -pmos 1000 -width 40
+} -result emprow_filter_c50p_r160_p1000_w40
+
+test filter-named {a filter takes the name it is given} -body {
+    emprow::filter -c 35p -r 228.6 -pmos 950 -width 24.865 -name emprow_filter_half
+} -result emprow_filter_half
+
+test filter-ports {the filter carries vdd, vdd_int and vss in order} -body {
+    load [emprow::filter -c 35p -r 228.6 -pmos 950 -width 24.865 -name emprow_filter_half]
+    list [port first] [port last] [port vdd index] [port vdd_int index] [port vss index]
+} -result {1 3 1 2 3}
+
+test filter-outline {the filter is as wide as asked and keeps its paint inside} -body {
+    load [emprow::filter -c 35p -r 228.6 -pmos 950 -width 24.865 -name emprow_filter_half]
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    lassign [property FIXED_BBOX] left bottom right top
+    list $left $right [expr {$x0 >= $left && $y0 >= $bottom && $x1 <= $right && $y1 <= $top}]
+} -result {0 24.865 1}
+
+test filter-rails {the vdd_int pin sits on the row column's vdd rail} -body {
+    set sizes [emprow::read_sizes test [emprow::sizes_file]]
+    set frame [emprow::slice_frame test [emprow::slice_values test [emprow::slice_arguments $sizes]]]
+    load [emprow::filter -c 35p -r 228.6 -pmos 950 -width 24.865 -name emprow_filter_half]
+    set found {}
+    foreach entry [emprow::labels test emprow_filter_half] {
+        if {[lindex $entry 0] eq "vdd_int"} { set found [lindex $entry 2] }
+    }
+    expr {abs($found - [dict get $frame driver_x]) < 1e-6}
+} -result 1
+
+test filter-capacitance {the drawn devices give the asked capacitance at TT} -body {
+    set plan [emprow::filter_plan -c 35p -r 228.6 -pmos 950 -width 24.865]
+    expr {abs([dict get $plan capacitance_pf] - 35.0) < 0.175}
+} -result 1
+
+test filter-mim-only {a filter with no PMOS draws MIM plates alone} -body {
+    set plan [emprow::filter_plan -c 20p -r 400 -pmos 0 -width 24.865]
+    list [dict get $plan pmos count] [expr {[dict get $plan mim count] > 0}]
+} -result {0 1}
+
+test filter-bad-capacitance {a capacitance that is no number is named} -body {
+    refused filter -c big -r 160 -pmos 1000 -width 40
+} -result {{emprow::filter: -c must be a capacitance such as 50p, not "big"} left {}}
+
+test filter-zero-capacitance {a zero capacitance is refused} -body {
+    refused filter -c 0p -r 160 -pmos 1000 -width 40
+} -result {{emprow::filter: -c must lie between 0.1 pF and 10 nF, not 0p} left {}}
+
+test filter-negative-resistance {a negative resistance is refused} -body {
+    refused filter -c 50p -r -160 -pmos 1000 -width 40
+} -result {{emprow::filter: -r must be above zero, not -160} left {}}
+
+test filter-zero-resistance {a zero resistance is refused} -body {
+    refused filter -c 50p -r 0 -pmos 1000 -width 40
+} -result {{emprow::filter: -r must be above zero, not 0} left {}}
+
+test filter-bad-pmos {a PMOS area that is no number is named} -body {
+    refused filter -c 50p -r 160 -pmos lots -width 40
+} -result {{emprow::filter: -pmos must be a number of um2, not "lots"} left {}}
+
+test filter-negative-pmos {a negative PMOS area is refused} -body {
+    refused filter -c 50p -r 160 -pmos -1 -width 40
+} -result {{emprow::filter: -pmos must not be negative, not -1} left {}}
+
+test filter-zero-width {a zero width is refused} -body {
+    refused filter -c 50p -r 160 -pmos 1000 -width 0
+} -result {{emprow::filter: -width must be above zero, not 0} left {}}
+
+test filter-narrow {a width too small for the resistor and one capacitor is refused} -body {
+    refused filter -c 50p -r 160 -pmos 1000 -width 10
+} -result {{emprow::filter: -width 10 is too narrow for the resistor and one capacitor} left {}}
+
+test filter-narrower-than-column {a width under the row column's is refused} -body {
+    refused filter -c 50p -r 160 -pmos 1000 -width 20
+} -result {{emprow::filter: -width 20 is narrower than the row column's 24.865 um} left {}}
+
+test filter-pmos-past-capacitance {a PMOS area that alone passes the capacitance is refused} -body {
+    refused filter -c 5p -r 160 -pmos 1000 -width 40
+} -result {{emprow::filter: -pmos 1000 alone gives 11.1 pF, which leaves no MIM plate under -c 5p} left {}}
+
+test filter-short-resistor {a resistance under half a square is refused} -body {
+    lindex [refused filter -c 50p -r 100 -pmos 1000 -width 40] 0
+} -result {emprow::filter: -r 100 is under the 135 ohm of a half-square rppd}
+
+test filter-bad-name {a name outside the filter family is refused} -body {
+    refused filter -c 50p -r 160 -pmos 1000 -width 40 -name emprow_inv_9
+} -result {{emprow::filter: -name must begin with emprow_filter_, not "emprow_inv_9"} left {}}
+
+test filter-unknown-option {an unknown option is named} -body {
+    refused filter -c 50p -r 160 -pmos 1000 -width 40 -mim 100
+} -result {{emprow::filter: unknown option -mim} left {}}
+
+test filter-draw-failure {a drawing error leaves no filter cell} -setup {
+    rename emprow::draw_filter saved_draw_filter
+    proc emprow::draw_filter {args} { error "filter failed" }
+} -body {
+    refused filter -c 50p -r 160 -pmos 1000 -width 40
+} -cleanup {
+    rename emprow::draw_filter {}
+    rename saved_draw_filter emprow::draw_filter
+} -result {{filter failed} left {}}
+
 cleanupTests
 quit -noprompt

@@ -26,11 +26,22 @@ def test_every_cell_has_its_logic_and_fo4_rows():
         assert fo4["figure"] == f"cells.{tag}_fo4_ps", fo4
 
 
-def test_every_block_is_extracted_with_resistance():
+def test_every_logic_block_is_extracted_with_resistance():
     cells = {cell["name"]: cell for cell in config().get("cell", [])}
     for name in listed_blocks():
         print(f"block {name}")
-        assert cells[name]["parasitics"] == "rc", cells[name]
+        expected = "c" if name.startswith("emprow_filter_") else "rc"
+        assert cells[name]["parasitics"] == expected, cells[name]
+
+
+def test_filter_rows_gate_resistance_and_capacitance():
+    rows = {row["name"]: row for row in config()["spec"]}
+    for name in ("filter_resistance", "filter_capacitance"):
+        row = rows[name]
+        print(f"row {name}: {row.get('min')} to {row.get('max')}")
+        assert "min" in row and "max" in row and not row.get("stretch"), row
+        assert row["cell"] == "emprow_filter_half" and row["figure"].startswith("filter."), row
+    assert rows["filter_leakage"]["stretch"] and rows["filter_leakage"]["corners"] == ["tt"]
 
 
 def test_row_column_rows_gate_the_function_and_slew():

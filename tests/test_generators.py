@@ -4,7 +4,7 @@ import re
 
 from kit import ROOT, run_magic
 
-TESTS = 74
+TESTS = 95
 
 
 def test_generator_cases(tmp_path):

@@ -80,8 +80,15 @@ def tokens_of(text):
     return tokens
 
 
+# xschem's LVS netlists write a kit resistor as an R element whose model and
+# body node follow in a comment that netgen reads ($SUB=vss $[rppd])
+LVS_MODEL = re.compile(r"(?:^|\s)\$\[([A-Za-z_][\w.\-+]*)\]")
+LVS_BODY = re.compile(r"(?:^|\s)\$SUB=\S+")
+
+
 def logical_lines(netlist, text):
-    """Lines with their continuations, each with the number of its first line."""
+    """Lines with their continuations, each with the number of its first line and the model
+    that an LVS comment names."""
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = re.sub(r"(^|\s)(\$|;|//).*$", "", raw).strip()
@@ -93,7 +100,9 @@ def logical_lines(netlist, text):
                 continue
             lines[-1][1] += " " + line[1:]
             continue
-        lines.append([number, line])
+        model = LVS_MODEL.search(raw)
+        annotation = (model[1], 3 if LVS_BODY.search(raw) else 2) if model else None
+        lines.append([number, line, annotation])
     return lines
 
 
@@ -152,7 +161,7 @@ def read_directive(netlist, number, line, tokens, open_subckts):
         netlist.includes += 1
 
 
-def read_element(netlist, number, line, tokens):
+def read_element(netlist, number, line, tokens, annotation=None):
     name = tokens[0]
     kind = name[0].lower()
     if not NAME.match(name):
@@ -163,6 +172,8 @@ def read_element(netlist, number, line, tokens):
     if kind in ELEMENTS:
         if not element_parses(kind, tokens):
             netlist.fail(number, f"cannot parse \"{line}\"")
+        elif kind in "rc" and annotation:
+            netlist.instances.append((number, name, kind, *annotation))
         elif kind in "rc" and element_model(tokens):
             netlist.instances.append((number, name, kind, element_model(tokens), 2))
         else:
@@ -200,7 +211,7 @@ def read_netlist(path):
 
     open_subckts = []
     in_control = False
-    for number, line in logical_lines(netlist, text):
+    for number, line, annotation in logical_lines(netlist, text):
         # Skip control blocks, which hold commands and no elements
         if in_control:
             in_control = line.split()[0].lower() != ".endc"
@@ -218,7 +229,7 @@ def read_netlist(path):
         elif first.startswith("."):
             read_directive(netlist, number, line, tokens, open_subckts)
         else:
-            read_element(netlist, number, line, tokens)
+            read_element(netlist, number, line, tokens, annotation)
 
     if in_control:
         netlist.fail(None, ".control with no .endc")
@@ -256,7 +267,10 @@ def classify(netlist, subckts):
             elif nodes != KIT_DEVICES[key]:
                 netlist.fail(number, f"{name} has {nodes} nodes, {model} has {KIT_DEVICES[key]}")
         elif kind in "rc":
-            netlist.fail(number, f"{name} is a {kind.upper()} element of model {model}, not an accepted device")
+            if key not in KIT_DEVICES or key in TRANSISTORS:
+                netlist.fail(number, f"{name} is a {kind.upper()} element of model {model}, not an accepted device")
+            elif nodes != KIT_DEVICES[key]:
+                netlist.fail(number, f"{name} has {nodes} nodes, {model} has {KIT_DEVICES[key]}")
         elif kind in MODELLED_KINDS:
             netlist.fail(number, f"{name} is {MODELLED_KINDS[kind]} ({model}), not an accepted device")
         else:

@@ -16,6 +16,12 @@ CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "sizing" / "rowdec6_wl32.tcl"
 CONSTANTS = ROOT / "sizing" / "sg13g2.tcl"
 LV = {"sg13_lv_nmos", "sg13_lv_pmos"}
+FILTER = {"sg13_lv_pmos", "cap_cmim", "rppd"}
+
+
+def expected_devices(name):
+    """The supply filter holds PMOS capacitors, MIM plates and its rppd, every other cell both transistors."""
+    return FILTER if name.startswith("emprow_filter_") else LV
 SUMMARY = re.compile(r"^(.+): devices (.+); elements (.+); subcircuit instances (\d+)(; includes not followed (\d+))?$")
 ENV = dict(os.environ, PDK="ihp-sg13g2")
 
@@ -110,7 +116,7 @@ def test_schematic_netlists_hold_lv_transistors_only():
     assert len(found) == len(names)
     for path in paths:
         devices, _, _ = found[str(path)]
-        assert set(devices) == LV, f"{path.name}: {devices}"
+        assert set(devices) == expected_devices(path.stem), f"{path.name}: {devices}"
 
 
 # Study netlists of the chosen design, one for each filter
@@ -145,6 +151,9 @@ def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extract")
     print("drawing the listed cells with tcl/gds.tcl")
     run_magic(ROOT / "tcl" / "gds.tcl", folder, TCLLIBPATH=str(ROOT / "tcl"), EMPROW_GDS=str(folder / "gds"))
+    print("adding the rppd's EXTBlock with layout/extblock.py, as make gds does")
+    subprocess.run([sys.executable, str(ROOT / "layout" / "extblock.py"), *map(str, sorted((folder / "gds").glob("*.gds")))],
+                   check=True)
 
     print("extracting each layout with its parasitic capacitance")
     (folder / "ext").mkdir()
@@ -165,7 +174,7 @@ def test_extracted_netlists_hold_lv_transistors_only(extracted):
     found = summaries(done.stdout)
     for path in paths:
         devices, elements, _ = found[str(path)]
-        assert set(devices) == LV, f"{path.name}: {devices}"
+        assert set(devices) == expected_devices(path.stem), f"{path.name}: {devices}"
         assert elements["C"] > 0, f"{path.name} holds no parasitic capacitance"
 
 
@@ -190,6 +199,9 @@ def test_good_case_passes_with_its_counts():
                              ":6: Q1 is a bipolar transistor", ":7: L1 is an inductor"]),
     ("devices_wrong_nodes", [":3: Xmim has 3 nodes", ":4: Xres has 2 nodes", ":5: cannot parse",
                              ":7: xpair has 2 nodes, subcircuit pair has 3"]),
+    ("devices_lvs_wrong", [":3: RR1 is a R element of model rppdx", ":4: RR2 has 2 nodes, rppd has 3",
+                           ":5: CC1 is a C element of model cap_rfcmim",
+                           ":6: CC2 is a C element of model sg13_lv_pmos"]),
 ])
 def test_bad_case_fails_and_names_each_line(case, lines):
     path = CASES / f"{case}.spice"
@@ -198,6 +210,14 @@ def test_bad_case_fails_and_names_each_line(case, lines):
     for line in lines:
         assert f"{path}{line}" in done.stdout
     assert done.stdout.splitlines()[-1] == f"device_types: {len(lines)} failed"
+
+
+def test_lvs_forms_of_kit_devices_count_as_devices():
+    path = CASES / "devices_lvs_forms.spice"
+    done = run_check(path)
+    assert done.returncode == 0, done.stdout
+    assert summaries(done.stdout)[str(path)] == (
+        {"cap_cmim": 1, "rppd": 1, "sg13_lv_pmos": 1}, {"R": 1, "C": 0, "V": 0, "I": 0, "E": 0, "B": 0}, 0)
 
 
 def test_subcircuit_of_another_file_given_is_not_a_device():

@@ -37,8 +37,8 @@ class LayoutError(Exception):
     """The layout can't be checked."""
 
 
-def open_cell(path, name=None):
-    """The layout in a GDS or OASIS file, and its named or only top cell."""
+def read_layout(path):
+    """The layout in a GDS or OASIS file."""
     path = Path(path)
     if not path.exists():
         raise LayoutError(f"no layout file {path}")
@@ -49,6 +49,12 @@ def open_cell(path, name=None):
         layout.read(str(path))
     except RuntimeError as error:
         raise LayoutError(f"cannot read {path} ({error})") from None
+    return layout
+
+
+def open_cell(path, name=None):
+    """The layout in a GDS or OASIS file, and its named or only top cell."""
+    layout = read_layout(path)
     if name:
         cell = layout.cell(name)
         if cell is None:

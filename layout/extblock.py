@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "checks"))
-from flat_layout import LAYERS  # noqa: E402
+from flat_layout import LAYERS, LayoutError, read_layout  # noqa: E402
 
 # Magic's own output rule grows the resistor's poly by this much (Rsil.e)
 GROW_UM = 0.18
@@ -19,14 +19,7 @@ class ExtblockError(Exception):
 
 def mend(path):
     """Cover each cell's resistor poly with EXTBlock, and return how many cells took some."""
-    path = Path(path)
-    if not path.is_file():
-        raise ExtblockError(f"no layout file {path}")
-    layout = klayout.db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ExtblockError(f"cannot read {path} ({error})") from None
+    layout = read_layout(path)
     poly = layout.layer(*LAYERS["gatpoly_drw"])
     marker = layout.layer(*LAYERS["polyres_drw"])
     block = layout.layer(*LAYERS["extblock_drw"])
@@ -56,7 +49,7 @@ def main(argv=None):
     try:
         for path in args.layouts:
             print(f"extblock: {path}: {mend(path)} cells with a resistor")
-    except ExtblockError as error:
+    except (ExtblockError, LayoutError) as error:
         print(f"extblock: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,6 +1,8 @@
 """Paths and cell list shared by the tests."""
 
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -90,3 +92,23 @@ def kit_drc_markers(path, table, folder):
             markers.append((category, shape))
     print(f"kit markers: {[(category, str(shape)) for category, shape in markers]}")
     return markers
+
+
+def printed_figures(output, names):
+    """Each named figure of a bench, printed once as a finite number, or an error that names it."""
+    figures = {}
+    for name in names:
+        found = [line for line in output.splitlines() if re.match(rf"^\s*{name}\s*=", line)]
+        if not found:
+            raise KeyError(f"the bench printed no {name}")
+        if len(found) > 1:
+            raise ValueError(f"the bench printed {name} {len(found)} times")
+        text = found[0].split("=", 1)[1].strip()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is {value}")
+        figures[name] = value
+    return figures

@@ -1,12 +1,11 @@
 """Supply filter testbench: its views, the schematic against the plan, and one run at TT."""
 
 import math
-import re
 import subprocess
 
 import pytest
 
-from kit import ROOT, run_magic
+from kit import ROOT, printed_figures, run_magic
 from test_cell_bench import run_deck
 from test_rows_bench import xschem
 
@@ -187,22 +186,7 @@ def test_schematic_devices_follow_the_plan(built, plan):
 
 def figures_of(output):
     """Every figure of the bench, printed once as a finite number, or an error that names it."""
-    figures = {}
-    for name in FIGURES:
-        found = [line for line in output.splitlines() if re.match(rf"^\s*{name}\s*=", line)]
-        if not found:
-            raise KeyError(f"the bench printed no {name}")
-        if len(found) > 1:
-            raise ValueError(f"the bench printed {name} {len(found)} times")
-        text = found[0].split("=", 1)[1].strip()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is {value}")
-        figures[name] = value
-    return figures
+    return printed_figures(output, FIGURES)
 
 
 def relative_error(measured, expected):

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from kit import ROOT, run_magic
+from kit import ROOT, printed_figures, run_magic
 from test_cell_bench import run_deck, simulation_netlist
 from test_rows_bench import xschem
 
@@ -120,22 +120,7 @@ def delay_estimate_ps(group):
 
 def figures_of(output):
     """Every figure of the bench, printed once as a finite number, or an error that names it."""
-    figures = {}
-    for name in FIGURES:
-        found = [line for line in output.splitlines() if re.match(rf"^\s*{name}\s*=", line)]
-        if not found:
-            raise KeyError(f"the bench printed no {name}")
-        if len(found) > 1:
-            raise ValueError(f"the bench printed {name} {len(found)} times")
-        text = found[0].split("=", 1)[1].strip()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is {value}")
-        figures[name] = value
-    return figures
+    return printed_figures(output, FIGURES)
 
 
 def failed_rows(figures):

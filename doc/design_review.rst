@@ -64,7 +64,7 @@ Findings of the architecture review
      - low
      - NMOS decoupling leaks about 1.6 uA for 50 pF, PMOS about 275 nA, against the 200 nA stretch row.
      - Decouple with PMOS and MIM capacitors and report the filter's leakage apart from the logic's.
-     - Topology and supply filter study, section Supply filter. The filter runs measured 0.078 nA/um2 of gate leakage for PMOS and 0.42 for NMOS at TT (``study/filter_devices.tcl``), so the chosen 100 pF leaks about 570 nA as PMOS capacitors with MIM above them, against about 3 uA as NMOS. The filter's leakage alone is past the 200 nA stretch row, which gates nothing. Open: the ``leakage`` bench, filter apart from logic (``todo:bench-leakage``).
+     - Topology and supply filter study, section Supply filter. The filter runs measured 0.078 nA/um2 of gate leakage for PMOS and 0.42 for NMOS at TT (``study/filter_devices.tcl``), so the 100 pF chosen first leaks about 570 nA as PMOS capacitors with MIM above them, against about 3 uA as NMOS. That filter's leakage alone is past the 200 nA stretch row. The filter was chosen again from candidates by leakage and area (Topology and supply filter study, section Filter candidates): 70 pF as 1,900 um2 of PMOS under MIM and 29,082 um2 of MIM alone leaks 147.4 nA, and the block 180.7 nA at TT (run ``filter/c70/leakage-tt`` of ``make study-filter`` at the working tree of issue 17). The ``filter`` bench prints the leakage of the extracted ``emprow_filter_half`` apart from the logic, 74.0 nA at TT. Open: the ``leakage`` bench on the decoder (``todo:bench-leakage``).
 
 Second review of the architecture
 ---------------------------------
@@ -94,7 +94,7 @@ These cases were raised by reading the architecture and the specification. Where
      - high
      - The 105 pF that meets the 20 mV sag with 2.1 pC is about 7,350 um2 of PMOS capacitance, which leaks about 590 nA at TT against the 200 nA stretch row. The arithmetic holds.
      - Tabulate leakage and area beside sag in the filter study, and choose the split between MIM and PMOS capacitance and the access charge before layout so that both budgets close.
-     - Topology and supply filter study, section Supply filter, tabulates sag, resting drop, area and leakage against capacitance. The five-stage path draws less than half the charge of a six-stage path with the same first stage and skews (0.58 against 1.38 pC at SS, runs ``topology/five_split`` and ``topology/first8_split``), so 100 pF meets the sag budget with margin. Its PMOS capacitors still leak about 570 nA at TT, so the stretch row stays unmet. Open: the leakage bench (``todo:bench-leakage``).
+     - Topology and supply filter study, section Supply filter, tabulates sag, resting drop, area and leakage against capacitance. The five-stage path draws less than half the charge of a six-stage path with the same first stage and skews (0.58 against 1.38 pC at SS, runs ``topology/five_split`` and ``topology/first8_split``), so 100 pF meets the sag budget with margin. Its PMOS capacitors still leak about 570 nA at TT. The candidates of ``make study-filter`` at the working tree of issue 17 tabulate leakage and area for PMOS under MIM and MIM alone, and the chosen 70 pF filter leaks 147.4 nA in its 1,900 um2 of PMOS, 180.7 nA with the logic (Topology and supply filter study, section Filter candidates). Open: the leakage bench on the decoder (``todo:bench-leakage``).
    * - S4
      - medium
      - The ``glitch`` bench tries at most 30 ps between address groups. On a change from 0 to 9 with the high-group line falling later than the low-group line rises, the run ``spice/review/skew_glitch.sp`` (predecoded lines with 60 ps ramps, row gate of size 2.03, driver of size 7.43) keeps the unselected wordline under 10% of ``vdd`` up to about 62 ps of skew with the early line at the top of the NMOS stack, and up to about 70 ps with it at the foot. At 150 ps the wordline pulses to 89 to 94% of ``vdd``. The limit follows the slew of the predecoded lines. The opposite order gives no pulse.
@@ -119,7 +119,7 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - medium
      - The plan offered a thick-oxide ``sg13_hv_pmos`` filter capacitor to meet the 200 nA leakage stretch row. The block is built of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` only, and no study run used the thick-oxide device.
      - Build every transistor of the block from the lv devices, the filter's capacitors included. If the stretch row is to be met, meet it with the split between PMOS under MIM and MIM alone. By the review's arithmetic, 50 pF made of 2,100 um2 of PMOS with MIM and 14,000 um2 of MIM alone leaks about 200 nA together with the logic's 34 nA.
-     - ``checks/device_types.py``, run by ``tests/test_device_types.py`` on every CI run. It accepts ``sg13_lv_nmos``, ``sg13_lv_pmos``, ``cap_cmim``, ``rppd``, ``rsil`` and ``rhigh``, and fails any other device with its file, line and instance. The test checks the schematic netlist of every listed cell, the study netlist of the chosen design with no filter, the ideal filter and the kit filter of 100 pF and 80 ohm, and the netlist of every listed layout extracted in Magic with its parasitic capacitance. Its cases ``tests/cases/devices_*.spice`` hold a thick-oxide PMOS, a misspelled device, a garbled netlist and a netlist with no device, and each must fail, as must a missing file. Plain R and C elements are counted apart and not judged, so the ideal filter of the study passes. Open: the decoder's extracted netlist (``todo:rowdec``).
+     - ``checks/device_types.py``, run by ``tests/test_device_types.py`` on every CI run. It accepts ``sg13_lv_nmos``, ``sg13_lv_pmos``, ``cap_cmim``, ``rppd``, ``rsil`` and ``rhigh``, and fails any other device with its file, line and instance. The test checks the schematic netlist of every listed cell, the study netlist of the chosen design with no filter, the ideal filter and the kit filter of 100 pF and 80 ohm, and the netlist of every listed layout extracted in Magic with its parasitic capacitance. Its cases ``tests/cases/devices_*.spice`` hold a thick-oxide PMOS, a misspelled device, a garbled netlist and a netlist with no device, and each must fail, as must a missing file. Plain R and C elements are counted apart and not judged, so the ideal filter of the study passes. The R element that xschem's LVS netlist writes for an ``rppd`` (with ``$[rppd]`` in its comment) and the C element of model ``cap_cmim`` count as those kit devices, and ``devices_lvs_wrong.spice`` holds four wrong ones that must fail. The split between PMOS under MIM and MIM alone meets the stretch row on the study netlist: the chosen 70 pF filter holds 1,900 um2 of PMOS and 29,082 um2 of MIM alone, and the block leaks 180.7 nA at TT (runs ``filter/c70/*`` of ``make study-filter`` at the working tree of issue 17, Topology and supply filter study, section Filter candidates). The drawn ``emprow_filter_half`` holds ``sg13_lv_pmos``, ``cap_cmim`` and ``rppd`` only, and its extracted netlist goes through the device check with every listed layout. Open: the decoder's extracted netlist (``todo:rowdec``).
    * - T2
      - medium
      - One extracted bench run cannot stay within its 30 s budget, because the 80 ns settling train takes up most of each deck. On the schematic the study's decks already take 87 s (``delay``), 48 s (``glitch``) and 168 s (``droop``) at SS on one core (Topology and supply filter study, section Run time on one core).
@@ -134,7 +134,7 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - medium
      - A filter column beside the logic lies either between the pins and the literal drivers, where it adds about 3 fF to each pin, or between the line drivers and the wordline pins, where it adds 45 to 105 um of wire to every wordline and 11 to 26% to the stage-5 load. Each pin already carries 14.3 fF at TT and 15.1 fF at FF in the literal driver of 8 (Topology and supply filter study, first table), so 3 fF more breaks the 16 fF budget.
      - Place the filter at the two ends of the row column, and measure the pin capacitance on the extracted layout.
-     - The ``predec`` bench measures the address pin on the extracted predecoders, 13.37 fF at most (FF), against the 16 fF budget in a row that gates, with the pin's own Metal1 under the line field carrying 2.5 fF of wiring (Sizing, section Predecoders against the estimate). Open: the filter at the two ends of the row column and the pin on the extracted decoder (``todo:filter``, ``todo:rowdec``, ``todo:bench-pins``).
+     - The ``predec`` bench measures the address pin on the extracted predecoders, 13.37 fF at most (FF), against the 16 fF budget in a row that gates, with the pin's own Metal1 under the line field carrying 2.5 fF of wiring (Sizing, section Predecoders against the estimate). ``emprow::filter`` draws the filter with its pins on the edge where the row column's rails arrive, at the column's width, so that a half stacks below row 0 and a mirrored half above row 63. ``emprow_filter_half`` passes drc, lvs and pex and its ``filter`` rows at TT, SS and FF in the ``signoff run`` at f089642. Open: the two halves placed at the ends of the column and the pin on the extracted decoder (``todo:rowdec``, ``todo:bench-pins``).
    * - T5
      - low
      - A datasheet goal at the signed-off figure plus 3% freezes a small figure. The glitch of 2.0% at FF (run ``kit/skew40``) would get a goal of 2.06%, which less than a picosecond of group timing can move.

@@ -2,7 +2,7 @@
 
 emprow is a set of Magic Tcl layout generators for SRAM row decoders on IHP SG13G2, built with the 1.2 V `sg13_lv_nmos` and `sg13_lv_pmos` devices, and the 6-to-64 row decoder made from them. The generators draw pitch-matched row cells at a 2.5 um row pitch, and each cell has an xschem schematic whose netlist is the LVS reference.
 
-The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. So does `emprow_rows8`, rows 0 to 7 of the decoder at the sizes of `sizing/rowdec6_wl32.tcl`, extracted with resistance and capacitance, alone and inside a guard ring (`emprow_rows8_ring`). The lists are in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
+The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. So do the blocks of the decoder: `emprow_rows8`, rows 0 to 7 at the sizes of `sizing/rowdec6_wl32.tcl`, both predecoders and the `en` buffer, each extracted with resistance and capacitance, alone and inside a guard ring, and `emprow_filter_half`, one half of the supply filter of `vdd_int`. The lists are in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -41,6 +41,7 @@ Then type `package require emprow` and a generator call. Each call draws one cel
 | `emprow::rows -first 0 -count 8` | `emprow_rows8` |
 | `emprow::predec -bits 3 -group low` | `emprow_predec3_low` |
 | `emprow::enbuf` | `emprow_enbuf` |
+| `emprow::filter -c 50p -r 160 -pmos 1000 -width 40` | `emprow_filter_c50p_r160_p1000_w40` |
 
 Sizes are in minimum inverters (Wn = 0.30 um, Wp = 0.60 um, L = 0.13 um). A NAND of size S has N x 0.30 x S um in each series NMOS and 0.60 x S x K um in each PMOS, where K is the `-skew`. `-taps 1`, the default, adds the substrate and well taps that a cell signed off on its own needs. Cells placed in the decoder are drawn with `-taps 0`.
 
@@ -109,6 +110,24 @@ The high group has `a3` to `a5`, `a_b3` to `a_b5` and `h0` to `h7` in the same p
 
 `emprow_rows8_ring` is `emprow_rows8` inside its ring, signed off as a block of its own with resistance and capacitance. Its schematic is that of `emprow_rows8`, because the ring adds no device, and `xschem/rows.tcl` types out both.
 
+## Supply filter
+
+`emprow::filter -c C -r R -pmos AREA -width W` draws a filter of `vdd_int`: an `rppd` resistor from `vdd` to `vdd_int`, and PMOS and MIM capacitors from `vdd_int` to `vss`. `-c` is the capacitance at TT, with a SPICE suffix (`25p`), `-r` the resistance at TT in ohm, `-pmos` the PMOS gate area in um2 (0 draws MIM alone), and `-width` the width of the row column, 24.865 um. `-name` gives the cell a name of the `emprow_filter_` family in place of the one made from the arguments. A capacitance that is no number or lies outside 0.1 pF to 10 nF, a resistance that is not above zero or is under half a square of `rppd`, a negative PMOS area, a PMOS area that alone passes the capacitance, and a width under the row column's or too narrow for the resistor and one capacitor are refused with an error that names them, and no cell is left behind.
+
+The sizes come from the TT figures of `study/filter_devices.tcl`. The PMOS capacitors are rows of one `sg13_lv_pmos` each, as wide as the capacitor field and 5 um long, with the gate on `vss` and source, drain and n-well on `vdd_int`, so the PMOS area is rounded to whole rows. The MIM plates (`cap_cmim`, top plate on `vdd_int`) make up the rest of the capacitance at 1.508 fF/um2 against 12.25 fF/um2 for the PMOS at the rail's bias, and they cover the PMOS rows too. Each plate stays under 5,600 um2, below the kit's 5,625 um2 (MIM.g). The resistor is 10 um wide, and its length follows the sheet resistance with 35 ohm um at each contacted end.
+
+The pins sit on the top edge, where the row column's rails arrive. From the top down the filter holds the resistor, the PMOS rows and then MIM alone. Each PMOS row lies between two well ties, so no P+ is more than 3.34 um from a tie. A spine on the left edge takes `vdd_int` from Metal1 through stacked vias and TopVia1 to the TopMetal1 over the plates. On the right edge, a Metal1 strap over a substrate tie takes `vss` up to the Metal5 bottom plate, which spans the capacitor field. The MIM plates stop 0.85 um short of that strap's Via4 stack (MIM.i asks for 0.81 um). The kit's Rppd.c rule holds each resistor contact exactly 0.20 um from the salicide block, no nearer and no farther, which sets the resistor's poly heads.
+
+| port | layer |
+|---|---|
+| `vdd` | Metal1 strip on the top edge, from the left edge over the resistor's upper head |
+| `vdd_int` | Metal1 stub on the top edge under the row column's `vdd` rail |
+| `vss` | Metal1 stubs on the top edge under the row column's two `vss` rails |
+
+The decoder places a filter half at each end of the column, the upper one mirrored. Magic writes an `rppd` without the EXTBlock layer (111/0), and its extraction then finds no resistor in its own GDS. `make gds` therefore runs `layout/extblock.py`, which adds EXTBlock over each resistor body and its poly heads, grown by 0.18 um as Magic's own output rule has it, in the cell that holds the resistor. The resistor's heads carry plain contacts rather than contact bars, which CntB.h1 would judge, and no PWell block lies under the MIM plates, which would make Magic read them as `cap_rfcmim`.
+
+`emprow_filter_half` is half of the filter that the study chose (Topology and supply filter study, section Filter candidates), with half the capacitance and twice the resistance: `-c 35p -r 228.6 -pmos 950 -width 24.865`. It holds 9 PMOS rows of 21.265 x 5 um (957 um2 of gate), 3 MIM plates of 20.865 x 246.605 um and an `rppd` of 10 x 8.625 um, in 24.865 x 744.215 um. It is signed off with parasitic capacitance only, because its wiring is plates and wide straps. `xschem/filter.tcl` types out its schematic and symbol from the same plan (`emprow::filter_plan`), and its testbench.
+
 ## Cell testbench
 
 `benches/cells.sp` runs every listed cell at each corner of the sign-off, on its extracted netlist. It is typed out as an xschem testbench by `xschem/cells.tcl` and netlisted by `make bench`. Each cell has two parts in it.
@@ -156,6 +175,18 @@ The `pitch` bench reads the `wl` labels of `build/gds/emprow_rows8.gds` with `be
 
 The planted fault `address_short` joins `a0` and `a_b0` with Metal1 at the left edge of `emprow_predec3_low`, and `lvs` catches it.
 
+## Filter testbench
+
+`benches/filter.sp` runs `emprow_filter_half` at each corner on its extracted netlist. `xschem/filter.tcl` types out its testbench `xschem/filter_tb.sch`. A `.control` block runs the DC sweep and the AC point and prints the figures, because with both analyses written as dot commands the AC measures did not print.
+
+| figure | meaning | row |
+|---|---|---|
+| `resistance_ohm` | DC resistance from `vdd` to `vdd_int`, from the drop at 0 and 100 uA drawn from `vdd_int`, so that the gate leakage cancels | 185 to 285 |
+| `capacitance_pf` | small-signal capacitance at `vdd` with `vdd_int` free, Im(I) / (2 pi f V) at 100 kHz, where the 8 ns time constant lowers it by less than 0.01% | 28 to 44 |
+| `leakage_na` | DC current from `vdd` at `vdd` with `vdd_int` unloaded | stretch, at most 75 at TT |
+
+The bounds hold the half of 35 pF and 228.6 ohm with room for the spread of the `rppd` (+12% at SS, -10% at FF), so that a half drawn with half its capacitance or a bypassed resistor fails. The leakage bound is half of the 150 nA that the filter study allots to the whole filter. `tests/test_filter_bench.py` runs the deck once at TT on a fresh extraction and holds each figure within 10% of its hand value from `study/filter_devices.tcl` and the drawn areas. The planted fault `filter_resistor_bypassed` draws Metal1 across the resistor, so `vdd` and `vdd_int` merge, and `lvs` catches it.
+
 ## Sizing
 
 `tcl/emprow/sizing.tcl` (package `emprow::sizing`) sizes the decoder path by logical effort, with each stage's branching and wire, and sizes stage 4 for each predecoder group's own line. `make char` measures its constants on SG13G2 at TT, SS and FF, each against a second method, and writes them to `sizing/sg13g2.tcl`. `sizing/rowdec6.tcl` then writes the stage sizes for the `wl32` load, with the estimated delay at each corner, to `sizing/rowdec6_wl32.tcl`. `doc/sizing.md` explains the benches and sets the SG13G2 result beside the reference's hand design.
@@ -176,7 +207,7 @@ The planted fault `address_short` joins `a0` and `a_b0` with Metal1 at the left 
 
 ## Own checks
 
-`checks/latchup.py LAYOUT [--cell NAME] [--ring] [--tap-rule UM] [--frames PATTERN]` reads a GDS layout, flattened from its top cell, and measures every part of every diffusion against the kit's latch-up rules and the design's tap rule. It takes the sets as the kit's KLayout deck does. N+ is Activ under neither pSD nor the nSD block, because SG13G2 draws no nSD over NMOS diffusion, and P+ is Activ under pSD. A substrate tie is P+ outside the n-well and a well tie is N+ inside it. A tie counts only where one of its contacts sits under Metal1 that reaches a label of its supply in the top cell through the metal and via stack (`vss` for a substrate tie, `vdd` for a well tie). The kit's deck flags an N+ shape only when no part of it is within 20 um of a tie. This check is stricter, because it measures the farthest point of every part with the true Euclidean distance.
+`checks/latchup.py LAYOUT [--cell NAME] [--ring] [--tap-rule UM] [--frames PATTERN] [--well-supply NET] [--no-nmos]` reads a GDS layout, flattened from its top cell, and measures every part of every diffusion against the kit's latch-up rules and the design's tap rule. It takes the sets as the kit's KLayout deck does. N+ is Activ under neither pSD nor the nSD block, because SG13G2 draws no nSD over NMOS diffusion, and P+ is Activ under pSD. A substrate tie is P+ outside the n-well and a well tie is N+ inside it. A tie counts only where one of its contacts sits under Metal1 that reaches a label of its supply in the top cell through the metal and via stack (`vss` for a substrate tie, and `vdd` or the net that `--well-supply` names for a well tie). The kit's deck flags an N+ shape only when no part of it is within 20 um of a tie. This check is stricter, because it measures the farthest point of every part with the true Euclidean distance.
 
 The tap rule is measured inside frames. `--frames PATTERN` names the cells whose placed instances are the frames, and each frame is the box of that cell's prBoundary (189/4), which Magic writes from the cell's fixed bounding box. A diffusion in a frame is measured only to the ties that overlap the frame. In a row column the frames are the slices (`--frames 'emprow_slice_*'`), and the ties that overlap a slice are exactly those of its pair, because each tap stops 0.24 um short of the pair's edges. The rest of the block is one more frame, measured to the ties that overlap no frame, and without `--frames` the whole block is one frame. A pattern that matches no placed cell, or a matched cell with no prBoundary, stops the check. P+ is measured only to the ties of its own n-well.
 
@@ -189,6 +220,7 @@ The tap rule is measured inside frames. `--frames PATTERN` names the cells whose
 | `FLOAT` | every tie has a contact under Metal1 on its supply |
 | `TIE` | no part of a tie lies more than 6 um from one of its contacts on its supply (LU.d1) |
 | `EMPTY` | the layout has N+ outside an n-well and a substrate tie, and a well tie wherever an n-well is drawn |
+| `NMOS` | with `--no-nmos`, in place of the empty N+ set, the layout has no N+ outside an n-well |
 | `RING` | with `--ring`, exactly one closed p+ ring surrounds every other diffusion and n-well, with no part more than 6 um from a contact (LU.d1), and its Metal1 is a closed loop that reaches a `vss` label through the metal stack |
 
 With `--ring`, the ring is judged by its `RING` lines and left out of the `FLOAT` and `TIE` lines. The check prints, for the log, the farthest N+ and P+ of each frame, and before the count line the farthest of each kind with its frame. In `emprow_rows8` these are 2.02 um for N+ and 2.25 um for P+, both in the slice of row 0 and the same in every slice (`make layout-checks` at the working tree of issue 23).
@@ -197,21 +229,22 @@ With `--ring`, the ring is judged by its `RING` lines and left out of the `FLOAT
 
 Both scripts print one line for each violation, with its rule and location, grouped by rule and worst first within a rule, and end with a count line such as `latchup: 0 violations in emprow_rows8_ring`. They exit with 1 when the count is not zero, and with 2 when they cannot run (a missing or unreadable layout, no top cell or more than one, an unknown `--cell`, a frame pattern that finds nothing).
 
-`make layout-checks` runs both on every layout that the sign-off lists, and `.ci/run` fails when it fails. The tap rule belongs to the decoder's slice pairs, so it holds on the blocks, and the standalone cells are held to the kit's 20 um only. Three of them would miss it on their own: `emprow_inv_20`, `emprow_nand2_10` and `emprow_nand3_6p66` have diffusion 6.33 um from their ties, whose strips run along the cell's rails (`signoff/pending`, `miss:tap-rule-cells`). The ring rule holds on the blocks drawn with `emprow::ring`. The row columns are checked with the slices as frames, and the predecoders and the `en` buffer with their rows as frames. Extraction can't see a missing ring or missing taps, so three planted faults are caught by this check on `emprow_rows8_ring`: `guard_ring_deleted` (the ring left out) by `RING: no closed p+ ring around the block`, `well_taps_deleted` (`emprow::tap` draws no ties) by `EMPTY: no well tie`, and `pair_taps_deleted` (no tap over rows 2 and 3) by the `TAP at` lines of those two slices. `tests/test_latchup.py` and `tests/test_wide_metal.py` draw their layouts with `tests/cases/latchup_layouts.py` and `tests/cases/wide_metal_layouts.py` when they run, and hold each rule just inside and just past its limit. One LU.b case and one M1.e case also go through the kit's own deck, which must flag the same shape.
+`make layout-checks` runs both on every layout that the sign-off lists, and `.ci/run` fails when it fails. The tap rule belongs to the decoder's slice pairs, so it holds on the blocks, and the standalone cells are held to the kit's 20 um only. Three of them would miss it on their own: `emprow_inv_20`, `emprow_nand2_10` and `emprow_nand3_6p66` have diffusion 6.33 um from their ties, whose strips run along the cell's rails (`signoff/pending`, `miss:tap-rule-cells`). The ring rule holds on the blocks drawn with `emprow::ring`. The row columns are checked with the slices as frames, and the predecoders and the `en` buffer with their rows as frames. The supply filter holds no NMOS and ties its n-well to `vdd_int`, so it is checked with `--no-nmos --well-supply vdd_int` as one frame, and its farthest P+ lies 3.34 um from a well tie. Extraction can't see a missing ring or missing taps, so three planted faults are caught by this check on `emprow_rows8_ring`: `guard_ring_deleted` (the ring left out) by `RING: no closed p+ ring around the block`, `well_taps_deleted` (`emprow::tap` draws no ties) by `EMPTY: no well tie`, and `pair_taps_deleted` (no tap over rows 2 and 3) by the `TAP at` lines of those two slices. `tests/test_latchup.py` and `tests/test_wide_metal.py` draw their layouts with `tests/cases/latchup_layouts.py` and `tests/cases/wide_metal_layouts.py` when they run, and hold each rule just inside and just past its limit. One LU.b case and one M1.e case also go through the kit's own deck, which must flag the same shape.
 
-`checks/device_types.py NETLIST ...` reads SPICE netlists and fails, naming each line, on any device that is not `sg13_lv_nmos`, `sg13_lv_pmos`, the MIM capacitor `cap_cmim` or a kit resistor (`rppd`, `rsil`, `rhigh`), and on a file that is missing or cannot be read. Wires, sources and parasitic R and C are counted and not judged, so an ideal filter element in a study netlist passes it. `tests/test_device_types.py` runs it on the schematic netlists, on study netlists and on a fresh extraction of every layout that the sign-off lists.
+`checks/device_types.py NETLIST ...` reads SPICE netlists and fails, naming each line, on any device that is not `sg13_lv_nmos`, `sg13_lv_pmos`, the MIM capacitor `cap_cmim` or a kit resistor (`rppd`, `rsil`, `rhigh`), and on a file that is missing or cannot be read. Wires, sources and parasitic R and C are counted and not judged, so an ideal filter element in a study netlist passes it. An xschem LVS netlist writes a kit resistor as an R element whose model and body node follow in a comment that netgen reads (`$SUB=vss $[rppd]`), and a MIM plate as a C element of model `cap_cmim`. The check counts both as the kit devices that they name, and fails any other model named that way. `tests/test_device_types.py` runs it on the schematic netlists, on study netlists and on a fresh extraction of every layout that the sign-off lists.
 
 ## Make targets
 
 | target | does |
 |---|---|
-| `make gds` | draws every listed cell and block in Magic into `build/gds/` |
-| `make netlist` | writes the schematics with `xschem/cells.tcl`, `xschem/rows.tcl` and `xschem/predec.tcl` and their netlists into `build/netlist/` |
-| `make bench` | writes the testbench decks `cells.sp`, `rows.sp` and `predec.sp` from their xschem schematics into `build/bench/` |
+| `make gds` | draws every listed cell and block in Magic into `build/gds/`, and adds the EXTBlock of each `rppd` with `layout/extblock.py` |
+| `make netlist` | writes the schematics with `xschem/cells.tcl`, `xschem/rows.tcl`, `xschem/predec.tcl` and `xschem/filter.tcl` and their netlists into `build/netlist/` |
+| `make bench` | writes the testbench decks `cells.sp`, `rows.sp`, `predec.sp` and `filter.sp` from their xschem schematics into `build/bench/` |
 | `make views` | copies the typed-out schematics, symbols and decks over the committed ones |
 | `make char` | measures the sizing constants into `build/char/`, with a field solve of the Metal2 cross-section (`sizing/char/field.py`) as the second method of the Metal2 lines, and copies `sg13g2.tcl`, `comparison.md` and `rowdec6_wl32.tcl` into `sizing/` |
 | `make study-decks` | writes the prototype decks and the filter device figures into `build/study/` |
 | `make study` | the whole study, then copies `results.md`, `filter_devices.tcl` and the prototype decks over the committed ones |
+| `make study-filter` | the supply filter candidates on the chosen topology into `build/study/filter/`, then copies `candidates.md` into `study/` |
 | `make drc`, `make lvs`, `make pex` | one group of the sign-off checks, on what was just built |
 | `make signoff` | the layouts, netlists and testbench, the characterisation runs into `build/char/` and `make study-decks`, then `signoff run signoff/emprow.toml`, and prints `signoff/pending` |
 | `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, the cell, row column and predecoder testbench tests in ngspice (the last also on a predecoder extracted with its capacitance), the pitch bench on drawn test layouts, one run of each prototype deck at TT, the supply figures and the short deck of the halved wordline driver at TT, SS and FF, the device check `checks/device_types.py` on the schematic, study and extracted netlists, and the latch-up and wide-metal checks on drawn test layouts |

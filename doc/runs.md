@@ -97,3 +97,19 @@ In the `make signoff` run of the repaired latch-up check, held to two cores at t
 In the run at 74b169f, `drc` took 17 s, `lvs` 15 s, `pex` 166 s, `spec` 434 s and `faults` 26 s. The six new blocks are extracted with resistance and capacitance, about 1,800 resistors and 2,100 capacitors for each predecoder. The `predec` deck runs both predecoders and the `en` buffer in one 11 ns transient with a 10 ps step, 99 s on one core at SS on the extracted netlists. With a 2 ps step the same deck took about 400 s at each corner and the whole `signoff run` 1137 s, at the working tree committed as 198cfe0, with every figure within 0.1% of the 10 ps run. `pex` took 19 s in that run and 166 to 171 s in the other two, on the same blocks. The fault `address_short` adds one rebuild with `make gds` and one `lvs` run.
 
 On a clean clone at ef2abc8, not held to any cores, `.ci/run` took 791 s, and `make check` took 474 s for 775 tests, 6 of them known misses. Its sign-off's `spec` took 176 s and `faults` 22 s.
+
+## Supply filter
+
+| change | commit | cells | benches | faults | wall time | verdict |
+|---|---|---|---|---|---|---|
+| supply filter half | f089642 | 13, `emprow_rows8`, the two predecoders and `emprow_enbuf`, each also in its ring, and `emprow_filter_half` | `cells`, `rows`, `predec`, `filter` at TT, SS and FF, `pitch` | 9 | 484 s | SIGNOFF OPEN |
+
+In the run at f089642, held to two cores, `drc` took 16 s, `lvs` 16 s, `pex` 187 s, `spec` 441 s and `faults` 42 s. `emprow_filter_half` is extracted with capacitance only, and its `filter` deck runs one DC sweep and one AC point at each corner in about a second. The fault `filter_resistor_bypassed` adds one rebuild with `make gds` and one `lvs` run. In a run on the working tree before the filter took the chosen 70 pF, with a half of 25 pF and two MIM plates, `pex` took 21 s, so most of the 187 s may belong to the taller half with three plates. That was not isolated.
+
+The `filter` figures of that run, from `spec/values.csv`, against the hand values of `study/filter_devices.tcl` and the drawn areas:
+
+| figure | TT | SS | FF | hand value at TT |
+|---|---|---|---|---|
+| `resistance_ohm` | 230.97 | 257.77 | 207.07 | 228.58 |
+| `capacitance_pf` | 35.40 | 37.23 | 33.45 | 35.00 |
+| `leakage_na` | 73.97 | held at TT only | held at TT only | 74.23 |

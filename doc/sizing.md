@@ -103,7 +103,7 @@ tclsh sizing/rowdec6.tcl sizing/sg13g2.tcl OUTPUT -first 1 -buffer 1 -skew 1 -ro
 
 The literal lines are 20 um long, the low-group lines 160 um and the high-group lines 80 um. Their capacitance per um comes from `emprow::sizing::track_wire`, which takes Magic's extraction of the bus line at 0.21 um and at the track space of the sizes file, and between the two interpolates the ground term and scales the coupling to each neighbour from the nearer extracted space as 1 / (space + offset), the way Magic's sidewall rule goes. At 0.63 um a track carries 0.150 fF/um at TT against 0.462 fF/um at the minimum space, so a low-group line carries 24.0 fF at TT and 26.7 fF at SS.
 
-Until issue 16, `track_wire` kept the ground term extracted at 0.21 um and scaled only the coupling, which gave 0.142 fF/um at TT and 0.158 fF/um at SS at 0.63 um, so a low-group line carried 22.7 fF at TT and 25.2 fF at SS. Magic's neighbours at 0.21 um shield most of a line's fringe from the substrate, and at 0.63 um they shield less, so that ground term was about half of the one extracted at 0.63 um. With the extracted figure the low-group line carries 6% more. The sizes moved by under 1% (the line driver of the low group from 12.17 to 12.28), and the SS estimate from 583.6 to 585.6 ps. The study's delay at SS with the kit filter (run `kit/c100_r80`, `delay-ss`) went from 518 ps in the `make study` run at the working tree of issue 4 to 519.4 ps in the `make study` run at the working tree of issue 16, and with the ideal filter of 100 pF (run `filter/c100_r80`) from 516 to 518.1 ps (Topology and supply filter study, section Chosen filter of kit devices).
+Until issue 16, `track_wire` kept the ground term extracted at 0.21 um and scaled only the coupling, which gave 0.142 fF/um at TT and 0.158 fF/um at SS at 0.63 um, so a low-group line carried 22.7 fF at TT and 25.2 fF at SS. Magic's neighbours at 0.21 um shield most of a line's fringe from the substrate, and at 0.63 um they shield less, so that ground term was about half of the one extracted at 0.63 um. With the extracted figure the low-group line carries 6% more. The sizes moved by under 1% (the line driver of the low group from 12.17 to 12.28), and the SS estimate from 583.6 to 585.6 ps. The study's delay at SS with the kit filter (run `kit/c100_r80`, `delay-ss`) went from 518 ps in the `make study` run at the working tree of issue 4 to 519.4 ps in the `make study` run at the working tree of issue 16, and with the ideal filter of 100 pF (run `filter/c100_r80`) from 516 to 518.1 ps (Topology and supply filter study, section First filter of kit devices).
 
 A NAND with pull-up skew K pulls down as the unskewed gate does and pulls up K times as strongly. The script gives it the mean of the two edges' logical efforts: the measured NAND3's effort, scaled by the input capacitance (0.30 N + 0.60 K) / 1.5 and by (1 + 1/K) / 2. Its parasitic delay is N pinv x (1 + 2K) / 3 x (1 + 1/K) / 2, because the output carries one NMOS drain of 0.30 N and N PMOS drains of 0.60 K. An inverter has pinv.
 

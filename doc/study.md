@@ -1,6 +1,6 @@
 # Topology and supply filter study
 
-The decoder uses a five-stage path. Each address pin drives a literal driver directly, and the complement pin of the same bit drives the literal of the other sense. A NAND3 predecode gate and a line driver follow, then the NAND3 row gate and the wordline driver. The predecode gates have their pull-ups widened by 1.6, the row gates keep theirs at 1, and the 17 Metal2 tracks of the line field sit at 0.63 um space. The logic runs from `vdd_int`, which a 100 pF filter capacitor holds up behind an 80 ohm `rppd` resistor, for an 8 ns time constant. The rated access rate is 200 MHz.
+The decoder uses a five-stage path. Each address pin drives a literal driver directly, and the complement pin of the same bit drives the literal of the other sense. A NAND3 predecode gate and a line driver follow, then the NAND3 row gate and the wordline driver. The predecode gates have their pull-ups widened by 1.6, the row gates keep theirs at 1, and the 17 Metal2 tracks of the line field sit at 0.63 um space. The logic runs from `vdd_int`, which a 70 pF filter holds up behind a 114 ohm `rppd` resistor, for an 8 ns time constant. The filter's PMOS capacitors take 1,900 um2 under MIM, and MIM alone makes up the rest, so that the block meets the leakage stretch row on the study netlist (section Filter candidates). The rated access rate is 200 MHz.
 
 | item | choice |
 |---|---|
@@ -9,16 +9,16 @@ The decoder uses a five-stage path. Each address pin drives a literal driver dir
 | pull-up skew | 1.6 in the predecode gates, 1.0 in the row gates |
 | row gate inputs | `en` next to `vss`, the high-group line in the middle, the low-group line next to the output |
 | line field | 17 Metal2 tracks, 0.20 um wide at 0.63 um space, in the order L0 L3 L5 L6 L1 L2 L4 L7, `en`, H0 H3 H5 H6 H1 H2 H4 H7 |
-| filter capacitor | 100 pF: 146 PMOS capacitors of 10 x 5 um (7,300 um2) with MIM over the same area |
-| filter resistor | `rppd`, 10 um wide and 2.84 um long, 80 ohm at TT |
+| filter capacitor | 70 pF: 1,900 um2 of PMOS capacitors with MIM over them and 29,082 um2 of MIM alone, drawn as two halves of 35 pF (`emprow_filter_half`) |
+| filter resistor | `rppd`, 10 um wide, 114 ohm at TT, drawn as two halves of 228.6 ohm |
 | rated access rate | 200 MHz |
 | address skew between the groups | below 50 ps |
 
 `sizing/rowdec6.tcl` takes this topology as its default and writes the stage sizes into `sizing/rowdec6_wl32.tcl`. The stage sizes are 8, 3.59, 12.28, 1.87 and 5.99 minimum inverters in the low group, and 8, 3.34, 10.68, 1.87 and 5.99 in the high group.
 
-With the filter of kit devices the chosen design gives 519 ps at SS on the `delay` bench's transitions (run `kit/c100_r80`), and a change between lines on neighbouring tracks gives 524 ps with the ideal filter (run `transition/to27`). That is 13% inside the 600 ps limit but 2% above the 510 ps design target. The droop increase is at most 5.7% with the kit filter, inside the 12% target at every corner, and the glitch is at most 0.7% of `vdd` at 30 ps of skew. The attempts on the delay target are listed under Topologies.
+With the filter of 100 pF of PMOS that the study chose first, the design gives 519 ps at SS on the `delay` bench's transitions (run `kit/c100_r80`), and a change between lines on neighbouring tracks gives 524 ps with the ideal filter (run `transition/to27`). With the 70 pF filter chosen by leakage and area it gives 525.2 ps (run `filter/c70/delay-ss`), 12% inside the 600 ps limit but 3% above the 510 ps design target. The droop increase is at most 5.7% with either filter, inside the 12% target at every corner, and the glitch is at most 0.7% of `vdd` at 30 ps of skew with the first filter. The attempts on the delay target are listed under Topologies.
 
-Every figure below names its run, a folder under `build/study/runs/` that `make study` wrote at the working tree of issue 16, after the Metal2 line at the track space took Magic's extracted figure (Sizing, section Known misses). `study/results.md` holds every table, generated from those runs by `study/report.py`. All runs are on schematic netlists with the wiring estimate, so none of them includes the layout's own parasitics.
+Every figure below names its run, a folder under `build/study/runs/` that `make study` wrote at the working tree of issue 16, after the Metal2 line at the track space took Magic's extracted figure (Sizing, section Known misses). The runs of section Filter candidates are folders under `build/study/filter/` that `make study-filter` wrote at the working tree of issue 17. `study/results.md` holds every table, generated from those runs by `study/report.py`. All runs are on schematic netlists with the wiring estimate, so none of them includes the layout's own parasitics.
 
 ## Netlists and benches
 
@@ -102,11 +102,11 @@ The rail term is nearly the whole droop increase. With the address drivers on an
 
 The resistor is an `rppd`, because its resistance moves by +12% at SS and -10% at FF (`study/filter_devices.tcl`), against +48% and -31% for `rsil`, whose temperature coefficient is 3100 ppm/K. With the PMOS and MIM spread of the same file, the time constant works out at about 7.3 ns at FF and 8.7 ns at SS. At 100 MHz the resting drop falls from 7.4 to 2.7 mV at SS (run `filter/c100_r80_f100`), which gains 4 ps, so the rating of 200 MHz costs little.
 
-The chosen filter takes 7,300 um2 and leaks about 570 nA at TT in its PMOS capacitors, which alone is past the 200 nA stretch row of the specification. The stretch row gates nothing. A filter of MIM alone would meet it, at 66,000 um2 for the same 100 pF. A 50 pF filter halves the area and the leakage at a cost of 13 ps at SS, and a 25 pF filter, which leaks 144 nA, misses the sag budget. The datasheet will state the filter's area and leakage apart from the logic's (`todo:datasheet`).
+The filter chosen first takes 7,300 um2 and leaks about 570 nA at TT in its PMOS capacitors, which alone is past the 200 nA stretch row of the specification. Section Filter candidates replaces it. The stretch row gates nothing. A filter of MIM alone would meet it, at 66,000 um2 for the same 100 pF. A 50 pF filter halves the area and the leakage at a cost of 13 ps at SS, and a 25 pF filter, which leaks 144 nA, misses the sag budget. The datasheet will state the filter's area and leakage apart from the logic's (`todo:datasheet`).
 
-## Chosen filter of kit devices
+## First filter of kit devices
 
-The chosen design with the filter of kit devices (`rppd`, PMOS and MIM capacitors) gives these figures (run `kit/c100_r80`, and at wider skew the runs `kit/skew40`, `kit/skew50` and `kit/skew60`).
+The chosen design with the filter of kit devices that the study chose first (`rppd` of 80 ohm, 100 pF of PMOS capacitors with MIM over them) gives these figures (run `kit/c100_r80`, and at wider skew the runs `kit/skew40`, `kit/skew50` and `kit/skew60`).
 
 | run | TT | SS | FF |
 |---|---|---|---|
@@ -125,6 +125,25 @@ The chosen design with the filter of kit devices (`rppd`, PMOS and MIM capacitor
 | droop increase, drivers on an ideal supply, % | 4.8 | 5.5 | 4.2 |
 
 The glitch at FF passes 10% between 40 and 50 ps of skew between the address groups, so the datasheet must state a skew below 50 ps, and the `glitch` bench will run at that skew (`todo:bench-glitch`). The second review's limit of about 62 ps was measured on a slower path at TT. The resting drop is 8.5 mV at every corner, because the `rppd` resistance and the access charge move in opposite directions.
+
+## Filter candidates
+
+The first filter leaks three times what the leakage stretch row allows, so the filter was chosen again from candidates of kit devices by leakage and area. `make study-filter` runs them on the chosen topology and writes `study/candidates.md`. Each candidate's resistor is set for 8 ns at TT from the TT capacitance of its devices (12.25 fF/um2 of PMOS at the rail's bias and 1.508 fF/um2 of MIM, `study/filter_devices.tcl`). `c100_pmos` is the first filter. `c50` and `c70` hold 1,900 um2 of PMOS under MIM, whose own leakage stays under 150 nA at TT, and make up the rest of 50 or 70 pF with MIM alone. `mim` holds no PMOS. MIM over PMOS adds no area. The leakage is a DC operating point at TT with address 0 selected and `en` high (runs `filter/NAME/leakage-tt`), in which a copy of the filter sits alone on its own supply, so the logic's share is the difference. The wordlines carry no load in that deck, so the array's own gate leakage is not counted.
+
+| candidate | C pF (TT) | R ohm | PMOS um2 | MIM alone um2 | area um2 | delay SS ps | droop % TT / SS / FF | sag mV TT / SS / FF | resting drop SS mV | filter leakage TT nA | block leakage TT nA | misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `c100_pmos` | 100.4 | 80.0 | 7,300 | 0 | 7,300 | 519.4 | 5.0 / 5.7 / 4.0 | 6.0 / 5.1 / 6.9 | 8.5 | 566.2 | 599.5 | leakage |
+| `c50` | 50.0 | 160.0 | 1,900 | 15,821 | 17,721 | 533.6 | 5.1 / 5.4 / 4.2 | 11.8 / 9.5 / 14.3 | 17.3 | 147.4 | 180.7 | delay |
+| `c70` | 70.0 | 114.3 | 1,900 | 29,082 | 30,982 | 525.2 | 5.0 / 5.3 / 4.3 | 8.5 / 6.8 / 10.6 | 12.4 | 147.4 | 180.7 | none |
+| `mim` | 40.0 | 200.0 | 0 | 26,528 | 26,528 | 540.6 | 5.2 / 5.1 / 4.4 | 14.5 / 11.0 / 18.9 | 21.9 | 0.0 | 33.4 | delay |
+
+A candidate must meet the binding rows with the design targets: a delay at SS of at most 533 ps, a droop increase of at most 12% and a sag of at most 20 mV at every corner. No filter reaches the 510 ps target on the schematic, so for this choice the delay row reads as at most 15 ps above the 518 ps of the first filter. Among the candidates that meet the binding rows, those that keep the block's leakage within the 200 nA stretch row come first, then the smallest area.
+
+`c70` is chosen, 70 pF behind 114 ohm in 30,982 um2. It meets every row, and the block leaks 180.7 nA at TT, of which 147.4 nA is in the PMOS capacitors and 33.4 nA in the logic. It takes 4.2 times the area of `c100_pmos`. `c50` leaks the same in 17,721 um2, but its 160 ohm gives 17.3 mV of resting drop at SS and 533.6 ps, 0.6 ps past the delay row. `mim` leaks only the logic's 33.4 nA, but the 200 ohm that 40 pF needs for 8 ns gives 21.9 mV of resting drop and 540.6 ps. All candidates have the same time constant, so the droop increase stays between 4.0 and 5.7%, and what separates them is the resting drop of the larger resistor. The capacitance of `mim` was found with the `delay` deck at FF, where the sag is largest, at 30, 35, 40 and 45 pF of MIM alone (runs `filter/search/cNN`). The sag came out at 24.6, 21.4, 18.9 and 16.9 mV, and 40 pF is the smallest within 20 mV.
+
+The choice between `c50` and `c70` therefore rests on 0.6 ps of the schematic. `c70` costs 13,261 um2 more, and it keeps 7.8 ps of margin on a row that the extracted decoder will lose some of.
+
+The filter is drawn as two halves, one at each end of the row column, each with half the capacitance and twice the resistance (`emprow_filter_half`, README, section Supply filter). At the row column's width of 24.865 um a half is 744.2 um tall (18,505 um2), because the spine, the `vss` strap and the margins take 4 um of the width. The two halves make the decoder's column about 1.8 mm tall, against about 330 um of rows, predecoders and `en` buffer. On its extracted netlist a half gives 230.97 ohm, 35.40 pF and 73.97 nA of leakage at TT, 257.77 ohm and 37.23 pF at SS, and 207.07 ohm and 33.45 pF at FF, within 1.2% of the hand values of 228.6 ohm, 35.0 pF and 74.2 nA at TT (the `signoff run` at f089642, `filter` bench).
 
 ## Transition classes and the halved driver
 
@@ -185,7 +204,7 @@ The last vector of the `predec` bench changes both groups from code 1 to 0 with 
 | R3 | Halving the wordline driver adds 19 ps at SS against the hand value tp0 x h / 2 of 37 ps and 24 ps in the short deck, so the faulted decoder still meets the 600 ps row. | `fault/driver_halved`, `fault/driver_short` |
 | R4 | The low-group line carries 160 um of track at 0.63 um space, 26.7 fF at SS. The worst class at SS is a swap between neighbouring tracks in both groups, 524 ps. | `transition/*` |
 | R5 | Each prototype deck runs in 48 to 177 s on one core at SS, and the droop alignments share one deck. | `build/study/timed` at the working tree of issue 4 |
-| R10 | PMOS capacitance leaks 0.078 nA/um2 at TT against 0.42 for NMOS, so 100 pF leaks about 570 nA as PMOS with MIM above it and about 3 uA as NMOS. | `study/filter_devices.tcl` |
+| R10 | PMOS capacitance leaks 0.078 nA/um2 at TT against 0.42 for NMOS, so 100 pF leaks about 570 nA as PMOS with MIM above it and about 3 uA as NMOS. The chosen 70 pF filter holds 1,900 um2 of PMOS, which leaks 147.4 nA, and the block leaks 180.7 nA. | `study/filter_devices.tcl`, `filter/c70/leakage-tt` |
 
 ## Run time on one core
 
@@ -208,3 +227,5 @@ In the `make study` run at the working tree of issue 16, with five runs at a tim
 - The sizing estimate of the chosen path is 17% slow at SS against the `path` simulation of `make char`, past the 15% bound, and the stage that carries the error was not isolated (`sizing/comparison.md`, two known misses).
 - The glitch bench covers skew between the address groups, not skew within a group.
 - Attempt 4 was run with sizes from the sizing script as it stood before it credited skewed gates with their stronger pull-up, and outside `make study`.
+- The prototype decks that `make check` runs, and the supply figures that `tests/test_study.py` holds, still take the first filter of 100 pF. The chosen 70 pF filter was run only by `make study-filter`, outside CI.
+- The study's kit filter is built of PMOS units of 10 x 5 um and square MIM plates, while the drawn half has PMOS rows of 21.265 x 5 um and plates of 20.865 x 246.6 um, so the study netlist and the decoder's schematic will not yet match device by device (`todo:rowdec-match`).

@@ -524,6 +524,10 @@ test filter-unknown-option {an unknown option is named} -body {
     refused filter -c 50p -r 160 -pmos 1000 -width 40 -mim 100
 } -result {{emprow::filter: unknown option -mim} left {}}
 
+test filter-missing-devices {a missing device file is named} -body {
+    refused filter -c 50p -r 160 -pmos 1000 -width 40 -devices /nonexistent/filter_devices.tcl
+} -result {{emprow::filter: no filter device file /nonexistent/filter_devices.tcl} left {}}
+
 test filter-draw-failure {a drawing error leaves no filter cell} -setup {
     rename emprow::draw_filter saved_draw_filter
     proc emprow::draw_filter {args} { error "filter failed" }

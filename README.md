@@ -112,7 +112,7 @@ The high group has `a3` to `a5`, `a_b3` to `a_b5` and `h0` to `h7` in the same p
 
 ## Supply filter
 
-`emprow::filter -c C -r R -pmos AREA -width W` draws a filter of `vdd_int`: an `rppd` resistor from `vdd` to `vdd_int`, and PMOS and MIM capacitors from `vdd_int` to `vss`. `-c` is the capacitance at TT, with a SPICE suffix (`25p`), `-r` the resistance at TT in ohm, `-pmos` the PMOS gate area in um2 (0 draws MIM alone), and `-width` the width of the row column, 24.865 um. `-name` gives the cell a name of the `emprow_filter_` family in place of the one made from the arguments. A capacitance that is no number or lies outside 0.1 pF to 10 nF, a resistance that is not above zero or is under half a square of `rppd`, a negative PMOS area, a PMOS area that alone passes the capacitance, and a width under the row column's or too narrow for the resistor and one capacitor are refused with an error that names them, and no cell is left behind.
+`emprow::filter -c C -r R -pmos AREA -width W` draws a filter of `vdd_int`: an `rppd` resistor from `vdd` to `vdd_int`, and PMOS and MIM capacitors from `vdd_int` to `vss`. `-c` is the capacitance at TT, with a SPICE suffix (`25p`), `-r` the resistance at TT in ohm, `-pmos` the PMOS gate area in um2 (0 draws MIM alone), and `-width` the width of the row column, 24.865 um. `-name` gives the cell a name of the `emprow_filter_` family in place of the one made from the arguments, and `-devices` names a device file in place of `study/filter_devices.tcl`. A capacitance that is no number or lies outside 0.1 pF to 10 nF, a resistance that is not above zero or is under half a square of `rppd`, a negative PMOS area, a PMOS area that alone passes the capacitance, a width under the row column's or too narrow for the resistor and one capacitor, and a missing device file are refused with an error that names them, and no cell is left behind.
 
 The sizes come from the TT figures of `study/filter_devices.tcl`. The PMOS capacitors are rows of one `sg13_lv_pmos` each, as wide as the capacitor field and 5 um long, with the gate on `vss` and source, drain and n-well on `vdd_int`, so the PMOS area is rounded to whole rows. The MIM plates (`cap_cmim`, top plate on `vdd_int`) make up the rest of the capacitance at 1.508 fF/um2 against 12.25 fF/um2 for the PMOS at the rail's bias, and they cover the PMOS rows too. Each plate stays under 5,600 um2, below the kit's 5,625 um2 (MIM.g). The resistor is 10 um wide, and its length follows the sheet resistance with 35 ohm um at each contacted end.
 

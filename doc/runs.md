@@ -104,7 +104,9 @@ On a clean clone at ef2abc8, not held to any cores, `.ci/run` took 791 s, and `m
 |---|---|---|---|---|---|---|
 | supply filter half | f089642 | 13, `emprow_rows8`, the two predecoders and `emprow_enbuf`, each also in its ring, and `emprow_filter_half` | `cells`, `rows`, `predec`, `filter` at TT, SS and FF, `pitch` | 9 | 484 s | SIGNOFF OPEN |
 
-In the run at f089642, held to two cores, `drc` took 16 s, `lvs` 16 s, `pex` 187 s, `spec` 441 s and `faults` 42 s. `emprow_filter_half` is extracted with capacitance only, and its `filter` deck runs one DC sweep and one AC point at each corner in about a second. The fault `filter_resistor_bypassed` adds one rebuild with `make gds` and one `lvs` run. In a run on the working tree before the filter took the chosen 70 pF, with a half of 25 pF and two MIM plates, `pex` took 21 s, so most of the 187 s may belong to the taller half with three plates. That was not isolated.
+In the run at f089642, held to two cores, `drc` took 16 s, `lvs` 16 s, `pex` 187 s, `spec` 441 s and `faults` 42 s. `emprow_filter_half` is extracted with capacitance only, and its `filter` deck runs one DC sweep and one AC point at each corner in about a second. The fault `filter_resistor_bypassed` adds one rebuild with `make gds` and one `lvs` run. `pex` took 7 s on the same blocks in the clean-clone CI run at ce83f7d, so its 187 s here were not the filter's own, as with the 19 to 171 s of the predecoder runs.
+
+On a clean clone at ce83f7d, not held to any cores, `.ci/run` took 779 s, and `make check` took 479 s for 890 tests, 6 of them known misses. Its sign-off's `spec` took 158 s and `faults` 22 s.
 
 The `filter` figures of that run, from `spec/values.csv`, against the hand values of `study/filter_devices.tcl` and the drawn areas:
 

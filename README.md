@@ -124,7 +124,7 @@ The pins sit on the top edge, where the row column's rails arrive. From the top 
 | `vdd_int` | Metal1 stub on the top edge under the row column's `vdd` rail |
 | `vss` | Metal1 stubs on the top edge under the row column's two `vss` rails |
 
-The decoder places a filter half at each end of the column, the upper one mirrored. Magic writes an `rppd` without the EXTBlock layer (111/0), and its extraction then finds no resistor in its own GDS. `make gds` therefore runs `layout/extblock.py`, which adds EXTBlock over each resistor body and its poly heads, grown by 0.18 um as Magic's own output rule has it, in the cell that holds the resistor. The resistor's heads carry plain contacts rather than contact bars, which CntB.h1 would judge, and no PWell block lies under the MIM plates, which would make Magic read them as `cap_rfcmim`.
+The decoder will place a filter half at each end of the column, the upper one mirrored. Only the row column's width has been through DRC. Above about 31 um the Metal5 and TopMetal1 plates grow past the 30 um that the kit allows without slots (Slt.c), and the generator does not slot them. Magic writes an `rppd` without the EXTBlock layer (111/0), and its extraction then finds no resistor in its own GDS. `make gds` therefore runs `layout/extblock.py`, which adds EXTBlock over each resistor body and its poly heads, grown by 0.18 um as Magic's own output rule has it, in the cell that holds the resistor. The resistor's heads carry plain contacts rather than contact bars, which CntB.h1 would judge, and no PWell block lies under the MIM plates, which would make Magic read them as `cap_rfcmim`.
 
 `emprow_filter_half` is half of the filter that the study chose (Topology and supply filter study, section Filter candidates), with half the capacitance and twice the resistance: `-c 35p -r 228.6 -pmos 950 -width 24.865`. It holds 9 PMOS rows of 21.265 x 5 um (957 um2 of gate), 3 MIM plates of 20.865 x 246.605 um and an `rppd` of 10 x 8.625 um, in 24.865 x 744.215 um. It is signed off with parasitic capacitance only, because its wiring is plates and wide straps. `xschem/filter.tcl` types out its schematic and symbol from the same plan (`emprow::filter_plan`), and its testbench.
 

@@ -3,6 +3,10 @@
 namespace eval emprow {
     # Metal2 and Metal3 reach the kit's least area as a strip of this length
     variable landing 0.72
+
+    # Local tracks stop this far inside the block's first and last rows, so that
+    # the tracks of two abutting blocks keep the Metal3 space (M3.b) between them
+    variable track_end 0.11
 }
 
 proc emprow::via2 {x0 y0} {
@@ -135,8 +139,16 @@ proc emprow::block_plan {command frame cells local outputs pins} {
 proc emprow::block_rows {command block frame plan rows cells} {
     set names {}
     set index 0
+    set last [expr {[llength $rows] - 1}]
     foreach row $rows pair $cells {
-        lappend names [block_row $command ${block}_row$index $frame $plan $row $pair]
+        # Odd rows are drawn upside down, so a row's own foot faces the block's top edge
+        set edge {}
+        if {$index == 0 || ($index == $last && $index % 2)} {
+            set edge foot
+        } elseif {$index == $last} {
+            set edge head
+        }
+        lappend names [block_row $command ${block}_row$index $frame $plan $row $pair $edge]
         incr index
     }
     return $names
@@ -154,7 +166,7 @@ proc emprow::up_to_metal4 {x y} {
 }
 
 # One row, drawn upright
-proc emprow::block_row {command name frame plan row pair} {
+proc emprow::block_row {command name frame plan row pair {edge {}}} {
     variable pitch
     variable tracks
     variable track_width
@@ -162,6 +174,7 @@ proc emprow::block_row {command name frame plan row pair} {
     variable via
     variable via_cap
     variable landing
+    variable track_end
     dict with frame {}
     if {$name in [cellname list allcells]} {
         cellname delete $name
@@ -175,11 +188,13 @@ proc emprow::block_row {command name frame plan row pair} {
     lassign $row left_gate right_gate
     lassign $pair left_cell right_cell
 
-    # Local tracks and the block's own line-field tracks, each a port
+    # Local tracks, short of the block's edge, and the block's own line-field tracks, each a port
+    set low [expr {$edge eq "foot" ? $track_end : 0}]
+    set high [expr {$edge eq "head" ? $pitch - $track_end : $pitch}]
     set port 1
     dict for {net x} $local {
-        rect metal3 $x 0 [expr {$x + $track_width}] $pitch
-        label_port $net metal3 $x 0 [expr {$x + $track_width}] $track_width $port
+        rect metal3 $x $low [expr {$x + $track_width}] $high
+        label_port $net metal3 $x $low [expr {$x + $track_width}] [expr {$low + $track_width}] $port
         incr port
     }
     dict for {net track} $outputs {

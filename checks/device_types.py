@@ -276,7 +276,7 @@ def classify(netlist, subckts):
         else:
             netlist.fail(number, f"{name} is {OTHER_KINDS[kind]}, not an accepted device")
 
-    if netlist.read and not devices:
+    if netlist.read and not devices and not hierarchy:
         netlist.fail(None, "no device found")
     return devices, hierarchy
 

@@ -19,9 +19,14 @@ LV = {"sg13_lv_nmos", "sg13_lv_pmos"}
 FILTER = {"sg13_lv_pmos", "cap_cmim", "rppd"}
 
 
-def expected_devices(name):
-    """The supply filter holds PMOS capacitors, MIM plates and its rppd, every other cell both transistors."""
-    return FILTER if name.startswith("emprow_filter_") else LV
+def expected_devices(name, extracted=False):
+    """The supply filter holds PMOS capacitors, MIM plates and its rppd, the decoder both transistors and
+    the filter once flat, and only block instances in its schematic, every other cell both transistors."""
+    if name.startswith("emprow_filter_"):
+        return FILTER
+    if name == "emprow_rowdec6":
+        return LV | FILTER if extracted else set()
+    return LV
 SUMMARY = re.compile(r"^(.+): devices (.+); elements (.+); subcircuit instances (\d+)(; includes not followed (\d+))?$")
 ENV = dict(os.environ, PDK="ihp-sg13g2")
 
@@ -174,7 +179,7 @@ def test_extracted_netlists_hold_lv_transistors_only(extracted):
     found = summaries(done.stdout)
     for path in paths:
         devices, elements, _ = found[str(path)]
-        assert set(devices) == expected_devices(path.stem), f"{path.name}: {devices}"
+        assert set(devices) == expected_devices(path.stem, extracted=True), f"{path.name}: {devices}"
         assert elements["C"] > 0, f"{path.name} holds no parasitic capacitance"
 
 
@@ -227,6 +232,16 @@ def test_subcircuit_of_another_file_given_is_not_a_device():
     done = run_check(top, CASES / "devices_good.spice")
     assert done.returncode == 0
     assert summaries(done.stdout)[str(top)] == ({"cap_cmim": 1}, dict.fromkeys("RCVIEB", 0), 2)
+
+
+def test_netlist_of_subcircuit_instances_only_passes_with_their_definitions(tmp_path):
+    top = tmp_path / "blocks_only.spice"
+    top.write_text(".subckt pair a y vdd vss\nxone a mid vdd vss good_inv\nxtwo mid y vdd vss good_inv\n.ends\n")
+    done = run_check(top, CASES / "devices_good.spice")
+    assert done.returncode == 0, done.stdout
+    assert summaries(done.stdout)[str(top)] == ({}, dict.fromkeys("RCVIEB", 0), 2)
+    done = run_check(top)
+    assert done.returncode == 1 and "xone is good_inv" in done.stdout
 
 
 def test_one_bad_file_fails_the_run():

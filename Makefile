@@ -21,6 +21,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 ROWS = build/xschem/emprow_rows8.sch build/xschem/emprow_rows8_ring.sch build/xschem/emprow_rows8.sym build/xschem/rows_tb.sch
 FRONT = $(foreach block,emprow_predec3_low emprow_predec3_high emprow_enbuf,build/xschem/$(block).sch build/xschem/$(block)_ring.sch build/xschem/$(block).sym) build/xschem/predec_tb.sch
 FILTER = $(foreach block,$(filter emprow_filter_%,$(BLOCKS)),build/xschem/$(block).sch build/xschem/$(block).sym) build/xschem/filter_tb.sch
+ROWDEC = build/xschem/emprow_rowdec6.sch build/xschem/emprow_rowdec6.sym build/xschem/function_tb.sch build/xschem/pins_tb.sch
 
 .PHONY: setup gds netlist bench views char char-runs study study-decks study-filter drc lvs pex layout-checks signoff check test clean
 
@@ -48,9 +49,15 @@ $(FRONT) &: xschem/predec.tcl xschem/parts.tcl tcl/emprow/column.tcl sizing/rowd
 $(FILTER) &: xschem/filter.tcl xschem/parts.tcl tcl/emprow/filter.tcl tcl/emprow/column.tcl study/filter_devices.tcl $(SIZING)
 	tclsh xschem/filter.tcl build/xschem
 
-# LVS netlists
+# The decoder's schematic places the blocks' symbols
+$(ROWDEC) &: xschem/rowdec.tcl xschem/parts.tcl tcl/emprow/rowdec.tcl spice/wl32.spice $(filter %.sym,$(ROWS) $(FRONT) $(FILTER))
+	tclsh xschem/rowdec.tcl build/xschem
+
+# LVS netlists, each block's symbols on the library path for the decoder
 build/netlist/%.spice: build/xschem/%.sch | build/netlist
-	$(XSCHEM) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/netlist $<
+	$(XSCHEM) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/netlist $<
+
+build/netlist/emprow_rowdec6.spice: $(ROWDEC)
 
 build/netlist build/bench:
 	mkdir -p $@ $(HOME)/.xschem
@@ -60,7 +67,7 @@ netlist: $(NETLISTS)
 	@test -n "$(strip $(BLOCKS))" || { echo "netlist: tcl/list_cells.tcl printed no blocks" >&2; exit 1; }
 
 # Testbench decks
-bench: build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp build/bench/filter.sp
+bench: build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp build/bench/filter.sp build/bench/function.sp build/bench/pins.sp
 build/bench/cells.sp: build/xschem/cells_tb.sch $(SCHEMATICS) xschem/deck.tcl | build/bench
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
 	tclsh xschem/deck.tcl build/bench/cells_tb.spice $@ "emprow row cell testbench" xschem/cells.tcl
@@ -77,13 +84,18 @@ build/bench/filter.sp: build/xschem/filter_tb.sch $(filter %.sym,$(FILTER)) xsch
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
 	tclsh xschem/deck.tcl build/bench/filter_tb.spice $@ "emprow supply filter testbench" xschem/filter.tcl
 
+build/bench/function.sp build/bench/pins.sp: build/bench/%.sp: build/xschem/%_tb.sch build/xschem/emprow_rowdec6.sym xschem/deck.tcl | build/bench
+	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
+	tclsh xschem/deck.tcl build/bench/$*_tb.spice $@ "emprow decoder $* testbench" xschem/rowdec.tcl
+
 # Copy the typed-out views over the committed ones
-views: $(SCHEMATICS) $(ROWS) $(FRONT) $(FILTER) build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp build/bench/filter.sp
+views: $(SCHEMATICS) $(ROWS) $(FRONT) $(FILTER) $(ROWDEC) build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp build/bench/filter.sp build/bench/function.sp build/bench/pins.sp
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/bench/cells.sp benches/cells.sp
 	cp build/bench/rows.sp benches/rows.sp
 	cp build/bench/predec.sp benches/predec.sp
 	cp build/bench/filter.sp benches/filter.sp
+	cp build/bench/function.sp build/bench/pins.sp benches/
 
 # Characterisation of SG13G2 into build/char: the Metal2 lines in Magic and
 # in a field solve, the device benches, the stage sizes, a simulation of the
@@ -150,7 +162,8 @@ drc lvs pex: setup gds netlist bench
 # Own latch-up and wide-metal checks on every signed-off layout. The design's
 # tap rule of 4 um is one of the decoder's slice pairs, so the standalone cells
 # are held to the kit's 20 um, and the ring rule applies to the ringed blocks.
-# The supply filter holds no NMOS, and its well ties sit on vdd_int.
+# The supply filter holds no NMOS, and its well ties sit on vdd_int, as the
+# decoder's do.
 layout-checks:
 	@test -n "$(strip $(CELLS))" || { echo "layout-checks: tcl/list_cells.tcl printed no cells" >&2; exit 1; }
 	@test -n "$(strip $(RINGS))" || { echo "layout-checks: tcl/list_cells.tcl printed no ringed block" >&2; exit 1; }
@@ -166,6 +179,7 @@ layout-checks:
 	        emprow_predec3_*) set -- "$$@" --frames 'emprow_predec3_*_row*';; \
 	        emprow_enbuf*) set -- "$$@" --frames 'emprow_enbuf_row*';; \
 	        emprow_filter_*) set -- "$$@" --no-nmos --well-supply vdd_int;; \
+	        emprow_rowdec6) set -- "$$@" --frames 'emprow_slice_*' --frames 'emprow_predec3_*_row*' --frames 'emprow_enbuf_row*' --well-supply vdd_int;; \
 	    esac; \
 	    python3 checks/latchup.py build/gds/$$cell.gds "$$@" || failed=1; \
 	done; \

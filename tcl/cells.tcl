@@ -31,4 +31,5 @@ set emprow_blocks {
     {enbuf}
     {ring -around emprow_enbuf}
     {filter -c 35p -r 228.6 -pmos 950 -width 24.865 -name emprow_filter_half}
+    {rowdec -bits 6 -load wl32}
 }

@@ -5,9 +5,11 @@ source [file join $home emprow rules.tcl]
 source [file join $home emprow fold.tcl]
 source [file join $home emprow column.tcl]
 source [file join $home emprow filter.tcl]
+source [file join $home emprow rowdec.tcl]
 source [file join $home cells.tcl]
 
-# Print the blocks, or only those drawn with a guard ring, when asked
+# Print the blocks, or only those drawn with a guard ring, when asked. The
+# decoder draws its own ring.
 set mode [lindex $argv 0]
 if {$mode in {blocks rings}} {
     foreach entry $emprow_blocks {
@@ -32,6 +34,9 @@ if {$mode in {blocks rings}} {
                 if {$mode eq "blocks"} {
                     puts [dict get [emprow::filter_plan {*}[lrange $entry 1 end]] name]
                 }
+            }
+            rowdec {
+                puts [emprow::rowdec_name]
             }
             ring { puts [dict get $values -around]_ring }
             default { error "list_cells: unknown block kind [lindex $entry 0]" }

@@ -538,5 +538,45 @@ test filter-draw-failure {a drawing error leaves no filter cell} -setup {
     rename saved_draw_filter emprow::draw_filter
 } -result {{filter failed} left {}}
 
+# Whole decoder
+test rowdec-name {the decoder is named as the block} -body {
+    emprow::rowdec -bits 6 -load wl32
+} -result emprow_rowdec6
+
+test rowdec-ports {the decoder carries its 79 pins in the schematic's order} -body {
+    load emprow_rowdec6
+    list [port first] [port last] [port a0 index] [port a_b5 index] [port en index] [port wl0 index] \
+        [port wl63 index] [port vdd index] [port vss index]
+} -result {1 79 1 12 13 14 77 78 79}
+
+test rowdec-outline {the ring closes around both filter halves and the column} -body {
+    load emprow_rowdec6
+    lassign [property FIXED_BBOX] left bottom right top
+    list [expr {$left < 0}] [expr {$bottom < -744}] [expr {$right > 24.865}] [expr {$top > 330 + 744}]
+} -result {1 1 1 1}
+
+test rowdec-bits {a decoder of other than six bits is refused} -body {
+    refused rowdec -bits 5 -load wl32
+} -result {{emprow::rowdec: -bits must be 6, not "5"} left {}}
+
+test rowdec-load {an unknown load is refused} -body {
+    refused rowdec -bits 6 -load wl64
+} -result {{emprow::rowdec: unknown load "wl64", expected wl32} left {}}
+
+test rowdec-missing-sizes {a missing sizes file is named} -body {
+    refused rowdec -bits 6 -load wl32 -sizes /nonexistent/rowdec6_wl32.tcl
+} -result {{emprow::rowdec: no sizes file /nonexistent/rowdec6_wl32.tcl} left {}}
+
+test rowdec-draw-failure {a drawing error in the decoder leaves none of its cells} -setup {
+    foreach cell [lsearch -all -inline -glob [cellname list allcells] emprow_*] { catch {cellname delete $cell} }
+    rename emprow::draw_rowdec saved_draw_rowdec
+    proc emprow::draw_rowdec {args} { error "decoder failed" }
+} -body {
+    refused rowdec -bits 6 -load wl32
+} -cleanup {
+    rename emprow::draw_rowdec {}
+    rename saved_draw_rowdec emprow::draw_rowdec
+} -result {{decoder failed} left {}}
+
 cleanupTests
 quit -noprompt

@@ -55,7 +55,18 @@ def test_row_column_rows_gate_the_function_and_slew():
         assert row["cell"] == "emprow_rows8" and row["figure"].startswith("rows."), row
     benches = {bench["name"]: bench for bench in config()["bench"]}
     assert benches["rows"]["deck"] == "benches/rows.sp"
-    assert "benches/pitch.py build/gds/emprow_rows8.gds" in benches["pitch"]["command"]
+
+
+
+def test_decoder_rows_gate_its_pins_and_pitch_reads_it():
+    rows = {row["name"]: row for row in config()["spec"]}
+    row = rows["rowdec_pin"]
+    assert (row["max"], row["cell"], row["figure"]) == (16, "emprow_rowdec6", "pins.pin_ff") and not row.get("stretch")
+    benches = {bench["name"]: bench for bench in config()["bench"]}
+    assert benches["pins"]["deck"] == "benches/pins.sp"
+    assert "benches/pitch.py build/gds/emprow_rowdec6.gds emprow_rowdec6" in benches["pitch"]["command"]
+    cells = {cell["name"]: cell for cell in config()["cell"]}
+    assert cells["emprow_rowdec6"]["joined"] == ["vdd"]
 
 
 def test_front_end_rows_gate_the_function_and_pins():
@@ -91,5 +102,6 @@ def test_ringed_blocks_are_listed_blocks():
                           capture_output=True, text=True, check=True)
     rings = done.stdout.split()
     print(f"ringed blocks {rings}")
-    assert rings == ["emprow_rows8_ring", "emprow_predec3_low_ring", "emprow_predec3_high_ring", "emprow_enbuf_ring"]
+    assert rings == ["emprow_rows8_ring", "emprow_predec3_low_ring", "emprow_predec3_high_ring", "emprow_enbuf_ring",
+                     "emprow_rowdec6"]
     assert set(rings) <= set(listed_blocks())

@@ -4,7 +4,7 @@ import re
 
 from kit import ROOT, run_magic
 
-TESTS = 96
+TESTS = 103
 
 
 def test_generator_cases(tmp_path):

@@ -129,3 +129,116 @@ proc nest {function terms} {
     }
     return $result
 }
+
+# Read the ports, default parameters and elements of the lumped load
+proc read_load {path name} {
+    global command
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set header {}
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {!$inside} {
+            if {[string match -nocase ".subckt $name *" $line]} {
+                set header $line
+                set inside 1
+            }
+            continue
+        }
+        if {[string match -nocase ".ends*" $line]} {
+            set inside 0
+            break
+        }
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        lappend body $line
+    }
+    if {$header eq "" || $inside} {
+        error "$command: $path has no complete subcircuit $name"
+    }
+
+    set ports {}
+    set parameters {}
+    foreach token [lrange $header 2 end] {
+        if {[regexp {^(\w+)=(.+)$} $token -> key value]} {
+            if {![string is double -strict $value]} {
+                error "$command: $name parameter $key has no plain default, \"$value\""
+            }
+            dict set parameters $key $value
+        } else {
+            lappend ports $token
+        }
+    }
+    return [dict create ports $ports parameters $parameters elements $body]
+}
+
+# Evaluate a braced expression of the load at its default parameters
+proc load_value {text parameters} {
+    global command
+    set text [string trim $text "{}'"]
+    foreach word [regexp -all -inline {\m[A-Za-z_]\w*\M} $text] {
+        if {![dict exists $parameters $word]} {
+            error "$command: the load value \"$text\" names $word, which is no parameter"
+        }
+    }
+    regsub -all {\m([A-Za-z_]\w*)\M} $text {[dict get $parameters \1]} script
+    return [expr [subst $script]]
+}
+
+proc micron_value {text} {
+    global command
+    if {![regexp {^([0-9.eE+-]+)u$} $text -> value]} {
+        error "$command: the load device size \"$text\" is not in um"
+    }
+    return $value
+}
+
+# Place the load's devices and capacitors on one wordline
+proc load_parts {load nets stem x y} {
+    global command
+    set parameters [dict get $load parameters]
+    set lines {}
+    set column $x
+    foreach element [dict get $load elements] {
+        set kind [string toupper [string index $element 0]]
+        set name [lindex $element 0]
+        switch -- $kind {
+            X {
+                lassign $element - drain gate source bulk model
+                if {$model ni {sg13_lv_nmos sg13_lv_pmos}} {
+                    error "$command: load device $name is a $model, not a low-voltage kit MOS"
+                }
+                set values {ng 1 m 1}
+                foreach token [lrange $element 6 end] {
+                    lassign [split $token =] key value
+                    dict set values $key $value
+                }
+                set terminals {}
+                foreach node [list $drain $gate $source $bulk] {
+                    lappend terminals [dict get $nets $node]
+                }
+                lappend lines {*}[device M${stem}_$name [string map {sg13_lv_ ""} $model] $column $y {*}$terminals \
+                    [micron_value [dict get $values w]] [micron_value [dict get $values l]] \
+                    [dict get $values ng] [dict get $values m]]
+            }
+            C {
+                lassign $element - plus minus value
+                if {[dict get $nets $minus] ne "0"} {
+                    error "$command: load capacitor $name does not return to vss"
+                }
+                set farads [format %.6g [load_value $value $parameters]]
+                lappend lines {*}[capacitor C${stem}_$name $column $y [dict get $nets $plus] $farads]
+            }
+            default {
+                error "$command: load element $name is of a kind this script does not place"
+            }
+        }
+        incr column 240
+    }
+    return $lines
+}

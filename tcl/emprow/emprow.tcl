@@ -8,6 +8,6 @@ namespace eval emprow {
     array set shapes {}
 }
 
-foreach part {rules fold draw gate column slice ring predec filter} {
+foreach part {rules fold draw gate column slice ring predec filter rowdec} {
     source [file join $emprow::home $part.tcl]
 }

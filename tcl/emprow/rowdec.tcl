@@ -72,7 +72,9 @@ proc emprow::rowdec {args} {
             [predec -bits 3 -group high -sizes $sizes] \
             [enbuf -sizes $sizes] \
             [rows -first 32 -count 32 -sizes $sizes]]
-        set half [filter {*}$filter]
+        # Draw the filter halves at the column's own width, which the sizes set
+        set width [lindex [cell_box [lindex $blocks 0]] 2]
+        set half [filter {*}[dict merge $filter [list -width $width]]]
         cellname create $name
         load $name
         draw_rowdec $command $blocks $half [dict get [read_sizes $command $sizes] space]

@@ -34,12 +34,12 @@ Findings of the architecture review
      - high
      - Each low-group predecoded line has taps on rows j to j + 56, so its wire is 40 to 43 fF and stage 4 slows by 13 to 18 ps at SS.
      - Carry each group's own wire in the sizing, size stage 4 per group, keep lines that swap on a one-bit change off neighbouring tracks, and pick the worst transitions on the extracted netlist at SS.
-     - The sizing part: ``emprow::sizing::decoder`` sizes stage 4 for each group's own line, and the cases ``decoder-low-heavier``, ``decoder-high-heavier``, ``decoder-shared-tail`` and ``decoder-lighter-front`` in ``tests/sizing_test.tcl`` hold it, with the heavier line in either group. ``sizing/rowdec6.tcl`` gives the low line 160 um and the high line 80 um of Metal2 at the measured capacitance of a line between two neighbours. The study netlist places the lines in the track order L0 L3 L5 L6 L1 L2 L4 L7, ``en``, H0 H3 H5 H6 H1 H2 H4 H7, at 0.63 um space, and ``test_line_order_keeps_one_bit_swaps_apart`` in ``tests/test_study.py`` holds the order. The prototype ``delay`` deck times 0 to 63, 0 to 1 and 0 to 8, and the study compares the other classes at SS (Topology and supply filter study, section Transition classes and the halved driver). The worst class found is a swap between neighbouring tracks in both groups (0 to 27), 6 ps slower at SS than the deck's own set, which the prototype deck does not time. The row slice draws the same order (``emprow::tracks``), and ``emprow::check_tracks`` refuses any order with two lines one bit apart side by side (cases ``tracks-order`` and ``tracks-neighbours`` in ``tests/generators_test.tcl``). The predecoders drive their lines onto the same tracks (``emprow::predec``). Open: the choice of transitions on the extracted netlist (``todo:bench-delay``, ``todo:sweep``). The two predecoders and the ``en`` buffer make the column 132 rows tall, so a low-group line will run about 330 um, twice the 160 um that the sizing carries (``todo:rowdec``).
+     - The sizing part: ``emprow::sizing::decoder`` sizes stage 4 for each group's own line, and the cases ``decoder-low-heavier``, ``decoder-high-heavier``, ``decoder-shared-tail`` and ``decoder-lighter-front`` in ``tests/sizing_test.tcl`` hold it, with the heavier line in either group. ``sizing/rowdec6.tcl`` gives the low line 160 um and the high line 80 um of Metal2 at the measured capacitance of a line between two neighbours. The study netlist places the lines in the track order L0 L3 L5 L6 L1 L2 L4 L7, ``en``, H0 H3 H5 H6 H1 H2 H4 H7, at 0.63 um space, and ``test_line_order_keeps_one_bit_swaps_apart`` in ``tests/test_study.py`` holds the order. The prototype ``delay`` deck times 0 to 63, 0 to 1 and 0 to 8, and the study compares the other classes at SS (Topology and supply filter study, section Transition classes and the halved driver). The worst class found is a swap between neighbouring tracks in both groups (0 to 27), 6 ps slower at SS than the deck's own set, which the prototype deck does not time. The row slice draws the same order (``emprow::tracks``), and ``emprow::check_tracks`` refuses any order with two lines one bit apart side by side (cases ``tracks-order`` and ``tracks-neighbours`` in ``tests/generators_test.tcl``). The predecoders drive their lines onto the same tracks (``emprow::predec``). Open: the choice of transitions on the extracted netlist (``todo:bench-delay``, ``todo:sweep``). In ``emprow_rowdec6`` every track runs the whole 330 um column, and the extracted low-group lines carry 74.6 to 83.7 fF of wiring against the sizing's 24.0 fF, the high-group lines 72.2 to 86.8 fF against 12.0 fF, and the prototype ``delay`` deck gives 638.8 ps at SS on the extracted decoder (Topology and supply filter study, section Extracted decoder at SS).
    * - R5
      - high
      - 64 full ``wl32`` loads make one bench run 25 to 155 s and a whole sign-off 20 to 78 minutes.
      - Keep the full load only on watched lines and a lumped equivalent elsewhere, set a maximum step in every deck, share one deck between the droop alignments, and time one extracted SS delay run and one whole ``signoff run`` on two cores.
-     - The whole ``signoff run`` on two cores is timed for every issue in ``doc/runs.md``. ``wl32_lumped`` in ``spice/wl32.spice`` holds the same charge as ``wl32`` within 2% at every corner, checked by ``sizing/compare.py`` in ``make char``. Every study deck sets a 20 ps maximum step, the four droop alignments share one deck, and ``doc/runs.md`` gives each study bench's run time on one core. Open: the extracted SS delay run (``todo:bench-delay``).
+     - The whole ``signoff run`` on two cores is timed for every issue in ``doc/runs.md``. ``wl32_lumped`` in ``spice/wl32.spice`` holds the same charge as ``wl32`` within 2% at every corner, checked by ``sizing/compare.py`` in ``make char``. Every study deck sets a 20 ps maximum step, the four droop alignments share one deck, and ``doc/runs.md`` gives each study bench's run time on one core. On ``emprow_rowdec6`` extracted with resistance and capacitance (10,025 resistors and 11,856 capacitors, 8,238 of the resistors on ``vss`` and ``vdd_int``), ngspice needs about two minutes for the operating point and then advances about 0.75 ns a minute at SS on one core with every wordline on the lumped ``wl32``, so the ``function`` walk of 64 addresses (79.2 ns) would take about 105 minutes a corner and is not in the sign-off yet (``todo:bench-function``). The ``pins`` deck (3.6 ns) took 353 s at SS. Open: the extracted SS delay run (``todo:bench-delay``).
    * - R6
      - medium
      - CACE reads a result file written by a ``.control`` block, and the sign-off decks have none.
@@ -49,7 +49,7 @@ Findings of the architecture review
      - medium
      - With taps in every slice pair a deleted guard ring passes a distance rule, and a script that reads N+ from nSD finds nothing in SG13G2.
      - Require exactly one closed p+ ring on ``vss`` and fail on an empty N+, tie or ring set. Cases: no ring, a ring with a 1 um gap, an empty N+ set.
-     - ``checks/latchup.py`` takes N+ as Activ not under pSD and fails on an empty N+, substrate tie or well tie set, and under ``--ring`` on anything but one closed p+ ring with contacts and Metal1 on ``vss``. ``tests/test_latchup.py`` holds the cases ``ring_none``, ``ring_gap`` (a 1 um cut through the ring) and ``empty_nplus`` to their lines, beside a ring on ``vdd``, nested rings, a ring without contacts and a ring whose Metal1 is cut. The faults ``guard_ring_deleted`` and ``well_taps_deleted`` run the check on ``emprow_rows8_ring`` in every ``signoff run``, where taps in every slice pair leave all N+ within the design's tap rule of 4 um once the ring is gone. ``make layout-checks`` runs the check on every listed layout in CI.
+     - ``checks/latchup.py`` takes N+ as Activ not under pSD and fails on an empty N+, substrate tie or well tie set, and under ``--ring`` on anything but one closed p+ ring with contacts and Metal1 on ``vss``. ``tests/test_latchup.py`` holds the cases ``ring_none``, ``ring_gap`` (a 1 um cut through the ring) and ``empty_nplus`` to their lines, beside a ring on ``vdd``, nested rings, a ring without contacts and a ring whose Metal1 is cut. The faults ``guard_ring_deleted`` and ``well_taps_deleted`` run the check on ``emprow_rows8_ring``, and as ``guard_ring_deleted_rowdec`` and ``well_taps_deleted_rowdec`` on ``emprow_rowdec6``, in every ``signoff run``, where taps in every slice pair leave all N+ within the design's tap rule of 4 um once the ring is gone. ``make layout-checks`` runs the check on every listed layout in CI.
    * - R8
      - medium
      - Removing one cut of a two-cut via leaves the wordline connected, so LVS still matches.
@@ -124,7 +124,7 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - medium
      - One extracted bench run cannot stay within its 30 s budget, because the 80 ns settling train takes up most of each deck. On the schematic the study's decks already take 87 s (``delay``), 48 s (``glitch``) and 168 s (``droop``) at SS on one core (Topology and supply filter study, section Run time on one core).
      - Start each deck with ``vdd_int`` at its resting level by an ``.ic`` and run three train periods. A test holds that start within 1 mV and 1% of delay of a run that settles in full. Give each droop alignment a deck of its own, and set the budget to 120 s, timed once on the extracted decoder.
-     - Open: the ``delay`` and ``droop`` benches on the extracted decoder with the ``.ic`` start, and the test of that start (``todo:bench-delay``, ``todo:bench-droop``, ``todo:bench-start``). The prototype decks still run the whole 80 ns train, and their four droop alignments share one deck.
+     - The prototype ``delay`` deck took 3,561 s on one core at SS on ``emprow_rowdec6`` extracted with resistance and capacitance, against 95 s on the schematic, and gave 638.8 ps (Topology and supply filter study, section Extracted decoder at SS). Open: the ``delay`` and ``droop`` benches on the extracted decoder with the ``.ic`` start, and the test of that start (``todo:bench-delay``, ``todo:bench-droop``, ``todo:bench-start``). The prototype decks still run the whole 80 ns train, and their four droop alignments share one deck.
    * - T3
      - high
      - The skew contract covered only skew between the two groups. Each literal follows the other pin of its bit, so on a change from 9 to 0 at FF with the complement pin late, both literals of bits 0 and 3 are high and rows 1 and 8 are decoded for a moment. A pin that runs ahead of the others in its group does the same.
@@ -134,7 +134,7 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - medium
      - A filter column beside the logic lies either between the pins and the literal drivers, where it adds about 3 fF to each pin, or between the line drivers and the wordline pins, where it adds 45 to 105 um of wire to every wordline and 11 to 26% to the stage-5 load. Each pin already carries 14.3 fF at TT and 15.1 fF at FF in the literal driver of 8 (Topology and supply filter study, first table), so 3 fF more breaks the 16 fF budget.
      - Place the filter at the two ends of the row column, and measure the pin capacitance on the extracted layout.
-     - The ``predec`` bench measures the address pin on the extracted predecoders, 13.37 fF at most (FF), against the 16 fF budget in a row that gates, with the pin's own Metal1 under the line field carrying 2.5 fF of wiring (Sizing, section Predecoders against the estimate). ``emprow::filter`` draws the filter with its pins on the edge where the row column's rails arrive, at the column's width, so that a half stacks below row 0 and a mirrored half above row 63. ``emprow_filter_half`` passes drc, lvs and pex and its ``filter`` rows at TT, SS and FF in the ``signoff run`` at f089642. Open: the two halves placed at the ends of the column and the pin on the extracted decoder (``todo:rowdec``, ``todo:bench-pins``).
+     - The ``predec`` bench measures the address pin on the extracted predecoders, 13.37 fF at most (FF), against the 16 fF budget in a row that gates, with the pin's own Metal1 under the line field carrying 2.5 fF of wiring (Sizing, section Predecoders against the estimate). ``emprow::filter`` draws the filter with its pins on the edge where the row column's rails arrive, at the column's width, so that a half stacks below row 0 and a mirrored half above row 63. ``emprow_filter_half`` passes drc, lvs and pex and its ``filter`` rows at TT, SS and FF in the ``signoff run`` at f089642. ``emprow::rowdec`` places a half below row 0 and a mirrored half above row 63, and the ``pins`` bench measures the address pin on the extracted ``emprow_rowdec6``: 13.63, 13.22 and 13.96 fF at TT, SS and FF, in a row that gates. Open: its comparison with the gate capacitances and the pin's wire (``todo:pins-compare``).
    * - T5
      - low
      - A datasheet goal at the signed-off figure plus 3% freezes a small figure. The glitch of 2.0% at FF (run ``kit/skew40``) would get a goal of 2.06%, which less than a picosecond of group timing can move.

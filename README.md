@@ -2,7 +2,7 @@
 
 emprow is a set of Magic Tcl layout generators for SRAM row decoders on IHP SG13G2, built with the 1.2 V `sg13_lv_nmos` and `sg13_lv_pmos` devices, and the 6-to-64 row decoder made from them. The generators draw pitch-matched row cells at a 2.5 um row pitch, and each cell has an xschem schematic whose netlist is the LVS reference.
 
-The decoder is not built yet. The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. So do the blocks of the decoder: `emprow_rows8`, rows 0 to 7 at the sizes of `sizing/rowdec6_wl32.tcl`, both predecoders and the `en` buffer, each extracted with resistance and capacitance, alone and inside a guard ring, and `emprow_filter_half`, one half of the supply filter of `vdd_int`. The lists are in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
+The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. So do the blocks of the decoder: `emprow_rows8`, rows 0 to 7 at the sizes of `sizing/rowdec6_wl32.tcl`, both predecoders and the `en` buffer, each extracted with resistance and capacitance, alone and inside a guard ring, and `emprow_filter_half`, one half of the supply filter of `vdd_int`. The decoder `emprow_rowdec6` is assembled from them and passes DRC, LVS and extraction, and its address pin capacitance is held to its budget. Its function bench, its delay, glitch, droop and leakage benches and its views are not built into the sign-off yet. The lists are in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -42,6 +42,7 @@ Then type `package require emprow` and a generator call. Each call draws one cel
 | `emprow::predec -bits 3 -group low` | `emprow_predec3_low` |
 | `emprow::enbuf` | `emprow_enbuf` |
 | `emprow::filter -c 50p -r 160 -pmos 1000 -width 40` | `emprow_filter_c50p_r160_p1000_w40` |
+| `emprow::rowdec -bits 6 -load wl32` | `emprow_rowdec6` |
 
 Sizes are in minimum inverters (Wn = 0.30 um, Wp = 0.60 um, L = 0.13 um). A NAND of size S has N x 0.30 x S um in each series NMOS and 0.60 x S x K um in each PMOS, where K is the `-skew`. `-taps 1`, the default, adds the substrate and well taps that a cell signed off on its own needs. Cells placed in the decoder are drawn with `-taps 0`.
 
@@ -128,6 +129,30 @@ The decoder will place a filter half at each end of the column, the upper one mi
 
 `emprow_filter_half` is half of the filter that the study chose (Topology and supply filter study, section Filter candidates), with half the capacitance and twice the resistance: `-c 35p -r 228.6 -pmos 950 -width 24.865`. It holds 9 PMOS rows of 21.265 x 5 um (957 um2 of gate), 3 MIM plates of 20.865 x 246.605 um and an `rppd` of 10 x 8.625 um, in 24.865 x 744.215 um. It is signed off with parasitic capacitance only, because its wiring is plates and wide straps. `xschem/filter.tcl` types out its schematic and symbol from the same plan (`emprow::filter_plan`), and its testbench.
 
+## Decoder
+
+`emprow::rowdec -bits 6 -load wl32` draws the whole decoder as `emprow_rowdec6`, from the sizes of `sizing/rowdec6_wl32.tcl` (the file that `-load wl32` names, or the one that `-sizes` names). From the foot up, the column holds a filter half, rows 0 to 31, the low and the high predecoder, the `en` buffer, rows 32 to 63 and a mirrored filter half, all at the row column's width, and a guard ring closes around it. The blocks abut, so the rails, the n-well and the line field run through the whole column. The decoder draws the tracks of the line field that a front block leaves out across it: the high group's and `en` across the low predecoder, the low group's and `en` across the high one, and both groups across the `en` buffer. A `-bits` other than 6, a load other than `wl32` and a missing sizes file are refused with an error that names them, and no cell is left behind. The column is 330 um of logic between the two filter halves, and the decoder 26.2 x 1,819.8 um with its ring.
+
+| port | direction | layer |
+|---|---|---|
+| `a0` to `a5`, `a_b0` to `a_b5` | input | Metal1, left edge, on the predecoders |
+| `en` | input | Metal1, left edge, on the `en` buffer |
+| `wl0` to `wl63` | output | Metal2, right edge, at the row pitch except between rows 31 and 32 |
+| `vdd` | supply | Metal1 strip on each filter half, the two joined outside the block |
+| `vss` | supply | Metal1 rails on the right edge, tied to the ring |
+
+The logic's rail is the net `vdd_int`, which carries a label of the top cell but is no port. The two `vdd` strips are not joined inside the block, so the sign-off takes them as one port joined by the level above (`joined` in `signoff/emprow.toml`). The predecoders' local Metal3 tracks stop 0.11 um short of their block's edges, because the literal tracks of the two predecoders and the `en` buffer's input track would otherwise join where the blocks meet.
+
+`xschem/rowdec.tcl` types out the decoder's schematic and symbol. The schematic places the blocks' own symbols: both filter halves, both predecoders, the `en` buffer and eight copies of `emprow_rows8`. Copy k holds rows 8k to 8k + 7, so its high-group pins are turned by k and its `h0` pin meets line `hk`. The lines that the copy's rows do not use pass through it. The sign-off takes each block's subcircuit from that block's own netlist.
+
+`emprow_rowdec6` passes DRC and LVS, and is extracted with resistance and capacitance. `make layout-checks` holds it to the ring rule, with the slices, the predecoder rows and the `en` buffer rows as frames and the ties of the n-well on `vdd_int`. The planted faults `guard_ring_deleted`, `well_taps_deleted` and `pair_taps_deleted` are each applied to it as well, and the latch-up check catches all three there.
+
+## Decoder testbenches
+
+`benches/pins.sp` drives every address pin through a bench inverter and a current sense, from address 0 to 63 and back, and prints `pin_ff`, the largest charge of one rising and one falling edge over `vdd`, held to the architecture's 16 fF. Every wordline carries the lumped `wl32`. On the extracted decoder it gives 13.63, 13.22 and 13.96 fF at TT, SS and FF, about 0.6 fF above the predecoders alone, in the `signoff run` on the working tree of issue 18. One corner takes about six minutes on one core, two of them for the operating point.
+
+`benches/function.sp` walks all 64 addresses with `en` high, 1.2 ns each, then holds `en` low on addresses 63 and 0, and prints `selected_pct`, `unselected_pct` and `en_low_pct`. It is not in the sign-off yet. On the extracted decoder, ngspice took two minutes for the operating point and then advanced about 0.75 ns of the walk a minute at SS, so one corner would take about 105 minutes (`todo:bench-function`).
+
 ## Cell testbench
 
 `benches/cells.sp` runs every listed cell at each corner of the sign-off, on its extracted netlist. It is typed out as an xschem testbench by `xschem/cells.tcl` and netlisted by `make bench`. Each cell has two parts in it.
@@ -157,7 +182,7 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 | `wl0_rise_ps`, `wl0_fall_ps`, `wl7_rise_ps`, `wl7_fall_ps` | 10% to 90% at the wordline pin | at most 250, the specification's slew limit |
 | `wl0_on_ps`, `wl0_off_ps`, `wl7_on_ps`, `wl7_off_ps` | from the line pin at 50% to the wordline at 50%, rising and falling | printed only |
 
-The `pitch` bench reads the `wl` labels of `build/gds/emprow_rows8.gds` with `benches/pitch.py` and prints `wl_pitch_um`, the largest distance between neighbouring wordline pins, for the specification's stretch row `pitch`. It runs once, because no corner moves a drawn pin. It fails on a missing or unreadable layout, a gap in the pin numbers, a repeated pin and a block with fewer than two pins.
+The `pitch` bench reads the `wl` labels of `build/gds/emprow_rowdec6.gds` with `benches/pitch.py` and prints `wl_pitch_um`, the largest distance between neighbouring wordline pins, for the specification's stretch row `pitch`. It runs once, because no corner moves a drawn pin. It fails on a missing or unreadable layout, a gap in the pin numbers, a repeated pin and a block with fewer than two pins. On the decoder the largest step is 172.5 um, from `wl31` to `wl32` across the predecoders and the `en` buffer, and every other step is 2.5 um, so the stretch row of 2.5 um is missed by the floorplan (`stretch:pitch`).
 
 ## Predecoder testbench
 
@@ -238,8 +263,8 @@ Both scripts print one line for each violation, with its rule and location, grou
 | target | does |
 |---|---|
 | `make gds` | draws every listed cell and block in Magic into `build/gds/`, and adds the EXTBlock of each `rppd` with `layout/extblock.py` |
-| `make netlist` | writes the schematics with `xschem/cells.tcl`, `xschem/rows.tcl`, `xschem/predec.tcl` and `xschem/filter.tcl` and their netlists into `build/netlist/` |
-| `make bench` | writes the testbench decks `cells.sp`, `rows.sp`, `predec.sp` and `filter.sp` from their xschem schematics into `build/bench/` |
+| `make netlist` | writes the schematics with `xschem/cells.tcl`, `xschem/rows.tcl`, `xschem/predec.tcl`, `xschem/filter.tcl` and `xschem/rowdec.tcl` and their netlists into `build/netlist/` |
+| `make bench` | writes the testbench decks `cells.sp`, `rows.sp`, `predec.sp`, `filter.sp`, `function.sp` and `pins.sp` from their xschem schematics into `build/bench/` |
 | `make views` | copies the typed-out schematics, symbols and decks over the committed ones |
 | `make char` | measures the sizing constants into `build/char/`, with a field solve of the Metal2 cross-section (`sizing/char/field.py`) as the second method of the Metal2 lines, and copies `sg13g2.tcl`, `comparison.md` and `rowdec6_wl32.tcl` into `sizing/` |
 | `make study-decks` | writes the prototype decks and the filter device figures into `build/study/` |

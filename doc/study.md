@@ -145,6 +145,35 @@ The choice between `c50` and `c70` therefore rests on 0.6 ps of the schematic. `
 
 The filter is drawn as two halves, one at each end of the row column, each with half the capacitance and twice the resistance (`emprow_filter_half`, README, section Supply filter). At the row column's width of 24.865 um a half is 744.2 um tall (18,505 um2), because the spine, the `vss` strap and the margins take 4 um of the width. The two halves make the decoder's column about 1.8 mm tall, against about 330 um of rows, predecoders and `en` buffer. On its extracted netlist a half gives 230.97 ohm, 35.40 pF and 73.97 nA of leakage at TT, 257.77 ohm and 37.23 pF at SS, and 207.07 ohm and 33.45 pF at FF, within 1.2% of the hand values of 228.6 ohm, 35.0 pF and 74.2 nA at TT (the `signoff run` at f089642, `filter` bench).
 
+## Extracted decoder at SS
+
+The study's prototype `delay` deck was run once on `emprow_rowdec6` as the sign-off extracts it, with resistance and capacitance, at SS on one core (run `delay_ss` outside the repository, at the working tree of issue 18, with the chosen 70 pF filter as drawn). A wrapper gave the extracted subcircuit the study netlist's port order.
+
+| figure | schematic, first filter (run `filter/c100_pmos/delay-ss`) | schematic, chosen filter (run `filter/c70/delay-ss`) | extracted, chosen filter (run `delay_ss`) |
+|---|---|---|---|
+| delay, ps | 519.4 | 525.2 | 638.8 |
+| delay to the rising wordline, ps | 519.4 | 525.2 | 635.1 |
+| delay to the falling wordline, ps | 512.4 | 514.2 | 638.8 |
+| wordline rise, ps | 144.3 | 148.0 | 146.3 |
+| wordline fall, ps | 130.5 | 131.4 | 139.6 |
+| access charge, pC | 0.61 | 0.61 | 0.71 |
+| sag of `vdd_int` in one access, mV | 5.1 | 6.8 | 12.9 |
+| resting drop at 200 MHz, mV | 8.5 | 12.4 | 14.8 |
+| lowest `vdd_int`, V | not tabulated | 1.061 | 1.052 |
+| run time on one core, s | 76 | 95 | 3,561 |
+
+The extracted decoder misses the specification's 600 ps at SS by 38.8 ps, 22% above the schematic with the same filter, and the falling wordline is now the later edge. The wordline edges stay within 7% of the schematic's, so nearly all of the added delay lies ahead of the wordline driver, on the predecoded lines and `en`. The access charge grows by 17% with the wiring, and the sag and resting drop with it. Their wiring, from the extracted netlist as the sum of every capacitor on each net's pieces, is several times the sizing's estimate (160 um of track for a low line, 80 um for a high line and 160 um for `en`, at 0.1502 fF/um at TT):
+
+| net | estimate, fF | extracted, fF | where the layout adds it |
+|---|---|---|---|
+| low-group line | 24.0 | 74.6 to 83.7 | the track runs the whole 330 um column, which the front end in the middle makes twice the 160 um assumed, plus a Via1 drop and Metal2 hop in each of its eight rows and the Metal4 returns of its three driver chains |
+| high-group line | 12.0 | 72.2 to 86.8 | every track runs the whole column, although a high line feeds only its eight rows, so 250 um or more of each is unused stub |
+| `en_line` | 24.0 | 207.3 | the whole column and a hop into every one of the 64 rows |
+| wordline inside the decoder | none | 1.0 | the short Metal2 from the driver to the right edge |
+| address pin | none | 2.8 | the pin's Metal1 under the line field |
+
+The delay figure is worse than the `delay` bench of the sign-off will be in one respect: the bench's transitions are still those of the prototype deck (0 to 63, 0 to 1 and 0 to 8), not yet the worst class found on the extracted netlist. The largest lever left is the high-group tracks, which can stop past their last row, and the ordering of the front end and the rows, which sets the length of the low lines and `en`. The run took 59 minutes on one core, against 95 s for the same deck on the schematic, so the extracted benches must start from the resting level and run short, as design review T2 asks.
+
 ## Transition classes and the halved driver
 
 The `delay` bench times 0 to 63, 0 to 1 and 0 to 8. The other classes of the design review were run alone at SS with the ideal 100 pF filter (runs `transition/toN`).

@@ -242,3 +242,73 @@ proc load_parts {load nets stem x y} {
     }
     return $lines
 }
+
+# Sense a pin's current with a zero-volt source
+proc sense_source {name x y plus minus} {
+    return [list \
+        "C {vsource.sym} $x $y 0 0 {name=$name value=0 savecurrent=false}" \
+        {*}[label $x [expr {$y - 30}] $plus top] \
+        {*}[label $x [expr {$y + 30}] $minus bottom]]
+}
+
+# Integrate a pin's sensed current over the first vector of the given ones in
+# which it rises and the first in which it falls. The charge of the two edges
+# over vdd is the capacitance that the bench driver switches.
+proc pin_charge_measures {pin levels indices period command} {
+    set measures {}
+    set edges {}
+    foreach index $indices {
+        set before [lindex $levels [expr {$index - 1}]]
+        set after [lindex $levels $index]
+        set edge [expr {$after ? "rise" : "fall"}]
+        if {$before != $after && ![dict exists $edges $edge]} {
+            set window "from=[picoseconds [expr {$index * $period}]] to=[picoseconds [expr {($index + 1) * $period}]]"
+            lappend measures ".meas tran q_${pin}_$edge integ i(Vsense_$pin) $window"
+            dict set edges $edge $index
+        }
+    }
+    if {[dict size $edges] != 2} {
+        error "$command: pin $pin does not both rise and fall in the vectors that time it"
+    }
+    lappend measures ".meas tran c_$pin param='(q_${pin}_rise-q_${pin}_fall)/2/vdd'"
+    return $measures
+}
+
+# Symbol of a block with its inputs on the left, its wordlines on the right and
+# the supplies on top and bottom, its pins in subcircuit order
+proc column_symbol {ports offsets} {
+    set lines [header]
+
+    # Keep the block definition out of testbench netlists, the sign-off supplies an extracted one
+    lappend lines "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\nspice_primitive=true\n}"
+    lappend lines "V {}" "S {}" "E {}"
+
+    # Draw the body
+    set top [expr {[lindex [dict get $offsets vdd] 1] + 20}]
+    set bottom [expr {[lindex [dict get $offsets vss] 1] - 20}]
+    lappend lines "L 4 -100 $top 100 $top {}" "L 4 100 $top 100 $bottom {}" \
+        "L 4 100 $bottom -100 $bottom {}" "L 4 -100 $bottom -100 $top {}"
+    lappend lines "T {@name} -90 [expr {$top - 22}] 0 0 0.2 0.2 {}"
+    lappend lines "T {@symname} -90 [expr {$bottom + 6}] 0 0 0.2 0.2 {}"
+
+    # Draw pins in subcircuit order
+    foreach net $ports {
+        lassign [dict get $offsets $net] x y
+        set box "[expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}]"
+        switch -glob -- $net {
+            wl* {
+                lappend lines "L 4 100 $y $x $y {}" "B 5 $box {name=$net dir=out}" "T {$net} 95 [expr {$y - 6}] 0 1 0.2 0.2 {}"
+            }
+            vdd {
+                lappend lines "L 4 0 $top 0 $y {}" "B 5 $box {name=$net dir=inout}" "T {$net} 4 [expr {$top + 3}] 0 0 0.2 0.2 {}"
+            }
+            vss {
+                lappend lines "L 4 0 $bottom 0 $y {}" "B 5 $box {name=$net dir=inout}" "T {$net} 4 [expr {$bottom - 14}] 0 0 0.2 0.2 {}"
+            }
+            default {
+                lappend lines "L 4 $x $y -100 $y {}" "B 5 $box {name=$net dir=in}" "T {$net} -95 [expr {$y - 6}] 0 0 0.2 0.2 {}"
+            }
+        }
+    }
+    return $lines
+}

@@ -257,14 +257,6 @@ proc pin_waveform {pin} {
     return [drive_waveform $levels $vector_period $ramp $delays]
 }
 
-# Sense a pin's current with a zero-volt source
-proc sense_source {name x y plus minus} {
-    return [list \
-        "C {vsource.sym} $x $y 0 0 {name=$name value=0 savecurrent=false}" \
-        {*}[label $x [expr {$y - 30}] $plus top] \
-        {*}[label $x [expr {$y + 30}] $minus bottom]]
-}
-
 # Place a block with a label on every pin
 proc block_instance {block name ports x y} {
     set lines [list "C {$block.sym} $x $y 0 0 {name=$name}"]
@@ -351,9 +343,8 @@ proc delay_measures {group} {
     return $measures
 }
 
-# Integrate each pin's current over its first rising and first falling edge.
-# The charge of a whole vector over vdd is the capacitance that the bench
-# driver switches, the literal inverter's Miller charge included.
+# Integrate each pin's current over its first rising and first falling edge,
+# the literal inverter's Miller charge included
 proc pin_measures {group} {
     global codes vector_period timed_vectors command
     set measures {}
@@ -361,21 +352,11 @@ proc pin_measures {group} {
     foreach sense {a a_b} {
         foreach bit [group_bits $group] {
             set pin $sense$bit
-            set edges {}
-            foreach index $timed_vectors {
-                set before [pin_level $pin [lindex $codes [expr {$index - 1}]]]
-                set after [pin_level $pin [lindex $codes $index]]
-                set edge [expr {$after ? "rise" : "fall"}]
-                if {$before != $after && ![dict exists $edges $edge]} {
-                    set window "from=[picoseconds [expr {$index * $vector_period}]] to=[picoseconds [expr {($index + 1) * $vector_period}]]"
-                    lappend measures ".meas tran q_${pin}_$edge integ i(Vsense_$pin) $window"
-                    dict set edges $edge $index
-                }
+            set levels {}
+            foreach code $codes {
+                lappend levels [pin_level $pin $code]
             }
-            if {[dict size $edges] != 2} {
-                error "$command: pin $pin does not both rise and fall in the timed vectors"
-            }
-            lappend measures ".meas tran c_$pin param='(q_${pin}_rise-q_${pin}_fall)/2/vdd'"
+            lappend measures {*}[pin_charge_measures $pin $levels $timed_vectors $vector_period $command]
             lappend pins c_$pin
         }
     }

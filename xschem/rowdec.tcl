@@ -135,37 +135,7 @@ proc pin_offsets {} {
 }
 
 proc decoder_symbol {} {
-    set lines [header]
-
-    # Keep the block definition out of testbench netlists, the sign-off supplies an extracted one
-    lappend lines "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\nspice_primitive=true\n}"
-    lappend lines "V {}" "S {}" "E {}"
-
-    # Draw the body
-    lappend lines "L 4 -100 -660 100 -660 {}" "L 4 100 -660 100 660 {}" "L 4 100 660 -100 660 {}" "L 4 -100 660 -100 -660 {}"
-    lappend lines "T {@name} -90 -682 0 0 0.2 0.2 {}" "T {@symname} -90 666 0 0 0.2 0.2 {}"
-
-    # Draw pins in subcircuit order
-    set offsets [pin_offsets]
-    foreach net [emprow::rowdec_ports] {
-        lassign [dict get $offsets $net] x y
-        set box "[expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}]"
-        switch -glob -- $net {
-            wl* {
-                lappend lines "L 4 100 $y $x $y {}" "B 5 $box {name=$net dir=out}" "T {$net} 95 [expr {$y - 6}] 0 1 0.2 0.2 {}"
-            }
-            vdd {
-                lappend lines "L 4 0 -660 0 $y {}" "B 5 $box {name=$net dir=inout}" "T {$net} 4 -657 0 0 0.2 0.2 {}"
-            }
-            vss {
-                lappend lines "L 4 0 660 0 $y {}" "B 5 $box {name=$net dir=inout}" "T {$net} 4 646 0 0 0.2 0.2 {}"
-            }
-            default {
-                lappend lines "L 4 $x $y -100 $y {}" "B 5 $box {name=$net dir=in}" "T {$net} -95 [expr {$y - 6}] 0 0 0.2 0.2 {}"
-            }
-        }
-    }
-    return $lines
+    return [column_symbol [emprow::rowdec_ports] [pin_offsets]]
 }
 
 # Level of an address pin or en for one vector
@@ -194,14 +164,6 @@ proc pin_drivers {addresses levels y} {
         incr y $driver_pitch
     }
     return $lines
-}
-
-# Sense a pin's current with a zero-volt source
-proc sense_source {name x y plus minus} {
-    return [list \
-        "C {vsource.sym} $x $y 0 0 {name=$name value=0 savecurrent=false}" \
-        {*}[label $x [expr {$y - 30}] $plus top] \
-        {*}[label $x [expr {$y + 30}] $minus bottom]]
 }
 
 # Place the decoder and the lumped wl32 load on every wordline
@@ -251,28 +213,21 @@ proc level_measures {} {
     return $measures
 }
 
-# Integrate each pin's current over its rising and its falling vector. The
-# charge over vdd is the capacitance that the bench driver switches.
+# Integrate each pin's current over its rising and its falling vector
 proc pin_measures {} {
     global pins_addresses vector_period command
     set measures {}
     set pins {}
+    set indices {}
+    for {set index 1} {$index < [llength $pins_addresses]} {incr index} {
+        lappend indices $index
+    }
     foreach pin [lrange [emprow::rowdec_ports] 0 11] {
-        set edges {}
-        for {set index 1} {$index < [llength $pins_addresses]} {incr index} {
-            set before [pin_level $pin [lindex $pins_addresses [expr {$index - 1}]] 1]
-            set after [pin_level $pin [lindex $pins_addresses $index] 1]
-            set edge [expr {$after ? "rise" : "fall"}]
-            if {$before != $after && ![dict exists $edges $edge]} {
-                set window "from=[picoseconds [expr {$index * $vector_period}]] to=[picoseconds [expr {($index + 1) * $vector_period}]]"
-                lappend measures ".meas tran q_${pin}_$edge integ i(Vsense_$pin) $window"
-                dict set edges $edge $index
-            }
+        set levels {}
+        foreach address $pins_addresses {
+            lappend levels [pin_level $pin $address 1]
         }
-        if {[dict size $edges] != 2} {
-            error "$command: pin $pin does not both rise and fall in the pins vectors"
-        }
-        lappend measures ".meas tran c_$pin param='(q_${pin}_rise-q_${pin}_fall)/2/vdd'"
+        lappend measures {*}[pin_charge_measures $pin $levels $indices $vector_period $command]
         lappend pins c_$pin
     }
     lappend measures ".meas tran pin_ff param='[nest max $pins]*1e15'"

@@ -37,7 +37,8 @@ proc emprow::filter_half_arguments {command} {
     set path [file normalize [file join $home .. cells.tcl]]
     set found {}
     foreach entry [read_setting $command $path emprow_blocks "cell list"] {
-        if {[lindex $entry 0] eq "filter" && [dict get [lrange $entry 1 end] -name] eq "emprow_filter_half"} {
+        set values [lrange $entry 1 end]
+        if {[lindex $entry 0] eq "filter" && [dict exists $values -name] && [dict get $values -name] eq "emprow_filter_half"} {
             lappend found [lrange $entry 1 end]
         }
     }
@@ -72,6 +73,7 @@ proc emprow::rowdec {args} {
             [predec -bits 3 -group high -sizes $sizes] \
             [enbuf -sizes $sizes] \
             [rows -first 32 -count 32 -sizes $sizes]]
+
         # Draw the filter halves at the column's own width, which the sizes set
         set width [lindex [cell_box [lindex $blocks 0]] 2]
         set half [filter {*}[dict merge $filter [list -width $width]]]
@@ -195,7 +197,7 @@ proc emprow::draw_rowdec {command blocks half space} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     label vdd_int c $layer
 
-        # Close the guard ring around the whole column
+    # Close the guard ring around the whole column
     draw_ring [list $left [expr {-$filter_height}] $width [expr {$column_top + $filter_height}]] $rails
     select clear
 }

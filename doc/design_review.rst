@@ -119,7 +119,7 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - medium
      - The plan offered a thick-oxide ``sg13_hv_pmos`` filter capacitor to meet the 200 nA leakage stretch row. The block is built of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` only, and no study run used the thick-oxide device.
      - Build every transistor of the block from the lv devices, the filter's capacitors included. If the stretch row is to be met, meet it with the split between PMOS under MIM and MIM alone. By the review's arithmetic, 50 pF made of 2,100 um2 of PMOS with MIM and 14,000 um2 of MIM alone leaks about 200 nA together with the logic's 34 nA.
-     - ``checks/device_types.py``, run by ``tests/test_device_types.py`` on every CI run. It accepts ``sg13_lv_nmos``, ``sg13_lv_pmos``, ``cap_cmim``, ``rppd``, ``rsil`` and ``rhigh``, and fails any other device with its file, line and instance. The test checks the schematic netlist of every listed cell, the study netlist of the chosen design with no filter, the ideal filter and the kit filter of 100 pF and 80 ohm, and the netlist of every listed layout extracted in Magic with its parasitic capacitance. Its cases ``tests/cases/devices_*.spice`` hold a thick-oxide PMOS, a misspelled device, a garbled netlist and a netlist with no device, and each must fail, as must a missing file. Plain R and C elements are counted apart and not judged, so the ideal filter of the study passes. The R element that xschem's LVS netlist writes for an ``rppd`` (with ``$[rppd]`` in its comment) and the C element of model ``cap_cmim`` count as those kit devices, and ``devices_lvs_wrong.spice`` holds four wrong ones that must fail. The split between PMOS under MIM and MIM alone meets the stretch row on the study netlist: the chosen 70 pF filter holds 1,900 um2 of PMOS and 29,082 um2 of MIM alone, and the block leaks 180.7 nA at TT (runs ``filter/c70/*`` of ``make study-filter`` at the working tree of issue 17, Topology and supply filter study, section Filter candidates). The drawn ``emprow_filter_half`` holds ``sg13_lv_pmos``, ``cap_cmim`` and ``rppd`` only, and its extracted netlist goes through the device check with every listed layout. Open: the decoder's extracted netlist (``todo:rowdec``).
+     - ``checks/device_types.py``, run by ``tests/test_device_types.py`` on every CI run. It accepts ``sg13_lv_nmos``, ``sg13_lv_pmos``, ``cap_cmim``, ``rppd``, ``rsil`` and ``rhigh``, and fails any other device with its file, line and instance. The test checks the schematic netlist of every listed cell, the study netlist of the chosen design with no filter, the ideal filter and the kit filter of 100 pF and 80 ohm, and the netlist of every listed layout extracted in Magic with its parasitic capacitance. Its cases ``tests/cases/devices_*.spice`` hold a thick-oxide PMOS, a misspelled device, a garbled netlist and a netlist with no device, and each must fail, as must a missing file. Plain R and C elements are counted apart and not judged, so the ideal filter of the study passes. The R element that xschem's LVS netlist writes for an ``rppd`` (with ``$[rppd]`` in its comment) and the C element of model ``cap_cmim`` count as those kit devices, and ``devices_lvs_wrong.spice`` holds four wrong ones that must fail. The split between PMOS under MIM and MIM alone meets the stretch row on the study netlist: the chosen 70 pF filter holds 1,900 um2 of PMOS and 29,082 um2 of MIM alone, and the block leaks 180.7 nA at TT (runs ``filter/c70/*`` of ``make study-filter`` at the working tree of issue 17, Topology and supply filter study, section Filter candidates). The drawn ``emprow_filter_half`` holds ``sg13_lv_pmos``, ``cap_cmim`` and ``rppd`` only, and its extracted netlist goes through the device check with every listed layout. So does ``emprow_rowdec6``, whose schematic holds only the blocks' subcircuits and whose extracted netlist holds the two transistors, ``cap_cmim`` and ``rppd``.
    * - T2
      - medium
      - One extracted bench run cannot stay within its 30 s budget, because the 80 ns settling train takes up most of each deck. On the schematic the study's decks already take 87 s (``delay``), 48 s (``glitch``) and 168 s (``droop``) at SS on one core (Topology and supply filter study, section Run time on one core).

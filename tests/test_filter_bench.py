@@ -20,16 +20,7 @@ PLAN = """\
 foreach file {{rules.tcl fold.tcl column.tcl filter.tcl}} {{
     source [file join {root} tcl emprow $file]
 }}
-set found {{}}
-foreach entry [emprow::read_setting test [file join {root} tcl cells.tcl] emprow_blocks] {{
-    if {{[lindex $entry 0] eq "filter"}} {{
-        lappend found [lrange $entry 1 end]
-    }}
-}}
-if {{[llength $found] != 1}} {{
-    error "tcl/cells.tcl lists [llength $found] filters"
-}}
-set arguments [lindex $found 0]
+set arguments [emprow::filter_half_arguments test]
 set plan [emprow::filter_plan {{*}}$arguments]
 set typical [dict get [emprow::read_setting test [emprow::filter_devices_file] devices] tt]
 puts [list arguments $arguments]

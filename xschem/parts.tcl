@@ -274,9 +274,9 @@ proc pin_charge_measures {pin levels indices period command} {
     return $measures
 }
 
-# Symbol of a block with its inputs on the left, its wordlines on the right and
+# Symbol of a block with its inputs on the left, its outputs on the right and
 # the supplies on top and bottom, its pins in subcircuit order
-proc column_symbol {ports offsets} {
+proc column_symbol {ports offsets outputs} {
     set lines [header]
 
     # Keep the block definition out of testbench netlists, the sign-off supplies an extracted one
@@ -295,10 +295,11 @@ proc column_symbol {ports offsets} {
     foreach net $ports {
         lassign [dict get $offsets $net] x y
         set box "[expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}]"
-        switch -glob -- $net {
-            wl* {
-                lappend lines "L 4 100 $y $x $y {}" "B 5 $box {name=$net dir=out}" "T {$net} 95 [expr {$y - 6}] 0 1 0.2 0.2 {}"
-            }
+        if {$net in $outputs} {
+            lappend lines "L 4 100 $y $x $y {}" "B 5 $box {name=$net dir=out}" "T {$net} 95 [expr {$y - 6}] 0 1 0.2 0.2 {}"
+            continue
+        }
+        switch -- $net {
             vdd {
                 lappend lines "L 4 0 $top 0 $y {}" "B 5 $box {name=$net dir=inout}" "T {$net} 4 [expr {$top + 3}] 0 0 0.2 0.2 {}"
             }
@@ -309,6 +310,37 @@ proc column_symbol {ports offsets} {
                 lappend lines "L 4 $x $y -100 $y {}" "B 5 $box {name=$net dir=in}" "T {$net} -95 [expr {$y - 6}] 0 0 0.2 0.2 {}"
             }
         }
+    }
+    return $lines
+}
+
+# Pin names and spots of a block symbol, in its subcircuit order
+proc symbol_pins {path} {
+    if {![file readable $path]} {
+        error "no symbol $path, write the block views first"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pins {}
+    foreach {- x0 y0 x1 y1 name} [regexp -all -inline {B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=} $text] {
+        lappend pins $name [list [format %g [expr {($x0 + $x1) / 2}]] [format %g [expr {($y0 + $y1) / 2}]]]
+    }
+    if {$pins eq ""} {
+        error "$path has no pins"
+    }
+    return $pins
+}
+
+# Place a block from the symbol in folder with a label on every pin, each pin
+# on the net that nets gives it
+proc symbol_instance {folder symbol name x y nets} {
+    set lines [list "C {$symbol.sym} $x $y 0 0 {name=$name}"]
+    foreach {pin spot} [symbol_pins [file join $folder $symbol.sym]] {
+        lassign $spot dx dy
+        set side [expr {$dx < 0 ? "left" : $dx > 0 ? "right" : $dy < 0 ? "top" : "bottom"}]
+        set net [expr {[dict exists $nets $pin] ? [dict get $nets $pin] : $pin}]
+        lappend lines {*}[label [expr {$x + $dx}] [expr {$y + $dy}] $net $side]
     }
     return $lines
 }

@@ -153,42 +153,11 @@ proc pin_offsets {ports} {
 }
 
 proc block_symbol {ports} {
-    set lines [header]
-
-    # Keep the block definition out of testbench netlists, the sign-off supplies an extracted one
-    lappend lines "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\nspice_primitive=true\n}"
-    lappend lines "V {}" "S {}" "E {}"
-
-    # Draw the body
-    set offsets [pin_offsets $ports]
-    set top [expr {[lindex [dict get $offsets vdd] 1] + 20}]
-    set bottom [expr {[lindex [dict get $offsets vss] 1] - 20}]
-    lappend lines "L 4 -100 $top 100 $top {}" "L 4 100 $top 100 $bottom {}" \
-        "L 4 100 $bottom -100 $bottom {}" "L 4 -100 $bottom -100 $top {}"
-    lappend lines "T {@name} -90 [expr {$top - 22}] 0 0 0.2 0.2 {}"
-    lappend lines "T {@symname} -90 [expr {$bottom + 6}] 0 0 0.2 0.2 {}"
-
-    # Draw pins in subcircuit order
+    set outputs {}
     foreach net $ports {
-        lassign [dict get $offsets $net] x y
-        set box "[expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}]"
-        switch -- [port_symbol $net] {
-            opin.sym {
-                lappend lines "L 4 100 $y $x $y {}" "B 5 $box {name=$net dir=out}" "T {$net} 95 [expr {$y - 6}] 0 1 0.2 0.2 {}"
-            }
-            ipin.sym {
-                lappend lines "L 4 $x $y -100 $y {}" "B 5 $box {name=$net dir=in}" "T {$net} -95 [expr {$y - 6}] 0 0 0.2 0.2 {}"
-            }
-            default {
-                if {$net eq "vdd"} {
-                    lappend lines "L 4 0 $top 0 $y {}" "B 5 $box {name=$net dir=inout}" "T {$net} 4 [expr {$top + 3}] 0 0 0.2 0.2 {}"
-                } else {
-                    lappend lines "L 4 0 $bottom 0 $y {}" "B 5 $box {name=$net dir=inout}" "T {$net} 4 [expr {$bottom - 14}] 0 0 0.2 0.2 {}"
-                }
-            }
-        }
+        if {[port_symbol $net] eq "opin.sym"} { lappend outputs $net }
     }
-    return $lines
+    return [column_symbol $ports [pin_offsets $ports] $outputs]
 }
 
 # Read one corner's constants of the characterisation

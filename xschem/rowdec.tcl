@@ -41,37 +41,6 @@ set port_pitch 40
 set block_pitch 600
 set driver_pitch 400
 
-# Pin names and spots of a block symbol, in its subcircuit order
-proc symbol_pins {path} {
-    if {![file readable $path]} {
-        error "no symbol $path, write the block views first"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set pins {}
-    foreach {- x0 y0 x1 y1 name} [regexp -all -inline {B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=} $text] {
-        lappend pins $name [list [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]]
-    }
-    if {$pins eq ""} {
-        error "$path has no pins"
-    }
-    return $pins
-}
-
-# Place a block with a label on every pin, each pin on the net that nets gives it
-proc block_instance {symbol name x y nets} {
-    global folder
-    set lines [list "C {$symbol.sym} $x $y 0 0 {name=$name}"]
-    foreach {pin spot} [symbol_pins [file join $folder $symbol.sym]] {
-        lassign $spot dx dy
-        set side [expr {$dx < 0 ? "left" : $dx > 0 ? "right" : $dy < 0 ? "top" : "bottom"}]
-        set net [expr {[dict exists $nets $pin] ? [dict get $nets $pin] : $pin}]
-        lappend lines {*}[label [expr {$x + $dx}] [expr {$y + $dy}] $net $side]
-    }
-    return $lines
-}
-
 # Rows 8k to 8k + 7 as the eight-row column, whose rows take h0: its high-group
 # pins are turned by k, so that h0 meets line hk and the others pass through
 proc row_block_nets {group} {
@@ -100,17 +69,17 @@ proc decoder_schematic {} {
     # Place the two filter halves, the predecoders, the en buffer and the eight row blocks
     set x 400
     foreach name {xfilter_low xfilter_high} {
-        lappend lines {*}[block_instance emprow_filter_half $name $x 0 {}]
+        lappend lines {*}[symbol_instance $::folder emprow_filter_half $name $x 0 {}]
         incr x $block_pitch
     }
     foreach group {low high} {
-        lappend lines {*}[block_instance [emprow::predec_name $group] xpredec_$group $x 0 {vdd vdd_int}]
+        lappend lines {*}[symbol_instance $::folder [emprow::predec_name $group] xpredec_$group $x 0 {vdd vdd_int}]
         incr x $block_pitch
     }
-    lappend lines {*}[block_instance emprow_enbuf xenbuf $x 0 {vdd vdd_int}]
+    lappend lines {*}[symbol_instance $::folder emprow_enbuf xenbuf $x 0 {vdd vdd_int}]
     incr x $block_pitch
     for {set group 0} {$group < 8} {incr group} {
-        lappend lines {*}[block_instance [emprow::column_name 0 8] xrows$group $x 0 [row_block_nets $group]]
+        lappend lines {*}[symbol_instance $::folder [emprow::column_name 0 8] xrows$group $x 0 [row_block_nets $group]]
         incr x $block_pitch
     }
     return $lines
@@ -135,7 +104,7 @@ proc pin_offsets {} {
 }
 
 proc decoder_symbol {} {
-    return [column_symbol [emprow::rowdec_ports] [pin_offsets]]
+    return [column_symbol [emprow::rowdec_ports] [pin_offsets] [lsearch -all -inline -glob [emprow::rowdec_ports] wl*]]
 }
 
 # Level of an address pin or en for one vector
@@ -169,7 +138,7 @@ proc pin_drivers {addresses levels y} {
 # Place the decoder and the lumped wl32 load on every wordline
 proc decoder_bench {load y} {
     global folder block
-    set lines [block_instance $block xdut 1300 $y {vss 0}]
+    set lines [symbol_instance $folder $block xdut 1300 $y {vss 0}]
     for {set row 0} {$row < 64} {incr row} {
         lappend lines {*}[load_parts $load [dict create wl wl$row vdd vdd vss 0] load$row 1800 [expr {$y + 200 * $row}]]
     }

@@ -144,7 +144,7 @@ proc pin_offsets {} {
 }
 
 proc block_symbol {} {
-    return [column_symbol [block_ports] [pin_offsets]]
+    return [column_symbol [block_ports] [pin_offsets] [lsearch -all -inline -glob [block_ports] wl*]]
 }
 
 # Place the block with a label on every pin

@@ -38,6 +38,23 @@ proc emprow::filter_devices_file {} {
     return [file normalize [file join $home .. .. study filter_devices.tcl]]
 }
 
+# Arguments of the signed-off filter half, from the block list
+proc emprow::filter_half_arguments {command} {
+    variable home
+    set path [file normalize [file join $home .. cells.tcl]]
+    set found {}
+    foreach entry [read_setting $command $path emprow_blocks "cell list"] {
+        set values [lrange $entry 1 end]
+        if {[lindex $entry 0] eq "filter" && [dict exists $values -name] && [dict get $values -name] eq "emprow_filter_half"} {
+            lappend found [lrange $entry 1 end]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$command: $path lists [llength $found] filters named emprow_filter_half, not one"
+    }
+    return [lindex $found 0]
+}
+
 # Capacitance in farads from a number with an optional SPICE suffix
 proc emprow::capacitance {command option value} {
     set scale [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6]

@@ -31,23 +31,6 @@ proc emprow::rowdec_ports {} {
     return $ports
 }
 
-# Arguments of the signed-off filter half, from the block list
-proc emprow::filter_half_arguments {command} {
-    variable home
-    set path [file normalize [file join $home .. cells.tcl]]
-    set found {}
-    foreach entry [read_setting $command $path emprow_blocks "cell list"] {
-        set values [lrange $entry 1 end]
-        if {[lindex $entry 0] eq "filter" && [dict exists $values -name] && [dict get $values -name] eq "emprow_filter_half"} {
-            lappend found [lrange $entry 1 end]
-        }
-    }
-    if {[llength $found] != 1} {
-        error "$command: $path lists [llength $found] filters named emprow_filter_half, not one"
-    }
-    return [lindex $found 0]
-}
-
 # Column from the foot up: a filter half, rows 0 to 31, both predecoders, the
 # en buffer, rows 32 to 63 and a mirrored filter half, inside a guard ring
 proc emprow::rowdec {args} {

@@ -21,7 +21,7 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 ROWS = build/xschem/emprow_rows8.sch build/xschem/emprow_rows8_ring.sch build/xschem/emprow_rows8.sym build/xschem/rows_tb.sch
 FRONT = $(foreach block,emprow_predec3_low emprow_predec3_high emprow_enbuf,build/xschem/$(block).sch build/xschem/$(block)_ring.sch build/xschem/$(block).sym) build/xschem/predec_tb.sch
 FILTER = $(foreach block,$(filter emprow_filter_%,$(BLOCKS)),build/xschem/$(block).sch build/xschem/$(block).sym) build/xschem/filter_tb.sch
-ROWDEC = build/xschem/emprow_rowdec6.sch build/xschem/emprow_rowdec6.sym build/xschem/function_tb.sch build/xschem/pins_tb.sch
+ROWDEC = build/xschem/emprow_rowdec6.sch build/xschem/emprow_rowdec6.sym build/xschem/function_lower_tb.sch build/xschem/function_upper_tb.sch build/xschem/pins_tb.sch
 
 .PHONY: setup gds netlist bench views char char-runs study study-decks study-filter drc lvs pex layout-checks signoff check test clean
 
@@ -67,7 +67,7 @@ netlist: $(NETLISTS)
 	@test -n "$(strip $(BLOCKS))" || { echo "netlist: tcl/list_cells.tcl printed no blocks" >&2; exit 1; }
 
 # Testbench decks
-bench: build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp build/bench/filter.sp build/bench/function.sp build/bench/pins.sp
+bench: build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp build/bench/filter.sp build/bench/function_lower.sp build/bench/function_upper.sp build/bench/pins.sp
 build/bench/cells.sp: build/xschem/cells_tb.sch $(SCHEMATICS) xschem/deck.tcl | build/bench
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
 	tclsh xschem/deck.tcl build/bench/cells_tb.spice $@ "emprow row cell testbench" xschem/cells.tcl
@@ -84,18 +84,18 @@ build/bench/filter.sp: build/xschem/filter_tb.sch $(filter %.sym,$(FILTER)) xsch
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
 	tclsh xschem/deck.tcl build/bench/filter_tb.spice $@ "emprow supply filter testbench" xschem/filter.tcl
 
-build/bench/function.sp build/bench/pins.sp: build/bench/%.sp: build/xschem/%_tb.sch build/xschem/emprow_rowdec6.sym xschem/deck.tcl | build/bench
+build/bench/function_lower.sp build/bench/function_upper.sp build/bench/pins.sp: build/bench/%.sp: build/xschem/%_tb.sch build/xschem/emprow_rowdec6.sym xschem/deck.tcl | build/bench
 	$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/build/xschem' -o build/bench $<
-	tclsh xschem/deck.tcl build/bench/$*_tb.spice $@ "emprow decoder $* testbench" xschem/rowdec.tcl
+	tclsh xschem/deck.tcl build/bench/$*_tb.spice $@ "emprow decoder $(subst _, ,$*) testbench" xschem/rowdec.tcl
 
 # Copy the typed-out views over the committed ones
-views: $(SCHEMATICS) $(ROWS) $(FRONT) $(FILTER) $(ROWDEC) build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp build/bench/filter.sp build/bench/function.sp build/bench/pins.sp
+views: $(SCHEMATICS) $(ROWS) $(FRONT) $(FILTER) $(ROWDEC) build/bench/cells.sp build/bench/rows.sp build/bench/predec.sp build/bench/filter.sp build/bench/function_lower.sp build/bench/function_upper.sp build/bench/pins.sp
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/bench/cells.sp benches/cells.sp
 	cp build/bench/rows.sp benches/rows.sp
 	cp build/bench/predec.sp benches/predec.sp
 	cp build/bench/filter.sp benches/filter.sp
-	cp build/bench/function.sp build/bench/pins.sp benches/
+	cp build/bench/function_lower.sp build/bench/function_upper.sp build/bench/pins.sp benches/
 
 # Characterisation of SG13G2 into build/char: the Metal2 lines in Magic and
 # in a field solve, the device benches, the stage sizes, a simulation of the
@@ -150,10 +150,12 @@ study-filter: study-decks
 	python3 study/report.py --candidates $(STUDY)/filter >$(STUDY)/filter/candidates.md
 	cp $(STUDY)/filter/candidates.md study/candidates.md
 
-# Whole sign-off on what was just built
+# Whole sign-off on what was just built, then the decoder's address pins at TT
+# against the literal inverter's gates and each pin's extracted wire
 signoff: setup gds netlist bench char-runs study-decks
 	@echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 	signoff run signoff/emprow.toml
+	python3 benches/pin_compare.py build/signoff/emprow/spec/pins/tt/run.log build/signoff/emprow/netlists/emprow_rowdec6.spice
 
 # One group of checks while working
 drc lvs pex: setup gds netlist bench

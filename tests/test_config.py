@@ -57,7 +57,6 @@ def test_row_column_rows_gate_the_function_and_slew():
     assert benches["rows"]["deck"] == "benches/rows.sp"
 
 
-
 def test_decoder_rows_gate_its_pins_and_pitch_reads_it():
     rows = {row["name"]: row for row in config()["spec"]}
     row = rows["rowdec_pin"]
@@ -67,6 +66,20 @@ def test_decoder_rows_gate_its_pins_and_pitch_reads_it():
     assert "benches/pitch.py build/gds/emprow_rowdec6.gds emprow_rowdec6" in benches["pitch"]["command"]
     cells = {cell["name"]: cell for cell in config()["cell"]}
     assert cells["emprow_rowdec6"]["joined"] == ["vdd"]
+
+
+def test_decoder_rows_gate_its_function_in_both_walks():
+    rows = {row["name"]: row for row in config()["spec"]}
+    benches = {bench["name"]: bench for bench in config()["bench"]}
+    for part in ("lower", "upper"):
+        assert benches[f"function_{part}"]["deck"] == f"benches/function_{part}.sp"
+        for name, figure, bound in [("selected", "selected_pct", ("min", 90)),
+                                    ("unselected", "unselected_pct", ("max", 10)),
+                                    ("en_low", "en_low_pct", ("max", 10))]:
+            row = rows[f"rowdec_{part}_{name}"]
+            print(f"row rowdec_{part}_{name}: {bound[0]} {row.get(bound[0])}")
+            assert row[bound[0]] == bound[1] and not row.get("stretch") and "corners" not in row, row
+            assert (row["cell"], row["figure"]) == ("emprow_rowdec6", f"function_{part}.{figure}"), row
 
 
 def test_front_end_rows_gate_the_function_and_pins():

@@ -16,22 +16,36 @@ set block [emprow::rowdec_name]
 set load_file [file join $root spice wl32.spice]
 set load_name wl32_lumped
 
-# Set vector length, sample window, edge ramp and time step. A vector leaves
-# the slowest corner's 530 ps path and its wordline edge room to settle.
+# Set vector length, sample window and edge ramp. A vector leaves the slowest
+# corner's path of about 640 ps on the extracted decoder and its wordline edge
+# room to settle.
 set vector_period 1.2e-9
 set sample_window 100e-12
 set ramp 30e-12
-set max_step 10e-12
+
+# Cap the time step: 10 ps for the pin charges, which integrate each edge, and
+# 50 ps for the function walk, which reads settled levels.
+set pins_step 10e-12
+set function_step 50e-12
 
 # Size the bench pin drivers as four minimum inverters
 set drive_wn 1.2
 set drive_wp 2.4
 
-# Walk every address with en high, then hold en low on two addresses
-set function_addresses {}
-for {set address 0} {$address < 64} {incr address} { lappend function_addresses $address }
-lappend function_addresses 63 0
-set function_en [concat [lrepeat 64 1] {0 0}]
+# Walk every address with en high in two decks, rows 0 to 31 and rows 32 to
+# 63. Each deck leads in with the last four addresses of the other, so that
+# both steps where every address bit flips (31 to 32 and 63 to 0) are walked,
+# and ends with en low on its last and its first address.
+set lead_in 4
+set function_parts {}
+foreach {part first} {lower 0 upper 32} {
+    set addresses {}
+    for {set address [expr {$first - $lead_in}]} {$address < $first + 32} {incr address} {
+        lappend addresses [expr {$address & 63}]
+    }
+    lappend addresses [expr {$first + 31}] $first
+    dict set function_parts $part [list $addresses [concat [lrepeat [expr {$lead_in + 32}] 1] {0 0}]]
+}
 
 # Toggle every address pin both ways, each edge in a vector of its own
 set pins_addresses {0 63 0}
@@ -147,8 +161,8 @@ proc decoder_bench {load y} {
 
 # Sample every wordline near the end of each vector: the selected one with en
 # high, and the highest of the others, or of all of them with en low
-proc level_measures {} {
-    global function_addresses function_en vector_period sample_window
+proc level_measures {function_addresses function_en} {
+    global vector_period sample_window
     set measures {}
     set selected {}
     set others {}
@@ -203,8 +217,8 @@ proc pin_measures {} {
     return $measures
 }
 
-proc testbench {load addresses levels measures} {
-    global vector_period max_step
+proc testbench {load addresses levels measures max_step} {
+    global vector_period
     set ::label_count 0
     set lines [header]
     lappend lines "K {}" "V {}" "S {}" "E {}"
@@ -214,9 +228,11 @@ proc testbench {load addresses levels measures} {
     lappend lines {*}[pin_drivers $addresses $levels 0]
     lappend lines {*}[decoder_bench $load 0]
 
-    # Add the transient and the measurements
+    # Add the transient and the measurements. KLU solves the extracted decoder
+    # about ten times as fast as ngspice's default Sparse 1.3.
     set stop [expr {[llength $addresses] * $vector_period}]
-    set code [list ".tran [picoseconds $max_step] [format %gn [expr {$stop * 1e9}]] 0 [picoseconds $max_step]" {*}$measures]
+    set code [list ".option klu" \
+        ".tran [picoseconds $max_step] [format %gn [expr {$stop * 1e9}]] 0 [picoseconds $max_step]" {*}$measures]
     lappend lines [code_block bench -400 6000 $code]
     return $lines
 }
@@ -228,6 +244,10 @@ if {[dict get $load ports] ne {wl vdd vss}} {
 }
 write_lines [file join $folder $block.sch] [decoder_schematic]
 write_lines [file join $folder $block.sym] [decoder_symbol]
-write_lines [file join $folder function_tb.sch] [testbench $load $function_addresses $function_en [level_measures]]
+dict for {part walk} $function_parts {
+    lassign $walk addresses levels
+    write_lines [file join $folder function_${part}_tb.sch] \
+        [testbench $load $addresses $levels [level_measures $addresses $levels] $function_step]
+}
 write_lines [file join $folder pins_tb.sch] \
-    [testbench $load $pins_addresses [lrepeat [llength $pins_addresses] 1] [pin_measures]]
+    [testbench $load $pins_addresses [lrepeat [llength $pins_addresses] 1] [pin_measures] $pins_step]

@@ -39,7 +39,7 @@ Findings of the architecture review
      - high
      - 64 full ``wl32`` loads make one bench run 25 to 155 s and a whole sign-off 20 to 78 minutes.
      - Keep the full load only on watched lines and a lumped equivalent elsewhere, set a maximum step in every deck, share one deck between the droop alignments, and time one extracted SS delay run and one whole ``signoff run`` on two cores.
-     - The whole ``signoff run`` on two cores is timed for every issue in ``doc/runs.md``. ``wl32_lumped`` in ``spice/wl32.spice`` holds the same charge as ``wl32`` within 2% at every corner, checked by ``sizing/compare.py`` in ``make char``. Every study deck sets a 20 ps maximum step, the four droop alignments share one deck, and ``doc/runs.md`` gives each study bench's run time on one core. On ``emprow_rowdec6`` extracted with resistance and capacitance (10,025 resistors and 11,856 capacitors, 8,238 of the resistors on ``vss`` and ``vdd_int``), ngspice needs about two minutes for the operating point and then advances about 0.75 ns a minute at SS on one core with every wordline on the lumped ``wl32``, so the ``function`` walk of 64 addresses (79.2 ns) would take about 105 minutes a corner and is not in the sign-off yet (``todo:bench-function``). The ``pins`` deck (3.6 ns) took 353 s at SS. Open: the extracted SS delay run (``todo:bench-delay``).
+     - The whole ``signoff run`` on two cores is timed for every issue in ``doc/runs.md``. ``wl32_lumped`` in ``spice/wl32.spice`` holds the same charge as ``wl32`` within 2% at every corner, checked by ``sizing/compare.py`` in ``make char``. Every study deck sets a 20 ps maximum step, the four droop alignments share one deck, and ``doc/runs.md`` gives each study bench's run time on one core. On ``emprow_rowdec6`` extracted with resistance and capacitance (10,025 resistors and 11,856 capacitors, 8,238 of the resistors on ``vss`` and ``vdd_int``), ngspice needs about two minutes for the operating point and then advances about 0.75 ns a minute at SS on one core with every wordline on the lumped ``wl32``, so one ``function`` walk of 64 addresses (79.2 ns) would have taken about 105 minutes a corner. The decoder's decks now solve with KLU, and the walk is split into two decks of 38 vectors with a 50 ps maximum step, each about 80 s at SS on one core, and the ``pins`` deck takes about 25 s against 353 s before. The whole ``signoff run`` with both function decks took 1,149 s on two cores (``doc/runs.md``, section Whole decoder). Open: the extracted SS delay run (``todo:bench-delay``).
    * - R6
      - medium
      - CACE reads a result file written by a ``.control`` block, and the sign-off decks have none.
@@ -134,7 +134,7 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - medium
      - A filter column beside the logic lies either between the pins and the literal drivers, where it adds about 3 fF to each pin, or between the line drivers and the wordline pins, where it adds 45 to 105 um of wire to every wordline and 11 to 26% to the stage-5 load. Each pin already carries 14.3 fF at TT and 15.1 fF at FF in the literal driver of 8 (Topology and supply filter study, first table), so 3 fF more breaks the 16 fF budget.
      - Place the filter at the two ends of the row column, and measure the pin capacitance on the extracted layout.
-     - The ``predec`` bench measures the address pin on the extracted predecoders, 13.37 fF at most (FF), against the 16 fF budget in a row that gates, with the pin's own Metal1 under the line field carrying 2.5 fF of wiring (Sizing, section Predecoders against the estimate). ``emprow::filter`` draws the filter with its pins on the edge where the row column's rails arrive, at the column's width, so that a half stacks below row 0 and a mirrored half above row 63. ``emprow_filter_half`` passes drc, lvs and pex and its ``filter`` rows at TT, SS and FF in the ``signoff run`` at f089642. ``emprow::rowdec`` places a half below row 0 and a mirrored half above row 63, and the ``pins`` bench measures the address pin on the extracted ``emprow_rowdec6``: 13.63, 13.22 and 13.96 fF at TT, SS and FF, in a row that gates. Open: its comparison with the gate capacitances and the pin's wire (``todo:pins-compare``).
+     - The ``predec`` bench measures the address pin on the extracted predecoders, 13.37 fF at most (FF), against the 16 fF budget in a row that gates, with the pin's own Metal1 under the line field carrying 2.5 fF of wiring (Sizing, section Predecoders against the estimate). ``emprow::filter`` draws the filter with its pins on the edge where the row column's rails arrive, at the column's width, so that a half stacks below row 0 and a mirrored half above row 63. ``emprow_filter_half`` passes drc, lvs and pex and its ``filter`` rows at TT, SS and FF in the ``signoff run`` at f089642. ``emprow::rowdec`` places a half below row 0 and a mirrored half above row 63, and the ``pins`` bench measures the address pin on the extracted ``emprow_rowdec6``: 13.63, 13.22 and 13.96 fF at TT, SS and FF, in a row that gates. ``benches/pin_compare.py`` compares each pin at TT with the literal inverter's gates and the pin's extracted wire (2.76 to 2.80 fF), and the pins read 20 to 24% under that sum, a known miss held to its band (``miss:rowdec-pin-cap``).
    * - T5
      - low
      - A datasheet goal at the signed-off figure plus 3% freezes a small figure. The glitch of 2.0% at FF (run ``kit/skew40``) would get a goal of 2.06%, which less than a picosecond of group timing can move.

@@ -2,7 +2,7 @@
 
 emprow is a set of Magic Tcl layout generators for SRAM row decoders on IHP SG13G2, built with the 1.2 V `sg13_lv_nmos` and `sg13_lv_pmos` devices, and the 6-to-64 row decoder made from them. The generators draw pitch-matched row cells at a 2.5 um row pitch, and each cell has an xschem schematic whose netlist is the LVS reference.
 
-The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. So do the blocks of the decoder: `emprow_rows8`, rows 0 to 7 at the sizes of `sizing/rowdec6_wl32.tcl`, both predecoders and the `en` buffer, each extracted with resistance and capacitance, alone and inside a guard ring, and `emprow_filter_half`, one half of the supply filter of `vdd_int`. The decoder `emprow_rowdec6` is assembled from them and passes DRC, LVS and extraction, and its address pin capacitance is held to its budget. Its function bench is not in the sign-off yet, and its delay, glitch, droop and leakage benches and its LEF, Verilog and datasheet views are not built yet. The lists are in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
+The row inverter and the NAND2 and NAND3 gates are, and they go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. So do the blocks of the decoder: `emprow_rows8`, rows 0 to 7 at the sizes of `sizing/rowdec6_wl32.tcl`, both predecoders and the `en` buffer, each extracted with resistance and capacitance, alone and inside a guard ring, and `emprow_filter_half`, one half of the supply filter of `vdd_int`. The decoder `emprow_rowdec6` is assembled from them and passes DRC, LVS and extraction, and its function at TT, SS and FF and its address pin capacitance are held to their limits on the extracted netlist. Its delay, glitch, droop and leakage benches and its LEF, Verilog and datasheet views are not built yet. The lists are in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
 
 ## Quick start
 
@@ -149,9 +149,23 @@ The logic's rail is the net `vdd_int`, which carries a label of the top cell but
 
 ## Decoder testbenches
 
-`benches/pins.sp` drives every address pin through a bench inverter and a current sense, from address 0 to 63 and back, and prints `pin_ff`, the largest charge of one rising and one falling edge over `vdd`, held to the architecture's 16 fF. Every wordline carries the lumped `wl32`. On the extracted decoder it gives 13.63, 13.22 and 13.96 fF at TT, SS and FF, about 0.6 fF above the predecoders alone, in the `signoff run` on the working tree of issue 18. One corner takes about six minutes on one core, two of them for the operating point.
+The decoder's decks solve with KLU (`.option klu`). On the extracted decoder ngspice's default solver, Sparse 1.3, took about two minutes for the operating point and then advanced about 0.75 ns a minute at SS, while KLU takes about 15 s for the operating point and finished a 2.4 ns run at SS in 25 s, against about three minutes for Sparse 1.3. The two solvers gave the same wordline level to seven digits on that run, and the same `pin_ff` to four digits (`doc/runs.md`, section Whole decoder).
 
-`benches/function.sp` walks all 64 addresses with `en` high, 1.2 ns each, then holds `en` low on addresses 63 and 0, and prints `selected_pct`, `unselected_pct` and `en_low_pct`. It is not in the sign-off yet. On the extracted decoder, ngspice took two minutes for the operating point and then advanced about 0.75 ns of the walk a minute at SS, so one corner would take about 105 minutes (`todo:bench-function`).
+`benches/function_lower.sp` and `benches/function_upper.sp` walk the addresses with `en` high, 1.2 ns each. The lower deck walks rows 0 to 31 and the upper deck rows 32 to 63, and each starts with the last four addresses of the other, so that both steps where every address bit flips (31 to 32 and 63 to 0) are walked. Each deck then holds `en` low on its last and its first address. Every wordline carries the lumped `wl32`. The levels are sampled in the last 100 ps of each vector.
+
+| figure | meaning | row |
+|---|---|---|
+| `selected_pct` | lowest selected wordline, with `en` high | at least 90% of `vdd` |
+| `unselected_pct` | highest wordline that is not selected, with `en` high | at most 10% |
+| `en_low_pct` | highest wordline with `en` low | at most 10% |
+
+The decks cap the time step at 50 ps, because they read settled levels, and each takes about 80 s at SS on one core on the extracted decoder, within the architecture's 120 s for one extracted bench run. On the extracted decoder the lowest selected wordline reads 96.66, 96.35 and 96.92% of `vdd` at TT, SS and FF in the lower walk and 96.68, 96.36 and 96.94% in the upper one, and no other wordline rises above 0.019%. `tests/test_function_bench.py` runs both decks on the schematic netlists at TT, and checks that two swapped wordlines fail `selected_pct` and `unselected_pct` and that `en` tied high fails `en_low_pct`.
+
+`benches/pins.sp` drives every address pin through a bench inverter and a current sense, from address 0 to 63 and back, and prints `pin_ff`, the largest charge of one rising and one falling edge over `vdd`, held to the architecture's 16 fF. Every wordline carries the lumped `wl32`. On the extracted decoder it gives 13.63, 13.22 and 13.96 fF at TT, SS and FF, about 0.6 fF above the predecoders alone. One corner takes about 25 s on one core.
+
+`make signoff` then runs `benches/pin_compare.py` on the TT run of `pins` and the extracted decoder. It compares each pin's `c_PIN` with eight minimum inverters of `sizing/sg13g2.tcl` (the literal inverter of `sizing/rowdec6_wl32.tcl`) plus every capacitor of the extracted netlist that touches the pin's net. The pins read 20 to 24% under that sum, against a tolerance of 10%, as the predecoder's pin does, so the comparison is a known miss held to its band (`miss:rowdec-pin-cap`).
+
+The figures in this section are those of the `signoff run` timed in `doc/runs.md`, section Whole decoder.
 
 ## Cell testbench
 
@@ -264,14 +278,14 @@ Both scripts print one line for each violation, with its rule and location, grou
 |---|---|
 | `make gds` | draws every listed cell and block in Magic into `build/gds/`, and adds the EXTBlock of each `rppd` with `layout/extblock.py` |
 | `make netlist` | writes the schematics with `xschem/cells.tcl`, `xschem/rows.tcl`, `xschem/predec.tcl`, `xschem/filter.tcl` and `xschem/rowdec.tcl` and their netlists into `build/netlist/` |
-| `make bench` | writes the testbench decks `cells.sp`, `rows.sp`, `predec.sp`, `filter.sp`, `function.sp` and `pins.sp` from their xschem schematics into `build/bench/` |
+| `make bench` | writes the testbench decks `cells.sp`, `rows.sp`, `predec.sp`, `filter.sp`, `function_lower.sp`, `function_upper.sp` and `pins.sp` from their xschem schematics into `build/bench/` |
 | `make views` | copies the typed-out schematics, symbols and decks over the committed ones |
 | `make char` | measures the sizing constants into `build/char/`, with a field solve of the Metal2 cross-section (`sizing/char/field.py`) as the second method of the Metal2 lines, and copies `sg13g2.tcl`, `comparison.md` and `rowdec6_wl32.tcl` into `sizing/` |
 | `make study-decks` | writes the prototype decks and the filter device figures into `build/study/` |
 | `make study` | the whole study, then copies `results.md`, `filter_devices.tcl` and the prototype decks over the committed ones |
 | `make study-filter` | the supply filter candidates on the chosen topology into `build/study/filter/`, then copies `candidates.md` into `study/` |
 | `make drc`, `make lvs`, `make pex` | one group of the sign-off checks, on what was just built |
-| `make signoff` | the layouts, netlists and testbench, the characterisation runs into `build/char/` and `make study-decks`, then `signoff run signoff/emprow.toml`, and prints `signoff/pending` |
+| `make signoff` | the layouts, netlists and testbench, the characterisation runs into `build/char/` and `make study-decks`, then `signoff run signoff/emprow.toml` and `benches/pin_compare.py`, and prints `signoff/pending` |
 | `make check` | the generator and sizing tests in Magic and `tclsh`, the characterisation checks, the cell, row column and predecoder testbench tests in ngspice (the last also on a predecoder extracted with its capacitance), the pitch bench on drawn test layouts, one run of each prototype deck at TT, the supply figures and the short deck of the halved wordline driver at TT, SS and FF, the device check `checks/device_types.py` on the schematic, study and extracted netlists, and the latch-up and wide-metal checks on drawn test layouts |
 | `make layout-checks` | the own latch-up and wide-metal checks on every layout in `build/gds/` that the sign-off lists |
 | `make test` | `make check`, `make signoff` and `make layout-checks` |

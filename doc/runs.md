@@ -121,7 +121,23 @@ The `filter` figures of that run, from `spec/values.csv`, against the hand value
 | change | commit | cells | benches | faults | wall time | verdict |
 |---|---|---|---|---|---|---|
 | whole decoder | working tree of 6698f45 | 13, `emprow_rows8`, the two predecoders and `emprow_enbuf`, each also in its ring, `emprow_filter_half` and `emprow_rowdec6` | `cells`, `rows`, `predec`, `filter`, `pins` at TT, SS and FF, `pitch` | 12 | 2,015 s | SIGNOFF FAIL |
+| decoder function, KLU in the decoder's decks | working tree of f901dd3 with this change | as above | `cells`, `rows`, `predec`, `filter`, `function_lower`, `function_upper`, `pins` at TT, SS and FF, `pitch` | 12 | 1,149 s | SIGNOFF OPEN |
 
 In the run on the working tree of 6698f45, held to two cores, `drc` took 22 s, `lvs` 28 s, `pex` 570 s, `spec` 1,759 s and `faults` 255 s. The verdict was FAIL because the build of the fault `poly_spacing_cut` failed: the fault narrows the NAND3 row gate, so the row column came out 24.825 um wide against the filter half's 24.865 um, and `emprow::rowdec` refused the mismatch. The decoder now draws its filter halves at the column's own width, and the faulted build then passed when rerun outside the sign-off (`make gds` in a patched copy). The run is 8.6 minutes past the architecture's budget of 25 minutes on two cores (`miss:signoff-time`). Extracting `emprow_rowdec6` with resistance takes about 9.5 minutes on one core, most of it in Magic's resistance network of the supply rails and the filter plates (8,238 of its 10,025 resistors are on `vss` and `vdd_int`), and the `pins` deck takes about six minutes a corner, two of them for the operating point.
 
 On clean clones at 4e7d416 and f786cd2, run side by side and not held to any cores, `.ci/run` took 2,685 s and 2,673 s. `make check` took 771 s and 760 s for 907 tests, 6 of them known misses, and in the sign-off `pex` took 929 s and 812 s, `spec` 1,521 s and 1,485 s and `faults` 183 s and 128 s. Either job alone was not timed. The CI job must end within 60 minutes, so the decoder's extraction and the `pins` bench leave it about 15 minutes of room.
+
+In the run with the function decks, held to two cores, `drc` took 17 s, `lvs` 20 s, `pex` 359 s, `spec` 970 s and `faults` 178 s, and the whole run is within the architecture's 25 minutes on two cores. Each `function` deck took 81 to 95 s a corner and each `pins` deck 22 to 25 s, read from the times of each run's deck and log, with both cores busy.
+
+The decoder's decks now solve with KLU. On the extracted decoder at SS, a 2.4 ns cut of the old single-walk deck took about three minutes with Sparse 1.3 and 25 s with KLU, and both gave 1.093599 V as the highest level of `wl0`. The `pins` deck with KLU gives 13.632, 13.216 and 13.956 fF at TT, SS and FF, against 13.63, 13.22 and 13.96 fF with Sparse 1.3 in the run on the working tree of 6698f45.
+
+Two runs outside the sign-off checked the function decks' shortcuts on the extracted decoder at SS, one core each:
+
+| walk | maximum step | run time | `selected_pct` | `unselected_pct` | `en_low_pct` |
+|---|---|---|---|---|---|
+| all 64 addresses in one deck | 10 ps | about 6.5 minutes | 96.179 | 0.0141 | 0.0133 |
+| all 64 addresses in one deck | 50 ps | 132 s | 96.182 | 0.0141 | 0.0134 |
+| rows 0 to 31, led in by 60 to 63 | 50 ps | 79 s | 96.347 | 0.0136 | 0.0131 |
+| rows 32 to 63, led in by 28 to 31 | 50 ps | 78 s | 96.363 | 0.0135 | 0.0131 |
+
+The 50 ps step moves no figure by more than 0.003 points of `vdd`. The split walks read about 0.17 points higher on the selected line than the single walk, whose lowest vectors are addresses 48 and 32. Each split deck starts from its operating point, so `vdd_int` has sagged over fewer accesses when its lowest vector comes, which is the likely cause. No waveform of `vdd_int` was saved to confirm it.

@@ -8,6 +8,13 @@ namespace eval study {
     # Track order of the line field, left to right. No two lines of one group
     # whose numbers differ in exactly one bit are neighbours.
     variable line_order {0 3 5 6 1 2 4 7}
+
+    variable library [file join [file dirname [file dirname [file normalize [info script]]]] tcl emprow]
+}
+
+# Load the block plans and cell folds of the layout
+foreach part {rules fold column filter} {
+    source [file join $study::library $part.tcl]
 }
 
 # Address pins, true then complement, and wordlines of the decoder
@@ -72,21 +79,38 @@ proc study::shaping_stages {inverter tag input outputs size fanout} {
 
 # Type out an inverter (Wn 0.30 S, Wp 0.60 S) or an N-input NAND (0.30 N S per
 # series NMOS, 0.60 K S per PMOS). Inputs run from the one next to vss to the
-# one next to the output.
-proc study::gate_subckt {gate size skew} {
+# one next to the output. A folded gate takes the widths and fingers of its
+# drawn cell instead, which round to the kit grid.
+proc study::gate_subckt {gate size skew {folded 0}} {
     set name [gate_name $gate $size $skew]
     if {$gate eq "inv"} {
+        if {$folded} {
+            set fold [dict get [emprow::describe inv [list -size $size -taps 0]] fold]
+            set n [width [dict get $fold wn_total]]
+            set p [width [dict get $fold wp_total]]
+            set fingers [dict get $fold fingers]
+        } else {
+            set n [width [expr {0.30 * $size}]]
+            set p [width [expr {0.60 * $size}]]
+            set fingers 1
+        }
         return [list ".subckt $name a y vdd vss" \
-            "XN y a vss vss sg13_lv_nmos w=[width [expr {0.30 * $size}]] l=0.13u ng=1" \
-            "XP y a vdd vdd sg13_lv_pmos w=[width [expr {0.60 * $size}]] l=0.13u ng=1" \
+            "XN y a vss vss sg13_lv_nmos w=$n l=0.13u ng=$fingers" \
+            "XP y a vdd vdd sg13_lv_pmos w=$p l=0.13u ng=$fingers" \
             .ends]
     }
     if {![regexp {^nand([2-4])$} $gate -> inputs]} {
         error "study: unknown gate \"$gate\""
     }
     set names [lrange {a b c d} 0 [expr {$inputs - 1}]]
-    set n [width [expr {0.30 * $inputs * $size}]]
-    set p [width [expr {0.60 * $skew * $size}]]
+    if {$folded} {
+        set fold [dict get [emprow::describe nand [list -inputs $inputs -size $size -skew $skew -taps 0]] fold]
+        set n [width [dict get $fold wn]]
+        set p [width [dict get $fold wp]]
+    } else {
+        set n [width [expr {0.30 * $inputs * $size}]]
+        set p [width [expr {0.60 * $skew * $size}]]
+    }
     set lines [list ".subckt $name $names y vdd vss"]
     set below vss
     foreach input $names index [lrange {1 2 3 4} 0 [expr {$inputs - 1}]] {
@@ -196,9 +220,23 @@ proc study::short_wire {name start length taps} {
     return $lines
 }
 
-# Netlist of rowdec6_core from a stage size dictionary of sizing/rowdec6.tcl
-proc study::core {sizes} {
+# Netlist of rowdec6_core from a stage size dictionary of sizing/rowdec6.tcl,
+# with one gate of each size, or in the layout's form where form is drawn. The
+# topology study keeps the plain form, so that its topologies compare alike.
+proc study::core {sizes {form plain}} {
     variable rows
+    switch -- $form {
+        plain {}
+        drawn {
+            if {![drawn $sizes]} {
+                error "study: the drawn form needs the layout's five stages, no buffer and a NAND3 row gate"
+            }
+            return [drawn_core $sizes]
+        }
+        default {
+            error "study: unknown form \"$form\", expected plain or drawn"
+        }
+    }
     set buffer [dict get $sizes buffer]
     set row_gate [dict get $sizes row_gate]
     set skew [dict get $sizes skew]
@@ -300,6 +338,128 @@ proc study::core {sizes} {
 
     lappend lines {*}[field $row_gate]
     lappend lines .ends
+    return $lines
+}
+
+# Structure of the decoder's layout: five stages, no input buffer and a NAND3 row gate
+proc study::drawn {sizes} {
+    return [expr {[dict get $sizes gates] eq {inv nand3 inv nand3 inv} && [dict get $sizes buffer] == 0
+        && [dict get $sizes row_gate] eq "nand3"}]
+}
+
+# Net of the core for a net of a predecoder plan. Literals t and c take the
+# names of the pins whose sense they keep, and the lines take their group.
+proc study::plan_net {group net} {
+    set prefix [dict get [emprow::predec_group study::core $group] prefix]
+    if {[regexp {^a_b(\d)$} $net -> bit]} {
+        return ab$bit
+    }
+    if {[regexp {^t(\d)$} $net -> bit]} {
+        return lit_a$bit
+    }
+    if {[regexp {^c(\d)$} $net -> bit]} {
+        return lit_ab$bit
+    }
+    if {[regexp [format {^%s(\d.*)$} $prefix] $net -> rest]} {
+        return $group$rest
+    }
+    return $net
+}
+
+# Netlist of rowdec6_core in the layout's form: the gates of the predecoder,
+# en buffer and row column plans of tcl/emprow, each folded as its cell is
+# drawn. The wire estimate is that of study::core, and every copy of a
+# predecode gate takes the literal tap of the gate that it splits.
+proc study::drawn_core {sizes} {
+    variable rows
+    set command study::core
+    set literal_um [lindex [dict get $sizes wire_um] 1]
+    set placed {}
+    set used {}
+
+    # Predecoders: literal drivers, then the copies of each predecode gate and line driver
+    foreach group {low high} {
+        lappend placed "" "* Predecoder of the $group group"
+        set count {}
+        set taps {}
+        foreach row [emprow::predec_rows $command $group $sizes] {
+            foreach gate $row {
+                if {$gate eq ""} {
+                    continue
+                }
+                lassign $gate kind size skew inputs output
+                dict set used [gate_name $kind $size $skew] [list $kind $size $skew]
+                set output [plan_net $group $output]
+                set nets {}
+                if {[regexp {^lit_(.*)$} $output -> literal]} {
+                    lappend nets [plan_net $group [lindex $inputs 0]]
+                    lappend placed [place drive_$literal $kind $size $skew $nets $output]
+                    lappend placed {*}[short_wire $output $output $literal_um 4]
+                    continue
+                }
+                if {$kind eq "nand3"} {
+                    regexp {^(.*)_b(\d+)$} $output -> line copy
+                    foreach input $inputs {
+                        set literal [plan_net $group $input]
+                        if {![dict exists $taps "$literal $line"]} {
+                            dict incr count $literal
+                            dict set taps "$literal $line" [dict get $count $literal]
+                        }
+                        lappend nets ${literal}_[dict get $taps "$literal $line"]
+                    }
+                    lappend placed [place predecode_${line}_$copy $kind $size $skew $nets $output]
+                } else {
+                    set input [plan_net $group [lindex $inputs 0]]
+                    regexp {_b(\d+)$} $input -> copy
+                    lappend placed [place line_${output}_$copy $kind $size $skew [list $input] $output]
+                }
+            }
+        }
+    }
+
+    # Enable buffer: equal two-stage chains into the en track
+    lappend placed "" "* Enable buffer"
+    set copy 0
+    foreach row [emprow::enbuf_rows $command $sizes] {
+        set stage 0
+        foreach gate $row {
+            lassign $gate kind size skew inputs output
+            dict set used [gate_name $kind $size $skew] [list $kind $size $skew]
+            lappend placed [place en_stage[incr stage]_$copy $kind $size $skew $inputs $output]
+        }
+        incr copy
+    }
+
+    # Rows: the column's slices, each input on its line's tap at the row's pair
+    lappend placed "" "* Rows"
+    set column [emprow::row_sizes $command "the study's sizes" $sizes]
+    foreach slice [emprow::column_rows $command 0 $rows $column] {
+        set row [dict get $slice row]
+        set pair [expr {$row / 2}]
+        set inputs {}
+        foreach pin {a b c} {
+            set line [dict get $slice lines $pin]
+            switch -regexp -matchvar match -- $line {
+                {^en$} {lappend inputs en_line_$pair}
+                {^h(\d)$} {lappend inputs high[lindex $match 1]_$pair}
+                {^l(\d)$} {lappend inputs low[lindex $match 1]_$pair}
+            }
+        }
+        set gate [list nand3 [dict get $slice gate] [dict get $slice skew]]
+        set driver [list inv [dict get $slice driver] 1]
+        dict set used [gate_name {*}$gate] $gate
+        dict set used [gate_name {*}$driver] $driver
+        lappend placed [place row$row {*}$gate $inputs row${row}_b]
+        lappend placed [place driver$row {*}$driver row${row}_b wl$row]
+    }
+
+    # Subcircuits of every gate in use, folded
+    set lines {}
+    foreach name [lsort [dict keys $used]] {
+        lappend lines {*}[gate_subckt {*}[dict get $used $name] 1]
+    }
+    lappend lines "" ".subckt rowdec6_core [join [pins]] en [join [wordlines]] vdd_int vss"
+    lappend lines {*}$placed {*}[field nand3] .ends
     return $lines
 }
 

@@ -68,6 +68,17 @@ proc filters::kit_options {total_pf pmos_area} {
     return [list -filter kit -r $resistance -pmos $pmos_area -mim $mim]
 }
 
+# Candidates with PMOS, each on the decoder in the layout's form. c70 is drawn
+# as the two halves of emprow_filter_half, so it runs on their devices rather
+# than on those that kit_options sizes.
+proc filters::candidates {} {
+    variable pmos_area
+    return [list \
+        c100_pmos {-filter kit -c 100p -r 80 -form drawn} \
+        c50 [concat [kit_options 50 $pmos_area] -form drawn] \
+        c70 {-filter halves -form drawn}]
+}
+
 # Write the delay and droop runs at every corner and the leakage run at TT
 proc filters::candidate {sizes outroot name options} {
     set constants [file join $char::root sizing sg13g2.tcl]
@@ -94,20 +105,16 @@ proc filters::first {outroot} {
         error "$pmos_area um2 of PMOS leak [format %.1f $leakage] nA at TT, not under $pmos_leakage_na nA"
     }
     set sizes [sizes $outroot]
-    set candidates [list \
-        c100_pmos {-filter kit -c 100p -r 80} \
-        c50 [kit_options 50 $pmos_area] \
-        c70 [kit_options 70 $pmos_area]]
     set folders {}
-    foreach {name options} $candidates {
-        puts "filters: $name [lrange $options 2 end]"
+    foreach {name options} [candidates] {
+        puts "filters: $name [join $options]"
         lappend folders {*}[candidate $sizes $outroot $name $options]
     }
 
     # Run only the FF delay deck of each search step, where the sag is largest
     set constants [file join $char::root sizing sg13g2.tcl]
     foreach capacitance $search_pf {
-        set options [kit_options $capacitance 0]
+        set options [concat [kit_options $capacitance 0] -form drawn]
         puts "filters: search c$capacitance [lrange $options 2 end]"
         lappend folders {*}[study::write $sizes $constants [file join $outroot search c$capacitance] \
             [concat $options {-benches delay -corners ff}]]
@@ -125,7 +132,7 @@ proc filters::mim {outroot capacitance} {
     if {![file exists $sizes]} {
         error "$sizes is missing, write the first runs before the mim candidate"
     }
-    set options [kit_options $capacitance 0]
+    set options [concat [kit_options $capacitance 0] -form drawn]
     puts "filters: mim [lrange $options 2 end]"
     list_folders [file join $outroot mim_folders.txt] [candidate $sizes $outroot mim $options]
 }

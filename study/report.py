@@ -89,39 +89,46 @@ REST_BOUNDS = (0.65, 1.00)
 
 
 def kit_filter_devices(netlist):
-    """PMOS units, MIM plates over them and alone, and the rppd's width and length, of a kit filter."""
+    """PMOS capacitor area, MIM plates over it, alone and in drawn halves, and each rppd's width
+    and length, of a kit filter."""
     text = Path(netlist).read_text()
-    units = re.search(r"sg13_lv_pmos w=10u l=5u ng=1 m=(\d+)", text)
-    resistor = re.search(r"rppd w=([\d.]+)u l=([\d.]+)u", text)
-    plates = {"over": [], "alone": []}
-    for name, width, length in re.findall(r"^Xmim(_alone)?\d+ \S+ \S+ cap_cmim w=([\d.]+)u l=([\d.]+)u",
+    pmos = 0.0
+    for width, length, multiplier in re.findall(
+            r"^X\S+ vdd_int vss vdd_int vdd_int sg13_lv_pmos w=([\d.]+)u l=([\d.]+)u ng=1(?: m=(\d+))?$",
+            text, re.MULTILINE):
+        pmos += float(width) * float(length) * int(multiplier or 1)
+    resistors = [(float(width), float(length)) for width, length in re.findall(r"rppd w=([\d.]+)u l=([\d.]+)u", text)]
+    plates = {"over": [], "alone": [], "halves": []}
+    for name, width, length in re.findall(r"^X(mim|mim_alone|low_mim|high_mim)\d+ \S+ \S+ cap_cmim w=([\d.]+)u l=([\d.]+)u",
                                           text, re.MULTILINE):
-        plates["alone" if name else "over"].append(float(width) * float(length))
-    if not resistor or not (units or plates["over"] or plates["alone"]):
+        kind = {"mim": "over", "mim_alone": "alone"}.get(name, "halves")
+        plates[kind].append(float(width) * float(length))
+    if not resistors or not (pmos or any(plates.values())):
         raise StudyError(f"{netlist}: no kit filter of PMOS, MIM and rppd devices")
-    if bool(units) != bool(plates["over"]):
+    if bool(pmos) != bool(plates["over"] or plates["halves"]):
         raise StudyError(f"{netlist}: PMOS capacitors and MIM plates over them must come together")
-    return {"units": int(units.group(1)) if units else 0, "over": plates["over"], "alone": plates["alone"],
-            "resistor": tuple(float(value) for value in resistor.groups())}
+    return {"pmos": pmos, **plates, "resistors": resistors}
 
 
 def kit_filter_areas(netlist):
-    """PMOS area, with MIM above it, and the area of MIM alone, in um2."""
+    """PMOS area, with MIM above it, and the area of MIM alone, in um2. The plates of a drawn
+    half lie over its PMOS rows, so only what they hold beyond the PMOS area counts alone."""
     found = kit_filter_devices(netlist)
-    return found["units"] * 50.0, sum(found["alone"])
+    return found["pmos"], sum(found["alone"]) + max(0.0, sum(found["halves"]) - found["pmos"])
 
 
 def kit_filter_values(netlist, devices, corner):
     """Capacitance and resistance of the kit filter in a study netlist, at one corner."""
     found = kit_filter_devices(netlist)
     figures = devices[corner]
-    capacitance = (found["units"] * 50 * figures["pmos_cap_vdd_ff_per_um2"]
-                   + sum(found["over"] + found["alone"]) * figures["mim_cap_ff_per_um2"]) * 1e-15
+    capacitance = (found["pmos"] * figures["pmos_cap_vdd_ff_per_um2"]
+                   + sum(found["over"] + found["alone"] + found["halves"]) * figures["mim_cap_ff_per_um2"]) * 1e-15
 
-    # rppd of 1 x 10 um: 35 ohm um at each end, the rest by its ten squares
-    width, length = found["resistor"]
+    # rppd of 1 x 10 um: 35 ohm um at each end, the rest by its ten squares. Resistors in
+    # more than one half are in parallel.
     sheet = (figures["rppd_ohm"] - 2 * 35.0) / 10
-    return capacitance, 2 * 35.0 / width + sheet * length / width
+    conductance = sum(1 / (2 * 35.0 / width + sheet * length / width) for width, length in found["resistors"])
+    return capacitance, 1 / conductance
 
 
 def hand_values(charge_pc, capacitance, resistance, period_ps):

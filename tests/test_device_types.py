@@ -129,7 +129,8 @@ def test_schematic_netlists_hold_lv_transistors_only():
     ("-filter", "none"),
     ("-filter", "ideal"),
     ("-filter", "kit", "-c", "100p", "-r", "80"),
-], ids=["none", "ideal", "kit"])
+    ("-filter", "halves"),
+], ids=["none", "ideal", "kit", "halves"])
 def test_study_netlist_holds_accepted_devices_only(tmp_path, options):
     # Write the netlist alone, because no run folder is needed
     print(f"writing the study netlist with {' '.join(options)}")
@@ -143,7 +144,7 @@ def test_study_netlist_holds_accepted_devices_only(tmp_path, options):
     done = run_check(netlist)
     assert done.returncode == 0
     devices, elements, _ = summaries(done.stdout)[str(netlist)]
-    if options[1] == "kit":
+    if options[1] in ("kit", "halves"):
         assert set(devices) == LV | {"cap_cmim", "rppd"}
     else:
         assert set(devices) == LV

@@ -48,6 +48,11 @@ def core(tmp_path_factory):
     return tcl("puts [join [study::core $rowdec6_wl32] \\n]", tmp_path_factory.mktemp("core")).splitlines()
 
 
+@pytest.fixture(scope="module")
+def drawn_core(tmp_path_factory):
+    return tcl("puts [join [study::core $rowdec6_wl32 drawn] \\n]", tmp_path_factory.mktemp("drawn")).splitlines()
+
+
 # Track order and gates
 def test_line_order_keeps_one_bit_swaps_apart(tmp_path):
     order = [int(value) for value in tcl("puts $study::line_order", tmp_path).split()]
@@ -115,6 +120,109 @@ def test_every_literal_feeds_four_gates(core):
     assert len(taps) == 12
     for literal, fields in taps.items():
         assert sorted(fields) == [f"{literal}_{tap}" for tap in range(1, 5)], literal
+
+
+# Split of the layout's plans
+def layout_split(folder):
+    """Copies of each predecode gate and line driver, and chains of the en buffer, in tcl/emprow."""
+    copies = tcl("puts [list $emprow::predec_copies $emprow::enbuf_copies]", folder).split()
+    return int(copies[0]), int(copies[1])
+
+
+def test_drawn_predecode_copies_take_matching_literals(drawn_core):
+    found = 0
+    for line in drawn_core:
+        match = re.match(r"^xpredecode_(low|high)(\d)_(\d) ", line)
+        if not match:
+            continue
+        found += 1
+        offset = 0 if match.group(1) == "low" else 3
+        number = int(match.group(2))
+        literals = [re.sub(r"_\d$", "", field)[4:] for field in line.split()[1:4]]
+        expected = [("a" if (number >> bit) & 1 else "ab") + str(bit + offset) for bit in range(3)]
+        assert literals == expected, line
+    assert found == 2 * 8 * 3
+
+
+def test_drawn_literal_feeds_four_lines_on_a_tap_each(drawn_core):
+    taps = {}
+    for line in drawn_core:
+        match = re.match(r"^xpredecode_(\w+\d)_\d ", line)
+        if match:
+            for field in line.split()[1:4]:
+                taps.setdefault(re.sub(r"_\d$", "", field), {}).setdefault(field, set()).add(match.group(1))
+    assert len(taps) == 12
+    for literal, lines in taps.items():
+        assert sorted(lines) == [f"{literal}_{tap}" for tap in range(1, 5)], literal
+        assert all(len(names) == 1 for names in lines.values()), f"{literal}: {lines}"
+
+
+def test_predecode_gates_and_line_drivers_are_split_as_the_layout(drawn_core, tmp_path):
+    copies, _ = layout_split(tmp_path)
+    print(f"{copies} copies of each predecode gate and line driver")
+    assert copies > 1
+    for group in ("low", "high"):
+        for number in range(8):
+            line = f"{group}{number}"
+            gates = {fields[0]: fields for fields in (text.split() for text in drawn_core)
+                     if fields and fields[0].startswith(f"xpredecode_{line}_")}
+            drivers = {fields[0]: fields for fields in (text.split() for text in drawn_core)
+                       if fields and fields[0].startswith(f"xline_{line}_")}
+            assert sorted(gates) == [f"xpredecode_{line}_{copy}" for copy in range(copies)], line
+            assert sorted(drivers) == [f"xline_{line}_{copy}" for copy in range(copies)], line
+            for copy in range(copies):
+                assert gates[f"xpredecode_{line}_{copy}"][4] == f"{line}_b{copy}"
+                assert drivers[f"xline_{line}_{copy}"][1:3] == [f"{line}_b{copy}", line]
+
+
+def test_en_buffer_is_split_into_the_layout_chains(drawn_core, tmp_path):
+    _, chains = layout_split(tmp_path)
+    stages = [line.split() for line in drawn_core if line.startswith("xen_stage")]
+    print(f"{chains} chains: {[fields[0] for fields in stages]}")
+    assert len(stages) == 2 * chains
+    for copy in range(chains):
+        assert [f"xen_stage1_{copy}", "en", f"en_b{copy}"] in [fields[:3] for fields in stages]
+        assert [f"xen_stage2_{copy}", f"en_b{copy}", "en_line"] in [fields[:3] for fields in stages]
+
+
+def test_split_gates_take_the_widths_of_their_drawn_cells(drawn_core):
+    def devices(name):
+        start = drawn_core.index(next(line for line in drawn_core if line.startswith(f".subckt {name} ")))
+        end = drawn_core.index(".ends", start)
+        return [line.split() for line in drawn_core[start + 1:end]]
+    # A third of the low group's NAND3 of 3.590 at skew 1.6, and of its line driver of 12.284 in two fingers
+    assert {fields[-3] for fields in devices("nand3_1p197_k1p6") if fields[0].startswith("XN")} == {"w=1.075u"}
+    assert {fields[-3] for fields in devices("nand3_1p197_k1p6") if fields[0].startswith("XP")} == {"w=1.150u"}
+    assert [fields[-3:] for fields in devices("inv_4p095")] == [["w=1.230u", "l=0.13u", "ng=2"],
+                                                                ["w=2.460u", "l=0.13u", "ng=2"]]
+
+
+def test_plain_form_keeps_one_gate_of_each_size(core):
+    names = [line.split()[0] for line in core if line.startswith("x")]
+    assert [name for name in names if name.startswith("xpredecode_")] == \
+        [f"xpredecode_{group}{line}" for group in ("low", "high") for line in range(8)]
+    assert [name for name in names if name.startswith("xen_")] == ["xen_stage1", "xen_stage2"]
+
+
+def sized(folder, *options):
+    """Sizes of sizing/rowdec6.tcl for one topology, written into folder."""
+    sizes = folder / "sizes.tcl"
+    done = subprocess.run(["tclsh", str(ROOT / "sizing" / "rowdec6.tcl"), str(CONSTANTS), str(sizes), *options],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return sizes
+
+
+def test_drawn_form_refuses_a_topology_without_a_layout(tmp_path):
+    sizes = sized(tmp_path, "-first", "8", "-buffer", "1", "-skew", "1.6", "-row_skew", "1.0", "-space", "0.63")
+    done = tcl_with([STUDY / "decoder.tcl", sizes], "puts [join [study::core $rowdec6_wl32 drawn] \\n]", tmp_path)
+    print(done.stderr.strip())
+    assert done.returncode != 0 and "the drawn form needs the layout's five stages" in done.stderr
+
+
+def test_unknown_form_is_refused(tmp_path):
+    done = tcl_with([STUDY / "decoder.tcl", SIZES], "puts [join [study::core $rowdec6_wl32 nofold] \\n]", tmp_path)
+    assert done.returncode != 0 and 'unknown form "nofold"' in done.stderr
 
 
 def test_low_lines_span_the_column_and_high_lines_their_rows(core):
@@ -541,11 +649,7 @@ def test_rowdec6_refuses_a_bad_option(tmp_path, options, message):
 
 
 def test_rowdec6_records_the_topology(tmp_path):
-    sizes = tmp_path / "sizes.tcl"
-    done = subprocess.run(["tclsh", str(ROOT / "sizing" / "rowdec6.tcl"), str(CONSTANTS), str(sizes),
-                           "-first", "4", "-buffer", "1", "-skew", "1.1", "-row_skew", "0.9", "-space", "0.3"],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
+    sizes = sized(tmp_path, "-first", "4", "-buffer", "1", "-skew", "1.1", "-row_skew", "0.9", "-space", "0.3")
     values = report.read_tcl_dict(sizes, "rowdec6_wl32")
     assert values["first_stage"] == "4" and values["buffer"] == "1"
     assert values["skew"] == "1.1" and values["row_skew"] == "0.9" and values["track_space_um"] == "0.3"

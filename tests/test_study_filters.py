@@ -185,6 +185,7 @@ def test_candidates_write_their_runs(tmp_path):
         "* 146 PMOS capacitors of 10 x 5 um, 2 MIM plates of 60.42 um over them"
     pmos_leakage = report.kit_filter_areas(tmp_path / "c50" / "rowdec6.spice")[0] * TT["pmos_leak_na_per_um2"]
     assert pmos_leakage < 150
+    assert filter_lines(tmp_path / "c70") == filter_lines_of_halves(tmp_path)
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -196,6 +197,84 @@ def test_mim_step_refuses_bad_input(tmp_path, arguments, message):
     done = subprocess.run(["tclsh", str(STUDY / "filters.tcl"), str(tmp_path), *arguments],
                           capture_output=True, text=True)
     assert done.returncode != 0 and message in done.stderr, done.stderr
+
+
+# The chosen filter as the two drawn halves
+def half_plan(folder):
+    """Resistor, PMOS and MIM sizes and counts of emprow_filter_half's plan."""
+    text = tcl("set plan [study::filter_half_plan]\n"
+               "foreach part {resistor pmos mim} {puts \"$part [dict get $plan $part w] [dict get $plan $part l] "
+               "[expr {$part eq {resistor} ? 1 : [dict get $plan $part count]}]\"}", folder)
+    return {fields[0]: (fields[1], fields[2], int(fields[3])) for fields in map(str.split, text.splitlines())}
+
+
+def filter_lines_of_halves(folder):
+    done = write(folder / "halves", "-filter", "halves")
+    assert done.returncode == 0, done.stderr
+    return filter_lines(folder / "halves")
+
+
+def test_halves_place_every_device_of_the_drawn_half(tmp_path):
+    plan = half_plan(tmp_path)
+    print(f"plan of one half: {plan}")
+    lines = filter_lines_of_halves(tmp_path)
+    print("\n".join(lines[:4]))
+    nodes = {"resistor": "vdd vdd_int vss rppd", "pmos": "vdd_int vss vdd_int vdd_int sg13_lv_pmos",
+             "mim": "vdd_int vss cap_cmim"}
+    tails = {"resistor": " b=0", "pmos": " ng=1", "mim": ""}
+    for half in ("low", "high"):
+        for part, (width, length, count) in plan.items():
+            found = [line for line in lines if line.startswith(f"X{half}_{part}")]
+            names = [f"X{half}_{part}"] if part == "resistor" else [f"X{half}_{part}{index}" for index in range(1, count + 1)]
+            assert found == [f"{name} {nodes[part]} w={width}u l={length}u{tails[part]}" for name in names], part
+    assert plan["pmos"][2] > 1 and plan["mim"][2] > 1
+    assert not any(" m=" in line for line in lines)
+    assert len(lines) == 2 + 1 + 2 * sum(count for _, _, count in plan.values())
+
+
+def test_halves_implement_the_c70_candidate(tmp_path):
+    options = tcl("puts [filters::kit_options 70 1900]", tmp_path).split()
+    done = write(tmp_path / "kit", *options)
+    assert done.returncode == 0, done.stderr
+    filter_lines_of_halves(tmp_path)
+    kit = report.kit_filter_values(tmp_path / "kit" / "rowdec6.spice", DEVICES, "tt")
+    halves = report.kit_filter_values(tmp_path / "halves" / "rowdec6.spice", DEVICES, "tt")
+    areas = report.kit_filter_areas(tmp_path / "halves" / "rowdec6.spice")
+    print(f"c70 of kit_options: {kit[0] * 1e12:.2f} pF, {kit[1]:.2f} ohm; halves: {halves[0] * 1e12:.2f} pF, "
+          f"{halves[1]:.2f} ohm, {areas[0]:.0f} um2 of PMOS and {areas[1]:.0f} um2 of MIM beyond it")
+    assert halves[0] == pytest.approx(kit[0], rel=0.01) and halves[1] == pytest.approx(kit[1], rel=0.01)
+    assert halves[0] * halves[1] == pytest.approx(8e-9, rel=0.01)
+    assert areas[0] == pytest.approx(1900, rel=0.01)
+    assert "-filter halves" in tcl("puts [dict get [filters::candidates] c70]", tmp_path)
+
+
+@pytest.mark.parametrize("option", ["-r", "-c"])
+def test_halves_take_no_resistance_or_capacitance(tmp_path, option):
+    done = write(tmp_path, "-filter", "halves", option, "100")
+    print(done.stderr.strip())
+    assert done.returncode != 0 and f"{option} 100 cannot be given with -filter halves" in done.stderr
+    assert not (tmp_path / "rowdec6.spice").exists()
+
+
+def test_deck_of_the_halves_sets_no_filter_values(tmp_path):
+    filter_lines_of_halves(tmp_path)
+    deck = (tmp_path / "halves" / "leakage-tt" / "deck.sp").read_text()
+    assert "filter_r" not in deck and "filter_c" not in deck
+
+
+def test_drawn_plates_count_alone_beyond_the_pmos_below(tmp_path):
+    netlist = tmp_path / "rowdec6.spice"
+    netlist.write_text("\n".join([
+        ".subckt filter vdd vdd_int vss",
+        *(f"X{half}_resistor vdd vdd_int vss rppd w=10.0u l=2.000u b=0" for half in ("low", "high")),
+        *(f"X{half}_pmos1 vdd_int vss vdd_int vdd_int sg13_lv_pmos w=20.0u l=5.0u ng=1" for half in ("low", "high")),
+        *(f"X{half}_mim1 vdd_int vss cap_cmim w=20.0u l=30.0u" for half in ("low", "high")),
+        ".ends"]) + "\n")
+    devices = {"ss": {"pmos_cap_vdd_ff_per_um2": 12.0, "mim_cap_ff_per_um2": 1.5, "rppd_ohm": 3070.0}}
+    capacitance, resistance = report.kit_filter_values(netlist, devices, "ss")
+    assert capacitance == pytest.approx((200 * 12.0 + 1200 * 1.5) * 1e-15)
+    assert resistance == pytest.approx((7 + 300 * 0.2) / 2)
+    assert report.kit_filter_areas(netlist) == (200, 1000)
 
 
 # Leakage deck
@@ -418,3 +497,27 @@ def test_search_command_prints_the_capacitance(tmp_path):
 @pytest.mark.parametrize("value, text", [(-8.5e-6, "0.0"), (8.5e-6, "0.0"), (-0.06, "-0.1"), (147.37, "147.4")])
 def test_leakage_cell_drops_the_sign_of_zero(value, text):
     assert report.unsigned_zero(value) == text
+
+
+# Form of the decoder in the candidates' runs
+def test_every_candidate_runs_on_the_drawn_decoder(tmp_path):
+    text = tcl("foreach {name options} [filters::candidates] {puts \"$name [dict get $options -form]\"}", tmp_path)
+    print(text.strip())
+    forms = dict(line.split() for line in text.splitlines())
+    assert forms == {"c100_pmos": "drawn", "c50": "drawn", "c70": "drawn"}
+
+
+def test_write_refuses_an_unknown_form(tmp_path):
+    done = write(tmp_path, "-filter", "none", "-form", "nofold")
+    print(done.stderr.strip())
+    assert done.returncode != 0 and 'unknown form "nofold"' in done.stderr
+
+
+def test_halves_on_the_drawn_decoder_write_split_gates(tmp_path):
+    done = write(tmp_path, "-filter", "halves", "-form", "drawn")
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "rowdec6.spice").read_text()
+    assert re.search(r"^xpredecode_low0_0 ", text, re.MULTILINE)
+    done = write(tmp_path / "plain", "-filter", "halves")
+    assert done.returncode == 0, done.stderr
+    assert re.search(r"^xpredecode_low0 ", (tmp_path / "plain" / "rowdec6.spice").read_text(), re.MULTILINE)

@@ -82,7 +82,11 @@ proc emprow::read_stages {command path} {
 
 # Row gate, driver and skew of the wl32 sizing, with its track space
 proc emprow::read_sizes {command path} {
-    set sizes [read_stages $command $path]
+    return [row_sizes $command $path [read_stages $command $path]]
+}
+
+# Row gate, driver, skew and track space of a sizing dictionary read from path
+proc emprow::row_sizes {command path sizes} {
     foreach key {gates row_skew track_space_um low high} {
         if {![dict exists $sizes $key]} {
             error "$command: $path has no $key"

@@ -64,7 +64,7 @@ Findings of the architecture review
      - low
      - NMOS decoupling leaks about 1.6 uA for 50 pF, PMOS about 275 nA, against the 200 nA stretch row.
      - Decouple with PMOS and MIM capacitors and report the filter's leakage apart from the logic's.
-     - Topology and supply filter study, section Supply filter. The filter runs measured 0.078 nA/um2 of gate leakage for PMOS and 0.42 for NMOS at TT (``study/filter_devices.tcl``), so the 100 pF chosen first leaks about 570 nA as PMOS capacitors with MIM above them, against about 3 uA as NMOS. That filter's leakage alone is past the 200 nA stretch row. The filter was chosen again from candidates by leakage and area (Topology and supply filter study, section Filter candidates): 70 pF as 1,900 um2 of PMOS under MIM and 29,082 um2 of MIM alone leaks 147.4 nA, and the block 180.7 nA at TT (run ``filter/c70/leakage-tt`` of ``make study-filter`` at the working tree of issue 17). The ``filter`` bench prints the leakage of the extracted ``emprow_filter_half`` apart from the logic, 74.0 nA at TT. Open: the ``leakage`` bench on the decoder (``todo:bench-leakage``).
+     - Topology and supply filter study, section Supply filter. The filter runs measured 0.078 nA/um2 of gate leakage for PMOS and 0.42 for NMOS at TT (``study/filter_devices.tcl``), so the 100 pF chosen first leaks about 570 nA as PMOS capacitors with MIM above them, against about 3 uA as NMOS. That filter's leakage alone is past the 200 nA stretch row. The filter was chosen again from candidates by leakage and area (Topology and supply filter study, section Filter candidates): 70 pF as 1,900 um2 of PMOS under MIM and 29,082 um2 of MIM alone leaks 147.4 nA, and the block 180.7 nA at TT (run ``filter/c70/leakage-tt`` of ``make study-filter`` at the working tree of issue 17). The same run on the study netlist in the layout's form, with the two drawn halves, gives 148.8 nA and 182.1 nA (working tree of issue 18). The ``filter`` bench prints the leakage of the extracted ``emprow_filter_half`` apart from the logic, 74.0 nA at TT. Open: the ``leakage`` bench on the decoder (``todo:bench-leakage``).
 
 Second review of the architecture
 ---------------------------------
@@ -124,7 +124,7 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - medium
      - One extracted bench run cannot stay within its 30 s budget, because the 80 ns settling train takes up most of each deck. On the schematic the study's decks already take 87 s (``delay``), 48 s (``glitch``) and 168 s (``droop``) at SS on one core (Topology and supply filter study, section Run time on one core).
      - Start each deck with ``vdd_int`` at its resting level by an ``.ic`` and run three train periods. A test holds that start within 1 mV and 1% of delay of a run that settles in full. Give each droop alignment a deck of its own, and set the budget to 120 s, timed once on the extracted decoder.
-     - The prototype ``delay`` deck took 3,561 s on one core at SS on ``emprow_rowdec6`` extracted with resistance and capacitance, against 95 s on the schematic, and gave 638.8 ps (Topology and supply filter study, section Extracted decoder at SS). Open: the ``delay`` and ``droop`` benches on the extracted decoder with the ``.ic`` start, and the test of that start (``todo:bench-delay``, ``todo:bench-droop``, ``todo:bench-start``). The prototype decks still run the whole 80 ns train, and their four droop alignments share one deck.
+     - The prototype ``delay`` deck took 3,561 s on one core at SS on ``emprow_rowdec6`` extracted with resistance and capacitance, against 95 s on the schematic, and gave 638.8 ps (Topology and supply filter study, section Extracted decoder at SS). With KLU the same run took 231 s and gave 637.6 ps, still past the 120 s budget. Open: the ``delay`` and ``droop`` benches on the extracted decoder with the ``.ic`` start, and the test of that start (``todo:bench-delay``, ``todo:bench-droop``, ``todo:bench-start``). The prototype decks still run the whole 80 ns train, and their four droop alignments share one deck.
    * - T3
      - high
      - The skew contract covered only skew between the two groups. Each literal follows the other pin of its bit, so on a change from 9 to 0 at FF with the complement pin late, both literals of bits 0 and 3 are high and rows 1 and 8 are decoded for a moment. A pin that runs ahead of the others in its group does the same.

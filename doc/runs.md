@@ -121,7 +121,7 @@ The `filter` figures of that run, from `spec/values.csv`, against the hand value
 | change | commit | cells | benches | faults | wall time | verdict |
 |---|---|---|---|---|---|---|
 | whole decoder | working tree of 6698f45 | 13, `emprow_rows8`, the two predecoders and `emprow_enbuf`, each also in its ring, `emprow_filter_half` and `emprow_rowdec6` | `cells`, `rows`, `predec`, `filter`, `pins` at TT, SS and FF, `pitch` | 12 | 2,015 s | SIGNOFF FAIL |
-| decoder function, KLU in the decoder's decks | working tree of f901dd3 with this change | as above | `cells`, `rows`, `predec`, `filter`, `function_lower`, `function_upper`, `pins` at TT, SS and FF, `pitch` | 12 | 1,149 s | SIGNOFF OPEN |
+| decoder function, KLU in the decoder's decks | working tree that became cabedd1 | as above | `cells`, `rows`, `predec`, `filter`, `function_lower`, `function_upper`, `pins` at TT, SS and FF, `pitch` | 12 | 1,149 s | SIGNOFF OPEN |
 
 In the run on the working tree of 6698f45, held to two cores, `drc` took 22 s, `lvs` 28 s, `pex` 570 s, `spec` 1,759 s and `faults` 255 s. The verdict was FAIL because the build of the fault `poly_spacing_cut` failed: the fault narrows the NAND3 row gate, so the row column came out 24.825 um wide against the filter half's 24.865 um, and `emprow::rowdec` refused the mismatch. The decoder now draws its filter halves at the column's own width, and the faulted build then passed when rerun outside the sign-off (`make gds` in a patched copy). The run is 8.6 minutes past the architecture's budget of 25 minutes on two cores (`miss:signoff-time`). Extracting `emprow_rowdec6` with resistance takes about 9.5 minutes on one core, most of it in Magic's resistance network of the supply rails and the filter plates (8,238 of its 10,025 resistors are on `vss` and `vdd_int`), and the `pins` deck takes about six minutes a corner, two of them for the operating point.
 

@@ -130,18 +130,22 @@ The glitch at FF passes 10% between 40 and 50 ps of skew between the address gro
 
 The first filter leaks three times what the leakage stretch row allows, so the filter was chosen again from candidates of kit devices by leakage and area. `make study-filter` runs them on the chosen topology and writes `study/candidates.md`. Each candidate's resistor is set for 8 ns at TT from the TT capacitance of its devices (12.25 fF/um2 of PMOS at the rail's bias and 1.508 fF/um2 of MIM, `study/filter_devices.tcl`). `c100_pmos` is the first filter. `c50` and `c70` hold 1,900 um2 of PMOS under MIM, whose own leakage stays under 150 nA at TT, and make up the rest of 50 or 70 pF with MIM alone. `mim` holds no PMOS. MIM over PMOS adds no area. The leakage is a DC operating point at TT with address 0 selected and `en` high (runs `filter/NAME/leakage-tt`), in which a copy of the filter sits alone on its own supply, so the logic's share is the difference. The wordlines carry no load in that deck, so the array's own gate leakage is not counted.
 
+The candidates first ran at the working tree of issue 17 on the decoder with one gate of each size. They have since run again on the decoder in the layout's form (below), with every gate split and folded as it is drawn and `c70` built as the two drawn halves (runs under `build/study/filter/` of `make study-filter` at the working tree of issue 18):
+
 | candidate | C pF (TT) | R ohm | PMOS um2 | MIM alone um2 | area um2 | delay SS ps | droop % TT / SS / FF | sag mV TT / SS / FF | resting drop SS mV | filter leakage TT nA | block leakage TT nA | misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `c100_pmos` | 100.4 | 80.0 | 7,300 | 0 | 7,300 | 519.4 | 5.0 / 5.7 / 4.0 | 6.0 / 5.1 / 6.9 | 8.5 | 566.2 | 599.5 | leakage |
-| `c50` | 50.0 | 160.0 | 1,900 | 15,821 | 17,721 | 533.6 | 5.1 / 5.4 / 4.2 | 11.8 / 9.5 / 14.3 | 17.3 | 147.4 | 180.7 | delay |
-| `c70` | 70.0 | 114.3 | 1,900 | 29,082 | 30,982 | 525.2 | 5.0 / 5.3 / 4.3 | 8.5 / 6.8 / 10.6 | 12.4 | 147.4 | 180.7 | none |
-| `mim` | 40.0 | 200.0 | 0 | 26,528 | 26,528 | 540.6 | 5.2 / 5.1 / 4.4 | 14.5 / 11.0 / 18.9 | 21.9 | 0.0 | 33.4 | delay |
+| `c100_pmos` | 100.4 | 80.0 | 7,300 | 0 | 7,300 | 512.7 | 5.1 / 5.9 / 4.1 | 5.8 / 4.9 / 6.7 | 8.1 | 566.2 | 599.5 | leakage |
+| `c50` | 50.0 | 160.0 | 1,900 | 15,821 | 17,721 | 519.2 | 5.2 / 5.6 / 4.4 | 11.4 / 9.1 / 13.9 | 16.6 | 147.4 | 180.7 | none |
+| `c70` (the drawn halves) | 70.0 | 114.3 | 1,914 | 28,959 | 30,872 | 514.6 | 5.2 / 5.4 / 4.5 | 8.2 / 6.5 / 10.3 | 12.0 | 148.8 | 182.1 | none |
+| `mim` | 40.0 | 200.0 | 0 | 26,528 | 26,528 | 525.7 | 5.2 / 5.3 / 4.6 | 14.1 / 10.6 / 18.3 | 21.0 | 0.0 | 33.3 | none |
+
+The first runs gave, in the same order, 519.4, 533.6, 525.2 and 540.6 ps at SS, and `c50` and `mim` then missed the delay row. The drawn form is 6.7 to 14.9 ps faster. Splitting each gate into copies costs about 17 ps at SS, and the two-finger devices of the drawn cells win back about 28 ps (`c70` with every `ng=2` set back to 1 gave 542.4 ps in a run outside `make study-filter`).
 
 A candidate must meet the binding rows with the design targets: a delay at SS of at most 533 ps, a droop increase of at most 12% and a sag of at most 20 mV at every corner. No filter reaches the 510 ps target on the schematic, so for this choice the delay row reads as at most 15 ps above the 518 ps of the first filter. Among the candidates that meet the binding rows, those that keep the block's leakage within the 200 nA stretch row come first, then the smallest area.
 
-`c70` is chosen, 70 pF behind 114 ohm in 30,982 um2. It meets every row, and the block leaks 180.7 nA at TT, of which 147.4 nA is in the PMOS capacitors and 33.4 nA in the logic. It takes 4.2 times the area of `c100_pmos`. `c50` leaks the same in 17,721 um2, but its 160 ohm gives 17.3 mV of resting drop at SS and 533.6 ps, 0.6 ps past the delay row. `mim` leaks only the logic's 33.4 nA, but the 200 ohm that 40 pF needs for 8 ns gives 21.9 mV of resting drop and 540.6 ps. All candidates have the same time constant, so the droop increase stays between 4.0 and 5.7%, and what separates them is the resting drop of the larger resistor. The capacitance of `mim` was found with the `delay` deck at FF, where the sag is largest, at 30, 35, 40 and 45 pF of MIM alone (runs `filter/search/cNN`). The sag came out at 24.6, 21.4, 18.9 and 16.9 mV, and 40 pF is the smallest within 20 mV.
+`c70` was chosen on the first runs, 70 pF behind 114 ohm, and it is the filter that is drawn. It meets every row, and the block leaks 182.1 nA at TT, of which 148.8 nA is in the PMOS capacitors and 33.3 nA in the logic. On the first runs `c50` leaked the same in 13,261 um2 less, but its 160 ohm gave 533.6 ps, 0.6 ps past the delay row. `mim` leaks only the logic's 33.3 nA, but the 200 ohm that 40 pF needs for 8 ns gives 21.0 mV of resting drop. All candidates have the same time constant, so the droop increase stays between 4.1 and 5.9%, and what separates them is the resting drop of the larger resistor. The capacitance of `mim` was found with the `delay` deck at FF, where the sag is largest, at 30, 35, 40 and 45 pF of MIM alone (runs `filter/search/cNN`). The sag came out at 23.9, 20.8, 18.3 and 16.4 mV, and 40 pF is the smallest within 20 mV.
 
-The choice between `c50` and `c70` therefore rests on 0.6 ps of the schematic. `c70` costs 13,261 um2 more, and it keeps 7.8 ps of margin on a row that the extracted decoder will lose some of.
+On the drawn form every candidate meets the 533 ps row, so `study/candidates.md` now names `c50`, the smallest of those within the leakage row. The drawn filter stays `c70` for now. The extracted decoder already misses the specification's 600 ps at SS by 38.8 ps with `c70`, and `c50` is 4.6 ps slower on the schematic and drops 4.6 mV more at rest, so the choice waits for the `delay` bench on the extracted decoder (`todo:filter-choice`). The two halves of `c50` would hold about 13,200 um2 less of capacitor area.
 
 The filter is drawn as two halves, one at each end of the row column, each with half the capacitance and twice the resistance (`emprow_filter_half`, README, section Supply filter). At the row column's width of 24.865 um a half is 744.2 um tall (18,505 um2), because the spine, the `vss` strap and the margins take 4 um of the width. The two halves make the decoder's column about 1.8 mm tall, against about 330 um of rows, predecoders and `en` buffer. On its extracted netlist a half gives 230.97 ohm, 35.40 pF and 73.97 nA of leakage at TT, 257.77 ohm and 37.23 pF at SS, and 207.07 ohm and 33.45 pF at FF, within 1.2% of the hand values of 228.6 ohm, 35.0 pF and 74.2 nA at TT (the `signoff run` at f089642, `filter` bench).
 
@@ -162,7 +166,9 @@ The study's prototype `delay` deck was run once on `emprow_rowdec6` as the sign-
 | lowest `vdd_int`, V | not tabulated | 1.061 | 1.052 |
 | run time on one core, s | 76 | 95 | 3,561 |
 
-The extracted decoder misses the specification's 600 ps at SS by 38.8 ps, 22% above the schematic with the same filter, and the falling wordline is now the later edge. The wordline edges stay within 7% of the schematic's, so nearly all of the added delay lies ahead of the wordline driver, on the predecoded lines and `en`. The access charge grows by 17% with the wiring, and the sag and resting drop with it. Their wiring, from the extracted netlist as the sum of every capacitor on each net's pieces, is several times the sizing's estimate (160 um of track for a low line, 80 um for a high line and 160 um for `en`, at 0.1502 fF/um at TT):
+The schematic columns are the first runs of `make study-filter`, on the decoder with one gate of each size. On the layout's form, which matches the decoder's schematic device by device, `c70` gives 514.6 ps at SS (511.5 ps to the rising and 514.6 ps to the falling wordline) and a wordline rise of 140.1 ps (run `filter/c70/delay-ss` at the working tree of issue 18), so the layout's parasitics add 124.2 ps to the same circuit.
+
+The extracted decoder misses the specification's 600 ps at SS by 38.8 ps, 22% above the first schematic runs with the same filter, and the falling wordline is now the later edge. The wordline edges stay within 7% of the schematic's, so nearly all of the added delay lies ahead of the wordline driver, on the predecoded lines and `en`. The access charge grows by 17% with the wiring, and the sag and resting drop with it. Their wiring, from the extracted netlist as the sum of every capacitor on each net's pieces, is several times the sizing's estimate (160 um of track for a low line, 80 um for a high line and 160 um for `en`, at 0.1502 fF/um at TT):
 
 | net | estimate, fF | extracted, fF | where the layout adds it |
 |---|---|---|---|
@@ -172,7 +178,7 @@ The extracted decoder misses the specification's 600 ps at SS by 38.8 ps, 22% ab
 | wordline inside the decoder | none | 1.0 | the short Metal2 from the driver to the right edge |
 | address pin | none | 2.8 | the pin's Metal1 under the line field |
 
-The delay figure is worse than the `delay` bench of the sign-off will be in one respect: the bench's transitions are still those of the prototype deck (0 to 63, 0 to 1 and 0 to 8), not yet the worst class found on the extracted netlist. The largest lever left is the high-group tracks, which can stop past their last row, and the ordering of the front end and the rows, which sets the length of the low lines and `en`. The run took 59 minutes on one core, against 95 s for the same deck on the schematic, so the extracted benches must start from the resting level and run short, as design review T2 asks.
+The delay figure is worse than the `delay` bench of the sign-off will be in one respect: the bench's transitions are still those of the prototype deck (0 to 63, 0 to 1 and 0 to 8), not yet the worst class found on the extracted netlist. The largest lever left is the high-group tracks, which can stop past their last row, and the ordering of the front end and the rows, which sets the length of the low lines and `en`. The run took 59 minutes on one core with ngspice's default solver, Sparse 1.3, against 95 s for the same deck on the schematic. The same deck on the same extracted netlist with `.option klu` took 231 s on one core (run `delay_klu`, outside the repository, at the working tree of issue 18) and gave 637.6 ps (634.2 ps to the rising and 637.6 ps to the falling wordline), wordline edges of 146.3 and 139.2 ps, 0.71 pC, 12.9 mV of sag and 14.8 mV of resting drop, within 1.2 ps and 0.4 mV of the Sparse run. Even with KLU the deck is past the architecture's 120 s for one extracted bench run, so the extracted benches must start from the resting level and run short, as design review T2 asks.
 
 ## Transition classes and the halved driver
 
@@ -257,4 +263,4 @@ In the `make study` run at the working tree of issue 16, with five runs at a tim
 - The glitch bench covers skew between the address groups, not skew within a group.
 - Attempt 4 was run with sizes from the sizing script as it stood before it credited skewed gates with their stronger pull-up, and outside `make study`.
 - The prototype decks that `make check` runs, and the supply figures that `tests/test_study.py` holds, still take the first filter of 100 pF. The chosen 70 pF filter was run only by `make study-filter`, outside CI.
-- The study's kit filter is built of PMOS units of 10 x 5 um and square MIM plates, while the drawn half has PMOS rows of 21.265 x 5 um and plates of 20.865 x 246.6 um, so the study netlist and the decoder's schematic will not yet match device by device (`todo:rowdec-match`).
+- The topology study and its tables use the decoder with one gate of each size, and only the filter candidates run on the layout's form. `tests/test_rowdec_match.py` holds that form with `c70` to the decoder's schematic, device by device with netgen.

@@ -6,12 +6,12 @@ Each candidate is a filter of kit devices on the chosen topology, with R set for
 
 | candidate | C pF (TT) | R ohm | PMOS um2 | MIM-only um2 | total um2 | delay SS ps | droop % TT / SS / FF | sag mV TT / SS / FF | rest drop SS mV | filter leakage TT nA | whole leakage TT nA | misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| c100_pmos | 100.4 | 80.0 | 7300 | 0 | 7300 | 519.4 | 5.0 / 5.7 / 4.0 | 6.0 / 5.1 / 6.9 | 8.5 | 566.2 | 599.5 | leakage |
-| c50 | 50.0 | 160.0 | 1900 | 15821 | 17721 | 533.6 | 5.1 / 5.4 / 4.2 | 11.8 / 9.5 / 14.3 | 17.3 | 147.4 | 180.7 | delay |
-| c70 | 70.0 | 114.3 | 1900 | 29082 | 30982 | 525.2 | 5.0 / 5.3 / 4.3 | 8.5 / 6.8 / 10.6 | 12.4 | 147.4 | 180.7 | none |
-| mim | 40.0 | 200.0 | 0 | 26528 | 26528 | 540.6 | 5.2 / 5.1 / 4.4 | 14.5 / 11.0 / 18.9 | 21.9 | 0.0 | 33.4 | delay |
+| c100_pmos | 100.4 | 80.0 | 7300 | 0 | 7300 | 512.7 | 5.1 / 5.9 / 4.1 | 5.8 / 4.9 / 6.7 | 8.1 | 566.2 | 599.5 | leakage |
+| c50 | 50.0 | 160.0 | 1900 | 15821 | 17721 | 519.2 | 5.2 / 5.6 / 4.4 | 11.4 / 9.1 / 13.9 | 16.6 | 147.4 | 180.7 | none |
+| c70 | 70.0 | 114.3 | 1914 | 28959 | 30872 | 514.6 | 5.2 / 5.4 / 4.5 | 8.2 / 6.5 / 10.3 | 12.0 | 148.8 | 182.1 | none |
+| mim | 40.0 | 200.0 | 0 | 26528 | 26528 | 525.7 | 5.2 / 5.3 / 4.6 | 14.1 / 10.6 / 18.3 | 21.0 | 0.0 | 33.3 | none |
 
-The chosen filter is `c70`, 70.0 pF and 114 ohm in 30,982 um2. Of the candidates that meet every binding row and the leakage row, it takes the smallest area, and the whole block leaks 180.7 nA at TT.
+The chosen filter is `c50`, 50.0 pF and 160 ohm in 17,721 um2. Of the candidates that meet every binding row and the leakage row, it takes the smallest area, and the whole block leaks 180.7 nA at TT.
 
 ## Search of MIM alone
 
@@ -19,17 +19,17 @@ The `delay` deck at FF, where the sag is largest, at each capacitance of MIM alo
 
 | step | C pF (TT) | R ohm | MIM-only um2 | sag FF mV | delay FF ps | sag within budget |
 |---|---|---|---|---|---|---|
-| c30 | 30.0 | 266.7 | 19892 | 24.6 | 232.6 | no |
-| c35 | 35.0 | 228.6 | 23208 | 21.4 | 230.2 | no |
-| c40 | 40.0 | 200.0 | 26528 | 18.9 | 228.5 | yes, taken |
-| c45 | 45.0 | 177.8 | 29838 | 16.9 | 227.3 | yes |
+| c30 | 30.0 | 266.7 | 19892 | 23.9 | 226.4 | no |
+| c35 | 35.0 | 228.6 | 23208 | 20.8 | 224.5 | no |
+| c40 | 40.0 | 200.0 | 26528 | 18.3 | 223.1 | yes, taken |
+| c45 | 45.0 | 177.8 | 29838 | 16.4 | 222.0 | yes |
 
 ## Run time on one core
 
 | deck | TT s | SS s | FF s | runs |
 |---|---|---|---|---|
-| delay | 94 | 95 | 105 | 16 |
-| droop | 165 | 173 | 180 | 12 |
-| leakage | 3 | not run | not run | 4 |
+| delay | 94 | 115 | 103 | 16 |
+| droop | 182 | 183 | 201 | 12 |
+| leakage | 2 | not run | not run | 4 |
 
 Each cell is the longest run of that deck and corner.

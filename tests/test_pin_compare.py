@@ -11,7 +11,7 @@ from kit import ROOT
 
 SCRIPT = ROOT / "benches" / "pin_compare.py"
 CASES = ROOT / "tests" / "cases" / "pin_compare"
-LOG = CASES / "run.log"
+LOG = CASES / "pins_tt.txt"
 NETLIST = CASES / "emprow_rowdec6.spice"
 
 spec = importlib.util.spec_from_file_location("pin_compare", SCRIPT)

@@ -129,6 +129,8 @@ On clean clones at 4e7d416 and f786cd2, run side by side and not held to any cor
 
 In the run with the function decks, held to two cores, `drc` took 17 s, `lvs` 20 s, `pex` 359 s, `spec` 970 s and `faults` 178 s, and the whole run is within the architecture's 25 minutes on two cores. Each `function` deck took 81 to 95 s a corner and each `pins` deck 22 to 25 s, read from the times of each run's deck and log, with both cores busy.
 
+On a clean clone at 7f9319c, not held to any cores, `.ci/run` took 1,153 s. `make check` took 451 s for 977 tests, 6 of them known misses, and in the sign-off `pex` took 373 s, `spec` 465 s and `faults` 79 s.
+
 The decoder's decks now solve with KLU. On the extracted decoder at SS, a 2.4 ns cut of the old single-walk deck took about three minutes with Sparse 1.3 and 25 s with KLU, and both gave 1.093599 V as the highest level of `wl0`. The `pins` deck with KLU gives 13.632, 13.216 and 13.956 fF at TT, SS and FF, against 13.63, 13.22 and 13.96 fF with Sparse 1.3 in the run on the working tree of 6698f45.
 
 Two runs outside the sign-off checked the function decks' shortcuts on the extracted decoder at SS, one core each:

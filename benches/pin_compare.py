@@ -82,11 +82,16 @@ def capacitance(text, where):
 
 def wire_figures(path):
     """Every capacitor of an extracted netlist that touches each pin's net or its pieces, in fF."""
+    return net_capacitance(path, PINS)
+
+
+def net_capacitance(path, nets):
+    """Every capacitor of an extracted netlist that touches each of nets or its pieces (NET__*), in fF."""
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"{path} is missing")
-    wires = dict.fromkeys(PINS, 0.0)
-    found = dict.fromkeys(PINS, 0)
+    wires = dict.fromkeys(nets, 0.0)
+    found = dict.fromkeys(nets, 0)
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0][0] not in "Cc":
@@ -94,12 +99,12 @@ def wire_figures(path):
         if len(words) < 4:
             raise CompareError(f"{path}:{number}: cannot read \"{line}\"")
         value = capacitance(words[3], f"{path}:{number}") * 1e15
-        for net in set(words[1:3]):
-            pin = net.split("__")[0]
-            if pin in wires:
-                wires[pin] += value
-                found[pin] += 1
-    missing = [pin for pin in PINS if not found[pin]]
+        for piece in set(words[1:3]):
+            net = piece.split("__")[0]
+            if net in wires:
+                wires[net] += value
+                found[net] += 1
+    missing = [net for net in nets if not found[net]]
     if missing:
         raise CompareError(f"{path}: no capacitor touches {', '.join(missing)}")
     return wires

@@ -39,7 +39,7 @@ Findings of the architecture review
      - high
      - 64 full ``wl32`` loads make one bench run 25 to 155 s and a whole sign-off 20 to 78 minutes.
      - Keep the full load only on watched lines and a lumped equivalent elsewhere, set a maximum step in every deck, share one deck between the droop alignments, and time one extracted SS delay run and one whole ``signoff run`` on two cores.
-     - The whole ``signoff run`` on two cores is timed for every issue in ``doc/runs.md``. ``wl32_lumped`` in ``spice/wl32.spice`` holds the same charge as ``wl32`` within 2% at every corner, checked by ``sizing/compare.py`` in ``make char``. Every study deck sets a 20 ps maximum step, the four droop alignments share one deck, and ``doc/runs.md`` gives each study bench's run time on one core. On ``emprow_rowdec6`` extracted with resistance and capacitance (10,025 resistors and 11,856 capacitors, 8,238 of the resistors on ``vss`` and ``vdd_int``), ngspice needs about two minutes for the operating point and then advances about 0.75 ns a minute at SS on one core with every wordline on the lumped ``wl32``, so one ``function`` walk of 64 addresses (79.2 ns) would have taken about 105 minutes a corner. The decoder's decks now solve with KLU, and the walk is split into two decks of 38 vectors with a 50 ps maximum step, each about 80 s at SS on one core, and the ``pins`` deck takes about 25 s against 353 s before. The whole ``signoff run`` with both function decks took 1,149 s on two cores (``doc/runs.md``, section Whole decoder). Open: the extracted SS delay run (``todo:bench-delay``).
+     - The whole ``signoff run`` on two cores is timed for every issue in ``doc/runs.md``. ``wl32_lumped`` in ``spice/wl32.spice`` holds the same charge as ``wl32`` within 2% at every corner, checked by ``sizing/compare.py`` in ``make char``. Every study deck sets a 20 ps maximum step, the four droop alignments share one deck, and ``doc/runs.md`` gives each study bench's run time on one core. On ``emprow_rowdec6`` extracted with resistance and capacitance (10,025 resistors and 11,856 capacitors, 8,238 of the resistors on ``vss`` and ``vdd_int``), ngspice needs about two minutes for the operating point and then advances about 0.75 ns a minute at SS on one core with every wordline on the lumped ``wl32``, so one ``function`` walk of 64 addresses (79.2 ns) would have taken about 105 minutes a corner. The decoder's decks now solve with KLU, and the walk is split into two decks of 38 vectors with a 50 ps maximum step, each about 80 s at SS on one core, and the ``pins`` deck takes about 25 s against 353 s before. ``tests/test_function_bench.py`` runs both decks on the schematic at TT in every CI run. The whole ``signoff run`` with both function decks took 1,149 s on two cores (``doc/runs.md``, section Whole decoder). Open: the ``delay`` bench on the extracted decoder (``todo:bench-delay``).
    * - R6
      - medium
      - CACE reads a result file written by a ``.control`` block, and the sign-off decks have none.
@@ -49,7 +49,7 @@ Findings of the architecture review
      - medium
      - With taps in every slice pair a deleted guard ring passes a distance rule, and a script that reads N+ from nSD finds nothing in SG13G2.
      - Require exactly one closed p+ ring on ``vss`` and fail on an empty N+, tie or ring set. Cases: no ring, a ring with a 1 um gap, an empty N+ set.
-     - ``checks/latchup.py`` takes N+ as Activ not under pSD and fails on an empty N+, substrate tie or well tie set, and under ``--ring`` on anything but one closed p+ ring with contacts and Metal1 on ``vss``. ``tests/test_latchup.py`` holds the cases ``ring_none``, ``ring_gap`` (a 1 um cut through the ring) and ``empty_nplus`` to their lines, beside a ring on ``vdd``, nested rings, a ring without contacts and a ring whose Metal1 is cut. The faults ``guard_ring_deleted`` and ``well_taps_deleted`` run the check on ``emprow_rows8_ring``, and as ``guard_ring_deleted_rowdec`` and ``well_taps_deleted_rowdec`` on ``emprow_rowdec6``, in every ``signoff run``, where taps in every slice pair leave all N+ within the design's tap rule of 4 um once the ring is gone. ``make layout-checks`` runs the check on every listed layout in CI.
+     - ``checks/latchup.py`` takes N+ as Activ not under pSD and fails on an empty N+, substrate tie or well tie set, and under ``--ring`` on anything but one closed p+ ring with contacts and Metal1 on ``vss``. ``tests/test_latchup.py`` holds the cases ``ring_none``, ``ring_gap`` (a 1 um cut through the ring) and ``empty_nplus`` to their lines, beside a ring on ``vdd``, nested rings, a ring without contacts and a ring whose Metal1 is cut. The faults ``guard_ring_deleted`` and ``well_taps_deleted`` run the check on ``emprow_rows8_ring``, and as ``guard_ring_deleted_rowdec``, ``well_taps_deleted_rowdec`` and ``pair_taps_deleted_rowdec`` on ``emprow_rowdec6``, in every ``signoff run``, where taps in every slice pair leave all N+ within the design's tap rule of 4 um once the ring is gone. ``make layout-checks`` runs the check on every listed layout in CI.
    * - R8
      - medium
      - Removing one cut of a two-cut via leaves the wordline connected, so LVS still matches.

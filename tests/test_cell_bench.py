@@ -25,14 +25,26 @@ CHAIN_CELL = "inv_1"
 CHAIN_TOLERANCE = 0.10
 
 
-def simulation_netlist(path):
-    """Turn an LVS netlist into one that ngspice can run: kit devices are subcircuits."""
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("**"):
-            continue
-        lines.append("X" + line[1:] if line[:1] and line[:1] in "Mm" else line)
-    return "\n".join(lines)
+def simulation_line(line):
+    """An LVS netlist line as ngspice runs it: kit transistors, the rppd and the MIM as subcircuits."""
+    words = line.split()
+    if line[:1] in ("M", "m"):
+        return "X" + line[1:]
+    if line[:1] in ("R", "r") and "$[rppd]" in words:
+        body = [word[len("$SUB="):] for word in words if word.startswith("$SUB=")]
+        assert len(body) == 1, line
+        sizes = [word for word in words[4:] if "=" in word and not word.startswith(("$", "m="))]
+        return " ".join(["X" + words[0], words[1], words[2], body[0], "rppd", *sizes])
+    if line[:1] in ("C", "c") and words[3:4] == ["cap_cmim"]:
+        sizes = [word for word in words[4:] if not word.startswith("m=")]
+        return " ".join(["X" + words[0], words[1], words[2], "cap_cmim", *sizes])
+    return line
+
+
+def simulation_netlist(path, text=None):
+    """Turn an LVS netlist, or its text, into one that ngspice can run."""
+    text = path.read_text() if text is None else text
+    return "\n".join(simulation_line(line) for line in text.splitlines() if not line.startswith("**"))
 
 
 def cell_netlists(replace=None):

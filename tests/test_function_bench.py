@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from kit import ROOT, printed_figures
-from test_cell_bench import NETLISTS, run_deck
+from test_cell_bench import NETLISTS, run_deck, simulation_line, simulation_netlist
 
 BLOCK = "emprow_rowdec6"
 BLOCKS = [BLOCK, "emprow_rows8", "emprow_predec3_low", "emprow_predec3_high", "emprow_enbuf",
@@ -19,31 +19,14 @@ FIGURES = ["selected_pct", "unselected_pct", "en_low_pct"]
 LEAD_IN = 4
 
 
-def runnable(line):
-    """An LVS netlist line as ngspice runs it: kit devices, the rppd and the MIM as subcircuits."""
-    words = line.split()
-    if line[:1] in "Mm":
-        return "X" + line[1:]
-    if line[:1] in "Rr" and "$[rppd]" in words:
-        body = [word[len("$SUB="):] for word in words if word.startswith("$SUB=")]
-        assert len(body) == 1, line
-        sizes = [word for word in words[4:] if "=" in word and not word.startswith(("$", "m="))]
-        return " ".join(["X" + words[0], words[1], words[2], body[0], "rppd", *sizes])
-    if line[:1] in "Cc" and words[3:4] == ["cap_cmim"]:
-        sizes = [word for word in words[4:] if not word.startswith("m=")]
-        return " ".join(["X" + words[0], words[1], words[2], "cap_cmim", *sizes])
-    return line
-
-
 def netlist(replace=None):
     """The decoder and its blocks' schematic netlists, with the decoder's text changed by replace,
     after the kit's typical resistor and capacitor models that the filter half takes."""
     lines = [".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ"]
     for block in BLOCKS:
-        text = (NETLISTS / f"{block}.spice").read_text()
-        if block == BLOCK and replace:
-            text = replace(text)
-        lines += [runnable(line) for line in text.splitlines() if not line.startswith("**")]
+        path = NETLISTS / f"{block}.spice"
+        text = path.read_text()
+        lines.append(simulation_netlist(path, replace(text) if block == BLOCK and replace else text))
     return "\n".join(lines)
 
 
@@ -143,14 +126,14 @@ def test_en_tied_high_fails_en_low(runs):
     assert figures["selected_pct"] >= 90
 
 
-def test_runnable_takes_the_filter_devices():
-    assert runnable("RR1 vdd vdd_int 228.6 $SUB=vss $[rppd] w=10u l=8.625u b=0 m=1") == \
+def test_simulation_lines_take_the_filter_devices():
+    assert simulation_line("RR1 vdd vdd_int 228.6 $SUB=vss $[rppd] w=10u l=8.625u b=0 m=1") == \
         "XRR1 vdd vdd_int vss rppd w=10u l=8.625u b=0"
-    assert runnable("CC1 vdd_int vss cap_cmim w=20.865u l=246.605u m=1") == \
+    assert simulation_line("CC1 vdd_int vss cap_cmim w=20.865u l=246.605u m=1") == \
         "XCC1 vdd_int vss cap_cmim w=20.865u l=246.605u"
-    assert runnable("M1 y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1").startswith("X1 y a ")
+    assert simulation_line("M1 y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1").startswith("X1 y a ")
 
 
-def test_runnable_refuses_an_rppd_without_its_body():
+def test_simulation_line_refuses_an_rppd_without_its_body():
     with pytest.raises(AssertionError):
-        runnable("RR1 vdd vdd_int 228.6 $[rppd] w=10u l=8.625u b=0 m=1")
+        simulation_line("RR1 vdd vdd_int 228.6 $[rppd] w=10u l=8.625u b=0 m=1")

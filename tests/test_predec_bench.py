@@ -13,6 +13,7 @@ import pytest
 
 from kit import ROOT, printed_figures, run_magic
 from test_cell_bench import run_deck, simulation_netlist
+from test_pin_compare import pin_compare
 from test_rows_bench import xschem
 
 spec = importlib.util.spec_from_file_location("report", ROOT / "study" / "report.py")
@@ -617,15 +618,7 @@ def extracted_low(tmp_path_factory):
 
 def wire_capacitance_ff(netlist, net):
     """Every capacitor of a flat extracted netlist that touches a net, in fF."""
-    total = 0.0
-    units = {"f": 1.0, "a": 1e-3, "p": 1e3}
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if line[:1] in "Cc" and net in words[1:3]:
-            match = re.fullmatch(r"([0-9.eE+-]+)([fap])?", words[3])
-            assert match, line
-            total += float(match[1]) * (units[match[2]] if match[2] else 1e15)
-    return total
+    return pin_compare.net_capacitance(netlist, [net])[net]
 
 
 @pytest.mark.xfail(strict=True, reason="known miss miss:predec-pin-cap in signoff/pending: the extracted "

@@ -9,14 +9,13 @@ from collections import Counter
 import pytest
 
 from kit import ROOT, kit_tech
-from test_rows_bench import xschem
+from test_cell_bench import NETLISTS
 
 STUDY = ROOT / "study"
 SIZES = ROOT / "sizing" / "rowdec6_wl32.tcl"
 CONSTANTS = ROOT / "sizing" / "sg13g2.tcl"
 TOP = "emprow_rowdec6"
 BLOCKS = ["emprow_rows8", "emprow_predec3_low", "emprow_predec3_high", "emprow_enbuf", "emprow_filter_half", TOP]
-GENERATORS = ["rows", "predec", "filter", "rowdec"]
 CANDIDATE = "c70"
 
 # Properties that set each device, with the value that a missing one takes
@@ -196,20 +195,13 @@ def write_flat(path, ports, devices):
     return path
 
 
-def schematic_devices(folder):
-    """Type out the decoder's views and netlist its blocks for LVS, then open the decoder."""
-    views = folder / "xschem"
-    views.mkdir(parents=True)
-    for generator in GENERATORS:
-        print(f"typing out xschem/{generator}.tcl")
-        done = subprocess.run(["tclsh", str(ROOT / "xschem" / f"{generator}.tcl"), str(views)],
-                              capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
+def schematic_devices():
+    """Open the decoder's LVS netlist of make netlist, with its blocks' netlists."""
+    texts = []
     for block in BLOCKS:
-        print(f"netlisting {block}")
-        xschem(folder / "netlist", views / f"{block}.sch",
-               f"set top_is_subckt 1; set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :{views}")
-    texts = [(folder / "netlist" / f"{block}.spice").read_text() for block in BLOCKS]
+        path = NETLISTS / f"{block}.spice"
+        assert path.exists(), f"{path} is missing, run make netlist first"
+        texts.append(path.read_text())
     circuits = subcircuits(*texts)
     devices, wires = flatten(circuits, TOP)
     assert not wires, f"the schematic holds wire elements: {dict(wires)}"
@@ -282,7 +274,7 @@ def clean_match(final, circuit):
 @pytest.fixture(scope="module")
 def flat(tmp_path_factory):
     folder = tmp_path_factory.mktemp("match")
-    schematic_ports, schematic = schematic_devices(folder / "schematic")
+    schematic_ports, schematic = schematic_devices()
     study_ports, study = study_devices(folder / "study")
     print(f"schematic: {len(schematic)} devices, study: {len(study)} devices")
     return {"folder": folder, "schematic": (schematic_ports, schematic), "study": (study_ports, study)}

@@ -228,8 +228,8 @@ proc testbench {load addresses levels measures max_step} {
     lappend lines {*}[pin_drivers $addresses $levels 0]
     lappend lines {*}[decoder_bench $load 0]
 
-    # Add the transient and the measurements. KLU solves the extracted decoder
-    # about ten times as fast as ngspice's default Sparse 1.3.
+    # Add the transient and the measurements. KLU runs the extracted decoder
+    # seven to fifteen times as fast as ngspice's default Sparse 1.3.
     set stop [expr {[llength $addresses] * $vector_period}]
     set code [list ".option klu" \
         ".tran [picoseconds $max_step] [format %gn [expr {$stop * 1e9}]] 0 [picoseconds $max_step]" {*}$measures]

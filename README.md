@@ -246,7 +246,7 @@ The bounds hold the half of 35 pF and 228.6 ohm with room for the spread of the 
 
 The topology study types out each decoder with one gate of each size. With `-form drawn`, `study/write.tcl` types out the topology that the layout draws (five stages, no input buffer, a NAND3 row gate) in the layout's form instead. Its predecode gates, line drivers and `en` buffer are then split as the layout's plans split them (`emprow::predec_rows` and `emprow::enbuf_rows`), and every gate takes the widths and fingers of its drawn cell. Each copy of a predecode gate takes the literal tap of the gate that it splits, so the wire estimate is the same in both forms. `-filter halves` places two `emprow_filter_half` from their plan (`emprow::filter_plan`). The filter candidates of `make study-filter` all run on the drawn form, and the chosen filter `c70` is the two halves.
 
-`tests/test_rowdec_match.py` holds the study netlist of `sizing/rowdec6_wl32.tcl` with `c70` to the decoder's schematic. It netlists the decoder's blocks with xschem, shorts every wire resistor of the study netlist and leaves out its wire capacitors, and flattens both. netgen, with the kit's set-up, must then find a unique match with equal properties, and the devices must also be equal one by one, because netgen merges parallel devices and ignores `ng`. A study netlist with one width changed or one gate moved to another line must not match. Each side holds 978 devices: 476 NMOS, 494 PMOS, two rppd and six MIM plates.
+`tests/test_rowdec_match.py` holds the study netlist of `sizing/rowdec6_wl32.tcl` with `c70` to the decoder's schematic. It reads the decoder's LVS netlists that `make netlist` writes, shorts every wire resistor of the study netlist and leaves out its wire capacitors, and flattens both. netgen, with the kit's set-up, must then find a unique match with equal properties, and the devices must also be equal one by one, because netgen merges parallel devices and ignores `ng`. A study netlist with one width changed or one gate moved to another line must not match. Each side holds 978 devices: 476 NMOS, 494 PMOS, two rppd and six MIM plates.
 
 ## Own checks
 

@@ -372,11 +372,41 @@ test predec-ports {the high group's predecoder carries its pins in the schematic
     list [port first] [port last] [port a3 index] [port a_b5 index] [port h0 index] [port vss index]
 } -result {1 16 1 6 7 16}
 
-test predec-rows {a predecoder holds six literal rows and three rows for each line} -body {
+test predec-rows {a predecoder holds six literal rows and one row for each line} -body {
     load [emprow::predec -bits 3 -group low]
     lassign [property FIXED_BBOX] x0 y0 x1 y1
     format %.3f [expr {($y1 - $y0) / $emprow::pitch}]
-} -result 30.000
+} -result 14.000
+
+test predec-whole-gates {each line's predecode gate and driver are drawn whole, the driver as three copies} -body {
+    emprow::predec -bits 3 -group low
+    list [expr {"emprow_nand3_3p59_k1p6_nt" in [cellname list allcells]}] \
+        [expr {"emprow_inv_4p095_x3_nt" in [cellname list allcells]}] \
+        [llength [lsearch -all -inline -glob [cellname list allcells] emprow_nand3_1p197*]]
+} -result {1 1 0}
+
+test predec-pins-on-foot {every address pin sits on the bottom edge, on Metal3} -body {
+    set name [emprow::predec -bits 3 -group high]
+    load $name
+    set found {}
+    foreach entry [emprow::labels test $name] {
+        lassign $entry text layer x0 y0 x1 y1
+        if {[string match a* $text]} { lappend found [list $text $layer $y0] }
+    }
+    lsort $found
+} -result {{a3 metal3 0} {a4 metal3 0} {a5 metal3 0} {a_b3 metal3 0} {a_b4 metal3 0} {a_b5 metal3 0}}
+
+test predec-lines-at-right {every predecoded line leaves the right edge on Metal4} -body {
+    set name [emprow::predec -bits 3 -group low]
+    load $name
+    lassign [property FIXED_BBOX] - - right
+    set found {}
+    foreach entry [emprow::labels test $name] {
+        lassign $entry text layer x0 y0 x1 y1
+        if {[string match l* $text]} { lappend found [list $text $layer [expr {abs($x1 - $right) < 1e-6}]] }
+    }
+    lsort $found
+} -result {{l0 metal4 1} {l1 metal4 1} {l2 metal4 1} {l3 metal4 1} {l4 metal4 1} {l5 metal4 1} {l6 metal4 1} {l7 metal4 1}}
 
 test predec-bits {a predecoder of other than three bits is refused} -body {
     refused predec -bits 4 -group low
@@ -390,11 +420,37 @@ test predec-missing-sizes {a missing sizes file is named} -body {
     refused predec -bits 3 -group high -sizes /nonexistent/rowdec6_wl32.tcl
 } -result {{emprow::predec: no sizes file /nonexistent/rowdec6_wl32.tcl} left {}}
 
-test predec-wide-gate {a predecode gate whose copies outgrow the row gate's slot is refused} -setup {
+test predec-copied-nand {a predecode gate too large for one cell is refused, because only inverters are drawn as copies} -setup {
     foreach cell [lsearch -all -inline -glob [cellname list allcells] emprow_*] { catch {cellname delete $cell} }
 } -body {
     refused predec -bits 3 -group low -sizes [sizes_with sizes_wide_predecode.tcl "8.000 3.590 12.284" "8.000 6.000 12.284"]
-} -result {{emprow::predec: emprow_nand3_2_k1p6_nt is 7.030 um wide, over the 6.120 um of the row's left slot} left {}}
+} -result {{emprow::predec: a NAND3 of 3 copies of size 2.000, but only inverters are drawn as copies} left {}}
+
+test finger-reach {a finger may run 3.67 um in NMOS and 3.55 um in PMOS from the tie of its rail} -body {
+    list [format %.3f [emprow::finger_reach n]] [format %.3f [emprow::finger_reach p]]
+} -result {3.670 3.550}
+
+test stage-copies {a stage is split into the fewest odd copies whose fingers stay within the tap rule} -body {
+    list [emprow::stage test inv 12.284 1] [emprow::stage test inv 10.682 1] [emprow::stage test inv 42.546 1] \
+        [emprow::stage test nand3 3.590 1.6]
+} -result {{4.095 3} {10.682 1} {8.509 5} {3.590 1}}
+
+test stage-reach-edge {a PMOS finger just within the reach is one copy, and one just past it is three} -body {
+    list [emprow::stage test inv 11.83 1] [emprow::stage test inv 11.85 1]
+} -result {{11.83 1} {3.950 3}}
+
+test stage-too-large {a stage that needs more than the most copies is refused by name} -body {
+    catch {emprow::stage test inv 1000 1} message
+    set message
+} -result {test: a inv of size 1000 needs more than 15 copies to keep its fingers within the tap rule}
+
+test front-tap-reach {a row whose PMOS lies past the tap rule of its rails' ties is refused, one just inside is drawn} -body {
+    set gate [emprow::gate_cell nand {-inputs 3 -size 3.590 -skew 1.6 -taps 0}]
+    set wide [emprow::gate_cell inv {-size 12.284 -taps 0}]
+    set narrow [emprow::gate_cell inv {-size 10.682 -taps 0}]
+    catch {emprow::front_frame test [list [list $gate $wide]]} message
+    list $message [dict get [emprow::front_frame test [list [list $gate $narrow]]] driver_x]
+} -result {{test: row 0 has diffusion 4.13 um from its tie, past the tap rule of 4.0 um} 9.445}
 
 test predec-draw-failure {a drawing error in the block leaves none of its cells} -setup {
     foreach cell [lsearch -all -inline -glob [cellname list allcells] emprow_*] { catch {cellname delete $cell} }
@@ -416,6 +472,12 @@ test enbuf-ports {the en buffer carries en, en_line and the supplies in order} -
     load [emprow::enbuf]
     list [port first] [port last] [port en index] [port en_line index] [port vss index]
 } -result {1 4 1 2 4}
+
+test enbuf-one-row {the en buffer is one row, its second stage five copies of one cell} -body {
+    load [emprow::enbuf]
+    lassign [property FIXED_BBOX] - - - top
+    list $top [expr {"emprow_inv_8p509_x5_nt" in [cellname list allcells]}]
+} -result {2.5 1}
 
 test enbuf-unknown-option {an unknown option is named} -body {
     refused enbuf -size 8
@@ -549,11 +611,28 @@ test rowdec-ports {the decoder carries its 79 pins in the schematic's order} -bo
         [port wl63 index] [port vdd index] [port vss index]
 } -result {1 79 1 12 13 14 77 78 79}
 
-test rowdec-outline {the ring closes around both filter halves and the column} -body {
+test rowdec-outline {the ring closes around both filter halves, the rows and the front blocks left of them} -body {
     load emprow_rowdec6
     lassign [property FIXED_BBOX] left bottom right top
-    list [expr {$left < 0}] [expr {$bottom < -744}] [expr {$right > 24.865}] [expr {$top > 330 + 744}]
+    list [expr {$left < -35}] [expr {$bottom < -744}] [expr {$right > 24.865}] [expr {$top > 160 + 744}]
 } -result {1 1 1 1}
+
+test rowdec-front-span {the address pins lie left of the line field, between wl31 and wl32} -body {
+    load emprow_rowdec6
+    set places {}
+    foreach entry [emprow::labels test emprow_rowdec6] {
+        lassign $entry text layer x0 y0 x1 y1
+        if {$text in {a0 a5 wl31 wl32}} { dict set places $text [list $x1 $y0] }
+    }
+    set low [lindex [dict get $places wl31] 1]
+    set high [lindex [dict get $places wl32] 1]
+    set found {}
+    foreach pin {a0 a5} {
+        lassign [dict get $places $pin] x y
+        lappend found [expr {$x < 0 && $y > $low && $y < $high}]
+    }
+    set found
+} -result {1 1}
 
 test rowdec-bits {a decoder of other than six bits is refused} -body {
     refused rowdec -bits 5 -load wl32

@@ -4,7 +4,7 @@ import re
 
 from kit import ROOT, run_magic
 
-TESTS = 103
+TESTS = 113
 
 
 def test_generator_cases(tmp_path):

@@ -49,7 +49,6 @@ RAW_TOLERANCE = 0.02
 LITERAL_SIZE = 8
 ROW_GATE_MEASURED = 2.03
 ROWS_PER_LINE = 8
-CHAINS = 3
 PREDECODE_SKEW = 1.6
 
 # Bench timing, as xschem/predec.tcl sets it
@@ -108,11 +107,11 @@ def delay_estimate_ps(group):
     figures, stages = constants(), sizes()
     tp0, pinv, cinv = figures["tp0_ps"], figures["pinv"], figures["cinv_ff"]
     literal, predecode, driver = stages[f"{group} size"][:3]
-    nand_input = np.mean([figures[f"cnand3_{pin}_ff"] for pin in "abc"]) * predecode / CHAINS \
+    nand_input = np.mean([figures[f"cnand3_{pin}_ff"] for pin in "abc"]) * predecode \
         / ROW_GATE_MEASURED * (3 + PREDECODE_SKEW) / 4
 
-    # Each literal feeds four lines of three chains
-    efforts = [4 * CHAINS * nand_input / (literal * cinv),
+    # Each literal feeds the predecode gates of four lines
+    efforts = [4 * nand_input / (literal * cinv),
                driver * cinv / (predecode * cinv),
                line_load_ff(group) / (driver * cinv)]
     parasitics = [pinv, 3 * pinv, pinv]
@@ -167,7 +166,8 @@ def built(tmp_path_factory):
 
 
 def plan(group):
-    """Gates of a block's plan, each with the folded widths emprow::describe gives."""
+    """Gates of a block's plan, each with the size and the folded widths of one copy, as
+    emprow::describe gives them, and the count of copies."""
     script = f"""
 foreach file {{rules.tcl fold.tcl column.tcl}} {{
     source [file join {ROOT} tcl emprow $file]
@@ -177,13 +177,13 @@ set rows [expr {{"{group}" eq "en" ? [emprow::enbuf_rows test $sizes] : [emprow:
 foreach row $rows {{
     foreach gate $row {{
         if {{$gate eq ""}} continue
-        lassign $gate kind size skew inputs output
+        lassign $gate kind size skew inputs output copies
         if {{$kind eq "inv"}} {{
             set fold [dict get [emprow::describe inv [list -size $size -taps 0]] fold]
         }} else {{
             set fold [dict get [emprow::describe nand [list -inputs 3 -size $size -skew $skew -taps 0]] fold]
         }}
-        puts [list $kind $size $inputs $output $fold]
+        puts [list $kind $size $inputs $output $copies $fold]
     }}
 }}
 """
@@ -191,10 +191,10 @@ foreach row $rows {{
     assert done.returncode == 0, done.stderr
     gates = []
     for line in done.stdout.splitlines():
-        kind, size, inputs, output, fold = re.findall(r"\{[^}]*\}|\S+", line)
+        kind, size, inputs, output, copies, fold = re.findall(r"\{[^}]*\}|\S+", line)
         fold = fold.strip("{}").split()
         gates.append({"kind": kind, "size": float(size), "inputs": inputs.strip("{}").split(),
-                      "output": output, "fold": dict(zip(fold[::2], fold[1::2]))})
+                      "output": output, "copies": int(copies), "fold": dict(zip(fold[::2], fold[1::2]))})
     return gates
 
 
@@ -220,17 +220,29 @@ def take(devices, **wanted):
     return found[0]
 
 
+def take_copies(devices, copies, **wanted):
+    """Remove and return the equal copies of one device, exactly as many as the plan draws."""
+    found = [device for device in devices if all(device[key] == value for key, value in wanted.items())]
+    assert len(found) == copies, f"{len(found)} devices match {wanted}, not {copies}"
+    for device in found:
+        devices.remove(device)
+    return found
+
+
 def test_enbuf_netlist_follows_the_plan(built):
-    """Eight chains of two inverters from en to en_line, each device with its folded width."""
+    """Two inverter stages from en to en_line, one inverter and five copies of the second,
+    each device with its folded width."""
     devices = devices_of(built["netlists"]["en"])
     gates = plan("en")
-    assert len(gates) == 16 and len(devices) == 32
+    print(f"en: {len(devices)} devices, stages {[(gate['size'], gate['copies']) for gate in gates]}")
+    assert [(gate["inputs"], gate["output"]) for gate in gates] == [(["en"], "en_b"), (["en_b"], "en_line")]
+    assert [gate["copies"] for gate in gates] == [1, 5] and len(devices) == 2 * 6
     for gate in gates:
         fold = gate["fold"]
         for model, width in (("sg13_lv_nmos", "wn_total"), ("sg13_lv_pmos", "wp_total")):
-            device = take(devices, model=model, g=gate["inputs"][0], d=gate["output"])
-            assert device["w"] == pytest.approx(float(fold[width]), abs=1e-6)
-            assert device["ng"] == int(fold["fingers"]) and device["m"] == "1"
+            for device in take_copies(devices, gate["copies"], model=model, g=gate["inputs"][0], d=gate["output"]):
+                assert device["w"] == pytest.approx(float(fold[width]), abs=1e-6)
+                assert device["ng"] == int(fold["fingers"]) and device["m"] == "1"
     assert devices == []
 
 
@@ -249,18 +261,24 @@ def test_block_netlist_follows_the_plan(built, group):
     gates = plan(group)
     inverters = [gate for gate in gates if gate["kind"] == "inv"]
     nands = [gate for gate in gates if gate["kind"] == "nand3"]
-    print(f"{group}: {len(devices)} devices, {len(inverters)} inverters, {len(nands)} NAND3")
-    assert len(inverters) == 6 + 8 * CHAINS and len(nands) == 8 * CHAINS
-    assert len(devices) == 2 * len(inverters) + 6 * len(nands)
+    outputs = [f"{GROUPS[group]['prefix']}{line}" for line in range(8)]
+    drivers = [gate for gate in inverters if gate["output"] in outputs]
+    copies = sum(gate["copies"] for gate in inverters)
+    print(f"{group}: {len(devices)} devices, {len(inverters)} inverters in {copies} copies, {len(nands)} NAND3")
+    assert len(inverters) == 6 + 8 and len(nands) == 8
+    assert sorted(gate["output"] for gate in drivers) == outputs
+    assert [gate["output"] for gate in nands] == [f"{output}_b" for output in outputs]
+    assert all(gate["copies"] == 1 for gate in nands)
+    assert len(devices) == 2 * copies + 6 * len(nands)
     for device in devices:
         assert device["model"] in ("sg13_lv_nmos", "sg13_lv_pmos") and device["m"] == "1", device
 
     for gate in inverters:
         fold = gate["fold"]
-        take(devices, model="sg13_lv_nmos", d=gate["output"], g=gate["inputs"][0], s="vss", b="vss",
-             w=float(fold["wn_total"]), ng=int(fold["fingers"]))
-        take(devices, model="sg13_lv_pmos", d=gate["output"], g=gate["inputs"][0], s="vdd", b="vdd",
-             w=float(fold["wp_total"]), ng=int(fold["fingers"]))
+        take_copies(devices, gate["copies"], model="sg13_lv_nmos", d=gate["output"], g=gate["inputs"][0],
+                    s="vss", b="vss", w=float(fold["wn_total"]), ng=int(fold["fingers"]))
+        take_copies(devices, gate["copies"], model="sg13_lv_pmos", d=gate["output"], g=gate["inputs"][0],
+                    s="vdd", b="vdd", w=float(fold["wp_total"]), ng=int(fold["fingers"]))
     for gate in nands:
         fold = gate["fold"]
         # Walk the stack down from the output, the last input next to it
@@ -277,18 +295,30 @@ def test_block_netlist_follows_the_plan(built, group):
 
 def test_plan_widths_by_hand():
     """Size 8 folds into two fingers of 1.2 um, and a NAND3 of size S with skew K has
-    0.9 S um in each NMOS and 0.6 S K um in each PMOS, on the 5 nm grid."""
+    0.9 S um in each NMOS and 0.6 S K um in each PMOS, on the 5 nm grid. The copies of
+    a line driver, or of the en buffer's second stage, of size S add up to 0.3 S um of
+    NMOS and 0.6 S um of PMOS, each copy on the 5 nm grid."""
     stages = sizes()
+
+    def whole_widths(gate, size):
+        copies = gate["copies"]
+        print(f"{gate['output']}: {copies} copies of {gate['size']}, whole size {size}")
+        assert copies * float(gate["fold"]["wn_total"]) == pytest.approx(0.3 * size, abs=copies * 0.006)
+        assert copies * float(gate["fold"]["wp_total"]) == pytest.approx(0.6 * size, abs=copies * 0.006)
+
     for group in GROUPS:
         gates = plan(group)
         literal = gates[0]["fold"]
         assert (float(literal["wn_total"]), float(literal["wp_total"]), literal["fingers"]) == (2.4, 4.8, "2")
+        assert gates[0]["copies"] == 1
         nand = next(gate for gate in gates if gate["kind"] == "nand3")
-        size = stages[f"{group} size"][1] / CHAINS
+        size = stages[f"{group} size"][1]
+        assert nand["copies"] == 1 and nand["size"] == pytest.approx(size, abs=5e-4)
         assert float(nand["fold"]["wn"]) == pytest.approx(0.9 * size, abs=0.0026)
         assert float(nand["fold"]["wp"]) == pytest.approx(0.6 * size * PREDECODE_SKEW, abs=0.0026)
         driver = next(gate for gate in gates if gate["kind"] == "inv" and gate["output"].startswith(GROUPS[group]["prefix"]))
-        assert float(driver["fold"]["wn_total"]) == pytest.approx(0.3 * stages[f"{group} size"][2] / CHAINS, abs=0.006)
+        whole_widths(driver, stages[f"{group} size"][2])
+    whole_widths(plan("en")[1], stages["en size"][1])
 
 
 def test_views_match_the_committed_ones(built):
@@ -345,12 +375,12 @@ def raw_body():
 
 
 def wrong_netlist(netlist, folder):
-    """The low block with one of the three chains of l5 on c0 where t0 belongs."""
+    """The low block with the predecode gate of l5 on c0 where t0 belongs."""
     lines = netlist.read_text().splitlines()
     changed = 0
     for index, line in enumerate(lines):
         words = line.split()
-        if line[:1] == "M" and words[2] == "t0" and words[1] in ("l5_b0", "l5_b0_n1"):
+        if line[:1] == "M" and words[2] == "t0" and words[1] in ("l5_b", "l5_b_n1", "l5_b_n2"):
             words[2] = "c0"
             lines[index] = " ".join(words)
             changed += 1
@@ -422,7 +452,7 @@ def test_levels_by_hand(clean):
 def test_en_delay_against_logical_effort(clean):
     """Two inverter stages of 8 and 42.546 into the en track: tp0 x (2 pinv + 42.546 / 8 + load / 42.546 cinv).
 
-    The bench's 4x driver edge and the split into eight chains are left out, so 25% is allowed."""
+    The bench's 4x driver edge is left out, so 25% is allowed."""
     figures, stages = constants(), sizes()
     first, second = stages["en size"]
     estimate = figures["tp0_ps"] * (2 * figures["pinv"] + second / first
@@ -517,11 +547,14 @@ def test_skew_vector_against_the_raw_waveforms(clean, waves):
     assert clean["skew_glitch_pct"] == pytest.approx(100 * peak / VDD, abs=0.01)
 
 
-def test_wrong_chain_fails_the_levels(runs):
-    """One chain of l5 on the wrong literal fights the other two on codes 4 and 5."""
+def test_wrong_predecode_gate_fails_the_levels(runs):
+    """The predecode gate of l5 on the wrong literal decodes code 4, so l5 rises on code 4
+    beside l4 and stays low on code 5."""
     figures = figures_of(runs["wrong"])
     print({name: round(figures[name], 2) for name in LEVELS})
     assert failed_rows(figures) == ["low_selected_pct", "low_unselected_pct"]
+    assert figures["low_selected_pct"] == pytest.approx(0, abs=1)
+    assert figures["low_unselected_pct"] == pytest.approx(100, abs=1)
 
 
 @pytest.mark.parametrize("name", LIMITS)

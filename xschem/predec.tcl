@@ -58,10 +58,11 @@ proc port_symbol {net} {
     }
 }
 
-# Place one gate of the plan, NMOS below and PMOS above
+# Place one gate of the plan, NMOS below and PMOS above, and each copy of a
+# copied stage beside the one before
 proc gate_devices {stem gate x y} {
     global command
-    lassign $gate kind size skew inputs output
+    lassign $gate kind size skew inputs output copies
     switch -- $kind {
         inv {
             if {[llength $inputs] != 1} {
@@ -70,15 +71,20 @@ proc gate_devices {stem gate x y} {
             set fold [dict get [emprow::describe inv [list -size $size -taps 0]] fold]
             set fingers [dict get $fold fingers]
             set input [lindex $inputs 0]
-            return [concat \
-                [device MN$stem nmos $x [expr {$y + 140}] $output $input vss vss \
-                    [dict get $fold wn_total] [dict get $fold l] $fingers] \
-                [device MP$stem pmos $x [expr {$y - 100}] $output $input vdd vdd \
-                    [dict get $fold wp_total] [dict get $fold l] $fingers]]
+            set placed {}
+            for {set copy 0} {$copy < $copies} {incr copy} {
+                set name [expr {$copies == 1 ? $stem : "${stem}c$copy"}]
+                set column [expr {$x + $copy * 240}]
+                lappend placed {*}[device MN$name nmos $column [expr {$y + 140}] $output $input vss vss \
+                    [dict get $fold wn_total] [dict get $fold l] $fingers]
+                lappend placed {*}[device MP$name pmos $column [expr {$y - 100}] $output $input vdd vdd \
+                    [dict get $fold wp_total] [dict get $fold l] $fingers]
+            }
+            return $placed
         }
         nand3 {
-            if {[llength $inputs] != 3} {
-                error "$command: NAND3 $output has inputs $inputs"
+            if {[llength $inputs] != 3 || $copies != 1} {
+                error "$command: NAND3 $output has inputs $inputs in $copies copies"
             }
             set fold [dict get [emprow::describe nand [list -inputs 3 -size $size -skew $skew -taps 0]] fold]
             set placed {}
@@ -121,7 +127,7 @@ proc block_schematic {ports plan} {
         lassign $entry left right
         lappend lines {*}[gate_devices ${row}g $left 0 $y]
         if {$right ne ""} {
-            lappend lines {*}[gate_devices ${row}d $right 800 $y]
+            lappend lines {*}[gate_devices ${row}d $right 1000 $y]
         }
         incr y $row_pitch
         incr row

@@ -10,12 +10,11 @@ namespace eval emprow {
     variable track_space 0.63
     variable rows_max 64
 
-    # Each predecode gate and line driver is split into equal copies, one per
-    # row, so that every copy fits the slots of the row slice's gate and driver
-    variable predec_copies 3
+    # Design tap rule: the farthest any N+ or P+ part may lie from a tie of its own slice pair
+    variable tap_rule 4.0
 
-    # The en buffer is split into this many equal two-stage chains, one per row
-    variable enbuf_copies 8
+    # A stage too large for one cell is drawn as at most this many equal copies
+    variable copies_max 15
 }
 
 proc emprow::sizes_file {} {
@@ -153,13 +152,56 @@ proc emprow::predec_name {group} {
     return emprow_predec3_$group
 }
 
+# Farthest that a finger may run from the tie of its rail while its far end
+# stays within the tap rule. A cell keeps its NMOS a gap from the vss rail,
+# whose tie fills it, and its PMOS a gap from the vdd rail, whose tie sits in
+# the middle of the rail.
+proc emprow::finger_reach {kind} {
+    variable tap_rule
+    set gate [expr {[rule Gat.c] + [rule Gat.d]}]
+    if {$kind eq "n"} {
+        return [expr {$tap_rule - max([rule pSD.c1] + [rule pSD.j], $gate, [rule Act.b])}]
+    }
+    return [expr {$tap_rule - max([rule pSD.i] + [rule pSD.c1], $gate, [rule Act.b]) - [rule NW.e] / 2}]
+}
+
+# Size and count of the equal copies that one stage is drawn as: the fewest
+# whose fingers fold and stay within the tap rule. The count is odd, because
+# the copies alternate and must end on a vss rail at one side and a vdd rail
+# at the other, as a single cell does.
+proc emprow::stage {command kind size skew} {
+    variable copies_max
+    for {set copies 1} {$copies <= $copies_max} {incr copies 2} {
+        set part $size
+        if {$copies > 1} {
+            set part [format %.3f [expr {double($size) / $copies}]]
+        }
+        if {$kind eq "inv"} {
+            set failed [catch {fold_inv $part} fold]
+        } else {
+            set failed [catch {fold_nand 3 $part $skew} fold]
+        }
+        if {$failed} {
+            # A finger too wide to fold asks for more copies, and anything else is an error
+            if {![string match "*over the*" $fold]} {
+                error "$command: $fold"
+            }
+            continue
+        }
+        if {[dict get $fold wn] <= [finger_reach n] + 1e-9 && [dict get $fold wp] <= [finger_reach p] + 1e-9} {
+            return [list $part $copies]
+        }
+    }
+    error "$command: a $kind of size $size needs more than $copies_max copies to keep its fingers within the tap rule"
+}
+
 # Rows of a predecoder, bottom up, each with the gate of its left slot and of
-# its right slot (or none). A gate is {kind size skew inputs output}, inputs
-# ordered from the one next to vss. Six rows hold the literal drivers, one
-# each, and three rows hold each line: a third of its predecode gate and a
-# third of its line driver, chained inside the row.
+# its right slot (or none). A gate is {kind size skew inputs output copies},
+# inputs ordered from the one next to vss, with the size of one copy. Six rows
+# hold the literal drivers, the true literals first, so that the pins of one
+# sense lie side by side. Eight rows hold a line each: its whole predecode gate
+# and its whole line driver.
 proc emprow::predec_rows {command group sizes} {
-    variable predec_copies
     set values [predec_group $command $group]
     set first [dict get $values first]
     set prefix [dict get $values prefix]
@@ -176,28 +218,28 @@ proc emprow::predec_rows {command group sizes} {
     }
     lassign [dict get $sizes $group size] literal predecode driver
     set skew [dict get $sizes skew]
-    set part_gate [format %.3f [expr {double($predecode) / $predec_copies}]]
-    set part_driver [format %.3f [expr {double($driver) / $predec_copies}]]
 
     # Literal drivers: the complement pin drives the true literal and the reverse
     set rows {}
-    for {set bit $first} {$bit < $first + 3} {incr bit} {
-        lappend rows [list [list inv $literal 1 [list a_b$bit] t$bit] {}]
-        lappend rows [list [list inv $literal 1 [list a$bit] c$bit] {}]
+    lassign [stage $command inv $literal 1] literal_part literal_copies
+    foreach {sense pin} {t a_b c a} {
+        for {set bit $first} {$bit < $first + 3} {incr bit} {
+            lappend rows [list [list inv $literal_part 1 [list $pin$bit] $sense$bit $literal_copies] {}]
+        }
     }
 
-    # Predecode gates: bit 0 of the group next to vss, bit 2 next to the output
+    # Predecode gates, bit 0 of the group next to vss and bit 2 next to the output, each into its line driver
+    lassign [stage $command nand3 $predecode $skew] gate_part gate_copies
+    lassign [stage $command inv $driver 1] driver_part driver_copies
     for {set line 0} {$line < 8} {incr line} {
         set inputs {}
         for {set index 0} {$index < 3} {incr index} {
             set bit [expr {$first + $index}]
             lappend inputs [expr {($line >> $index) & 1 ? "t$bit" : "c$bit"}]
         }
-        for {set copy 0} {$copy < $predec_copies} {incr copy} {
-            set node $prefix${line}_b$copy
-            lappend rows [list [list nand3 $part_gate $skew $inputs $node] \
-                [list inv $part_driver 1 [list $node] $prefix$line]]
-        }
+        set node $prefix${line}_b
+        lappend rows [list [list nand3 $gate_part $skew $inputs $node $gate_copies] \
+            [list inv $driver_part 1 [list $node] $prefix$line $driver_copies]]
     }
     return $rows
 }
@@ -230,9 +272,8 @@ proc emprow::predec_literals {command group} {
     return $literals
 }
 
-# Rows of the en buffer: equal two-stage chains from the en pin to the en track
+# Rows of the en buffer: one row, each stage whole, from the en pin to the en track
 proc emprow::enbuf_rows {command sizes} {
-    variable enbuf_copies
     if {![dict exists $sizes en size]} {
         error "$command: the sizes file has no en size"
     }
@@ -241,13 +282,10 @@ proc emprow::enbuf_rows {command sizes} {
         error "$command: the sizes file gives the en buffer [llength $stages] stages, not 2"
     }
     lassign $stages first second
-    set first [format %.3f [expr {double($first) / $enbuf_copies}]]
-    set second [format %.3f [expr {double($second) / $enbuf_copies}]]
-    set rows {}
-    for {set copy 0} {$copy < $enbuf_copies} {incr copy} {
-        lappend rows [list [list inv $first 1 {en} en_b$copy] [list inv $second 1 [list en_b$copy] en_line]]
-    }
-    return $rows
+    lassign [stage $command inv $first 1] first_part first_copies
+    lassign [stage $command inv $second 1] second_part second_copies
+    return [list [list [list inv $first_part 1 {en} en_b $first_copies] \
+        [list inv $second_part 1 {en_b} en_line $second_copies]]]
 }
 
 proc emprow::enbuf_ports {} {

@@ -11,9 +11,6 @@ namespace eval emprow {
     # column end still encloses the well tie
     variable tie_margin [rule NW.e]
     variable tie_width [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
-
-    # Design tap rule: the farthest any N+ or P+ part may lie from a tie of its own slice pair
-    variable tap_rule 4.0
 }
 
 # Remove the cells that a failed call drew. Magic keeps a cell that another

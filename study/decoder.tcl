@@ -366,10 +366,22 @@ proc study::plan_net {group net} {
     return $net
 }
 
+# Place the equal copies of one gate of a plan side by side, all on the same
+# nets. A gate of one copy keeps its own name, as in study::core.
+proc study::place_copies {name gate size skew inputs output copies} {
+    set lines {}
+    for {set copy 0} {$copy < $copies} {incr copy} {
+        set instance [expr {$copies == 1 ? $name : "${name}_$copy"}]
+        lappend lines [place $instance $gate $size $skew $inputs $output]
+    }
+    return $lines
+}
+
 # Netlist of rowdec6_core in the layout's form: the gates of the predecoder,
 # en buffer and row column plans of tcl/emprow, each folded as its cell is
-# drawn. The wire estimate is that of study::core, and every copy of a
-# predecode gate takes the literal tap of the gate that it splits.
+# drawn and placed as the copies that its cell holds. The wire estimate is that
+# of study::core, and each predecode gate takes the next tap of each of its
+# literals, line by line.
 proc study::drawn_core {sizes} {
     variable rows
     set command study::core
@@ -377,57 +389,52 @@ proc study::drawn_core {sizes} {
     set placed {}
     set used {}
 
-    # Predecoders: literal drivers, then the copies of each predecode gate and line driver
+    # Predecoders: literal drivers, then each line's predecode gate and line driver
     foreach group {low high} {
         lappend placed "" "* Predecoder of the $group group"
-        set count {}
-        set taps {}
+        set taken {}
         foreach row [emprow::predec_rows $command $group $sizes] {
             foreach gate $row {
                 if {$gate eq ""} {
                     continue
                 }
-                lassign $gate kind size skew inputs output
+                lassign $gate kind size skew inputs output copies
                 dict set used [gate_name $kind $size $skew] [list $kind $size $skew]
                 set output [plan_net $group $output]
-                set nets {}
                 if {[regexp {^lit_(.*)$} $output -> literal]} {
-                    lappend nets [plan_net $group [lindex $inputs 0]]
-                    lappend placed [place drive_$literal $kind $size $skew $nets $output]
+                    set input [plan_net $group [lindex $inputs 0]]
+                    lappend placed {*}[place_copies drive_$literal $kind $size $skew [list $input] $output $copies]
                     lappend placed {*}[short_wire $output $output $literal_um 4]
                     continue
                 }
                 if {$kind eq "nand3"} {
-                    regexp {^(.*)_b(\d+)$} $output -> line copy
+                    if {![regexp {^(.*)_b$} $output -> line]} {
+                        error "$command: predecode gate output \"$output\" names no line"
+                    }
+                    set nets {}
                     foreach input $inputs {
                         set literal [plan_net $group $input]
-                        if {![dict exists $taps "$literal $line"]} {
-                            dict incr count $literal
-                            dict set taps "$literal $line" [dict get $count $literal]
-                        }
-                        lappend nets ${literal}_[dict get $taps "$literal $line"]
+                        dict incr taken $literal
+                        lappend nets ${literal}_[dict get $taken $literal]
                     }
-                    lappend placed [place predecode_${line}_$copy $kind $size $skew $nets $output]
+                    lappend placed {*}[place_copies predecode_$line $kind $size $skew $nets $output $copies]
                 } else {
                     set input [plan_net $group [lindex $inputs 0]]
-                    regexp {_b(\d+)$} $input -> copy
-                    lappend placed [place line_${output}_$copy $kind $size $skew [list $input] $output]
+                    lappend placed {*}[place_copies line_$output $kind $size $skew [list $input] $output $copies]
                 }
             }
         }
     }
 
-    # Enable buffer: equal two-stage chains into the en track
+    # Enable buffer: its stages in order into the en track
     lappend placed "" "* Enable buffer"
-    set copy 0
+    set stage 0
     foreach row [emprow::enbuf_rows $command $sizes] {
-        set stage 0
         foreach gate $row {
-            lassign $gate kind size skew inputs output
+            lassign $gate kind size skew inputs output copies
             dict set used [gate_name $kind $size $skew] [list $kind $size $skew]
-            lappend placed [place en_stage[incr stage]_$copy $kind $size $skew $inputs $output]
+            lappend placed {*}[place_copies en_stage[incr stage] $kind $size $skew $inputs $output $copies]
         }
-        incr copy
     }
 
     # Rows: the column's slices, each input on its line's tap at the row's pair

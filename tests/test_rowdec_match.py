@@ -28,10 +28,13 @@ PROPERTIES = {
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
-# Faults of the study netlist: a device, what is changed on it and what netgen must report
+# Faults of the study netlist: a device, what is changed on it, what netgen must report and the
+# device whose property error it names. netgen merges the parallel copies of a line driver into
+# one device, which it names by the first copy.
 FAULTS = {
-    "width": ("xcore/xline_low3_1/XN", "w", "1.5u", "had property errors"),
-    "connection": ("xcore/xrow37/XN3", "gate", "xcore/low6", "Netlists do not match."),
+    "width": ("xcore/xline_high3/XN", "w", "1.5u", "had property errors", "xcore/xline_high3/XN"),
+    "copy_width": ("xcore/xline_low3_1/XN", "w", "1.5u", "had property errors", "xcore/xline_low3_0/XN"),
+    "connection": ("xcore/xrow37/XN3", "gate", "xcore/low6", "Netlists do not match.", None),
 }
 CASES = ROOT / "tests" / "cases"
 
@@ -306,7 +309,7 @@ def test_netgen_matches_the_two_uniquely(flat):
 def test_netgen_refuses_a_changed_study_netlist(flat, fault):
     folder = flat["folder"] / f"fault_{fault}"
     folder.mkdir()
-    path, what, value, report = FAULTS[fault]
+    path, what, value, report, named = FAULTS[fault]
     ports, devices = flat["study"]
     changed = [dict(device, nets=list(device["nets"]), parameters=dict(device["parameters"])) for device in devices]
     target = [device for device in changed if device["name"] == path]
@@ -324,8 +327,8 @@ def test_netgen_refuses_a_changed_study_netlist(flat, fault):
     print(final.strip())
     assert not clean_match(final, circuit)
     assert report in final
-    if what != "gate":
-        assert path in (folder / "netgen.out").read_text(), f"netgen names no property error of {path}"
+    if named:
+        assert named in (folder / "netgen.out").read_text(), f"netgen names no property error of {named}"
 
 
 # Results that netgen may leave behind

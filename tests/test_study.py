@@ -122,79 +122,158 @@ def test_every_literal_feeds_four_gates(core):
         assert sorted(fields) == [f"{literal}_{tap}" for tap in range(1, 5)], literal
 
 
-# Split of the layout's plans
-def layout_split(folder):
-    """Copies of each predecode gate and line driver, and chains of the en buffer, in tcl/emprow."""
-    copies = tcl("puts [list $emprow::predec_copies $emprow::enbuf_copies]", folder).split()
-    return int(copies[0]), int(copies[1])
+# Layout's form
+def layout_plan(folder):
+    """Gates of the predecoder and en buffer plans in tcl/emprow, by group and the net that each
+    drives, with the size of one copy and the count of copies."""
+    text = tcl("""
+foreach group {low high} {
+    foreach row [emprow::predec_rows test $group $rowdec6_wl32] {
+        foreach gate $row {
+            if {$gate ne ""} {
+                lassign $gate kind size skew inputs output copies
+                puts "$group $output $kind $size $copies"
+            }
+        }
+    }
+}
+foreach row [emprow::enbuf_rows test $rowdec6_wl32] {
+    foreach gate $row {
+        lassign $gate kind size skew inputs output copies
+        puts "en $output $kind $size $copies"
+    }
+}""", folder)
+    plan = {}
+    for line in text.splitlines():
+        group, output, kind, size, copies = line.split()
+        assert (group, output) not in plan, f"{group} drives {output} twice"
+        plan[group, output] = {"kind": kind, "size": float(size), "copies": int(copies)}
+    return plan
 
 
-def test_drawn_predecode_copies_take_matching_literals(drawn_core):
+def stage_sizes(key):
+    """Whole stage sizes of sizing/rowdec6_wl32.tcl under a key such as low size."""
+    return [float(word) for word in report.read_tcl_dict(SIZES, "rowdec6_wl32")[key].split()]
+
+
+def size_tag(size):
+    return f"{size:.3f}".rstrip("0").rstrip(".").replace(".", "p")
+
+
+def copy_names(name, copies):
+    """Instances of a gate drawn as copies, the name alone for a single one."""
+    return [name] if copies == 1 else [f"{name}_{copy}" for copy in range(copies)]
+
+
+def whole(gate, size):
+    """The copies of a gate make up the whole stage, within the rounding of each copy to 1/1000."""
+    return gate["copies"] * gate["size"] == pytest.approx(size, abs=gate["copies"] * 5e-4)
+
+
+def test_drawn_predecode_gates_take_matching_literals(drawn_core):
     found = 0
     for line in drawn_core:
-        match = re.match(r"^xpredecode_(low|high)(\d)_(\d) ", line)
-        if not match:
+        if not line.startswith("xpredecode_"):
             continue
+        match = re.match(r"^xpredecode_(low|high)(\d) ", line)
+        assert match, f"not one gate of a line: {line}"
         found += 1
         offset = 0 if match.group(1) == "low" else 3
         number = int(match.group(2))
         literals = [re.sub(r"_\d$", "", field)[4:] for field in line.split()[1:4]]
         expected = [("a" if (number >> bit) & 1 else "ab") + str(bit + offset) for bit in range(3)]
         assert literals == expected, line
-    assert found == 2 * 8 * 3
+        assert line.split()[4] == f"{match.group(1)}{number}_b", line
+    assert found == 2 * 8
 
 
 def test_drawn_literal_feeds_four_lines_on_a_tap_each(drawn_core):
     taps = {}
     for line in drawn_core:
-        match = re.match(r"^xpredecode_(\w+\d)_\d ", line)
+        match = re.match(r"^xpredecode_(\w+) ", line)
         if match:
             for field in line.split()[1:4]:
-                taps.setdefault(re.sub(r"_\d$", "", field), {}).setdefault(field, set()).add(match.group(1))
+                taps.setdefault(re.sub(r"_\d$", "", field), {}).setdefault(field, []).append(match.group(1))
     assert len(taps) == 12
     for literal, lines in taps.items():
         assert sorted(lines) == [f"{literal}_{tap}" for tap in range(1, 5)], literal
         assert all(len(names) == 1 for names in lines.values()), f"{literal}: {lines}"
 
 
-def test_predecode_gates_and_line_drivers_are_split_as_the_layout(drawn_core, tmp_path):
-    copies, _ = layout_split(tmp_path)
-    print(f"{copies} copies of each predecode gate and line driver")
-    assert copies > 1
-    for group in ("low", "high"):
+def test_drawn_form_keeps_the_wires_and_taps_of_the_plain_form(core, drawn_core):
+    def wires(lines):
+        return sorted(line for line in lines if line[:1] in "RC")
+
+    def taps(lines):
+        return {fields[0]: fields[1:4] for fields in (line.split() for line in lines)
+                if fields and fields[0].startswith("xpredecode_")}
+    print(f"{len(wires(core))} wire elements, {len(taps(core))} predecode gates")
+    assert wires(drawn_core) == wires(core)
+    assert taps(drawn_core) == taps(core)
+
+
+def test_predecoders_are_placed_as_the_layout_copies(drawn_core, tmp_path):
+    plan = layout_plan(tmp_path)
+    skew = size_tag(float(report.read_tcl_dict(SIZES, "rowdec6_wl32")["skew"]))
+    instances = {fields[0]: fields for fields in (text.split() for text in drawn_core)
+                 if fields and fields[0].startswith(("xdrive_", "xpredecode_", "xline_"))}
+    for group, prefix, offset in (("low", "l", 0), ("high", "h", 3)):
+        literal, predecode, driver = stage_sizes(f"{group} size")[:3]
+
+        # Literal drivers, each from the complement pin
+        for bit in range(offset, offset + 3):
+            for sense, pin, name in (("t", f"ab{bit}", f"a{bit}"), ("c", f"a{bit}", f"ab{bit}")):
+                gate = plan[group, f"{sense}{bit}"]
+                assert gate["kind"] == "inv" and whole(gate, literal), gate
+                for instance in copy_names(f"xdrive_{name}", gate["copies"]):
+                    assert instances.pop(instance)[1:] == [pin, f"lit_{name}", "vdd_int", "vss",
+                                                           f"inv_{size_tag(gate['size'])}"], instance
+
+        # One predecode gate and the line driver's copies on each line
         for number in range(8):
             line = f"{group}{number}"
-            gates = {fields[0]: fields for fields in (text.split() for text in drawn_core)
-                     if fields and fields[0].startswith(f"xpredecode_{line}_")}
-            drivers = {fields[0]: fields for fields in (text.split() for text in drawn_core)
-                       if fields and fields[0].startswith(f"xline_{line}_")}
-            assert sorted(gates) == [f"xpredecode_{line}_{copy}" for copy in range(copies)], line
-            assert sorted(drivers) == [f"xline_{line}_{copy}" for copy in range(copies)], line
-            for copy in range(copies):
-                assert gates[f"xpredecode_{line}_{copy}"][4] == f"{line}_b{copy}"
-                assert drivers[f"xline_{line}_{copy}"][1:3] == [f"{line}_b{copy}", line]
+            gate = plan[group, f"{prefix}{number}_b"]
+            copies = plan[group, f"{prefix}{number}"]
+            print(f"{line}: NAND3 of {gate['size']} in {gate['copies']}, "
+                  f"line driver of {copies['size']} in {copies['copies']}")
+            assert gate["kind"] == "nand3" and gate["copies"] == 1 and whole(gate, predecode), gate
+            assert instances.pop(f"xpredecode_{line}")[4:] == [
+                f"{line}_b", "vdd_int", "vss", f"nand3_{size_tag(gate['size'])}_k{skew}"]
+            assert copies["kind"] == "inv" and whole(copies, driver), copies
+            for instance in copy_names(f"xline_{line}", copies["copies"]):
+                assert instances.pop(instance)[1:] == [f"{line}_b", line, "vdd_int", "vss",
+                                                       f"inv_{size_tag(copies['size'])}"], instance
+    assert not instances, sorted(instances)
+    assert plan["low", "l0"]["copies"] > 1, "the low group's line driver is drawn as copies"
 
 
-def test_en_buffer_is_split_into_the_layout_chains(drawn_core, tmp_path):
-    _, chains = layout_split(tmp_path)
-    stages = [line.split() for line in drawn_core if line.startswith("xen_stage")]
-    print(f"{chains} chains: {[fields[0] for fields in stages]}")
-    assert len(stages) == 2 * chains
-    for copy in range(chains):
-        assert [f"xen_stage1_{copy}", "en", f"en_b{copy}"] in [fields[:3] for fields in stages]
-        assert [f"xen_stage2_{copy}", f"en_b{copy}", "en_line"] in [fields[:3] for fields in stages]
+def test_en_buffer_is_placed_as_the_layout_stages(drawn_core, tmp_path):
+    plan = layout_plan(tmp_path)
+    stages = {fields[0]: fields for fields in (text.split() for text in drawn_core)
+              if fields and fields[0].startswith("xen_")}
+    print(f"en buffer: {sorted(stages)}")
+    for number, (net, output, size) in enumerate(zip(("en", "en_b"), ("en_b", "en_line"), stage_sizes("en size")), 1):
+        gate = plan["en", output]
+        assert gate["kind"] == "inv" and whole(gate, size), gate
+        for instance in copy_names(f"xen_stage{number}", gate["copies"]):
+            assert stages.pop(instance)[1:] == [net, output, "vdd_int", "vss", f"inv_{size_tag(gate['size'])}"]
+    assert not stages, sorted(stages)
+    assert plan["en", "en_line"]["copies"] > 1, "the en buffer's second stage is drawn as copies"
 
 
-def test_split_gates_take_the_widths_of_their_drawn_cells(drawn_core):
+def test_drawn_gates_take_the_widths_of_their_drawn_cells(drawn_core):
     def devices(name):
         start = drawn_core.index(next(line for line in drawn_core if line.startswith(f".subckt {name} ")))
         end = drawn_core.index(".ends", start)
         return [line.split() for line in drawn_core[start + 1:end]]
-    # A third of the low group's NAND3 of 3.590 at skew 1.6, and of its line driver of 12.284 in two fingers
-    assert {fields[-3] for fields in devices("nand3_1p197_k1p6") if fields[0].startswith("XN")} == {"w=1.075u"}
-    assert {fields[-3] for fields in devices("nand3_1p197_k1p6") if fields[0].startswith("XP")} == {"w=1.150u"}
+    # The low group's NAND3 of 3.590 at skew 1.6, a copy of its line driver of 12.284 and of the
+    # en buffer's second stage of 42.546, each in two fingers
+    assert {fields[-3] for fields in devices("nand3_3p59_k1p6") if fields[0].startswith("XN")} == {"w=3.230u"}
+    assert {fields[-3] for fields in devices("nand3_3p59_k1p6") if fields[0].startswith("XP")} == {"w=3.445u"}
     assert [fields[-3:] for fields in devices("inv_4p095")] == [["w=1.230u", "l=0.13u", "ng=2"],
                                                                 ["w=2.460u", "l=0.13u", "ng=2"]]
+    assert [fields[-3:] for fields in devices("inv_8p509")] == [["w=2.550u", "l=0.13u", "ng=2"],
+                                                                ["w=5.110u", "l=0.13u", "ng=2"]]
 
 
 def test_plain_form_keeps_one_gate_of_each_size(core):

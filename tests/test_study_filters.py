@@ -513,11 +513,12 @@ def test_write_refuses_an_unknown_form(tmp_path):
     assert done.returncode != 0 and 'unknown form "nofold"' in done.stderr
 
 
-def test_halves_on_the_drawn_decoder_write_split_gates(tmp_path):
+def test_halves_on_the_drawn_decoder_write_driver_copies(tmp_path):
     done = write(tmp_path, "-filter", "halves", "-form", "drawn")
     assert done.returncode == 0, done.stderr
     text = (tmp_path / "rowdec6.spice").read_text()
-    assert re.search(r"^xpredecode_low0_0 ", text, re.MULTILINE)
+    assert re.search(r"^xline_low0_0 ", text, re.MULTILINE)
+    assert not re.search(r"^xline_low0 ", text, re.MULTILINE)
     done = write(tmp_path / "plain", "-filter", "halves")
     assert done.returncode == 0, done.stderr
-    assert re.search(r"^xpredecode_low0 ", (tmp_path / "plain" / "rowdec6.spice").read_text(), re.MULTILINE)
+    assert re.search(r"^xline_low0 ", (tmp_path / "plain" / "rowdec6.spice").read_text(), re.MULTILINE)

@@ -35,12 +35,12 @@ FIGURE = re.compile(r"^\s*(c_\w+)\s*=\s*(\S+)")
 VALUE = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)")
 SCALE = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}
 
-# The extracted pins read 20 to 24% under eight minimum inverters and their
+# The extracted pins read 19 to 26% under eight minimum inverters and their
 # wire at TT, as the predecoder's pin does (miss:predec-pin-cap). The bench
 # takes the charge of a full swing into a literal inverter whose output moves
 # slowly under its load, while sizing/sg13g2.tcl measures the inverter at
 # fan-out 4.
-MISS = KnownMiss(0.765, 0.03, "the extracted pins read 20 to 24% under the literal inverter's gates and their wire")
+MISS = KnownMiss(0.765, 0.03, "the extracted pins read 19 to 26% under the literal inverter's gates and their wire")
 
 
 class CompareError(Exception):

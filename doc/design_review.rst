@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows every finding of the design review of the architecture, of its second review, of the review of the five-stage path and of the review of the own layout checks. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says "open" and names the part that will cover it, and that part stands in ``signoff/pending``.
+This table follows every finding of the design review of the architecture, of its second review, of the review of the five-stage path, of the review of the own layout checks and of the review of the floorplan at the row column's height. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says "open" and names the part that will cover it, and that part stands in ``signoff/pending``.
 
 Findings of the architecture review
 -----------------------------------
@@ -134,7 +134,7 @@ The topology study replaced the six-stage path by a five-stage one and chose the
      - medium
      - A filter column beside the logic lies either between the pins and the literal drivers, where it adds about 3 fF to each pin, or between the line drivers and the wordline pins, where it adds 45 to 105 um of wire to every wordline and 11 to 26% to the stage-5 load. Each pin already carries 14.3 fF at TT and 15.1 fF at FF in the literal driver of 8 (Topology and supply filter study, first table), so 3 fF more breaks the 16 fF budget.
      - Place the filter at the two ends of the row column, and measure the pin capacitance on the extracted layout.
-     - The ``predec`` bench measures the address pin on the extracted predecoders, 13.37 fF at most (FF), against the 16 fF budget in a row that gates, with the pin's own Metal1 under the line field carrying 2.5 fF of wiring (Sizing, section Predecoders against the estimate). ``emprow::filter`` draws the filter with its pins on the edge where the row column's rails arrive, at the column's width, so that a half stacks below row 0 and a mirrored half above row 63. ``emprow_filter_half`` passes drc, lvs and pex and its ``filter`` rows at TT, SS and FF in the ``signoff run`` at f089642. ``emprow::rowdec`` places a half below row 0 and a mirrored half above row 63, and the ``pins`` bench measures the address pin on the extracted ``emprow_rowdec6``: 13.63, 13.22 and 13.96 fF at TT, SS and FF, in a row that gates. ``benches/pin_compare.py`` compares each pin at TT with the literal inverter's gates and the pin's extracted wire (2.76 to 2.80 fF), and the pins read 20 to 24% under that sum, a known miss held to its band (``miss:rowdec-pin-cap``).
+     - The ``predec`` bench measures the address pin on the extracted compact predecoders, 13.78 fF at most (FF), against the 16 fF budget in a row that gates, with the pin's own Metal3 from the bottom edge and its hop carrying 1.6 to 2.8 fF of wiring (Sizing, section Predecoders against the estimate). ``emprow::filter`` draws the filter with its pins on the edge where the row column's rails arrive, at the column's width, so that a half stacks below row 0 and a mirrored half above row 63. ``emprow_filter_half`` passes drc, lvs and pex and its ``filter`` rows at TT, SS and FF in the ``signoff run`` at f089642. ``emprow::rowdec`` places a half below row 0 and a mirrored half above row 63, and the ``pins`` bench measures the address pin on the extracted ``emprow_rowdec6``: 13.33, 12.93 and 13.68 fF at TT, SS and FF in the ``signoff run`` at bd2d433, in a row that gates. ``benches/pin_compare.py`` compares each pin at TT with the literal inverter's gates and the pin's extracted wire (1.56 to 2.77 fF), and the pins read 19 to 26% under that sum, a known miss held to its band (``miss:rowdec-pin-cap``).
    * - T5
      - low
      - A datasheet goal at the signed-off figure plus 3% freezes a small figure. The glitch of 2.0% at FF (run ``kit/skew40``) would get a goal of 2.06%, which less than a picosecond of group timing can move.
@@ -180,3 +180,29 @@ These findings came from a reading of ``checks/latchup.py`` with probes on copie
      - The sizing document said that the kit's ``magic.rules`` OpenRCX tables give twice Magic's Metal2 coupling, and the plan's sensitivity run took twice Magic's coupling as the other extractor's figure. Per the review, OpenROAD writes the coupling column as the coupling to one neighbour, so the factor of 2.02 looks like both neighbours summed, and the kit's other table gives 0.118 fF/um per neighbour at 0.21 um, within 5% of the field solve's 0.1236.
      - State the convention and both tables in the sizing document and in the reasons of the known misses, and bracket the sensitivity run: one extracted run at SS with the field solve's coupling and one with 2.02 times Magic's.
      - Sizing, section Known misses, and the reasons in ``sizing/compare.py`` and ``sizing/comparison.md``. Open: the two bracket runs on the extracted decoder (``todo:openrcx-sensitivity``).
+
+Review of the floorplan at the row column's height
+--------------------------------------------------
+
+These findings came from a reading of the rewritten floorplan against the specification, the study's extracted figures and the generators, after the first assembly of the decoder gave 637.6 ps at SS. Each case was worked from the project's own figures. This table holds the rows whose part is built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - high
+     - Cutting the tracks to their rows does not bring the delay near 560 ps. In the row slots each predecode gate and line driver is split into three row-high chains, the predecoder is 75 um tall, and each literal carries 21 to 28 fF of wiring against the sizing's 3 fF, which makes the rising line 374.6 ps at SS against 315.6 ps on the schematic. With the low lines cut to 160 um the decoder would still come to 598 to 608 ps.
+     - Take the front end out of the row slots and draw each predecode gate and line driver as one cell of its full size, so that the predecoder is about 35 um tall and each literal about that long.
+     - ``emprow::predec`` and ``emprow::enbuf`` draw the compact blocks, and the ``signoff run`` at bd2d433 signs them off (drc, lvs, pex, the ``predec`` bench at TT, SS and FF). The low predecoder is 35 um tall, its literals carry 9.1 to 11.2 fF and those of the high one 9.1 to 12.4 fF, and the rising line is 310.2 ps at SS against 297.4 ps on the schematic with whole gates (Sizing, section Predecoders against the estimate). Open: the extracted delay of the whole decoder on the ``delay`` bench, once the floorplan places the front end at the foot (``todo:floorplan``, ``todo:bench-delay``).
+   * - V3
+     - high
+     - With the two predecoders stacked, the upper group's literal drivers sit 75 to 90 um above their pins on the bottom edge, which adds 5 to 6 fF at FF to the 13.96 fF of the pins bench, past the 16 fF budget.
+     - Stand the predecoders side by side, each with its six literal drivers in its bottom 15 um and its address pins on its own bottom edge, and put only blocks without a pin budget above them.
+     - Each compact predecoder has its literal drivers in rows 0 to 5 and its pins on its bottom edge, so a pin's wire stays inside its block, 1.6 to 2.8 fF as extracted. The ``pins`` bench of the ``signoff run`` at bd2d433 reads 13.68 fF at FF on the decoder, against 13.96 fF on the first assembly, where the blocks still stand one above the other between rows 31 and 32. Open: the pins bench at FF on the decoder with the predecoders side by side at the foot (``todo:floorplan``).
+

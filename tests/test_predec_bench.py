@@ -655,7 +655,7 @@ def wire_capacitance_ff(netlist, net):
 
 
 @pytest.mark.xfail(strict=True, reason="known miss miss:predec-pin-cap in signoff/pending: the extracted "
-                   "pin reads about 23% under eight minimum inverters and its wiring")
+                   "pin reads about 20% under eight minimum inverters and its wiring")
 def test_extracted_pin_against_gates_and_wire(built, extracted_low, tmp_path):
     """The drawn pin against eight minimum inverters of sizing/sg13g2.tcl and its extracted wire, within 10%."""
     netlists = built["netlists"]
@@ -666,5 +666,5 @@ def test_extracted_pin_against_gates_and_wire(built, extracted_low, tmp_path):
     error = relative_error(figures["low_pin_ff"], expected)
     print(f"low_pin_ff = {figures['low_pin_ff']:.2f} fF, gates and {wire:.2f} fF of wire {expected:.2f} fF, "
           f"{error:.1%} off")
-    assert 1.0 < wire < 5.0, "the pin's Metal1 under the line field carries a few fF"
+    assert 1.0 < wire < 5.0, "the pin's Metal3 from the bottom edge and its hop carry a few fF"
     assert error <= PIN_TOLERANCE

@@ -84,26 +84,32 @@ Lines h1 to h7 pass through rows 0 to 7 with nothing on them. They are ports so 
 
 `emprow::predec -bits 3 -group low|high` draws stages 1 to 3 of one address group (`a0` to `a2` for `low`, `a3` to `a5` for `high`) as `emprow_predec3_low` or `emprow_predec3_high`. `emprow::enbuf` draws the two-stage `en` buffer as `emprow_enbuf`, a block of its own rather than an option of the predecoder. Both read their sizes from `sizing/rowdec6_wl32.tcl`, or from the file that `-sizes` names, and refuse `-bits` other than 3, an unknown group, a missing sizes file and a sizes file that does not give the stages they draw.
 
-Each block is a stack of rows at the 2.5 um pitch with the row column's rails, n-well and pair taps, so that it abuts the row column. A row has the column's two slots: the row gate's slot (6.12 um, the gate's `vss` rail on the left and the shared `vdd` rail on the right) and the wordline driver's slot (5.12 um, mirrored, its own `vss` rail at the right edge). A gate narrower than its slot is placed against the shared `vdd` rail and its outer rail is widened to the tie. The predecoder's gates are too wide for one slot at the sizes of the sizing, so each predecode gate and line driver is split into three equal chains, one per row. Each chain is a NAND3 with a third of the size and pull-up skew 1.6, followed by an inverter with a third of the line driver, and the three drive the same line.
+The blocks stand in a column of their own beside the line field, so they are not held to the row slots. Each gate is drawn whole, one row high and as wide as its fingers need. A row has two slots: the left slot from the left `vss` rail to a shared `vdd` rail, as wide as its widest cell, and the right slot from that rail to the right `vss` rail, whose cell is mirrored. A gate narrower than its slot is placed against the shared `vdd` rail, and its own `vss` rail is joined to the block's with Metal1. Odd rows are mirrored onto the row below.
 
 | rows | left slot | right slot |
 |---|---|---|
-| 0 to 5 | literal driver of size 8, on `a_bN` for the true literal `tN` and on `aN` for the complement `cN` | none |
-| 6 to 29, three for each line | NAND3, size 1.197 (low) or 1.113 (high), skew 1.6 | line driver, size 4.095 (low) or 3.561 (high) |
+| 0 to 5 | literal driver of size 8, the true literals `t0` to `t2` first, each on the complement pin, then `c0` to `c2` | none |
+| 6 to 13, one for each line | NAND3, size 3.59 (low) or 3.339 (high), skew 1.6 | line driver, size 12.284 (low) or 10.682 (high) |
 
-The `en` buffer has eight rows, each a chain of an inverter of size 1 and one of 5.318 (8 and 42.546 split in eight). Its input `en` runs on a local track, and its output `en_line` leaves on the `en` track of the line field.
+The `en` buffer is one row, with the inverter of size 8 in the left slot and the one of 42.546 in the right.
 
-The literals run on six Metal3 tracks over the left slot, spread 0.845 um apart between the Metal2 hop and the left gates' output cuts. Each gate input is a Metal2 hop under its literal's track to the gate's pad, with Via2 at the track and Via1 at the pad. An address pin enters as Metal1 at the left edge, under the line field, and rises to the hop of its literal driver. Each driver's output goes up through stacked Via1, Via2 and Via3 on one cut to Metal4, which runs left to its track: a literal's Metal3 track, or the block's own track of the line field (lines `l0` to `l7`, `h0` to `h7` or `en`), which it reaches through Via3 and Via2. The block draws only its own tracks of the line field, and the decoder adds the others across it. The predecoder is 30 rows (75 um) tall and 24.865 um wide, the width of the row column, and the `en` buffer 8 rows (20 um).
+A stage whose fingers would lie more than the tap rule from the tie of their rail is drawn as the fewest equal copies that keep them within it, side by side in one cell, each copy mirrored against its neighbour so that the two share a rail. The count is odd, so that the cell ends on a `vss` rail at one side and a `vdd` rail at the other, as a single gate does. A two-finger inverter meets the rule up to size 11.83, so the low group's line driver is three copies of 4.095 (`emprow_inv_4p095_x3_nt`) and the second stage of the `en` buffer is five copies of 8.509 (`emprow_inv_8p509_x5_nt`). A copied cell joins its inputs on Metal2 under its contact rows, through each pad drawn down to that band, its outputs on Metal3 through a cut at the `vss` end of each NMOS output row, and its `vdd` rails and its `vss` rails each on Metal3. Only inverters are copied, and a NAND3 that would need copies is refused. `emprow::stage` gives the copies of a stage and `emprow::finger_reach` the longest finger: 3.67 um of NMOS and 3.55 um of PMOS under the tap rule of 4 um.
 
-A first layout ran the literals on Metal2 tracks left of the line field, with every input reaching its pad through a Metal1 run under the field. Those runs lie side by side for about 19 um in every row, and the extracted literals carried 60 to 92 fF of wiring, most of it coupling between literals. The Metal3 tracks carry 21 to 28 fF (Sizing, section Predecoders against the estimate).
+Each row has a tap cell of its own under it, with a tie in the middle of every rail of the row, the rails of copied cells included, so that every diffusion lies within the tap rule of a tie of its own row. A Metal2 strap joins every `vss` rail across the edge that a row shares with its mirrored partner, where both taps draw the same strap. A block draws the `vss` rail at the right edge and the right slot's n-well in every row, also where the right slot is empty, so that the rails and the wells run through the block.
+
+`make layout-checks` holds the blocks to the tap rule with their rows as frames. On the build of the `signoff run` at bd2d433 the farthest N+ lies 3.56 um and the farthest P+ 3.90 um from a tie of its own row, both in the NAND3 of the low predecoder's line rows.
+
+The address pins run on Metal3 from the block's bottom edge up the left part of the left slot to their literal drivers, where a Via2 and a Metal2 hop reach the driver's pad. The pins of the upper rows, highest first, are interleaved with those of the lower rows, lowest first, so that a long pin runs beside short ones. The six literals run on Metal3 tracks over the left slot, spread from the pins to the left gates' output cuts, and each track spans only the rows from its driver to its last NAND3. Each NAND3 input is a Metal2 hop from its literal's track to its pad. Each literal driver's output goes up through stacked Via1, Via2 and Via3 to Metal4 and back to its track. Each line driver's output leaves a cut at the `vss` end of its NMOS output row, goes up to Metal4 and runs to the right edge, where it is the block's pin. The predecoder is 14 rows (35 um) tall, `emprow_predec3_low` 21.4 um wide and `emprow_predec3_high` 16.205 um. The `en` buffer is 2.5 x 35.05 um.
 
 | port of `emprow_predec3_low` | direction | layer |
 |---|---|---|
-| `a0`, `a1`, `a2`, `a_b0`, `a_b1`, `a_b2` | input | Metal1, left edge |
-| `l0` to `l7` | output | Metal2, line field tracks, full height |
+| `a0`, `a1`, `a2`, `a_b0`, `a_b1`, `a_b2` | input | Metal3, bottom edge |
+| `l0` to `l7` | output | Metal4, right edge |
 | `vdd`, `vss` | supply | Metal1 rails at the foot |
 
-The high group has `a3` to `a5`, `a_b3` to `a_b5` and `h0` to `h7` in the same places. The ringed blocks `emprow_predec3_low_ring`, `emprow_predec3_high_ring` and `emprow_enbuf_ring` are signed off beside the plain ones.
+The high group has `a3` to `a5`, `a_b3` to `a_b5` and `h0` to `h7` in the same places. The `en` buffer has `en` on Metal3 at the bottom edge and `en_line` on Metal4 at the right edge. The ringed blocks `emprow_predec3_low_ring`, `emprow_predec3_high_ring` and `emprow_enbuf_ring` are signed off beside the plain ones.
+
+Before the front end left the row slots, the blocks had the row column's slots (6.12 and 5.12 um), and each predecode gate and line driver was split into three row-high chains. The predecoder was then 30 rows (75 um) tall, and each literal ran that whole height beside the other five and carried 21 to 28 fF of extracted wiring (Sizing, section Predecoders against the estimate).
 
 ## Guard ring
 
@@ -131,17 +137,19 @@ The decoder will place a filter half at each end of the column, the upper one mi
 
 ## Decoder
 
-`emprow::rowdec -bits 6 -load wl32` draws the whole decoder as `emprow_rowdec6`, from the sizes of `sizing/rowdec6_wl32.tcl` (the file that `-load wl32` names, or the one that `-sizes` names). From the foot up, the column holds a filter half, rows 0 to 31, the low and the high predecoder, the `en` buffer, rows 32 to 63 and a mirrored filter half, all at the row column's width, and a guard ring closes around it. The blocks abut, so the rails, the n-well and the line field run through the whole column. The decoder draws the tracks of the line field that a front block leaves out across it: the high group's and `en` across the low predecoder, the low group's and `en` across the high one, and both groups across the `en` buffer. A `-bits` other than 6, a load other than `wl32` and a missing sizes file are refused with an error that names them, and no cell is left behind. The column is 330 um of logic between the two filter halves, and the decoder 26.2 x 1,819.8 um with its ring.
+`emprow::rowdec -bits 6 -load wl32` draws the whole decoder as `emprow_rowdec6`, from the sizes of `sizing/rowdec6_wl32.tcl` (the file that `-load wl32` names, or the one that `-sizes` names). From the foot up, the column holds a filter half, rows 0 to 31, a span for the front end, rows 32 to 63 and a mirrored filter half, all at the row column's width, and a guard ring closes around it. Through the span the decoder carries the 17 tracks of the line field and the column's three rails. The low predecoder, the high predecoder and the `en` buffer stand in the span one above the other, left of the line field, with their right edges 1 um from the first track and a 1.6 um gap under each. Each block's lines run on Metal4 from its right edge to their tracks and drop through Via3 and Via2. In the gap under a block, its right `vss` rail meets the column's `vss` rail beside the line field on Metal1, and its shared `vdd` rail reaches the column's `vdd` rail on Metal3. A `-bits` other than 6, a load other than `wl32` and a missing sizes file are refused with an error that names them, and no cell is left behind. The span is 78.9 um tall, and the decoder 62.3 x 1,728.7 um with its ring.
+
+This placement is the interim one, until the front end moves to its own column at the foot of the rows (architecture, section Floorplan). The blocks are already drawn in that column's form.
 
 | port | direction | layer |
 |---|---|---|
-| `a0` to `a5`, `a_b0` to `a_b5` | input | Metal1, left edge, on the predecoders |
-| `en` | input | Metal1, left edge, on the `en` buffer |
+| `a0` to `a5`, `a_b0` to `a_b5` | input | Metal3, on the bottom edge of each predecoder |
+| `en` | input | Metal3, on the bottom edge of the `en` buffer |
 | `wl0` to `wl63` | output | Metal2, right edge, at the row pitch except between rows 31 and 32 |
 | `vdd` | supply | Metal1 strip on each filter half, the two joined outside the block |
 | `vss` | supply | Metal1 rails on the right edge, tied to the ring |
 
-The logic's rail is the net `vdd_int`, which carries a label of the top cell but is no port. The two `vdd` strips are not joined inside the block, so the sign-off takes them as one port joined by the level above (`joined` in `signoff/emprow.toml`). The predecoders' local Metal3 tracks stop 0.11 um short of their block's edges, because the literal tracks of the two predecoders and the `en` buffer's input track would otherwise join where the blocks meet.
+The logic's rail is the net `vdd_int`, which carries a label of the top cell but is no port. The two `vdd` strips are not joined inside the block, so the sign-off takes them as one port joined by the level above (`joined` in `signoff/emprow.toml`). The predecoders' local Metal3 tracks stop 0.11 um short of their block's edges.
 
 `xschem/rowdec.tcl` types out the decoder's schematic and symbol. The schematic places the blocks' own symbols: both filter halves, both predecoders, the `en` buffer and eight copies of `emprow_rows8`. Copy k holds rows 8k to 8k + 7, so its high-group pins are turned by k and its `h0` pin meets line `hk`. The lines that the copy's rows do not use pass through it. The sign-off takes each block's subcircuit from that block's own netlist.
 
@@ -159,13 +167,13 @@ The decoder's decks solve with KLU (`.option klu`). On the extracted decoder ngs
 | `unselected_pct` | highest wordline that is not selected, with `en` high | at most 10% |
 | `en_low_pct` | highest wordline with `en` low | at most 10% |
 
-The decks cap the time step at 50 ps, because they read settled levels, and each takes about 80 s at SS on one core on the extracted decoder, within the architecture's 120 s for one extracted bench run. On the extracted decoder the lowest selected wordline reads 96.66, 96.35 and 96.92% of `vdd` at TT, SS and FF in the lower walk and 96.68, 96.36 and 96.94% in the upper one, and no other wordline rises above 0.019%. `tests/test_function_bench.py` runs both decks on the schematic netlists at TT, and checks that two swapped wordlines fail `selected_pct` and `unselected_pct` and that `en` tied high fails `en_low_pct`.
+The decks cap the time step at 50 ps, because they read settled levels, and each takes about 80 s at SS on one core on the extracted decoder, within the architecture's 120 s for one extracted bench run. On the extracted decoder the lowest selected wordline reads 97.14, 96.84 and 97.38% of `vdd` at TT, SS and FF in the lower walk and 97.19, 96.90 and 97.42% in the upper one, and no other wordline rises above 0.017%. `tests/test_function_bench.py` runs both decks on the schematic netlists at TT, and checks that two swapped wordlines fail `selected_pct` and `unselected_pct` and that `en` tied high fails `en_low_pct`.
 
-`benches/pins.sp` drives every address pin through a bench inverter and a current sense, from address 0 to 63 and back, and prints `pin_ff`, the largest charge of one rising and one falling edge over `vdd`, held to the architecture's 16 fF. Every wordline carries the lumped `wl32`. On the extracted decoder it gives 13.63, 13.22 and 13.96 fF at TT, SS and FF, about 0.6 fF above the predecoders alone. One corner takes about 25 s on one core.
+`benches/pins.sp` drives every address pin through a bench inverter and a current sense, from address 0 to 63 and back, and prints `pin_ff`, the largest charge of one rising and one falling edge over `vdd`, held to the architecture's 16 fF. Every wordline carries the lumped `wl32`. On the extracted decoder it gives 13.33, 12.93 and 13.68 fF at TT, SS and FF, about 0.1 fF under what the `predec` bench reads on the predecoders alone. One corner takes about 25 s on one core.
 
-`make signoff` then runs `benches/pin_compare.py` on the TT run of `pins` and the extracted decoder. It compares each pin's `c_PIN` with eight minimum inverters of `sizing/sg13g2.tcl` (the literal inverter of `sizing/rowdec6_wl32.tcl`) plus every capacitor of the extracted netlist that touches the pin's net. The pins read 20 to 24% under that sum, against a tolerance of 10%, as the predecoder's pin does, so the comparison is a known miss held to its band (`miss:rowdec-pin-cap`).
+`make signoff` then runs `benches/pin_compare.py` on the TT run of `pins` and the extracted decoder. It compares each pin's `c_PIN` with eight minimum inverters of `sizing/sg13g2.tcl` (the literal inverter of `sizing/rowdec6_wl32.tcl`) plus every capacitor of the extracted netlist that touches the pin's net. The pins read 19 to 26% under that sum, against a tolerance of 10%, as the predecoder's pin does, so the comparison is a known miss held to its band (`miss:rowdec-pin-cap`).
 
-The figures in this section are those of the `signoff run` timed in `doc/runs.md`, section Whole decoder.
+The figures in this section are those of the `signoff run` at bd2d433, timed in `doc/runs.md`, section Whole decoder.
 
 ## Cell testbench
 
@@ -196,7 +204,7 @@ The delay part times one copy, the DUT, which drives four copies. Its input edge
 | `wl0_rise_ps`, `wl0_fall_ps`, `wl7_rise_ps`, `wl7_fall_ps` | 10% to 90% at the wordline pin | at most 250, the specification's slew limit |
 | `wl0_on_ps`, `wl0_off_ps`, `wl7_on_ps`, `wl7_off_ps` | from the line pin at 50% to the wordline at 50%, rising and falling | printed only |
 
-The `pitch` bench reads the `wl` labels of `build/gds/emprow_rowdec6.gds` with `benches/pitch.py` and prints `wl_pitch_um`, the largest distance between neighbouring wordline pins, for the specification's stretch row `pitch`. It runs once, because no corner moves a drawn pin. It fails on a missing or unreadable layout, a gap in the pin numbers, a repeated pin and a block with fewer than two pins. On the decoder the largest step is 172.5 um, from `wl31` to `wl32` across the predecoders and the `en` buffer, and every other step is 2.5 um, so the stretch row of 2.5 um is missed by the floorplan (`stretch:pitch`).
+The `pitch` bench reads the `wl` labels of `build/gds/emprow_rowdec6.gds` with `benches/pitch.py` and prints `wl_pitch_um`, the largest distance between neighbouring wordline pins, for the specification's stretch row `pitch`. It runs once, because no corner moves a drawn pin. It fails on a missing or unreadable layout, a gap in the pin numbers, a repeated pin and a block with fewer than two pins. On the decoder the largest step is 81.4 um, from `wl31` to `wl32` across the span of the front end, and every other step is 2.5 um, so the stretch row of 2.5 um is missed by the floorplan (`stretch:pitch`).
 
 ## Predecoder testbench
 
@@ -212,7 +220,7 @@ The `pitch` bench reads the `wl` labels of `build/gds/emprow_rowdec6.gds` with `
 | `en_rise_ps`, `en_fall_ps` | `en` at 50% to `en_line` at 50% | printed only |
 | `skew_glitch_pct` | highest line other than the old and new one in the skewed vector | printed only |
 
-The planted fault `address_short` joins `a0` and `a_b0` with Metal1 at the left edge of `emprow_predec3_low`, and `lvs` catches it.
+The planted fault `address_short` joins the `a0` and `a_b0` pins with Metal2 at the bottom edge of `emprow_predec3_low`, and `lvs` catches it.
 
 ## Filter testbench
 
@@ -244,9 +252,9 @@ The bounds hold the half of 35 pF and 228.6 ohm with room for the spread of the 
 | `study/report.py` | the tables of `study/results.md` |
 | `study/driver.tcl` | the short deck of the row gate and the wordline driver on `wl32`, at full and half driver width |
 
-The topology study types out each decoder with one gate of each size. With `-form drawn`, `study/write.tcl` types out the topology that the layout draws (five stages, no input buffer, a NAND3 row gate) in the layout's form instead. Its predecode gates, line drivers and `en` buffer are then split as the layout's plans split them (`emprow::predec_rows` and `emprow::enbuf_rows`), and every gate takes the widths and fingers of its drawn cell. Each copy of a predecode gate takes the literal tap of the gate that it splits, so the wire estimate is the same in both forms. `-filter halves` places two `emprow_filter_half` from their plan (`emprow::filter_plan`). The filter candidates of `make study-filter` all run on the drawn form, and the chosen filter `c70` is the two halves.
+The topology study types out each decoder with one gate of each size. With `-form drawn`, `study/write.tcl` types out the topology that the layout draws (five stages, no input buffer, a NAND3 row gate) in the layout's form instead. Its predecode gates, line drivers and `en` buffer then follow the layout's plans (`emprow::predec_rows` and `emprow::enbuf_rows`): each copied stage is placed as its copies, and every gate takes the widths and fingers of its drawn cell. Each predecode gate takes the next tap of each of its literals, as in the plain form, so the wire estimate is the same in both forms. `-filter halves` places two `emprow_filter_half` from their plan (`emprow::filter_plan`). The filter candidates of `make study-filter` all run on the drawn form, and the chosen filter `c70` is the two halves.
 
-`tests/test_rowdec_match.py` holds the study netlist of `sizing/rowdec6_wl32.tcl` with `c70` to the decoder's schematic. It reads the decoder's LVS netlists that `make netlist` writes, shorts every wire resistor of the study netlist and leaves out its wire capacitors, and flattens both. netgen, with the kit's set-up, must then find a unique match with equal properties, and the devices must also be equal one by one, because netgen merges parallel devices and ignores `ng`. A study netlist with one width changed or one gate moved to another line must not match. Each side holds 978 devices: 476 NMOS, 494 PMOS, two rppd and six MIM plates.
+`tests/test_rowdec_match.py` holds the study netlist of `sizing/rowdec6_wl32.tcl` with `c70` to the decoder's schematic. It reads the decoder's LVS netlists that `make netlist` writes, shorts every wire resistor of the study netlist and leaves out its wire capacitors, and flattens both. netgen, with the kit's set-up, must then find a unique match with equal properties, and the devices must also be equal one by one, because netgen merges parallel devices and ignores `ng`. A study netlist with one width changed or one gate moved to another line must not match. Each side holds 734 devices: 354 NMOS, 372 PMOS, two rppd and six MIM plates.
 
 ## Own checks
 

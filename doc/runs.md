@@ -122,6 +122,7 @@ The `filter` figures of that run, from `spec/values.csv`, against the hand value
 |---|---|---|---|---|---|---|
 | whole decoder | working tree of 6698f45 | 13, `emprow_rows8`, the two predecoders and `emprow_enbuf`, each also in its ring, `emprow_filter_half` and `emprow_rowdec6` | `cells`, `rows`, `predec`, `filter`, `pins` at TT, SS and FF, `pitch` | 12 | 2,015 s | SIGNOFF FAIL |
 | decoder function, KLU in the decoder's decks | working tree that became cabedd1 | as above | `cells`, `rows`, `predec`, `filter`, `function_lower`, `function_upper`, `pins` at TT, SS and FF, `pitch` | 12 | 1,149 s | SIGNOFF OPEN |
+| compact front end between rows 31 and 32 | bd2d433 | as above | as above | 12 | 1,400 s | SIGNOFF OPEN |
 
 In the run on the working tree of 6698f45, held to two cores, `drc` took 22 s, `lvs` 28 s, `pex` 570 s, `spec` 1,759 s and `faults` 255 s. The verdict was FAIL because the build of the fault `poly_spacing_cut` failed: the fault narrows the NAND3 row gate, so the row column came out 24.825 um wide against the filter half's 24.865 um, and `emprow::rowdec` refused the mismatch. The decoder now draws its filter halves at the column's own width, and the faulted build then passed when rerun outside the sign-off (`make gds` in a patched copy). The run is 8.6 minutes past the architecture's budget of 25 minutes on two cores (`miss:signoff-time`). Extracting `emprow_rowdec6` with resistance takes about 9.5 minutes on one core, most of it in Magic's resistance network of the supply rails and the filter plates (8,238 of its 10,025 resistors are on `vss` and `vdd_int`), and the `pins` deck takes about six minutes a corner, two of them for the operating point.
 
@@ -143,3 +144,6 @@ Two runs outside the sign-off checked the function decks' shortcuts on the extra
 | rows 32 to 63, led in by 28 to 31 | 50 ps | 78 s | 96.363 | 0.0135 | 0.0131 |
 
 The 50 ps step moves no figure by more than 0.003 points of `vdd`. The split walks read about 0.17 points higher on the selected line than the single walk, whose lowest vectors are addresses 48 and 32. Each split deck starts from its operating point, so `vdd_int` has sagged over fewer accesses when its lowest vector comes, which is the likely cause. No waveform of `vdd_int` was saved to confirm it.
+
+In the run at bd2d433, held to two cores by `taskset -c 0,1 make signoff` while the tests ran on five other cores, `drc` took 33 s, `lvs` 30 s, `pex` 445 s, `spec` 1,159 s and `faults` 241 s. The whole run, from the first extraction to the report, took 1,400 s, within the architecture's 25 minutes on two cores, and `make signoff` with its characterisation and study decks took 1,680 s. Each `function` deck took 66 to 105 s a corner and each `pins` deck 23 to 53 s, read from the times of each run's folder and log. The compact front end shortens the column from 330 to 239 um of logic, yet `pex` and `spec` took 24% and 19% longer than in the run at cabedd1, which had the machine to itself, so this run does not show whether the decoder itself got faster to extract or to simulate.
+

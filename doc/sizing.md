@@ -138,21 +138,36 @@ The six-stage topology of the reference, sized the same way on SG13G2 with a fir
 
 ## Predecoders against the estimate
 
-`sizing/rowdec6.tcl` also writes the estimate of stages 1 to 3 alone, from the address pin to the predecoded line (`front_ps` in `sizing/rowdec6_wl32.tcl`), with the same efforts and parasitic delays as the whole path. The `predec` bench measures the same span on the drawn predecoders, from the pin at 50% to the line at 50%, on a lumped line load of eight row gates and the group's wire. The estimate column gives both groups. The other columns give the low group, which is the slower at every corner, for the rising and the falling line. The high group is 2 to 9 ps faster.
+`sizing/rowdec6.tcl` also writes the estimate of stages 1 to 3 alone, from the address pin to the predecoded line (`front_ps` in `sizing/rowdec6_wl32.tcl`), with the same efforts and parasitic delays as the whole path. The `predec` bench measures the same span on the drawn predecoders, from the pin at 50% to the line at 50%, on a lumped line load of eight row gates and the group's wire. The estimate column gives both groups. The other columns give the low group, which is the slower at every corner, for the rising and the falling line.
 
-| corner | estimate, low / high | schematic, rise / fall | first layout, rise / fall | drawn layout, rise / fall |
+The predecoders are drawn in the compact form: each predecode gate and line driver is one cell of its full size in one row, and the block is 35 um tall (README, section Predecoders and en buffer). Before that, they stood in the row column's slots, each gate split into three row-high chains, in a block 75 um tall. The earlier columns are kept for comparison.
+
+| corner | estimate, low / high | schematic, split gates | first layout | row-slot layout | schematic, whole gates | compact layout |
+|---|---|---|---|---|---|---|
+| TT | 215.8 / 207.2 ps | 199.1 / 186.4 ps | 300.5 / 260.9 ps | 236.5 / 208.0 ps | 189.3 / 188.3 ps | 197.0 / 187.9 ps |
+| SS | 352.7 / 337.1 ps | 315.6 / 293.4 ps | 477.4 / 416.4 ps | 374.6 / 328.6 ps | 297.4 / 297.3 ps | 310.2 / 296.2 ps |
+| FF | 139.1 / 134.0 ps | 134.8 / 124.3 ps | 198.3 / 174.9 ps | 159.1 / 140.1 ps | 129.2 / 125.9 ps | 134.9 / 125.8 ps |
+
+The estimate is `sizing/rowdec6.tcl` at the working tree of issue 24. The schematic with split gates is the bench run by ngspice on the schematic netlists at the working tree of issue 24. The first layout is the `signoff run` at 344baf4, which ran the literals on Metal2 left of the line field, and the row-slot layout the `signoff run` at 74b169f, with the literals on Metal3 over the gates. The schematic with whole gates is `signoff sim ... predec --schematic` at each corner at bd2d433, and `tests/test_predec_bench.py` repeats the TT run on every CI run. The compact layout is the `signoff run` at bd2d433. Every layout column takes its figures from extraction with resistance and capacitance.
+
+On the schematic, the whole gates give a rising line 5.6 to 18.2 ps faster than the gates split into chains, and a falling line 1.6 to 3.9 ps slower. The compact layout adds 7.7 ps at TT, 12.8 ps at SS and 5.7 ps at FF to its schematic on the rising line, where the row-slot layout added 37.4, 59.0 and 24.3 ps to its own. It is 8.7% faster than the estimate at TT and 12.1% faster at SS. The high group is 10 to 27 ps faster than the low one. The rising line is the slower edge at every corner, because the predecode gate's pull-up skew of 1.6 speeds the falling line, which is the deselection on a one-bit change.
+
+Most of what the row-slot layout added lay on the literals. Each literal there carried 21 to 28 fF of extracted wiring besides its twelve NAND3 inputs, against the 20 um (3 fF) of the sizing, because it ran the whole 75 um height beside the other five. In the first layout every input reached its pad by a Metal1 run of about 19 um under the line field, beside the runs of the other two inputs of the same gate, and the literals carried 60 to 92 fF. In the compact form a literal track spans only the rows from its driver to its last NAND3, at most the block's 35 um, and carries 9.1 to 12.4 fF:
+
+| literal | wiring, low group | rows | literal | wiring, high group |
 |---|---|---|---|---|
-| TT | 215.8 / 207.2 ps | 199.1 / 186.4 ps | 300.5 / 260.9 ps | 236.5 / 208.0 ps |
-| SS | 352.7 / 337.1 ps | 315.6 / 293.4 ps | 477.4 / 416.4 ps | 374.6 / 328.6 ps |
-| FF | 139.1 / 134.0 ps | 134.8 / 124.3 ps | 198.3 / 174.9 ps | 159.1 / 140.1 ps |
+| `t0` | 9.17 fF | 0 to 13 | `t3` | 9.80 fF |
+| `t1` | 11.15 fF | 1 to 13 | `t4` | 12.44 fF |
+| `t2` | 11.00 fF | 2 to 13 | `t5` | 12.01 fF |
+| `c0` | 9.94 fF | 3 to 12 | `c3` | 10.72 fF |
+| `c1` | 10.56 fF | 4 to 11 | `c4` | 11.03 fF |
+| `c2` | 9.08 fF | 5 to 9 | `c5` | 9.11 fF |
 
-The estimate is `sizing/rowdec6.tcl` at the working tree of issue 24. The schematic column is the bench run by ngspice on the schematic netlists at the working tree of issue 24 (`tests/test_predec_bench.py` repeats the TT run on every CI run). The first layout is the `signoff run` at 344baf4, which ran the literals on Metal2 left of the line field. The drawn layout is the `signoff run` at 74b169f, with the literals on Metal3 over the gates. Both take their figures from extraction with resistance and capacitance.
+Each figure is the sum of every capacitor on the literal's pieces in the netlist that the `signoff run` at bd2d433 extracted with resistance and capacitance. Besides its Metal3 track at 0.6 to 0.8 um from its neighbours, a literal carries the Metal4 return of its driver and a Metal2 hop to each of its four NAND3 inputs. The high predecoder's left slot is 0.5 um narrower, so its tracks lie closer together and carry more.
 
-On the schematic, the bench is 3 to 11% faster than the estimate, as the simulated whole path of `make char` is. The drawn predecoder is 9.6% slower than the estimate at TT and 6.2% slower at SS on the rising line, inside the 15% that the sizing is held to, so the delay rows of the bench (stretch rows at the SS estimate plus 15%, 405 ps for the low group and 387 ps for the high) are met. The drawn layout adds 24 to 59 ps to the schematic, most of it on the literals. Each literal carries 21 to 28 fF of extracted wiring besides its twelve NAND3 inputs, against the 20 um (3 fF) of the sizing, because it runs the whole 75 um height of the predecoder beside the other five. In the first layout every input reached its pad by a Metal1 run of about 19 um under the line field, beside the runs of the other two inputs of the same gate, and the literals carried 60 to 92 fF, which made the first layout another 39 to 103 ps slower.
+The address pin reads 13.44 fF at TT, 13.03 fF at SS and 13.78 fF at FF on the compact low predecoder (13.35, 12.94 and 13.69 fF on the high one), under the 16 fF budget. Each pin rises on Metal3 from the bottom edge to its literal driver and reaches the pad by a Metal2 hop, and carries 1.6 to 2.8 fF of wiring. The pins of the upper rows are interleaved with those of the lower rows, because the longest pin carried 3.9 fF beside the longest literal track when the pins stood in the order of their rows (scratch sign-off runs while the block was drawn, not committed).
 
-On the drawn layout the rising line is the slower edge by about 14%. The predecode gate's pull-up skew of 1.6 speeds the falling line, which is the deselection on a one-bit change.
-
-The address pin reads 12.97 fF at TT, 12.56 fF at SS and 13.31 fF at FF on the drawn low predecoder (13.04, 12.62 and 13.37 fF on the high one), under the 16 fF budget. The comparison with the gate capacitances of `sizing/sg13g2.tcl` and the pin's extracted wire misses its 10%. `test_extracted_pin_against_gates_and_wire` in `tests/test_predec_bench.py` extracts the low predecoder flat with its capacitance and runs the bench at TT on it. Eight minimum inverters give 14.31 fF, and the extraction puts 2.51 fF of wiring on `a0`, so the hand figure is 16.82 fF, and the bench reads 13.00 fF, 22.8% under it. On the schematic the bench reads 12.92 fF against the same 14.31 fF, 9.8% under, because the kit's model gives the two-finger literal driver less gate charge than eight single inverters. The extracted devices carry `pre_layout=0`, which leaves out the model's estimate of the layout's own parasitics, so the gate's share falls further while the wire is added as drawn. The test is kept as a strict expected failure and the miss as `miss:predec-pin-cap` in `signoff/pending`, because the two figures were not brought onto one footing.
+The comparison with the gate capacitances of `sizing/sg13g2.tcl` and the pin's extracted wire misses its 10%. `test_extracted_pin_against_gates_and_wire` in `tests/test_predec_bench.py` extracts the low predecoder flat with its capacitance and runs the bench at TT on it. Eight minimum inverters give 14.31 fF, and the extraction puts 2.53 fF of wiring on `a0`, so the hand figure is 16.84 fF, and the bench reads 13.45 fF, 20.2% under it. On the row-slot layout the same test read 13.00 fF against 16.82 fF, 22.8% under. The miss moved by 2.6 points because the compact pin is longer and lies beside other pins rather than under the line field. On the schematic the bench reads 12.90 fF against the same 14.31 fF, 9.8% under, because the kit's model gives the two-finger literal driver less gate charge than eight single inverters. The extracted devices carry `pre_layout=0`, which leaves out the model's estimate of the layout's own parasitics, so the gate's share falls further while the wire is added as drawn. The test is kept as a strict expected failure and the miss as `miss:predec-pin-cap` in `signoff/pending`, because the two figures were not brought onto one footing.
 
 ## Input edge of delay benches
 

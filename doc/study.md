@@ -141,6 +141,8 @@ The candidates first ran at the working tree of issue 17 on the decoder with one
 
 The first runs gave, in the same order, 519.4, 533.6, 525.2 and 540.6 ps at SS, and `c50` and `mim` then missed the delay row. The drawn form is 6.7 to 14.9 ps faster. Splitting each gate into copies costs about 17 ps at SS, and the two-finger devices of the drawn cells win back about 28 ps (`c70` with every `ng=2` set back to 1 gave 542.4 ps in a run outside `make study-filter`).
 
+These runs were made on the drawn form of issue 18, whose predecode gates and line drivers were split into three chains and whose `en` buffer into eight. The drawn form now follows the compact front end, with each predecode gate whole, the low group's line driver as three copies of 4.095 and the `en` buffer's second stage as five copies of 8.509, as the layout draws them. `make study-filter` has not been run again on it.
+
 A candidate must meet the binding rows with the design targets: a delay at SS of at most 533 ps, a droop increase of at most 12% and a sag of at most 20 mV at every corner. No filter reaches the 510 ps target on the schematic, so for this choice the delay row reads as at most 15 ps above the 518 ps of the first filter. Among the candidates that meet the binding rows, those that keep the block's leakage within the 200 nA stretch row come first, then the smallest area.
 
 `c70` was chosen on the first runs, 70 pF behind 114 ohm, and it is the filter that is drawn. It meets every row, and the block leaks 182.1 nA at TT, of which 148.8 nA is in the PMOS capacitors and 33.3 nA in the logic. On the first runs `c50` leaked the same in 13,261 um2 less, but its 160 ohm gave 533.6 ps, 0.6 ps past the delay row. `mim` leaks only the logic's 33.3 nA, but the 200 ohm that 40 pF needs for 8 ns gives 21.0 mV of resting drop. All candidates have the same time constant, so the droop increase stays between 4.1 and 5.9%, and what separates them is the resting drop of the larger resistor. The capacitance of `mim` was found with the `delay` deck at FF, where the sag is largest, at 30, 35, 40 and 45 pF of MIM alone (runs `filter/search/cNN`). The sag came out at 23.9, 20.8, 18.3 and 16.4 mV, and 40 pF is the smallest within 20 mV.
@@ -179,6 +181,27 @@ The extracted decoder misses the specification's 600 ps at SS by 38.8 ps, 22% ab
 | address pin | none | 2.8 | the pin's Metal1 under the line field |
 
 The delay figure is worse than the `delay` bench of the sign-off will be in one respect: the bench's transitions are still those of the prototype deck (0 to 63, 0 to 1 and 0 to 8), not yet the worst class found on the extracted netlist. The largest lever left is the high-group tracks, which can stop past their last row, and the ordering of the front end and the rows, which sets the length of the low lines and `en`. The run took 59 minutes on one core with ngspice's default solver, Sparse 1.3, against 95 s for the same deck on the schematic. The same deck on the same extracted netlist with `.option klu` took 231 s on one core (run `delay_klu`, outside the repository, at the working tree of issue 18) and gave 637.6 ps (634.2 ps to the rising and 637.6 ps to the falling wordline), wordline edges of 146.3 and 139.2 ps, 0.71 pC, 12.9 mV of sag and 14.8 mV of resting drop, within 1.2 ps and 0.4 mV of the Sparse run. Even with KLU the deck is past the architecture's 120 s for one extracted bench run, so the extracted benches must start from the resting level and run short, as design review T2 asks.
+
+### With the compact front end
+
+The same deck with `.option klu` was run once more at SS on one core, on `emprow_rowdec6` as the `signoff run` at bd2d433 extracted it (run `delay_ss_klu`, outside the repository). There the predecoders and the `en` buffer are drawn whole and stand left of the line field in a span of 78.9 um between rows 31 and 32, in place of the 185 um of the first assembly, and every track still runs the whole column.
+
+| figure | first assembly (run `delay_klu`) | compact front end (run `delay_ss_klu`) |
+|---|---|---|
+| delay, ps | 637.6 | 590.3 |
+| delay to the rising wordline, ps | 634.2 | 590.3 |
+| delay to the falling wordline, ps | 637.6 | 574.3 |
+| wordline rise, ps | 146.3 | 144.8 |
+| wordline fall, ps | 139.2 | 139.7 |
+| access charge, pC | 0.71 | 0.59 |
+| sag of `vdd_int` in one access, mV | 12.9 | 12.8 |
+| resting drop at 200 MHz, mV | 14.8 | 12.4 |
+| lowest `vdd_int`, V | 1.052 | 1.055 |
+| run time on one core, s | 231 | 250 |
+
+The extracted wiring, from the same netlist as the sum of every capacitor on each net's pieces, is 60.5 to 68.8 fF on the low-group lines, 57.0 to 70.2 fF on the high-group lines and 195.2 fF on `en_line`. Each literal carries 9.1 to 12.5 fF and each address pin 1.6 to 2.8 fF.
+
+The decoder now meets 600 ps on this deck by 9.7 ps, and the rising wordline is again the later edge. The deck still times only 0 to 63, 0 to 1 and 0 to 8, not the swap between neighbouring tracks in both groups (0 to 27), which on the first assembly was about 28 ps slower at SS, so the specification's row stays open until the `delay` bench times that class on the extracted decoder. The run took 250 s while the sign-off and the tests ran on other cores, past the 120 s budget for one extracted bench run.
 
 ## Transition classes and the halved driver
 

@@ -444,6 +444,12 @@ test stage-too-large {a stage that needs more than the most copies is refused by
     set message
 } -result {test: a inv of size 1000 needs more than 15 copies to keep its fingers within the tap rule}
 
+test front-empty-slot {a block whose right slot holds no gate in any row is refused} -body {
+    set gate [emprow::gate_cell nand {-inputs 3 -size 3.590 -skew 1.6 -taps 0}]
+    catch {emprow::front_frame test [list [list $gate {}] [list $gate {}]]} message
+    set message
+} -result {test: a block needs a gate in each slot of some row}
+
 test front-tap-reach {a row whose PMOS lies past the tap rule of its rails' ties is refused, one just inside is drawn} -body {
     set gate [emprow::gate_cell nand {-inputs 3 -size 3.590 -skew 1.6 -taps 0}]
     set wide [emprow::gate_cell inv {-size 12.284 -taps 0}]

@@ -4,7 +4,7 @@ import re
 
 from kit import ROOT, run_magic
 
-TESTS = 113
+TESTS = 114
 
 
 def test_generator_cases(tmp_path):

@@ -117,7 +117,7 @@ proc emprow::cell_parts {cell} {
 }
 
 # Spans of a cell placed upright at x, or mirrored with its right edge at x
-proc emprow::placed_spans {spans x mirrored width} {
+proc emprow::placed_spans {spans x mirrored} {
     set placed {}
     foreach span $spans {
         set head [lrange $span 0 end-2]
@@ -197,11 +197,11 @@ proc emprow::draw_copies {name copy copies} {
     set diffs {}
     foreach place $placed {
         lassign $place at mirrored
-        foreach span [placed_spans [dict get $parts rails] $at $mirrored $width] {
+        foreach span [placed_spans [dict get $parts rails] $at $mirrored] {
             if {$span ni $rails} { lappend rails $span }
         }
-        lappend wells {*}[placed_spans [dict get $parts wells] $at $mirrored $width]
-        lappend diffs {*}[placed_spans [dict get $parts diffs] $at $mirrored $width]
+        lappend wells {*}[placed_spans [dict get $parts wells] $at $mirrored]
+        lappend diffs {*}[placed_spans [dict get $parts diffs] $at $mirrored]
     }
     set rails [lsort -real -index 1 $rails]
 
@@ -209,7 +209,7 @@ proc emprow::draw_copies {name copy copies} {
     lassign [dict get $shape pad a] px0 py0 px1 py1
     set inputs {}
     foreach place $placed {
-        lassign [lindex [placed_spans [list [list $px0 $px1]] {*}$place $width] 0] x0 x1
+        lassign [lindex [placed_spans [list [list $px0 $px1]] {*}$place] 0] x0 x1
         rect metal1 $x0 [expr {$input_band - 0.005}] $x1 $py1
         set cut [snap [expr {($x0 + $x1 - $via) / 2}]]
         via1 $cut $input_band
@@ -225,7 +225,7 @@ proc emprow::draw_copies {name copy copies} {
     set cut_x0 [expr {$ox0 + $via_cap + 0.005}]
     set outputs {}
     foreach place $placed {
-        lassign [lindex [placed_spans [list [list $cut_x0 [expr {$cut_x0 + $via}]]] {*}$place $width] 0] x0
+        lassign [lindex [placed_spans [list [list $cut_x0 [expr {$cut_x0 + $via}]]] {*}$place] 0] x0
         rect metal1 [expr {$x0 - $via_cap - 0.005}] [expr {$out_y - 0.005}] [expr {$x0 + $via + $via_cap + 0.005}] [expr {$out_y + $via + 0.005}]
         via1 $x0 $out_y
         via2 $x0 $out_y
@@ -262,7 +262,7 @@ proc emprow::draw_copies {name copy copies} {
     lassign [lindex $inputs end] x0 x1
     set pad [list $x0 [expr {$input_band - 0.005}] $x1 [expr {$input_band + $via + 0.005}]]
     lassign [output_row $copy p] qx0 qy0 qx1 qy1
-    lassign [lindex [placed_spans [list [list $qx0 $qx1]] {*}[lindex $placed end] $width] 0] rx0 rx1
+    lassign [lindex [placed_spans [list [list $qx0 $qx1]] {*}[lindex $placed end]] 0] rx0 rx1
     set shapes($name) [dict create width $total pad [dict create a $pad] \
         output [list n [output_row $copy n] p [list $rx0 $qy0 $rx1 $qy1]] \
         vss [list 0 0 $tap $pitch] vdd [list [expr {$total - $rail}] 0 $total $pitch] \
@@ -299,13 +299,13 @@ proc emprow::front_frame {command cells} {
     if {[llength [lsort -unique $rails]] != 1} {
         error "$command: the cells' vdd rails differ in width: [lsort -unique $rails]"
     }
-    set rail [lindex $rails 0]
     lassign $widths left_width right_width
+    if {$left_width == 0 || $right_width == 0} {
+        error "$command: a block needs a gate in each slot of some row"
+    }
+    set rail [lindex $rails 0]
     set driver_x [snap [expr {$left_width - $rail}]]
     set right [snap [expr {$driver_x + $right_width}]]
-    if {$right_width == 0} {
-        set right [snap [expr {$left_width + $tap}]]
-    }
 
     # The n-well of the right slot's cell runs through every row, so that a
     # row without it still encloses the shared rail's well tie
@@ -313,7 +313,7 @@ proc emprow::front_frame {command cells} {
     foreach pair $cells {
         set cell [lindex $pair 1]
         if {$cell ne ""} {
-            set well [placed_spans [dict get [cell_parts $cell] wells] $right 1 [dict get $shapes($cell) width]]
+            set well [placed_spans [dict get [cell_parts $cell] wells] $right 1]
             break
         }
     }
@@ -331,7 +331,7 @@ proc emprow::front_frame {command cells} {
     return $frame
 }
 
-# Where each cell of a row sits: its x, whether mirrored, and its width
+# Where each cell of a row sits: its x, and whether mirrored with its right edge at x
 proc emprow::row_places {frame pair} {
     variable shapes
     dict with frame {}
@@ -339,10 +339,10 @@ proc emprow::row_places {frame pair} {
     lassign $pair left_cell right_cell
     if {$left_cell ne ""} {
         set width [dict get $shapes($left_cell) width]
-        lappend places [list $left_cell [snap [expr {$driver_x + $rail - $width}]] 0 $width]
+        lappend places [list $left_cell [snap [expr {$driver_x + $rail - $width}]] 0]
     }
     if {$right_cell ne ""} {
-        lappend places [list $right_cell $right 1 [dict get $shapes($right_cell) width]]
+        lappend places [list $right_cell $right 1]
     }
     return $places
 }
@@ -353,8 +353,8 @@ proc emprow::row_rails {frame pair} {
     set rails [list [list vss 0 $tap] [list vdd $driver_x [snap [expr {$driver_x + $rail}]]] \
         [list vss [snap [expr {$right - $tap}]] $right]]
     foreach place [row_places $frame $pair] {
-        lassign $place cell x mirrored width
-        foreach span [placed_spans [dict get [cell_parts $cell] rails] $x $mirrored $width] {
+        lassign $place cell x mirrored
+        foreach span [placed_spans [dict get [cell_parts $cell] rails] $x $mirrored] {
             if {$span ni $rails} { lappend rails $span }
         }
     }
@@ -378,8 +378,8 @@ proc emprow::row_reach {frame pair} {
     }
     set farthest 0
     foreach place [row_places $frame $pair] {
-        lassign $place cell x mirrored width
-        foreach diff [placed_spans [dict get [cell_parts $cell] diffs] $x $mirrored $width] {
+        lassign $place cell x mirrored
+        foreach diff [placed_spans [dict get [cell_parts $cell] diffs] $x $mirrored] {
             lassign $diff kind a b
             set own [lsearch -all -inline -index 0 $ties $kind]
 

@@ -527,6 +527,20 @@ proc emprow::up_to_metal4 {x y} {
     rect metal3 [expr {$x - $via_cap}] $y [expr {$x - $via_cap + $landing}] [expr {$y + $via}]
 }
 
+# Bottom of the cut on a gate's input pad, where a hop lands
+proc emprow::pad_cut {cell input} {
+    variable shapes
+    variable via
+    lassign [dict get $shapes($cell) pad $input] - - - y1
+    return [expr {$y1 - 0.005 - $via}]
+}
+
+# Bottom of the cut at the vss end of a gate's NMOS output row
+proc emprow::line_cut {cell} {
+    lassign [output_row $cell n] - y0
+    return [snap [expr {$y0 + 0.005}]]
+}
+
 # One row, drawn upright
 proc emprow::block_row {command name frame plan row pair {edge {}}} {
     variable pitch
@@ -588,8 +602,8 @@ proc emprow::block_row {command name frame plan row pair {edge {}}} {
     foreach input $names net $inputs {
         lassign [dict get $shapes($left_cell) pad $input] x0 y0 x1 y1
         set pad_via [snap [expr {$left_x + ($x0 + $x1 - $via) / 2}]]
-        set top [expr {$y1 - 0.005}]
-        set bottom [expr {$top - $via}]
+        set bottom [pad_cut $left_cell $input]
+        set top [expr {$bottom + $via}]
         rect metal1 [expr {$pad_via - $via_cap - 0.005}] [expr {$bottom - 0.005}] [expr {$pad_via + $via + $via_cap + 0.005}] $y1
         via1 $pad_via $bottom
         if {[dict exists $local $net]} {
@@ -618,9 +632,9 @@ proc emprow::block_row {command name frame plan row pair {edge {}}} {
         set in_via [driver_input $right_cell $right $out_via $out_bottom $out_top]
 
         # Right gate output: one cut at the vss end of its NMOS output row, up to Metal4 and out at the right edge
-        lassign [output_row $right_cell n] x0 y0 x1 y1
+        lassign [output_row $right_cell n] x0
         set line_via [snap [expr {$right - $x0 - $via_cap - 0.005 - $via}]]
-        set line_bottom [snap [expr {$y0 + 0.005}]]
+        set line_bottom [line_cut $right_cell]
         set line_top [expr {$line_bottom + $via}]
         set clear [expr {$line_via - $via_cap - ($in_via + $via)}]
         if {$clear < [rule M2.b] - 1e-9} {
@@ -701,7 +715,6 @@ proc emprow::front_taps {block frame cells} {
 proc emprow::draw_block {command frame plan rows cells names taps ports} {
     variable pitch
     variable track_width
-    variable shapes
     variable via
     variable via_cap
     dict with frame {}
@@ -728,8 +741,7 @@ proc emprow::draw_block {command frame plan rows cells names taps ports} {
         set net [lindex $row 0 3 0]
         if {[dict exists $plan pins $net] && ![dict exists $pins $net]} {
             set x [dict get $plan pins $net]
-            lassign [dict get $shapes([lindex $pair 0]) pad a] - - - y1
-            set bottom [expr {$y1 - 0.005 - $via}]
+            set bottom [pad_cut [lindex $pair 0] a]
             set base [expr {$index * $pitch}]
             if {$index % 2} {
                 set top [expr {$base + $pitch - $bottom + $via_cap}]
@@ -747,8 +759,7 @@ proc emprow::draw_block {command frame plan rows cells names taps ports} {
     foreach row $rows pair $cells {
         set right_cell [lindex $pair 1]
         if {$right_cell ne ""} {
-            lassign [output_row $right_cell n] - y0
-            set low [snap [expr {$y0 + 0.005}]]
+            set low [line_cut $right_cell]
             set base [expr {$index * $pitch}]
             if {$index % 2} {
                 set low [expr {$base + $pitch - $low - $via}]

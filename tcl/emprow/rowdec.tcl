@@ -141,8 +141,9 @@ proc emprow::draw_rowdec {command lower front upper half frame} {
         lassign [cell_box $block] - - block_width block_height
         set x [snap [expr {-$front_margin - $block_width}]]
         set y [snap [expr {$y + $front_gap}]]
-        lappend placed $block $x $y
-        lappend labels {*}[block_ports $block [placed_labels $command $block $y 0 $x] $width]
+        set block_labels [placed_labels $command $block $y 0 $x]
+        lappend placed $block $x $y $block_labels
+        lappend labels {*}[block_ports $block $block_labels $width]
         set left [expr {min($left, $x)}]
         set y [expr {$y + $block_height}]
     }
@@ -155,7 +156,7 @@ proc emprow::draw_rowdec {command lower front upper half frame} {
     load $name
     getcell $half child 0 0 parent 0um [um [expr {-$filter_height}]]
     getcell $lower child 0 0 parent 0um 0um
-    foreach {block x y} $placed {
+    foreach {block x y -} $placed {
         getcell $block child 0 0 parent [um $x] [um $y]
     }
     getcell $upper child 0 0 parent 0um [um $span_top]
@@ -173,8 +174,8 @@ proc emprow::draw_rowdec {command lower front upper half frame} {
     }
 
     # Feed each front block from the column's rails and take its lines to their tracks
-    foreach {block x y} $placed {
-        front_feed $command $block $x $y $frame
+    foreach {block - y block_labels} $placed {
+        front_feed $command $block $block_labels $y $frame
     }
 
     # Label every port on its block's pin, and tie the vss rails on the right edge to the ring
@@ -208,11 +209,11 @@ proc emprow::draw_rowdec {command lower front upper half frame} {
     select clear
 }
 
-# Supply straps under a front block placed at x and y, and a Metal4 run from
-# each of its outputs at the right edge to its track. The block's right vss
+# Supply straps under a front block placed at y with the given labels, and a
+# Metal4 run from each of its outputs at the right edge to its track. The block's right vss
 # rail meets the column's gate vss rail on Metal1 along the block's foot, and
 # its shared vdd rail meets the column's vdd rail on Metal3 lower in the gap.
-proc emprow::front_feed {command block x y frame} {
+proc emprow::front_feed {command block labels y frame} {
     variable tracks
     variable via
     variable via_cap
@@ -222,7 +223,6 @@ proc emprow::front_feed {command block x y frame} {
     dict with frame {}
     set tie $emprow::tie_width
     set name [rowdec_name]
-    set labels [placed_labels $command $block $y 0 $x]
     load $name
 
     # vss: the block's right rail along its foot to the column's gate rail

@@ -34,7 +34,7 @@ Findings of the architecture review
      - high
      - Each low-group predecoded line has taps on rows j to j + 56, so its wire is 40 to 43 fF and stage 4 slows by 13 to 18 ps at SS.
      - Carry each group's own wire in the sizing, size stage 4 per group, keep lines that swap on a one-bit change off neighbouring tracks, and pick the worst transitions on the extracted netlist at SS.
-     - The sizing part: ``emprow::sizing::decoder`` sizes stage 4 for each group's own line, and the cases ``decoder-low-heavier``, ``decoder-high-heavier``, ``decoder-shared-tail`` and ``decoder-lighter-front`` in ``tests/sizing_test.tcl`` hold it, with the heavier line in either group. ``sizing/rowdec6.tcl`` gives the low line 160 um and the high line 80 um of Metal2 at the measured capacitance of a line between two neighbours. The study netlist places the lines in the track order L0 L3 L5 L6 L1 L2 L4 L7, ``en``, H0 H3 H5 H6 H1 H2 H4 H7, at 0.63 um space, and ``test_line_order_keeps_one_bit_swaps_apart`` in ``tests/test_study.py`` holds the order. The prototype ``delay`` deck times 0 to 63, 0 to 1 and 0 to 8, and the study compares the other classes at SS (Topology and supply filter study, section Transition classes and the halved driver). The worst class found is a swap between neighbouring tracks in both groups (0 to 27), 6 ps slower at SS than the deck's own set, which the prototype deck does not time. The row slice draws the same order (``emprow::tracks``), and ``emprow::check_tracks`` refuses any order with two lines one bit apart side by side (cases ``tracks-order`` and ``tracks-neighbours`` in ``tests/generators_test.tcl``). The predecoders drive their lines onto the same tracks (``emprow::predec``). Open: the choice of transitions on the extracted netlist (``todo:bench-delay``, ``todo:sweep``). In ``emprow_rowdec6`` every track runs the whole 330 um column, and the extracted low-group lines carry 74.6 to 83.7 fF of wiring against the sizing's 24.0 fF, the high-group lines 72.2 to 86.8 fF against 12.0 fF, and the prototype ``delay`` deck gives 638.8 ps at SS on the extracted decoder (Topology and supply filter study, section Extracted decoder at SS).
+     - The sizing part: ``emprow::sizing::decoder`` sizes stage 4 for each group's own line, and the cases ``decoder-low-heavier``, ``decoder-high-heavier``, ``decoder-shared-tail`` and ``decoder-lighter-front`` in ``tests/sizing_test.tcl`` hold it, with the heavier line in either group. ``sizing/rowdec6.tcl`` gives the low line 160 um and the high line 80 um of Metal2 at the measured capacitance of a line between two neighbours. The study netlist places the lines in the track order L0 L3 L5 L6 L1 L2 L4 L7, ``en``, H0 H3 H5 H6 H1 H2 H4 H7, at 0.63 um space, and ``test_line_order_keeps_one_bit_swaps_apart`` in ``tests/test_study.py`` holds the order. The prototype ``delay`` deck times 0 to 63, 0 to 1 and 0 to 8, and the study compares the other classes at SS (Topology and supply filter study, section Transition classes and the halved driver). The worst class found is a swap between neighbouring tracks in both groups (0 to 27), 6 ps slower at SS than the deck's own set, which the prototype deck does not time. The row slice draws the same order (``emprow::tracks``), and ``emprow::check_tracks`` refuses any order with two lines one bit apart side by side (cases ``tracks-order`` and ``tracks-neighbours`` in ``tests/generators_test.tcl``). The predecoders drive their lines onto the same tracks (``emprow::predec``). Open: the choice of transitions on the extracted netlist (``todo:bench-delay``, ``todo:sweep``). On the first assembly of ``emprow_rowdec6`` every track ran the whole 330 um column, the extracted low-group lines carried 74.6 to 83.7 fF of wiring against the sizing's 24.0 fF, the high-group lines 72.2 to 86.8 fF against 12.0 fF, and the prototype ``delay`` deck gave 638.8 ps at SS on the extracted decoder (Topology and supply filter study, section Extracted decoder at SS). Every track still runs the whole column, and on the extracted decoder a six-bit change that swaps neighbouring tracks in both groups (14 to 49) fails the 600 ps row at SS (``emprow:spec:delay``).
    * - R5
      - high
      - 64 full ``wl32`` loads make one bench run 25 to 155 s and a whole sign-off 20 to 78 minutes.

@@ -2,7 +2,7 @@
 
 emprow is a set of Magic Tcl layout generators for SRAM row decoders on IHP SG13G2, built with the 1.2 V `sg13_lv_nmos` and `sg13_lv_pmos` devices, and the 6-to-64 row decoder made from them. The generators draw pitch-matched row cells at a 2.5 um row pitch, and each cell has an xschem schematic whose netlist is the LVS reference.
 
-The row inverter and the NAND2 and NAND3 gates go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. So do the blocks of the decoder: `emprow_rows8`, rows 0 to 7 at the sizes of `sizing/rowdec6_wl32.tcl`, both predecoders and the `en` buffer, each extracted with resistance and capacitance, alone and inside a guard ring, and `emprow_filter_half`, one half of the supply filter of `vdd_int`. The decoder `emprow_rowdec6` is assembled from them, with the front end between rows 31 and 32 until the floorplan moves it to the foot, and passes DRC, LVS and extraction, and its function at TT, SS and FF and its address pin capacitance are held to their limits on the extracted netlist. Its delay, glitch, droop and leakage benches and its LEF, Verilog and datasheet views are not built yet. The lists are in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
+The row inverter and the NAND2 and NAND3 gates go through the whole sign-off at the sizes of the reference hand design (EECS 141 SRAM term project, Report 2, Hand Design of the Decoder), at each bound of the generators and with a skewed NAND3. So do the blocks of the decoder: `emprow_rows8`, rows 0 to 7 at the sizes of `sizing/rowdec6_wl32.tcl`, both predecoders and the `en` buffer, each extracted with resistance and capacitance, alone and inside a guard ring, and `emprow_filter_half`, one half of the supply filter of `vdd_int`. The decoder `emprow_rowdec6` is assembled from them, with the front end between rows 31 and 32 until the floorplan moves it to the foot, and passes DRC, LVS and extraction, and its function at TT, SS and FF and its address pin capacitance are held to their limits on the extracted netlist. Its delay, glitch, droop and leakage benches and its LEF, Verilog and datasheet views are not built yet. The extracted decoder misses the specification's delay at SS on address changes that swap neighbouring tracks in both groups (`signoff/pending`). The lists of cells and blocks are in `tcl/cells.tcl`. The logical-effort sizing script, the characterisation of SG13G2 that feeds it, and the study that chose the decoder's topology and supply filter on flat schematic netlists are built as well. Everything that is still open is listed in `signoff/pending`.
 
 ## Quick start
 

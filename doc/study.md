@@ -18,7 +18,7 @@ The decoder uses a five-stage path. Each address pin drives a literal driver dir
 
 With the filter of 100 pF of PMOS that the study chose first, the design gives 519 ps at SS on the `delay` bench's transitions (run `kit/c100_r80`), and a change between lines on neighbouring tracks gives 524 ps with the ideal filter (run `transition/to27`). With the 70 pF filter chosen by leakage and area it gives 525.2 ps (run `filter/c70/delay-ss`), 12% inside the 600 ps limit but 3% above the 510 ps design target. The droop increase is at most 5.7% with either filter, inside the 12% target at every corner, and the glitch is at most 0.7% of `vdd` at 30 ps of skew with the first filter. The attempts on the delay target are listed under Topologies.
 
-Every figure below names its run, a folder under `build/study/runs/` that `make study` wrote at the working tree of issue 16, after the Metal2 line at the track space took Magic's extracted figure (Sizing, section Known misses). The runs of section Filter candidates are folders under `build/study/filter/` that `make study-filter` wrote at the working tree of issue 17. `study/results.md` holds every table, generated from those runs by `study/report.py`. All runs are on schematic netlists with the wiring estimate, so none of them includes the layout's own parasitics.
+Every figure below names its run, a folder under `build/study/runs/` that `make study` wrote at the working tree of issue 16, after the Metal2 line at the track space took Magic's extracted figure (Sizing, section Known misses). The runs of section Filter candidates are folders under `build/study/filter/` that `make study-filter` wrote at the working tree of issue 17. `study/results.md` holds every table, generated from those runs by `study/report.py`. All runs are on schematic netlists with the wiring estimate, so none of them includes the layout's own parasitics, except those of section Extracted decoder at SS, which were run on the extracted decoder outside the repository.
 
 ## Netlists and benches
 
@@ -147,7 +147,7 @@ A candidate must meet the binding rows with the design targets: a delay at SS of
 
 `c70` was chosen on the first runs, 70 pF behind 114 ohm, and it is the filter that is drawn. It meets every row, and the block leaks 182.1 nA at TT, of which 148.8 nA is in the PMOS capacitors and 33.3 nA in the logic. On the first runs `c50` leaked the same in 13,261 um2 less, but its 160 ohm gave 533.6 ps, 0.6 ps past the delay row. `mim` leaks only the logic's 33.3 nA, but the 200 ohm that 40 pF needs for 8 ns gives 21.0 mV of resting drop. All candidates have the same time constant, so the droop increase stays between 4.1 and 5.9%, and what separates them is the resting drop of the larger resistor. The capacitance of `mim` was found with the `delay` deck at FF, where the sag is largest, at 30, 35, 40 and 45 pF of MIM alone (runs `filter/search/cNN`). The sag came out at 23.9, 20.8, 18.3 and 16.4 mV, and 40 pF is the smallest within 20 mV.
 
-On the drawn form every candidate meets the 533 ps row, so `study/candidates.md` now names `c50`, the smallest of those within the leakage row. The drawn filter stays `c70` for now. The extracted decoder already misses the specification's 600 ps at SS by 38.8 ps with `c70`, and `c50` is 4.6 ps slower on the schematic and drops 4.6 mV more at rest, so the choice waits for the `delay` bench on the extracted decoder (`todo:filter-choice`). The two halves of `c50` would hold about 13,200 um2 less of capacitor area.
+On the drawn form every candidate meets the 533 ps row, so `study/candidates.md` now names `c50`, the smallest of those within the leakage row. The drawn filter stays `c70` for now. The extracted decoder already fails the specification's 600 ps at SS with `c70` (section With the compact front end), and `c50` is 4.6 ps slower on the schematic and drops 4.6 mV more at rest, so the choice waits for the `delay` bench on the extracted decoder (`todo:filter-choice`). The two halves of `c50` would hold about 13,200 um2 less of capacitor area.
 
 The filter is drawn as two halves, one at each end of the row column, each with half the capacitance and twice the resistance (`emprow_filter_half`, README, section Supply filter). At the row column's width of 24.865 um a half is 744.2 um tall (18,505 um2), because the spine, the `vss` strap and the margins take 4 um of the width. The two halves make the decoder's column about 1.8 mm tall, against about 330 um of rows, predecoders and `en` buffer. On its extracted netlist a half gives 230.97 ohm, 35.40 pF and 73.97 nA of leakage at TT, 257.77 ohm and 37.23 pF at SS, and 207.07 ohm and 33.45 pF at FF, within 1.2% of the hand values of 228.6 ohm, 35.0 pF and 74.2 nA at TT (the `signoff run` at f089642, `filter` bench).
 
@@ -170,7 +170,7 @@ The study's prototype `delay` deck was run once on `emprow_rowdec6` as the sign-
 
 The schematic columns are the first runs of `make study-filter`, on the decoder with one gate of each size. On the layout's form, which matches the decoder's schematic device by device, `c70` gives 514.6 ps at SS (511.5 ps to the rising and 514.6 ps to the falling wordline) and a wordline rise of 140.1 ps (run `filter/c70/delay-ss` at the working tree of issue 18), so the layout's parasitics add 124.2 ps to the same circuit.
 
-The extracted decoder misses the specification's 600 ps at SS by 38.8 ps, 22% above the first schematic runs with the same filter, and the falling wordline is now the later edge. The wordline edges stay within 7% of the schematic's, so nearly all of the added delay lies ahead of the wordline driver, on the predecoded lines and `en`. The access charge grows by 17% with the wiring, and the sag and resting drop with it. Their wiring, from the extracted netlist as the sum of every capacitor on each net's pieces, is several times the sizing's estimate (160 um of track for a low line, 80 um for a high line and 160 um for `en`, at 0.1502 fF/um at TT):
+The first assembly of the extracted decoder missed the specification's 600 ps at SS by 38.8 ps, 22% above the first schematic runs with the same filter, and there the falling wordline was the later edge. The wordline edges stay within 7% of the schematic's, so nearly all of the added delay lies ahead of the wordline driver, on the predecoded lines and `en`. The access charge grows by 17% with the wiring, and the sag and resting drop with it. Their wiring, from the extracted netlist as the sum of every capacitor on each net's pieces, is several times the sizing's estimate (160 um of track for a low line, 80 um for a high line and 160 um for `en`, at 0.1502 fF/um at TT):
 
 | net | estimate, fF | extracted, fF | where the layout adds it |
 |---|---|---|---|
@@ -201,7 +201,7 @@ The same deck with `.option klu` was run once more at SS on one core, on `emprow
 
 The extracted wiring, from the same netlist as the sum of every capacitor on each net's pieces, is 60.5 to 68.8 fF on the low-group lines, 57.0 to 70.2 fF on the high-group lines and 195.2 fF on `en_line`. Each literal carries 9.1 to 12.5 fF and each address pin 1.6 to 2.8 fF.
 
-The decoder now meets 600 ps on this deck by 9.7 ps, and the rising wordline is again the later edge. The deck still times only 0 to 63, 0 to 1 and 0 to 8, not the swap between neighbouring tracks in both groups (0 to 27), which on the first assembly was about 28 ps slower at SS, so the specification's row stays open until the `delay` bench times that class on the extracted decoder. The run took 250 s while the sign-off and the tests ran on other cores, past the 120 s budget for one extracted bench run.
+On the deck's own changes (0 to 63, 0 to 1 and 0 to 8) the decoder comes within 600 ps by 9.7 ps, and the rising wordline is again the later edge. A change that swaps neighbouring tracks in both groups, such as 14 to 49, fails the specification's row at SS on the same extracted decoder: in both groups the line that falls and the line that rises sit on neighbouring tracks, every track runs the whole column, and each rising line is slowed by its neighbour switching the other way along its full length. The deck does not time that class, and no sign-off bench times the delay yet (`emprow:spec:delay` in `signoff/pending`). The run took 250 s while the sign-off and the tests ran on other cores, past the 120 s budget for one extracted bench run.
 
 ## Transition classes and the halved driver
 
